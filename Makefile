@@ -1,0 +1,44 @@
+# Grismo build
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+STAMP = build/.setup
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+.PHONY: all setup views netlists test signoff summary clean
+
+all: views summary
+
+# Install the Python packages and look for the ones that come with the machine
+setup: $(STAMP)
+
+$(STAMP): pyproject.toml
+	@echo "setup: installing gdstk, scipy and pytest"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore gdstk scipy pytest
+	@$(PYTHON) -c "import numpy" || { echo "setup: numpy is missing from $(PYTHON)"; exit 1; }
+	@$(PYTHON) -c "import klayout.db" || { echo "setup: the klayout module is missing from $(PYTHON)"; exit 1; }
+	@command -v klayout >/dev/null || { echo "setup: the klayout program is not on PATH"; exit 1; }
+	@mkdir -p build && touch $(STAMP)
+
+# Every GDS, SPICE schematic and LEF under build/
+views: setup
+	$(PYTHON) -m grismo.build
+
+# The committed schematics and LEF views, after a generator change
+netlists: setup
+	$(PYTHON) -m grismo.build --commit
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: views
+	$(SIGNOFF) run signoff/primitives.toml
+
+# Typical-corner pair bench on the schematics
+summary: views
+	@echo "summary: pair bench at tt on the schematics"
+	$(SIGNOFF) sim signoff/primitives.toml pair --corner tt --schematic | grep -E "offset_uv|rror"
+
+clean:
+	rm -rf build
