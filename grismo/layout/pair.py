@@ -78,8 +78,8 @@ def diffpair(params):
 
     # Gate contact geometry above the Activ
     cont = rules.CONT_SIZE
-    cont_bottom = activ[3] + snap(rules.CONT_POLY_TO_ACTIV + 160)
-    poly_top = cont_bottom + cont + rules.CONT_IN_POLY + 30
+    cont_bottom = activ[3] + rules.GATE_CONT_TO_ACTIV
+    poly_top = cont_bottom + cont + rules.POLY_OVER_GATE_CONT
     gate_pad = (gate_centre - pad, cont_bottom - rules.METAL1_END_OVER_CONT,
                 gate_centre + pad, cont_bottom + cont + rules.METAL1_END_OVER_CONT)
 
@@ -98,7 +98,7 @@ def diffpair(params):
 
     # Devices and wiring of each row
     track_boxes = {name: [] for name in ("ga", "gb") + channel_names}
-    index = {"A": 0, "B": 0, "D": 0}
+    counts = {"A": 0, "B": 0, "D": 0}
     for row_number, pattern in enumerate(params.rows):
         top = -row_number * row_height
         gate_tracks = Tracks(("ga", "gb"), top)
@@ -125,8 +125,8 @@ def diffpair(params):
                 cell.rect(rules.METAL1, (centre - pad, channel.bottom, centre + pad, device_y + activ[1]))
 
             if letter == "D":
-                index["D"] += 1
-                name = f"D{index['D']}"
+                counts["D"] += 1
+                name = f"D{counts['D']}"
                 cell.rect(rules.METAL1, (x + finger["left"][0], device_y + activ[3],
                                          x + finger["left"][2], pad_box[3]))
                 cell.rect(rules.METAL1, (x + finger["left"][0], pad_box[1], pad_box[2], pad_box[3]))
@@ -136,8 +136,8 @@ def diffpair(params):
                 continue
 
             group = letter.lower()
-            index[letter] += 1
-            name = f"M{letter}{index[letter]}"
+            counts[letter] += 1
+            name = f"M{letter}{counts[letter]}"
             via1(cell, left, channel.y["s"])
             via1(cell, right, channel.y["d" + group])
             cell.rect(rules.METAL1, (gate - pad, pad_box[1], gate + pad, top))
@@ -145,9 +145,9 @@ def diffpair(params):
             cell.devices.append(device_line(name, params.device, "d" + group, "g" + group, "s", "b"))
 
         # Thick oxide over the row and its gate contacts
-        cell.rect(rules.THICK_GATE_OX, (-rules.THICK_OX_OVER_ACTIV, device_y + activ[1] - 520,
+        cell.rect(rules.THICK_GATE_OX, (-rules.THICK_OX_OVER_ACTIV, device_y + poly[1] - rules.THICK_OX_OVER_POLY,
                                         array_width + rules.THICK_OX_OVER_ACTIV,
-                                        device_y + poly_top + rules.THICK_OX_OVER_ACTIV))
+                                        device_y + poly_top + rules.THICK_OX_OVER_POLY))
 
         for name in ("ga", "gb"):
             track_boxes[name].append(gate_tracks.box(name, x_left, x_right))

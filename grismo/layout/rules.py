@@ -43,6 +43,7 @@ METAL2_WIDTH = 200            # M2.a
 METAL2_SPACE = 210            # M2.b
 PSD_OVER_ACTIV = 30           # pSD.c1
 THICK_OX_OVER_ACTIV = 270     # TGO.a
+THICK_OX_OVER_POLY = 340      # TGO.c
 
 # Project choices, in nm
 TRACK_WIDTH = 400             # Metal2 signal track
@@ -50,3 +51,5 @@ TRACK_SPACE = 300
 PAD = VIA1_SIZE + 2 * METAL_END_OVER_VIA     # Metal pad around one via
 RING_WIDTH = 600              # Activ and Metal1 of a guard ring
 RING_CONT_PITCH = 400
+GATE_CONT_TO_ACTIV = 300      # twice Cnt.e, for margin
+POLY_OVER_GATE_CONT = 100
