@@ -180,9 +180,11 @@ Cases of the second review
 
 The cases are numbered as in *Cases from a second review of the plan*. Read
 against *Grismo architecture*, each of them applies to the plan as written.
-The severities are this project's own. Nothing was simulated for these cases,
-because the DDGA is not built, so each is marked not built yet. The fifth
-column gives the rule that the part must follow when it is built.
+The severities are this project's own. The DDGA is not built, so each case is
+marked not built yet, and the fifth column gives the rule that the part must
+follow when it is built. Cases 1 to 3 need the FCS cell or the CMFB loop and
+were not simulated. Case 4 was run on the bare pair ``diffpair_n_s``, the
+shortest block that shows it (see *Slope and ratio gm of the small pair*).
 
 .. list-table::
    :header-rows: 1
@@ -262,8 +264,12 @@ column gives the rule that the part must follow when it is built.
        deviation.
      - gm is taken as the slope di/dvd at each point from -50 to +50 mV.
        Flatness is its largest absolute deviation from the value at zero.
-     - Not built yet. The flatness measure of the gm bench. Open as
-       ``grismo:stretch:gm_flatness`` and ``grismo:step:benches``.
+     - Not built yet for the DDGA. On the bare pair at a 20 uA tail the slope
+       deviated 3.00 times as far as the ratio at every corner, 9.95 % against
+       3.31 % at ff_cold on the extracted netlist, so the case holds. The
+       stretch row ``pair_gm_slope`` of the primitives prints the slope
+       figure in every sign-off run. The flatness measure of the gm bench is
+       open as ``grismo:stretch:gm_flatness`` and ``grismo:step:benches``.
 
 Open
 ----
