@@ -70,6 +70,30 @@ The kit's MOS devices come from its PCells in KLayout. The first build collects 
 
 Above each row run the two gate tracks on Metal2, and below it a channel of four Metal2 tracks (`s`, `da`, `db`, `b`). Every drain and source strip crosses the whole channel and every gate line reaches the top track, so A and B have the same wiring length and the same number of vias. In a cell of two rows, the tracks of the rows are joined by Metal1 lines beside the array, A on the left and B on the right at the same distance.
 
+### Benches
+
+Each bench holds its pairs' drains at vdd / 2, sets the gate common mode at vdd / 2 and draws a 20 uA tail from an ideal source in the bench.
+
+| Bench | Rows | What it measures |
+|---|---|---|
+| `pair` | pair_offset | The differential input at which the two drain currents are equal, absolute, once a size |
+| `pair_mismatch` | pair_mismatch_s, _m, _l | The same input with mismatch, signed, once a size |
+| `pair_gm` | pair_gm_slope | The slope gm of `diffpair_n_s` over the swing |
+
+### Results
+
+These figures come from `signoff run signoff/primitives.toml` at commit 95d9854, on the netlists that Magic extracted with wiring resistance. The systematic offset is the locked row pair_offset, at most 100 uV at every corner. The random offset is a characterisation row with no limit, from 40 mismatch samples with fixed seeds at tt.
+
+| Cell | Systematic offset, worst | Corner | Random offset, mean | Random offset, 3 sigma | 3 sigma from Pelgrom's law |
+|---|---|---|---|---|---|
+| `diffpair_n_s` | 2.04 uV | ss_hot | 1.50 mV | 19.5 mV | 21.0 mV |
+| `diffpair_n_m` | 2.05 uV | ss_hot | -0.02 mV | 14.3 mV | 14.8 mV |
+| `diffpair_n_l` | 0.011 uV | ff_cold | -0.37 mV | 8.6 mV | 10.5 mV |
+
+The systematic offset comes from the resistance of the wiring alone, because A and B fingers are the same device. The last column assumes the plan's threshold mismatch of 7 mV um for one sg13_hv_nmos device, so that 3 sigma = 3 x sqrt(2) x 7 mV um / sqrt(W L), with W the total width of one side and L = 0.5 um. With 40 samples a 3-sigma figure is known to about 11 %, and the three sizes scale with the inverse square root of the area as they should.
+
+The bench `pair_gm` reads the gm of `diffpair_n_s` at a 20 uA tail as the slope di/dvd over -50 to +50 mV. Its largest deviation from the value at balance is 6.06 % at tt, 3.47 % at ss_hot and 9.95 % at ff_cold. The study *Slope and ratio gm of the small pair* compares it with the ratio i / vd.
+
 ## Repository
 
 | Path | Contents |
@@ -82,4 +106,4 @@ Above each row run the two gate tracks on Metal2, and below it a channel of four
 | `benches/` | ngspice benches of the specification |
 | `signoff/` | Sign-off configuration, the locked limits, and `pending` |
 | `tests/` | pytest tests |
-| `doc/` | The design review |
+| `doc/` | The design review and studies |
