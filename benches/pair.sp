@@ -28,8 +28,8 @@ Itail_l s_l 0 20u
 Xl da_l db_l ga_l gb_l s_l 0 diffpair_n_l
 
 .control
-* Sweep the differential input across zero in 2 uV steps
-dc vdiff -2m 2m 2u
+* Sweep the differential input over +/-60 mV in 10 uV steps
+dc vdiff -60m 60m 10u
 
 * Find where the drain currents are equal, one figure a size
 let error_s = i(vda_s) - i(vdb_s)
@@ -38,11 +38,21 @@ let error_l = i(vda_l) - i(vdb_l)
 meas dc crossing_s when error_s=0
 meas dc crossing_m when error_m=0
 meas dc crossing_l when error_l=0
+
+* Systematic offset, absolute, in uV
 let offset_s = abs(crossing_s) * 1e6
 let offset_m = abs(crossing_m) * 1e6
 let offset_l = abs(crossing_l) * 1e6
 echo offset_uv = $&offset_s
 echo offset_uv = $&offset_m
 echo offset_uv = $&offset_l
+
+* Offset with its sign, in mV, for the mismatch samples
+let signed_s = crossing_s * 1e3
+let signed_m = crossing_m * 1e3
+let signed_l = crossing_l * 1e3
+echo offset_s_mv = $&signed_s
+echo offset_m_mv = $&signed_m
+echo offset_l_mv = $&signed_l
 .endc
 .end

@@ -76,8 +76,7 @@ Each bench holds its pairs' drains at vdd / 2, sets the gate common mode at vdd 
 
 | Bench | Rows | What it measures |
 |---|---|---|
-| `pair` | pair_offset | The differential input at which the two drain currents are equal, absolute, once a size |
-| `pair_mismatch` | pair_mismatch_s, _m, _l | The same input with mismatch, signed, once a size |
+| `pair` | pair_offset, pair_mismatch_s, _m, _l | The differential input at which the two drain currents are equal, once a size, absolute in uV and signed in mV |
 | `pair_gm` | pair_gm_slope | The slope gm of `diffpair_n_s` over the swing |
 
 ### Results
