@@ -8,7 +8,7 @@ from grismo.layout.ring import p_ring
 
 PORTS = ("da", "db", "ga", "gb", "s", "b")
 
-# Space between the Activ of neighbouring fingers, in nm
+# Space between the Activ of neighbouring fingers, in nm (Act.b asks 210)
 FINGER_SPACE = 320
 
 

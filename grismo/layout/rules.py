@@ -4,7 +4,6 @@
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
-NSD = (7, 0)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
@@ -13,13 +12,10 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
 METAL2_TEXT = (10, 25)
-VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
 METAL3_TEXT = (30, 25)
-NWELL = (31, 0)
 THICK_GATE_OX = (44, 0)
-BOUNDARY = (189, 0)
 
 METALS = {"Metal1": (METAL1, METAL1_PIN, METAL1_TEXT),
           "Metal2": (METAL2, METAL2_PIN, METAL2_TEXT),
@@ -27,20 +23,13 @@ METALS = {"Metal1": (METAL1, METAL1_PIN, METAL1_TEXT),
 
 # Rules in nm, from the kit's design rule manual
 GRID = 5
-ACTIV_SPACE = 210             # Act.b
 CONT_SIZE = 160               # Cnt.a
 CONT_SPACE = 180              # Cnt.b
 CONT_IN_ACTIV = 70            # Cnt.c
-CONT_IN_POLY = 70             # Cnt.d
-CONT_POLY_TO_ACTIV = 140      # Cnt.e
-METAL1_WIDTH = 160            # M1.a
 METAL1_SPACE = 180            # M1.b
 METAL1_END_OVER_CONT = 50     # M1.c1
 VIA1_SIZE = 190               # V1.a
-VIA1_SPACE = 220              # V1.b
 METAL_END_OVER_VIA = 50       # V1.c1 and Mx.c1
-METAL2_WIDTH = 200            # M2.a
-METAL2_SPACE = 210            # M2.b
 PSD_OVER_ACTIV = 30           # pSD.c1
 THICK_OX_OVER_ACTIV = 270     # TGO.a
 THICK_OX_OVER_POLY = 340      # TGO.c
@@ -51,5 +40,5 @@ TRACK_SPACE = 300
 PAD = VIA1_SIZE + 2 * METAL_END_OVER_VIA     # Metal pad around one via
 RING_WIDTH = 600              # Activ and Metal1 of a guard ring
 RING_CONT_PITCH = 400
-GATE_CONT_TO_ACTIV = 300      # twice Cnt.e, for margin
+GATE_CONT_TO_ACTIV = 300      # Cnt.e asks 140
 POLY_OVER_GATE_CONT = 100
