@@ -81,7 +81,7 @@ Each bench holds its pairs' drains at vdd / 2, sets the gate common mode at vdd 
 
 ### Results
 
-These figures come from `signoff run signoff/primitives.toml` at commit 95d9854, on the netlists that Magic extracted with wiring resistance. The systematic offset is the locked row pair_offset, at most 100 uV at every corner. The random offset is a characterisation row with no limit, from 40 mismatch samples with fixed seeds at tt.
+These figures come from `signoff run signoff/primitives.toml` at commit 99c4809, on the netlists that Magic extracted with wiring resistance. The systematic offset is the locked row pair_offset, at most 100 uV at every corner. The random offset is a characterisation row with no limit, from 40 mismatch samples with fixed seeds at tt.
 
 | Cell | Systematic offset, worst | Corner | Random offset, mean | Random offset, 3 sigma | 3 sigma from Pelgrom's law |
 |---|---|---|---|---|---|
