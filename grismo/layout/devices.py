@@ -27,8 +27,11 @@ def um(nm):
 
 
 def device_key(pcell, params):
-    """Return the cache name of one device: PCell name and a hash of its parameters."""
-    text = json.dumps([pcell, sorted(params.items())])
+    """Return the cache name of one device: PCell name and a hash of its parameters.
+
+    The hash also takes in the export script, so that a change to it exports every device again.
+    """
+    text = json.dumps([pcell, sorted(params.items()), EXPORT_SCRIPT.read_text()])
     return f"{pcell}_{hashlib.sha1(text.encode()).hexdigest()[:10]}"
 
 
