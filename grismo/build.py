@@ -6,6 +6,7 @@ import time
 from pathlib import Path
 
 from grismo import lef, netlist
+from grismo.layout import devices
 from grismo.cells import catalogue
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,13 +25,17 @@ def build(names=None, root=ROOT, commit=False):
     for folder in ("build/gds", "build/lef", "build/cells", "cells", "lef"):
         (root / folder).mkdir(parents=True, exist_ok=True)
 
+    # Export every device that the cells need in one KLayout run
+    requests = [request for name in names for request in cells[name].requests(cells[name].params)]
+    devices.export(requests)
+
     for name in names:
         start = time.time()
-        generator, params, ports, directions = cells[name]
-        cell = generator(params)
+        entry = cells[name]
+        cell = entry.generator(entry.params)
         cell.write_gds(root / "build" / "gds" / f"{name}.gds")
-        spice = netlist.subcircuit(cell, ports)
-        abstract = lef.abstract(cell, ports, directions)
+        spice = netlist.subcircuit(cell, entry.ports)
+        abstract = lef.abstract(cell, entry.ports, entry.directions)
 
         # Write the built views, and the committed copies that [[rebuilt]] compares
         views = [("build/cells", spice, "spice"), ("build/lef", abstract, "lef")]

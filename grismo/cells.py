@@ -1,22 +1,58 @@
 """Cell catalogue"""
 
-from grismo.layout.pair import PORTS as PAIR_PORTS, diffpair
-from grismo.params import DiffPair, Mos
+from dataclasses import dataclass
 
+from grismo.layout import array, mirror, pair
+from grismo.params import DiffPair, Mirror, Mos, MosArray
+
+# Unit devices
 PAIR_DEVICE = Mos("sg13_hv_nmos", w=2.0, l=0.5)
+MIRROR_DEVICE = Mos("sg13_hv_nmos", w=6.0, l=2.0)
+ARRAY_DEVICE = Mos("sg13_hv_pmos", w=4.0, l=1.0)
 
 # Port directions for the LEF
 PAIR_DIRECTIONS = {"da": "inout", "db": "inout", "ga": "input", "gb": "input", "s": "inout", "b": "ground"}
+MIRROR_DIRECTIONS = {"in": "input", "out": "output", "s": "inout", "b": "ground"}
+
+
+@dataclass(frozen=True)
+class Entry:
+    """One catalogue cell: its generator, the kit devices it needs, its parameters and ports."""
+
+    generator: object
+    requests: object
+    params: object
+    ports: tuple
+    directions: dict
+
+
+def array_directions(params):
+    directions = {"g": "input", "s": "inout", "b": "power"}
+    directions.update({name: "inout" for name in array.ports(params) if name.startswith("d")})
+    return directions
 
 
 def catalogue():
-    """Return every cell of the release as {name: (generator, parameters, ports, directions)}."""
+    """Return every cell of the release as {name: Entry}."""
+    cells = {}
     pairs = {
         "diffpair_n_s": ("ABBA",),
         "diffpair_n_m": ("ABBA", "BAAB"),
         "diffpair_n_l": ("ABBAABBA", "BAABBAAB"),
     }
-    cells = {}
     for name, rows in pairs.items():
-        cells[name] = (diffpair, DiffPair(name, PAIR_DEVICE, rows), PAIR_PORTS, PAIR_DIRECTIONS)
+        params = DiffPair(name, PAIR_DEVICE, rows)
+        cells[name] = Entry(pair.diffpair, pair.requests, params, pair.PORTS, PAIR_DIRECTIONS)
+
+    # Mirrors: reference units and ratio
+    mirrors = {"mirror_n_s": (2, 1), "mirror_n_m": (2, 2), "mirror_n_l": (2, 4)}
+    for name, (reference, ratio) in mirrors.items():
+        params = Mirror(name, MIRROR_DEVICE, reference_units=reference, ratio=ratio)
+        cells[name] = Entry(mirror.mirror, mirror.requests, params, mirror.PORTS, MIRROR_DIRECTIONS)
+
+    # Arrays: rows, columns and groups
+    arrays = {"mosarray_p_s": (2, 4, 2), "mosarray_p_m": (4, 4, 4), "mosarray_p_l": (4, 8, 4)}
+    for name, (rows, columns, groups) in arrays.items():
+        params = MosArray(name, ARRAY_DEVICE, rows=rows, columns=columns, groups=groups)
+        cells[name] = Entry(array.mosarray, array.requests, params, array.ports(params), array_directions(params))
     return cells

@@ -35,8 +35,8 @@ def abstract(cell, ports, directions):
         shapes = [port for port in cell.ports if port.name == name]
         if not shapes:
             raise ValueError(f"lef: {cell.name} has no labelled port {name}")
-        use = "GROUND" if directions[name] == "ground" else "SIGNAL"
-        direction = "INOUT" if directions[name] in ("inout", "ground") else directions[name].upper()
+        use = {"ground": "GROUND", "power": "POWER"}.get(directions[name], "SIGNAL")
+        direction = "INOUT" if directions[name] in ("inout", "ground", "power") else directions[name].upper()
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
         for port in shapes:
             lines.append(f"      LAYER {port.metal} ;")

@@ -1,6 +1,6 @@
 """Parameter objects"""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 GRID_NM = 5
 
@@ -90,3 +90,124 @@ class DiffPair:
     def fingers(self):
         """Active fingers a group."""
         return sum(row.count("A") for row in self.rows)
+
+
+def check_name(name):
+    """Reject a cell name that GDS, SPICE and LEF can't all carry."""
+    if not name or not name.replace("_", "").isalnum():
+        raise ValueError(f"name: {name!r} is not a cell name")
+
+
+def mirror_row(reference, output):
+    """Return one row of R and O units, symmetric about its middle, so that both groups share a centroid."""
+    if reference % 2 and output % 2:
+        raise ValueError(f"reference_units: {reference} reference and {output} output units are both odd "
+                         "and can't share a centroid in one row")
+    half = (reference + output) // 2
+    per_half = reference // 2
+    places = {int((index + 0.5) * half / per_half) for index in range(per_half)} if per_half else set()
+    left = "".join("R" if column in places else "O" for column in range(half))
+    middle = ""
+    if (reference + output) % 2:
+        middle = "R" if reference % 2 else "O"
+    return left + middle + left[::-1]
+
+
+@dataclass(frozen=True)
+class Mirror:
+    """Interdigitated current mirror: reference and output units in one row on one centroid."""
+
+    name: str
+    device: Mos
+    reference_units: int
+    ratio: float
+    dummies: int = 1
+    ring_space: float = 1.0
+
+    def __post_init__(self):
+        check_name(self.name)
+        if not isinstance(self.reference_units, int) or isinstance(self.reference_units, bool) \
+                or self.reference_units < 1:
+            raise ValueError(f"reference_units: {self.reference_units!r} is not a positive whole number")
+        if not isinstance(self.ratio, (int, float)) or isinstance(self.ratio, bool):
+            raise ValueError(f"ratio: {self.ratio!r} is not a number")
+        output = self.ratio * self.reference_units
+        if self.ratio <= 0 or abs(output - round(output)) > 1e-9:
+            raise ValueError(f"ratio: 1 : {self.ratio} needs {output:g} output units beside "
+                             f"{self.reference_units} reference units; the units can't realise it")
+        if self.dummies < 1:
+            raise ValueError(f"dummies: {self.dummies} leaves a row end without a dummy unit")
+        mirror_row(self.reference_units, self.output_units)
+        to_grid(self.ring_space, "ring_space")
+
+    @property
+    def output_units(self):
+        return round(self.ratio * self.reference_units)
+
+    @property
+    def row(self):
+        """The unit pattern, R for reference and O for output, without dummies."""
+        return mirror_row(self.reference_units, self.output_units)
+
+
+GROUP_LETTERS = "ABCDEFGH"
+
+
+def array_pattern(rows, columns, groups):
+    """Return rows of group letters in which every group has the array's centre as its centroid.
+
+    Each unit and its point reflection through the centre go to the same group. The first half of
+    the units is dealt out in turn, with odd rows shifted by half the group count to spread the groups.
+    """
+    units = rows * columns
+    half = units // 2
+    for shift in (groups // 2, 0):
+        letters = [" "] * units
+        for index in range(half):
+            row = index // columns
+            group = (index + (row % 2) * shift) % groups
+            letters[index] = letters[units - 1 - index] = GROUP_LETTERS[group]
+        if units % 2:
+            letters[half] = GROUP_LETTERS[0]
+        counts = {letter: letters.count(letter) for letter in GROUP_LETTERS[:groups]}
+        if len(set(counts.values())) == 1:
+            return tuple("".join(letters[row * columns:(row + 1) * columns]) for row in range(rows))
+    raise ValueError(f"groups: no pattern gives {groups} groups equal shares of {rows} x {columns} units")
+
+
+@dataclass(frozen=True)
+class MosArray:
+    """Array of matched MOS units in groups on one centroid, with common gate and source."""
+
+    name: str
+    device: Mos
+    rows: int
+    columns: int
+    groups: int
+    ring_space: float = 1.0
+
+    def __post_init__(self):
+        check_name(self.name)
+        for key in ("rows", "columns", "groups"):
+            value = getattr(self, key)
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                raise ValueError(f"{key}: {value!r} is not a positive whole number")
+        if self.groups > len(GROUP_LETTERS):
+            raise ValueError(f"groups: {self.groups} is more than the {len(GROUP_LETTERS)} groups a cell can name")
+        units = self.rows * self.columns
+        if units % self.groups:
+            raise ValueError(f"groups: {self.groups} groups can't share {units} units equally")
+        share = units // self.groups
+        if self.groups > 1 and share % 2:
+            raise ValueError(f"groups: {self.groups} groups of {share} units can't share a centroid; "
+                             "each group needs an even number of units")
+        to_grid(self.ring_space, "ring_space")
+
+    @property
+    def letters(self):
+        return GROUP_LETTERS[:self.groups]
+
+    @property
+    def pattern(self):
+        """Rows of group letters, without the dummy ring."""
+        return array_pattern(self.rows, self.columns, self.groups)

@@ -4,7 +4,7 @@ import pytest
 
 from grismo.cell import new_cell
 from grismo.layout import devices, rules
-from grismo.params import DiffPair, Mos
+from grismo.params import DiffPair, Mirror, Mos, MosArray, centroid
 
 DEVICE = Mos("sg13_hv_nmos", w=2.0, l=0.5)
 
@@ -119,3 +119,85 @@ def test_unknown_kit_is_named_for_cached_device(tmp_path):
 
     with pytest.raises(RuntimeError, match="nokit"):
         devices.export([(pcell, params)], cache=tmp_path, kit="nokit")
+
+
+# Mirror ratios
+
+MIRROR_DEVICE = Mos("sg13_hv_nmos", w=6.0, l=2.0)
+
+
+@pytest.mark.parametrize("reference, ratio", [(1, 1.5), (2, 1.25), (2, 0), (2, -1)])
+def test_unrealisable_ratio_names_ratio(reference, ratio):
+    with pytest.raises(ValueError, match=r"^ratio: .*can't realise"):
+        Mirror("mirror_check", MIRROR_DEVICE, reference_units=reference, ratio=ratio)
+
+
+def test_realisable_fractional_ratio_is_accepted():
+    mirror = Mirror("mirror_check", MIRROR_DEVICE, reference_units=2, ratio=1.5)
+    assert (mirror.output_units, mirror.row) == (3, "ORORO")
+
+
+def test_odd_reference_and_output_names_reference_units():
+    with pytest.raises(ValueError, match=r"^reference_units: .*centroid"):
+        Mirror("mirror_check", MIRROR_DEVICE, reference_units=1, ratio=1)
+
+
+def test_odd_reference_with_even_output_is_accepted():
+    mirror = Mirror("mirror_check", MIRROR_DEVICE, reference_units=1, ratio=2)
+    assert mirror.row == "ORO"
+    assert centroid((mirror.row,), "R") == centroid((mirror.row,), "O")
+
+
+@pytest.mark.parametrize("reference", [0, 2.0, "2", None])
+def test_garbled_reference_units_is_rejected(reference):
+    with pytest.raises(ValueError, match=r"^reference_units: "):
+        Mirror("mirror_check", MIRROR_DEVICE, reference_units=reference, ratio=1)
+
+
+@pytest.mark.parametrize("ratio", ["2", None, True])
+def test_garbled_ratio_is_rejected(ratio):
+    with pytest.raises(ValueError, match=r"^ratio: "):
+        Mirror("mirror_check", MIRROR_DEVICE, reference_units=2, ratio=ratio)
+
+
+# Array groups
+
+ARRAY_DEVICE = Mos("sg13_hv_pmos", w=4.0, l=1.0)
+
+
+def test_unequal_group_shares_names_groups():
+    with pytest.raises(ValueError, match=r"^groups: 3 groups can't share 8 units equally"):
+        MosArray("array_check", ARRAY_DEVICE, rows=2, columns=4, groups=3)
+
+
+def test_single_unit_groups_name_groups():
+    with pytest.raises(ValueError, match=r"^groups: .*can't share a centroid"):
+        MosArray("array_check", ARRAY_DEVICE, rows=2, columns=4, groups=8)
+
+
+@pytest.mark.parametrize("rows, columns, groups", [(2, 4, 4), (4, 3, 2), (3, 4, 2), (3, 3, 1)])
+def test_groups_of_even_shares_share_the_centroid(rows, columns, groups):
+    array = MosArray("array_check", ARRAY_DEVICE, rows=rows, columns=columns, groups=groups)
+    pattern = array.pattern
+    print(f"params: {rows} x {columns}, {groups} groups: {' / '.join(pattern)}")
+    centres = {centroid(pattern, letter) for letter in array.letters}
+    shares = {"".join(pattern).count(letter) for letter in array.letters}
+    assert len(centres) == 1 and len(shares) == 1
+
+
+def test_pmos_under_minimum_length_names_l():
+    with pytest.raises(ValueError, match=r"^l: .*minimum of 0.4 um"):
+        MosArray("array_check", Mos("sg13_hv_pmos", w=4.0, l=0.395), rows=2, columns=4, groups=2)
+
+
+def test_pmos_at_minimum_length_is_accepted():
+    array = MosArray("array_check", Mos("sg13_hv_pmos", w=4.0, l=0.4), rows=2, columns=4, groups=2)
+    assert array.device.l_nm == 400
+
+
+@pytest.mark.parametrize("key, value", [("rows", 0), ("columns", "4"), ("groups", None)])
+def test_garbled_array_size_is_rejected(key, value):
+    sizes = {"rows": 2, "columns": 4, "groups": 2}
+    sizes[key] = value
+    with pytest.raises(ValueError, match=rf"^{key}: "):
+        MosArray("array_check", ARRAY_DEVICE, **sizes)

@@ -97,3 +97,11 @@ def load(library, key, path):
         raise RuntimeError(f"devices: {path} does not hold one cell named {key}")
     library.add(cells[0])
     return cells[0]
+
+
+def mos_cell(library, mos):
+    """Return the one-finger device cell of a MOS in a gdstk library, exporting it if it is not cached."""
+    pcell, params = mos_request(mos)
+    key = device_key(pcell, params)
+    paths = export([(pcell, params)])
+    return load(library, key, paths[key])

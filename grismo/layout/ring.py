@@ -1,6 +1,7 @@
 """Guard rings"""
 
 from grismo.layout import rules
+from grismo.layout.rows import snap, via1
 
 
 def contacts_along(cell, start, stop, fixed, vertical):
@@ -18,13 +19,21 @@ def contacts_along(cell, start, stop, fixed, vertical):
             cell.rect(rules.CONT, (low, fixed - size // 2, low + size, fixed + size // 2))
 
 
-def p_ring(cell, inner, net="b", label=True):
-    """Draw a p+ substrate ring (Activ, pSD, Cont, Metal1) whose inner edge is the box inner.
+def contact_lines(width):
+    """Return the offsets of the contact lines across a ring side of the given width, from its inner edge."""
+    usable = width - 2 * rules.CONT_IN_ACTIV - rules.CONT_SIZE
+    count = usable // rules.RING_CONT_PITCH + 1
+    span = (count - 1) * rules.RING_CONT_PITCH
+    first = (width - span) // 2
+    return [first - first % rules.GRID + index * rules.RING_CONT_PITCH for index in range(count)]
 
-    Returns the outer box. The Metal1 of the ring is labelled as port net.
+
+def ring(cell, inner, width, net="b", label=True):
+    """Draw the Activ, Metal1 and contacts of a ring whose inner edge is the box inner.
+
+    Returns the outer box. The Metal1 of the ring's bottom side is labelled as port net.
     """
     x0, y0, x1, y1 = inner
-    width = rules.RING_WIDTH
     outer = (x0 - width, y0 - width, x1 + width, y1 + width)
     sides = [
         (outer[0], outer[1], outer[2], y0),   # bottom
@@ -43,7 +52,21 @@ def p_ring(cell, inner, net="b", label=True):
     else:
         cell.rect(rules.METAL1, sides[0])
 
+    # Contacts, corners on the horizontal sides only
+    for offset in contact_lines(width):
+        contacts_along(cell, outer[0] + rules.CONT_IN_ACTIV, outer[2] - rules.CONT_IN_ACTIV, y0 - offset, False)
+        contacts_along(cell, outer[0] + rules.CONT_IN_ACTIV, outer[2] - rules.CONT_IN_ACTIV, y1 + offset, False)
+        contacts_along(cell, y0 + rules.CONT_SPACE, y1 - rules.CONT_SPACE, x0 - offset, True)
+        contacts_along(cell, y0 + rules.CONT_SPACE, y1 - rules.CONT_SPACE, x1 + offset, True)
+    return outer
+
+
+def p_ring(cell, inner, net="b", label=True):
+    """Draw a p+ substrate ring (Activ, pSD, Cont, Metal1) whose inner edge is the box inner."""
+    outer = ring(cell, inner, rules.RING_WIDTH, net, label)
+
     # Implant over the whole ring
+    x0, y0, x1, y1 = inner
     grow = rules.PSD_OVER_ACTIV
     hole = (x0 + grow, y0 + grow, x1 - grow, y1 - grow)
     for box in [
@@ -53,13 +76,37 @@ def p_ring(cell, inner, net="b", label=True):
         (hole[2], hole[1], outer[2] + grow, hole[3]),
     ]:
         cell.rect(rules.PSD, box)
+    return outer
 
-    # Contacts, corners on the horizontal sides only
-    middle = width // 2
-    contacts_along(cell, outer[0] + rules.CONT_IN_ACTIV, outer[2] - rules.CONT_IN_ACTIV, y0 - middle, False)
-    contacts_along(cell, outer[0] + rules.CONT_IN_ACTIV, outer[2] - rules.CONT_IN_ACTIV, y1 + middle, False)
-    inner_start = y0 + rules.CONT_SPACE
-    inner_stop = y1 - rules.CONT_SPACE
-    contacts_along(cell, inner_start, inner_stop, x0 - middle, True)
-    contacts_along(cell, inner_start, inner_stop, x1 + middle, True)
+
+def n_ring(cell, inner, net="b", label=True):
+    """Draw an n-well ring (NWell, Activ, Cont, Metal1) whose inner edge is the box inner.
+
+    The NWell covers the ring and everything inside it, so that the ring ties one well.
+    """
+    outer = ring(cell, inner, rules.NTAP_WIDTH, net, label)
+    grow = rules.NWELL_OVER_TIE
+    cell.rect(rules.NWELL, (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow))
+    return outer
+
+
+def guard_ring(cell, model, space_um, bulk_tracks):
+    """Draw the guard ring that suits the model around the cell, and tie the bulk tracks to it.
+
+    A p+ substrate ring goes round NMOS devices and an n-well ring round PMOS devices, space_um
+    outside the cell drawn so far. Each bulk track is carried out to both ring sides on Metal2.
+    """
+    x0, y0, x1, y1 = cell.bbox()
+    space = round(space_um * 1000)
+    inner = (-snap(space - x0), -snap(space - y0), snap(x1 + space), snap(y1 + space))
+    if model.endswith("pmos"):
+        draw, width = n_ring, rules.NTAP_WIDTH
+    else:
+        draw, width = p_ring, rules.RING_WIDTH
+    outer = draw(cell, inner, net="b")
+    for box in bulk_tracks:
+        centre = (box[1] + box[3]) // 2
+        cell.rect(rules.METAL2, (inner[0] - width, box[1], inner[2] + width, box[3]))
+        via1(cell, inner[0] - width // 2, centre)
+        via1(cell, inner[2] + width // 2, centre)
     return outer

@@ -1,0 +1,70 @@
+"""MOS array"""
+
+import itertools
+
+import pytest
+
+from grismo.cells import catalogue
+from grismo.layout.array import drain_name
+from grismo.params import centroid
+from nets import device_lines, differences, gds_labels, generate, measure_nets
+
+CELLS = [name for name in catalogue() if name.startswith("mosarray")]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Generate each array once, with its GDS in a temporary folder."""
+    return generate(CELLS, tmp_path_factory.mktemp("gds"), catalogue())
+
+
+# Schematic
+
+@pytest.mark.parametrize("name", CELLS)
+def test_device_count(built, name):
+    cell, params, ports, _ = built[name]
+    lines = device_lines(cell, ports)
+    expected = (params.rows + 2) * (params.columns + 2)
+    print(f"array: {name} has {len(lines)} devices, {expected} expected")
+    assert len(lines) == expected
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_units_of_each_group(built, name):
+    cell, params, ports, _ = built[name]
+    lines = device_lines(cell, ports)
+    share = params.rows * params.columns // params.groups
+    for letter in params.letters:
+        assert lines.count((drain_name(letter), "g", "s", "b")) == share
+    dummies = (params.rows + 2) * (params.columns + 2) - params.rows * params.columns
+    assert lines.count(("b", "b", "b", "b")) == dummies
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_groups_share_a_centroid(built, name):
+    _, params, _, _ = built[name]
+    centres = {letter: centroid(params.pattern, letter) for letter in params.letters}
+    print(f"array: {name} centroids {centres}")
+    assert len(set(centres.values())) == 1
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_ports_labelled(built, name):
+    cell, _, ports, path = built[name]
+    labels = gds_labels(path)
+    for port in ports:
+        assert port in {entry.name for entry in cell.ports}, f"{name}: no port {port}"
+        assert labels.count(port) >= 1, f"{name}: no label {port} in the GDS"
+
+
+# Wiring symmetry
+
+@pytest.mark.parametrize("name", CELLS)
+def test_drain_wiring_symmetry(built, name):
+    _, params, _, path = built[name]
+    drains = [drain_name(letter) for letter in params.letters]
+    wiring = measure_nets(path, drains)
+    for net in drains:
+        print(f"array: {name} {net}: {wiring[net]}")
+    for first, second in itertools.combinations(drains, 2):
+        assert differences(wiring, first, second) == []
