@@ -35,10 +35,12 @@ test: setup
 signoff: views
 	$(SIGNOFF) run signoff/primitives.toml
 
-# Typical-corner pair bench on the schematics
+# Typical-corner benches of the specification on the schematics
 summary: views
-	@echo "summary: pair bench at tt on the schematics"
-	$(SIGNOFF) sim signoff/primitives.toml pair --corner tt --schematic | grep -E "offset_uv|rror"
+	@for bench in pair mirror array; do \
+		echo "summary: $$bench bench at tt on the schematics"; \
+		$(SIGNOFF) sim signoff/primitives.toml $$bench --corner tt --schematic | grep -E "^row [a-z_]+,|rror" || exit 1; \
+	done
 
 clean:
 	rm -rf build
