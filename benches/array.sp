@@ -61,5 +61,14 @@ let signed_l = (b_l / mean_l - 1) * 100
 echo spread_s_pct = $&signed_s
 echo spread_m_pct = $&signed_m
 echo spread_l_pct = $&signed_l
+
+* Source-gate voltage of the units at 20 uA
+let vsg = v(vdd) - v(ga_s)
+echo vsg_v = $&vsg
+
+* gm / ID of a unit at 20 uA, from a 2 % step of the reference current
+dc iref_s 79.2u 80.8u 1.6u
+let gm_id = 0.02 / (v(ga_s)[0] - v(ga_s)[1])
+echo gm_id = $&gm_id
 .endc
 .end

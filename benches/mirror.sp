@@ -38,5 +38,17 @@ echo error_pct = $&absolute_l
 echo error_s_pct = $&error_s
 echo error_m_pct = $&error_m
 echo error_l_pct = $&error_l
+
+* Gate voltage of the small mirror at 5 and at 80 uA a unit
+dc iin_s 10u 160u 150u
+let low = v(in_s)[0]
+let high = v(in_s)[1]
+echo vgs_low_v = $&low
+echo vgs_high_v = $&high
+
+* gm / ID of a unit at 20 uA, from a 2 % step of the reference current
+dc iin_s 39.6u 40.4u 0.8u
+let gm_id = 0.02 / (v(in_s)[1] - v(in_s)[0])
+echo gm_id = $&gm_id
 .endc
 .end

@@ -2,7 +2,7 @@
 
 Grismo is a Python library of matched analog layout cells for the 3.3 V thick-oxide devices of the IHP SG13G2 kit (sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rppd). Several chips share one set of cells, so every cell is generated from a parameter object, and its GDS, SPICE schematic and LEF abstract are all written from that one object. The library exists for one block, the fully balanced differential difference gain amplifier (DDGA) of the paper "Differential Difference Gain Amplifier (DDGA) and Its Applications", which is built from these cells in a later release.
 
-Release 0.1 is the set of primitives. This version holds its first cell, the common-centroid differential pair, at three sizes.
+Release 0.1 is the set of primitives. This version holds three of them, each at three sizes: the common-centroid differential pair, the interdigitated current mirror and the matched MOS array.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ You need this machine's tools on PATH (KLayout, ngspice, Magic, netgen and `sign
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages, builds every view of every cell under `build/`, and prints the typical-corner pair bench on the schematics |
+| `make` | Installs the Python packages, builds every view of every cell under `build/`, and prints the typical-corner benches on the schematics |
 | `make test` | Installs the Python packages and runs the unit tests with pytest |
 
 `make` installs gdstk, scipy and pytest from PyPI with pip. Every package that the plan names is served by the registry, so no substitute is used.
@@ -45,7 +45,32 @@ pair.write_gds("my_pair.gds")
 spice = netlist.subcircuit(pair, PORTS)
 ```
 
-Lengths are in um and must lie on the 5 nm grid. Each string of `rows` is one row of fingers, A and B, and the two groups must have one centroid. A parameter object refuses an off-grid length, a width or length under the model's minimum (sg13_hv_nmos 0.3 um by 0.45 um, sg13_hv_pmos 0.3 um by 0.4 um), an unknown model, a row with unequal A and B counts, and a pattern whose A and B centroids differ. The error names the parameter.
+Lengths are in um and must lie on the 5 nm grid. Each string of `rows` is one row of fingers, A and B, and the two groups must have one centroid. The mirror and the array work the same way:
+
+```python
+from grismo.layout.array import mosarray, ports
+from grismo.layout.mirror import mirror
+from grismo.params import Mirror, Mos, MosArray
+
+bias = mirror(Mirror("my_mirror", Mos("sg13_hv_nmos", w=6.0, l=2.0), reference_units=2, ratio=3))
+array_params = MosArray("my_array", Mos("sg13_hv_pmos", w=4.0, l=1.0), rows=4, columns=4, groups=2)
+array = mosarray(array_params)
+spice = netlist.subcircuit(array, ports(array_params))
+```
+
+A `Mirror` places its reference and output units in one row, symmetric about the middle, so that both groups have one centroid. A `MosArray` deals its units to the groups so that each unit and its reflection through the centre belong to the same group. You read the pattern that was chosen from `params.row` or `params.pattern`.
+
+A parameter object refuses each of these with an error that names the parameter:
+
+| Input | Parameter named |
+|---|---|
+| A length off the 5 nm grid | `w`, `l` or `ring_space` |
+| A width or length under the model's minimum (sg13_hv_nmos 0.3 um by 0.45 um, sg13_hv_pmos 0.3 um by 0.4 um) | `w` or `l` |
+| An unknown device model | `model` |
+| A pair row with unequal A and B counts, or A and B on different centroids | `rows` |
+| A mirror ratio that needs a fractional number of output units, or a ratio of zero or less | `ratio` |
+| An odd number of reference units with an odd number of output units, which can't share a centroid in one row | `reference_units` |
+| Array groups that can't share the units equally, or groups of an odd number of units | `groups` |
 
 The kit's MOS devices come from its PCells in KLayout. The first build collects every distinct device that the requested cells need, exports them all in one KLayout process into `build/devices/`, named by a hash of their parameters, and later builds reuse them.
 
@@ -70,26 +95,92 @@ The kit's MOS devices come from its PCells in KLayout. The first build collects 
 
 Above each row run the two gate tracks on Metal2, and below it a channel of four Metal2 tracks (`s`, `da`, `db`, `b`). Every drain and source strip crosses the whole channel and every gate line reaches the top track, so A and B have the same wiring length and the same number of vias. In a cell of two rows, the tracks of the rows are joined by Metal1 lines beside the array, A on the left and B on the right at the same distance.
 
-### Benches
+### Current mirror
 
-Each bench holds its pairs' drains at vdd / 2, sets the gate common mode at vdd / 2 and draws a 20 uA tail from an ideal source in the bench.
+`mirror_n_s`, `mirror_n_m` and `mirror_n_l` are NMOS current mirrors of sg13_hv_nmos units, 6 um wide and 2 um long, one device a unit. The reference (R) and output (O) units share one row, placed symmetrically about its middle so that both groups have one centroid, with a dummy unit at each end and a p+ guard ring at 1 um. The reference units are diode-connected inside the cell, so the port `in` is both their drains and every gate.
 
-| Bench | Rows | What it measures |
+The unit is meant for 5 to 80 uA. Its gate voltage and its gm / ID at 20 uA are characterisation rows of the `mirror` bench, given under Results. The 2 um length keeps the output resistance high and the gm / ID low, which sets the random error.
+
+| Cell | Ratio | Units (reference + output) | Row | Size (um) |
+|---|---|---|---|---|
+| `mirror_n_s` | 1 : 1 | 2 + 2 | ORRO | 22.24 x 13.27 |
+| `mirror_n_m` | 1 : 2 | 2 + 4 | OROORO | 28.24 x 13.27 |
+| `mirror_n_l` | 1 : 4 | 2 + 8 | OOROOOOROO | 40.24 x 13.27 |
+
+| Port | Layer | Function |
 |---|---|---|
-| `pair` | pair_offset, pair_mismatch_s, _m, _l | The differential input at which the two drain currents are equal, once a size, absolute in uV and signed in mV |
-| `pair_gm` | pair_gm_slope | The slope gm of `diffpair_n_s` over the swing |
+| `in` | Metal2 | Reference current input, the reference drains and all gates |
+| `out` | Metal2 | Output drains |
+| `s` | Metal2 | Common source |
+| `b` | Metal1 | Bulk, the guard ring |
 
-### Results
+### MOS array
 
-These figures come from `signoff run signoff/primitives.toml` at commit 99c4809, on the netlists that Magic extracted with wiring resistance. The systematic offset is the locked row pair_offset, at most 100 uV at every corner. The random offset is a characterisation row with no limit, from 40 mismatch samples with fixed seeds at tt.
+`mosarray_p_s`, `mosarray_p_m` and `mosarray_p_l` are arrays of sg13_hv_pmos units, 4 um wide and 1 um long, in one n-well, with a common gate and source and one drain port a group. The groups are dealt out so that every unit and its reflection through the array's centre belong to the same group, which puts all group centroids on the centre. A ring of dummy units surrounds the active units, and an n-well ring, 1 um wide, ties the well.
 
-| Cell | Systematic offset, worst | Corner | Random offset, mean | Random offset, 3 sigma | 3 sigma from Pelgrom's law |
-|---|---|---|---|---|---|
-| `diffpair_n_s` | 2.04 uV | ss_hot | 1.50 mV | 19.5 mV | 21.0 mV |
-| `diffpair_n_m` | 2.05 uV | ss_hot | -0.02 mV | 14.3 mV | 14.8 mV |
-| `diffpair_n_l` | 0.011 uV | ff_cold | -0.37 mV | 8.6 mV | 10.5 mV |
+| Cell | Units | Groups | Pattern (rows) | Size (um) |
+|---|---|---|---|---|
+| `mosarray_p_s` | 2 x 4 | 2 | ABAB / BABA | 19.34 x 33.11 |
+| `mosarray_p_m` | 4 x 4 | 4 | ABCD / CDAB / BADC / DCBA | 20.28 x 55.93 |
+| `mosarray_p_l` | 4 x 8 | 4 | ABCDABCD / CDABCDAB / BADCBADC / DCBADCBA | 28.28 x 55.93 |
 
-The systematic offset comes from the resistance of the wiring alone, because A and B fingers are the same device. The last column assumes the plan's threshold mismatch of 7 mV um for one sg13_hv_nmos device, so that 3 sigma = 3 x sqrt(2) x 7 mV um / sqrt(W L), with W the total width of one side and L = 0.5 um. With 40 samples a 3-sigma figure is known to about 11 %, and the three sizes scale with the inverse square root of the area as they should.
+| Port | Layer | Function |
+|---|---|---|
+| `g` | Metal2 | Common gate |
+| `s` | Metal2 | Common source |
+| `da`, `db`, `dc`, `dd` | Metal2 | Drain of each group (`da` and `db` only in `mosarray_p_s`) |
+| `b` | Metal1 | The n-well, through its ring |
+
+The n-well ring is drawn as Activ without pSD inside the NWell, 240 nm inside the well's edge (rule NW.e). It carries no nBuLay, and is made 1 um wide all the same so that a buried layer added later meets rule NBL.a.
+
+## Benches
+
+Each bench is a plain ngspice deck that instantiates the cells by name. `signoff` runs it at every corner on the extracted netlists, and again with 40 mismatch samples at tt for the random rows.
+
+| Bench | Rows | Set-up | What it measures |
+|---|---|---|---|
+| `pair` | pair_offset, pair_mismatch_s, _m, _l | Drains at vdd / 2, gate common mode at vdd / 2, 20 uA tail from the bench | The differential input at which the two drain currents are equal, once a size, absolute in uV and signed in mV |
+| `pair_gm` | pair_gm_slope | As `pair`, `diffpair_n_s` only | The slope gm over the swing |
+| `mirror` | mirror_error, mirror_mismatch_s, _m, _l, mirror_unit_vgs_low, _high | 20 uA a reference unit into `in`, `out` held at the voltage of `in` through a 0 V meter | The output current against the nominal ratio, once a size, absolute and signed in % |
+| `array` | array_spread, array_mismatch_s, _m, _l, array_unit_vsg | Group A diode-connected at 20 uA a unit, every other drain held at its voltage through a 0 V meter | The largest deviation of a group current from the group mean, once a size, in %; the signed deviation of group B for the samples |
+
+## Results
+
+These figures come from `signoff run signoff/primitives.toml` at commit COMMIT, on the netlists that Magic extracted with wiring resistance. The locked rows hold at every corner, and the worst corner is given. The random rows are a characterisation with no limit, from 40 mismatch samples with fixed seeds at tt, given as mean and 3 sigma about it. With 40 samples a 3-sigma figure is known to about 11 %.
+
+### Locked rows
+
+| Cell | Row | Limit | Worst | Corner |
+|---|---|---|---|---|
+| `diffpair_n_s` | pair_offset | 100 uV | 2.04 uV | ss_hot |
+| `diffpair_n_m` | pair_offset | 100 uV | 2.05 uV | ss_hot |
+| `diffpair_n_l` | pair_offset | 100 uV | 0.011 uV | ff_cold |
+| `mirror_n_s` | mirror_error | 1 % | 0.011 % | ff_cold |
+| `mirror_n_m` | mirror_error | 1 % | 0.0052 % | ff_cold |
+| `mirror_n_l` | mirror_error | 1 % | 0.013 % | ff_cold |
+| `mosarray_p_s` | array_spread | 1 % | 0.0051 % | ff_cold |
+| `mosarray_p_m` | array_spread | 1 % | 0.024 % | ff_cold |
+| `mosarray_p_l` | array_spread | 1 % | 0.031 % | ff_cold |
+
+The systematic figures come from the resistance of the wiring alone, because the groups of a cell are the same device. On the schematics the same benches give below 1e-9 %, which also shows that each bench divides by the right nominal current.
+
+### Random rows
+
+| Cell | Figure | Mean | 3 sigma | 3 sigma from Pelgrom's law |
+|---|---|---|---|---|
+| `diffpair_n_s` | Input offset | 1.50 mV | 19.5 mV | 21.0 mV |
+| `diffpair_n_m` | Input offset | -0.02 mV | 14.3 mV | 14.8 mV |
+| `diffpair_n_l` | Input offset | -0.37 mV | 8.6 mV | 10.5 mV |
+| `mirror_n_s` | Output error | 0.09 % | 3.24 % | 3.23 % |
+| `mirror_n_m` | Output error | 0.00 % | 2.90 % | 2.80 % |
+| `mirror_n_l` | Output error | -0.28 % | 2.52 % | 2.55 % |
+| `mosarray_p_s` | Group B deviation | -0.11 % | 1.03 % | 0.81 % |
+| `mosarray_p_m` | Group B deviation | 0.00 % | 1.20 % | 0.99 % |
+| `mosarray_p_l` | Group B deviation | -0.06 % | 0.83 % | 0.70 % |
+
+The last column uses the plan's threshold mismatch of 7 mV um for one sg13_hv_nmos and 4.5 mV um for one sg13_hv_pmos. For the pair, 3 sigma = 3 x sqrt(2) x 7 mV um / sqrt(W L), with W the total width of one side. For the mirror, sigma = (gm / ID) x 7 mV um / sqrt(W L) x sqrt(1 / NR + 1 / NO), with gm / ID = 5.33 / V of one unit at 20 uA and NR and NO the unit counts. For the array, sigma = (gm / ID) x 4.5 mV um / sqrt(W L) / sqrt(N) x k, with gm / ID = 3.40 / V at 20 uA, N units a group, and k = 0.71 for two groups and 0.87 for four, because group A sets the gate voltage and is part of the mean. The gm / ID values come from an ngspice run of one unit at tt. The mirror agrees within the sampling error. The array reads about 20 % above the estimate, so the PMOS mismatch at this bias is somewhat larger than the plan's 4.5 mV um.
+
+The random mirror error is well above the locked 1 %, which is a systematic limit. A bias current that must be within 1 % at 3 sigma needs about ten times the gate area of these units, or a trim.
 
 The bench `pair_gm` reads the gm of `diffpair_n_s` at a 20 uA tail as the slope di/dvd over -50 to +50 mV. Its largest deviation from the value at balance is 6.06 % at tt, 3.47 % at ss_hot and 9.95 % at ff_cold. The study *Slope and ratio gm of the small pair* compares it with the ratio i / vd.
 
@@ -98,11 +189,11 @@ The bench `pair_gm` reads the gm of `diffpair_n_s` at a 20 uA tail as the slope 
 | Path | Contents |
 |---|---|
 | `grismo/params.py` | Parameter objects |
-| `grismo/layout/` | Device export, guard ring, pair generator, the kit's rule numbers |
+| `grismo/layout/` | Device export, rows of fingers, guard rings, the pair, mirror and array generators, the kit's rule numbers |
 | `grismo/netlist.py`, `grismo/lef.py` | SPICE and LEF writers |
 | `grismo/cells.py` | The catalogue of cells and their parameters |
 | `cells/`, `lef/` | Generated schematics and LEF views, committed |
 | `benches/` | ngspice benches of the specification |
 | `signoff/` | Sign-off configuration, the locked limits, and `pending` |
-| `tests/` | pytest tests |
+| `tests/` | pytest tests and their helpers (`tests/nets.py`) |
 | `doc/` | The design review and studies |
