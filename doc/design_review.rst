@@ -13,9 +13,10 @@ as each finding below says, and no requirement was eased.
 A second review read the plan and the specification. Its four cases were
 found by reading only, and nothing was simulated for them.
 
-Only release 0.1 step 1 is being built at present. It holds the differential
-pair primitive ``diffpair_n_{s,m,l}`` and the flow, and no part of the DDGA
-exists yet. The test or run that covers each finding therefore belongs to a
+Release 0.1 is being built at present. Its first two steps hold the flow and
+the differential pair, current mirror and MOS array primitives
+(``diffpair_n_{s,m,l}``, ``mirror_n_{s,m,l}`` and ``mosarray_p_{s,m,l}``), and
+no part of the DDGA exists yet. The test or run that covers each finding therefore belongs to a
 later step, and each finding stays open in ``signoff/pending`` under the rows
 named in its last column.
 
@@ -279,3 +280,13 @@ Every finding and case above whose test is not built stands in
 nothing fails under it. The rules of the second review's cases enter the
 descriptions of the FCS cell, the CMFB amplifier, the port table and the
 benches when those parts are built.
+
+Found while building the primitives
+-----------------------------------
+
+The plan draws the DDGA's bias inputs as NMOS diodes in one ``mosarray``, but
+its table of primitives gives the array as sg13_hv_pmos only. The array
+generator takes either model and draws a p+ ring round NMOS units and an
+n-well ring round PMOS units. Only the PMOS arrays are built and signed off in
+release 0.1, so an NMOS array for the bias bank stays to be built and signed
+off with the DDGA, under ``grismo:step:ddga_layout``.
