@@ -146,7 +146,7 @@ Each bench is a plain ngspice deck that instantiates the cells by name. `signoff
 
 ## Results
 
-These figures come from `signoff run signoff/primitives.toml` at commit COMMIT, on the netlists that Magic extracted with wiring resistance. The locked rows hold at every corner, and the worst corner is given. The random rows are a characterisation with no limit, from 40 mismatch samples with fixed seeds at tt, given as mean and 3 sigma about it. With 40 samples a 3-sigma figure is known to about 11 %.
+These figures come from `signoff run signoff/primitives.toml` at commit 8d9b6be, as run by `.ci/run` on a clean clone, on the netlists that Magic extracted with wiring resistance. The locked rows hold at every corner, and the worst corner is given. The random rows are a characterisation with no limit, from 40 mismatch samples with fixed seeds at tt, given as mean and 3 sigma about it. With 40 samples a 3-sigma figure is known to about 11 %.
 
 ### Locked rows
 
@@ -162,7 +162,19 @@ These figures come from `signoff run signoff/primitives.toml` at commit COMMIT, 
 | `mosarray_p_m` | array_spread | 1 % | 0.024 % | ff_cold |
 | `mosarray_p_l` | array_spread | 1 % | 0.031 % | ff_cold |
 
-The systematic figures come from the resistance of the wiring alone, because the groups of a cell are the same device. On the schematics the same benches give below 1e-9 %, which also shows that each bench divides by the right nominal current.
+The systematic figures come from the resistance of the wiring alone, because the groups of a cell are the same device. On the schematics, `make summary` at the same commit gives at most 8e-11 % for the mirrors and 2e-10 % for the arrays at tt, which also shows that each bench divides by the right nominal current.
+
+### Units
+
+The gm / ID is taken from a 2 % step of the reference current.
+
+| Row | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| mirror_unit_vgs_low, gate voltage at 5 uA | 0.772 V | 0.755 V | 0.759 V |
+| mirror_unit_vgs_high, gate voltage at 80 uA | 1.326 V | 1.454 V | 1.231 V |
+| mirror_unit_gm_id, at 20 uA | 5.32 / V | 4.26 / V | 6.17 / V |
+| array_unit_vsg, source-gate voltage at 20 uA | 1.217 V | 1.272 V | 1.151 V |
+| array_unit_gm_id, at 20 uA | 3.37 / V | 2.75 / V | 3.94 / V |
 
 ### Random rows
 
@@ -171,16 +183,16 @@ The systematic figures come from the resistance of the wiring alone, because the
 | `diffpair_n_s` | Input offset | 1.50 mV | 19.5 mV | 21.0 mV |
 | `diffpair_n_m` | Input offset | -0.02 mV | 14.3 mV | 14.8 mV |
 | `diffpair_n_l` | Input offset | -0.37 mV | 8.6 mV | 10.5 mV |
-| `mirror_n_s` | Output error | 0.09 % | 3.24 % | 3.23 % |
-| `mirror_n_m` | Output error | 0.00 % | 2.90 % | 2.80 % |
+| `mirror_n_s` | Output error | 0.09 % | 3.24 % | 3.22 % |
+| `mirror_n_m` | Output error | 0.00 % | 2.90 % | 2.79 % |
 | `mirror_n_l` | Output error | -0.28 % | 2.52 % | 2.55 % |
-| `mosarray_p_s` | Group B deviation | -0.11 % | 1.03 % | 0.81 % |
+| `mosarray_p_s` | Group B deviation | -0.11 % | 1.03 % | 0.80 % |
 | `mosarray_p_m` | Group B deviation | 0.00 % | 1.20 % | 0.99 % |
 | `mosarray_p_l` | Group B deviation | -0.06 % | 0.83 % | 0.70 % |
 
-The last column uses the plan's threshold mismatch of 7 mV um for one sg13_hv_nmos and 4.5 mV um for one sg13_hv_pmos. For the pair, 3 sigma = 3 x sqrt(2) x 7 mV um / sqrt(W L), with W the total width of one side. For the mirror, sigma = (gm / ID) x 7 mV um / sqrt(W L) x sqrt(1 / NR + 1 / NO), with gm / ID = 5.33 / V of one unit at 20 uA and NR and NO the unit counts. For the array, sigma = (gm / ID) x 4.5 mV um / sqrt(W L) / sqrt(N) x k, with gm / ID = 3.40 / V at 20 uA, N units a group, and k = 0.71 for two groups and 0.87 for four, because group A sets the gate voltage and is part of the mean. The gm / ID values come from an ngspice run of one unit at tt. The mirror agrees within the sampling error. The array reads about 20 % above the estimate, so the PMOS mismatch at this bias is somewhat larger than the plan's 4.5 mV um.
+The last column uses the plan's threshold mismatch of 7 mV um for one sg13_hv_nmos and 4.5 mV um for one sg13_hv_pmos. For the pair, 3 sigma = 3 x sqrt(2) x 7 mV um / sqrt(W L), with W the total width of one side. For the mirror, sigma = (gm / ID) x 7 mV um / sqrt(W L) x sqrt(1 / NR + 1 / NO), with gm / ID of one unit at 20 uA from the row mirror_unit_gm_id and NR and NO the unit counts. For the array, sigma = (gm / ID) x 4.5 mV um / sqrt(W L) / sqrt(N) x k, with gm / ID from the row array_unit_gm_id, N units a group, and k = 0.71 for two groups and 0.87 for four, because group A sets the gate voltage and is part of the mean. The mirror agrees within the sampling error. The array reads about 20 % above the estimate, so the PMOS units match somewhat worse than the plan's 4.5 mV um predicts. The current factor's mismatch, which the estimate leaves out, may account for part of it.
 
-The random mirror error is well above the locked 1 %, which is a systematic limit. A bias current that must be within 1 % at 3 sigma needs about ten times the gate area of these units, or a trim.
+The locked row mirror_error is judged at the corners without mismatch. The random mirror error is well above 1 %, and a bias current that must be within 1 % at 3 sigma needs about ten times the gate area of these units, or a trim.
 
 The bench `pair_gm` reads the gm of `diffpair_n_s` at a 20 uA tail as the slope di/dvd over -50 to +50 mV. Its largest deviation from the value at balance is 6.06 % at tt, 3.47 % at ss_hot and 9.95 % at ff_cold. The study *Slope and ratio gm of the small pair* compares it with the ratio i / vd.
 
