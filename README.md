@@ -80,11 +80,11 @@ The kit's MOS devices come from its PCells in KLayout. The first build collects 
 
 `diffpair_n_s`, `diffpair_n_m` and `diffpair_n_l` are common-centroid pairs of sg13_hv_nmos fingers, 2 um wide and 0.5 um long. Each finger is a separate device, so that every finger sees the same surroundings. Every row has one dummy finger at each end, with its gate, source and drain on the bulk. A p+ guard ring surrounds the cell at 1 um from the wiring.
 
-| Cell | Fingers a side | Rows | Size (um) |
-|---|---|---|---|
-| `diffpair_n_s` | 2 | ABBA | 12.48 x 9.97 |
-| `diffpair_n_m` | 4 | ABBA / BAAB | 15.12 x 17.28 |
-| `diffpair_n_l` | 8 | ABBAABBA / BAABBAAB | 21.12 x 17.28 |
+| Cell | Fingers a side | Devices (active + dummy) | Rows | Size (um) |
+|---|---|---|---|---|
+| `diffpair_n_s` | 2 | 4 + 2 | ABBA | 12.48 x 9.97 |
+| `diffpair_n_m` | 4 | 8 + 4 | ABBA / BAAB | 15.12 x 17.28 |
+| `diffpair_n_l` | 8 | 16 + 4 | ABBAABBA / BAABBAAB | 21.12 x 17.28 |
 
 | Port | Layer | Function |
 |---|---|---|
@@ -101,11 +101,11 @@ Above each row run the two gate tracks on Metal2, and below it a channel of four
 
 The unit is meant for 5 to 80 uA. Its gate voltage and its gm / ID at 20 uA are characterisation rows of the `mirror` bench, given under Results. The 2 um length keeps the output resistance high and the gm / ID low, which sets the random error.
 
-| Cell | Ratio | Units (reference + output) | Row | Size (um) |
-|---|---|---|---|---|
-| `mirror_n_s` | 1 : 1 | 2 + 2 | ORRO | 22.24 x 13.27 |
-| `mirror_n_m` | 1 : 2 | 2 + 4 | OROORO | 28.24 x 13.27 |
-| `mirror_n_l` | 1 : 4 | 2 + 8 | OOROOOOROO | 40.24 x 13.27 |
+| Cell | Ratio | Units (reference + output) | Devices (active + dummy) | Row | Size (um) |
+|---|---|---|---|---|---|
+| `mirror_n_s` | 1 : 1 | 2 + 2 | 4 + 2 | ORRO | 22.24 x 13.27 |
+| `mirror_n_m` | 1 : 2 | 2 + 4 | 6 + 2 | OROORO | 28.24 x 13.27 |
+| `mirror_n_l` | 1 : 4 | 2 + 8 | 10 + 2 | OOROOOOROO | 40.24 x 13.27 |
 
 | Port | Layer | Function |
 |---|---|---|
@@ -118,11 +118,11 @@ The unit is meant for 5 to 80 uA. Its gate voltage and its gm / ID at 20 uA are 
 
 `mosarray_p_s`, `mosarray_p_m` and `mosarray_p_l` are arrays of sg13_hv_pmos units, 4 um wide and 1 um long, in one n-well, with a common gate and source and one drain port a group. The groups are dealt out so that every unit and its reflection through the array's centre belong to the same group, which puts all group centroids on the centre. A ring of dummy units surrounds the active units, and an n-well ring, 1 um wide, ties the well.
 
-| Cell | Units | Groups | Pattern (rows) | Size (um) |
-|---|---|---|---|---|
-| `mosarray_p_s` | 2 x 4 | 2 | ABAB / BABA | 19.34 x 33.11 |
-| `mosarray_p_m` | 4 x 4 | 4 | ABCD / CDAB / BADC / DCBA | 20.28 x 55.93 |
-| `mosarray_p_l` | 4 x 8 | 4 | ABCDABCD / CDABCDAB / BADCBADC / DCBADCBA | 28.28 x 55.93 |
+| Cell | Units | Groups | Devices (active + dummy) | Pattern (rows) | Size (um) |
+|---|---|---|---|---|---|
+| `mosarray_p_s` | 2 x 4 | 2 | 8 + 16 | ABAB / BABA | 19.34 x 33.11 |
+| `mosarray_p_m` | 4 x 4 | 4 | 16 + 20 | ABCD / CDAB / BADC / DCBA | 20.28 x 55.93 |
+| `mosarray_p_l` | 4 x 8 | 4 | 32 + 28 | ABCDABCD / CDABCDAB / BADCBADC / DCBADCBA | 28.28 x 55.93 |
 
 | Port | Layer | Function |
 |---|---|---|
