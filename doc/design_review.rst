@@ -272,15 +272,6 @@ shortest block that shows it (see *Slope and ratio gm of the small pair*).
        figure in every sign-off run. The flatness measure of the gm bench is
        open as ``grismo:stretch:gm_flatness`` and ``grismo:step:benches``.
 
-Open
-----
-
-Every finding and case above whose test is not built stands in
-``signoff/pending`` under the rows named in its table. A row is removed once
-nothing fails under it. The rules of the second review's cases enter the
-descriptions of the FCS cell, the CMFB amplifier, the port table and the
-benches when those parts are built.
-
 Found while building the primitives
 -----------------------------------
 
@@ -290,3 +281,12 @@ generator takes either model and draws a p+ ring round NMOS units and an
 n-well ring round PMOS units. Only the PMOS arrays are built and signed off in
 release 0.1, so an NMOS array for the bias bank stays to be built and signed
 off with the DDGA, under ``grismo:step:ddga_layout``.
+
+Open
+----
+
+Every finding and case above whose test is not built stands in
+``signoff/pending`` under the rows named in its table. A row is removed once
+nothing fails under it. The rules of the second review's cases enter the
+descriptions of the FCS cell, the CMFB amplifier, the port table and the
+benches when those parts are built.
