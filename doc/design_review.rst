@@ -278,9 +278,11 @@ Found while building the primitives
 The plan draws the DDGA's bias inputs as NMOS diodes in one ``mosarray``, but
 its table of primitives gives the array as sg13_hv_pmos only. The array
 generator takes either model and draws a p+ ring round NMOS units and an
-n-well ring round PMOS units. Only the PMOS arrays are built and signed off in
-release 0.1, so an NMOS array for the bias bank stays to be built and signed
-off with the DDGA, under ``grismo:step:ddga_layout``.
+n-well ring round PMOS units. A 2 x 4 NMOS array of 2 um by 1 um units was
+generated once outside the catalogue at commit ec57e78 and passed DRC and LVS
+in ``signoff run --only drc,lvs``, with no extraction or bench. Only the PMOS
+arrays are signed off in release 0.1, so an NMOS array for the bias bank stays
+to be built and signed off with the DDGA, under ``grismo:step:ddga_layout``.
 
 Open
 ----
