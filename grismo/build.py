@@ -26,8 +26,7 @@ def build(names=None, root=ROOT, commit=False):
         (root / folder).mkdir(parents=True, exist_ok=True)
 
     # Export every device that the cells need in one KLayout run
-    requests = [request for name in names for request in cells[name].requests(cells[name].params)]
-    devices.export(requests)
+    devices.export([devices.mos_request(cells[name].params.device) for name in names])
 
     for name in names:
         start = time.time()

@@ -17,10 +17,9 @@ MIRROR_DIRECTIONS = {"in": "input", "out": "output", "s": "inout", "b": "ground"
 
 @dataclass(frozen=True)
 class Entry:
-    """One catalogue cell: its generator, the kit devices it needs, its parameters and ports."""
+    """One catalogue cell: its generator, its parameters and ports."""
 
     generator: object
-    requests: object
     params: object
     ports: tuple
     directions: dict
@@ -42,17 +41,17 @@ def catalogue():
     }
     for name, rows in pairs.items():
         params = DiffPair(name, PAIR_DEVICE, rows)
-        cells[name] = Entry(pair.diffpair, pair.requests, params, pair.PORTS, PAIR_DIRECTIONS)
+        cells[name] = Entry(pair.diffpair, params, pair.PORTS, PAIR_DIRECTIONS)
 
     # Mirrors: reference units and ratio
     mirrors = {"mirror_n_s": (2, 1), "mirror_n_m": (2, 2), "mirror_n_l": (2, 4)}
     for name, (reference, ratio) in mirrors.items():
         params = Mirror(name, MIRROR_DEVICE, reference_units=reference, ratio=ratio)
-        cells[name] = Entry(mirror.mirror, mirror.requests, params, mirror.PORTS, MIRROR_DIRECTIONS)
+        cells[name] = Entry(mirror.mirror, params, mirror.PORTS, MIRROR_DIRECTIONS)
 
     # Arrays: rows, columns and groups
     arrays = {"mosarray_p_s": (2, 4, 2), "mosarray_p_m": (4, 4, 4), "mosarray_p_l": (4, 8, 4)}
     for name, (rows, columns, groups) in arrays.items():
         params = MosArray(name, ARRAY_DEVICE, rows=rows, columns=columns, groups=groups)
-        cells[name] = Entry(array.mosarray, array.requests, params, array.ports(params), array_directions(params))
+        cells[name] = Entry(array.mosarray, params, array.ports(params), array_directions(params))
     return cells

@@ -58,6 +58,12 @@ def centroid(rows, group):
     return (sum(p[0] for p in places) / count, sum(p[1] for p in places) / count)
 
 
+def check_name(name):
+    """Reject a cell name that GDS, SPICE and LEF can't all carry."""
+    if not name or not name.replace("_", "").isalnum():
+        raise ValueError(f"name: {name!r} is not a cell name")
+
+
 @dataclass(frozen=True)
 class DiffPair:
     """Common-centroid differential pair: one string of A and B fingers a row."""
@@ -69,8 +75,7 @@ class DiffPair:
     ring_space: float = 1.0
 
     def __post_init__(self):
-        if not self.name or not self.name.replace("_", "").isalnum():
-            raise ValueError(f"name: {self.name!r} is not a cell name")
+        check_name(self.name)
         if not isinstance(self.rows, tuple) or not self.rows:
             raise ValueError("rows: give a tuple of one or more strings of A and B")
         if len({len(row) for row in self.rows}) != 1:
@@ -90,12 +95,6 @@ class DiffPair:
     def fingers(self):
         """Active fingers a group."""
         return sum(row.count("A") for row in self.rows)
-
-
-def check_name(name):
-    """Reject a cell name that GDS, SPICE and LEF can't all carry."""
-    if not name or not name.replace("_", "").isalnum():
-        raise ValueError(f"name: {name!r} is not a cell name")
 
 
 def mirror_row(reference, output):

@@ -80,19 +80,6 @@ def differences(wiring, first, second):
     return found
 
 
-def generate(names, folder, catalogue):
-    """Generate catalogue cells into a folder; return {name: (cell, params, ports, gds path)}."""
-    cells = {}
-    for name in names:
-        print(f"tests: generating {name}")
-        entry = catalogue[name]
-        cell = entry.generator(entry.params)
-        path = folder / f"{name}.gds"
-        cell.write_gds(path)
-        cells[name] = (cell, entry.params, entry.ports, path)
-    return cells
-
-
 def device_lines(cell, ports):
     """Return the terminals (d, g, s, b) of each device line of the cell's netlist."""
     text = netlist.subcircuit(cell, ports)

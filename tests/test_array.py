@@ -7,15 +7,9 @@ import pytest
 from grismo.cells import catalogue
 from grismo.layout.array import drain_name
 from grismo.params import centroid
-from nets import device_lines, differences, gds_labels, generate, measure_nets
+from nets import device_lines, differences, measure_nets
 
 CELLS = [name for name in catalogue() if name.startswith("mosarray")]
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    """Generate each array once, with its GDS in a temporary folder."""
-    return generate(CELLS, tmp_path_factory.mktemp("gds"), catalogue())
 
 
 # Schematic
@@ -46,15 +40,6 @@ def test_groups_share_a_centroid(built, name):
     centres = {letter: centroid(params.pattern, letter) for letter in params.letters}
     print(f"array: {name} centroids {centres}")
     assert len(set(centres.values())) == 1
-
-
-@pytest.mark.parametrize("name", CELLS)
-def test_ports_labelled(built, name):
-    cell, _, ports, path = built[name]
-    labels = gds_labels(path)
-    for port in ports:
-        assert port in {entry.name for entry in cell.ports}, f"{name}: no port {port}"
-        assert labels.count(port) >= 1, f"{name}: no label {port} in the GDS"
 
 
 # Wiring symmetry

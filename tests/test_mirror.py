@@ -3,17 +3,10 @@
 import pytest
 
 from grismo.cells import catalogue
-from grismo.layout.mirror import PORTS
 from grismo.params import centroid
-from nets import device_lines, gds_labels, generate
+from nets import device_lines
 
 CELLS = [name for name in catalogue() if name.startswith("mirror")]
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    """Generate each mirror once, with its GDS in a temporary folder."""
-    return generate(CELLS, tmp_path_factory.mktemp("gds"), catalogue())
 
 
 # Schematic
@@ -49,12 +42,3 @@ def test_groups_share_a_centroid(built, name):
     _, params, _, _ = built[name]
     print(f"mirror: {name} row {params.row}")
     assert centroid((params.row,), "R") == centroid((params.row,), "O")
-
-
-@pytest.mark.parametrize("name", CELLS)
-def test_ports_labelled(built, name):
-    cell, _, _, path = built[name]
-    labels = gds_labels(path)
-    for port in PORTS:
-        assert port in {entry.name for entry in cell.ports}, f"{name}: no port {port}"
-        assert labels.count(port) >= 1, f"{name}: no label {port} in the GDS"

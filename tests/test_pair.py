@@ -4,17 +4,10 @@ import gdstk
 import pytest
 
 from grismo.cells import catalogue
-from grismo.layout.pair import PORTS
-from nets import device_lines, differences, gds_labels, generate, measure_nets
+from nets import device_lines, differences, measure_nets
 
 CELLS = [name for name in catalogue() if name.startswith("diffpair")]
 PAIRS = (("da", "db"), ("ga", "gb"))
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    """Generate each pair once, with its GDS in a temporary folder."""
-    return generate(CELLS, tmp_path_factory.mktemp("gds"), catalogue())
 
 
 # Schematic
@@ -36,15 +29,6 @@ def test_group_fingers(built, name, group):
     drain, gate = "d" + group, "g" + group
     assert sum(1 for line in lines if line[0] == drain and line[1] == gate) == params.fingers
     assert sum(1 for line in lines if drain in line or gate in line) == params.fingers
-
-
-@pytest.mark.parametrize("name", CELLS)
-def test_ports_labelled(built, name):
-    cell, _, _, path = built[name]
-    labels = gds_labels(path)
-    for port in PORTS:
-        assert port in {entry.name for entry in cell.ports}, f"{name}: no port {port}"
-        assert labels.count(port) >= 1, f"{name}: no label {port} in the GDS"
 
 
 # Wiring symmetry

@@ -15,11 +15,6 @@ def drain_name(letter):
     return "d" + letter.lower()
 
 
-def requests(params):
-    """Return the kit devices that the array needs."""
-    return [devices.mos_request(params.device)]
-
-
 def mosarray(params):
     """Generate a MOS array from a MosArray parameter object: the groups' units inside a ring of dummy units."""
     pattern = params.pattern

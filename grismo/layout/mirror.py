@@ -8,11 +8,6 @@ from grismo.layout.rows import DUMMY, draw_rows
 PORTS = ("in", "out", "s", "b")
 
 
-def requests(params):
-    """Return the kit devices that the mirror needs."""
-    return [devices.mos_request(params.device)]
-
-
 def mirror(params):
     """Generate a current mirror from a Mirror parameter object.
 

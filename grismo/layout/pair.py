@@ -8,11 +8,6 @@ from grismo.layout.rows import DUMMY, draw_rows
 PORTS = ("da", "db", "ga", "gb", "s", "b")
 
 
-def requests(params):
-    """Return the kit devices that the pair needs."""
-    return [devices.mos_request(params.device)]
-
-
 def diffpair(params):
     """Generate a common-centroid differential pair from a DiffPair parameter object."""
     cell = new_cell(params.name, about=f"common-centroid pair, rows {' / '.join(params.rows)}")

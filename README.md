@@ -207,5 +207,5 @@ The bench `pair_gm` reads the gm of `diffpair_n_s` at a 20 uA tail as the slope 
 | `cells/`, `lef/` | Generated schematics and LEF views, committed |
 | `benches/` | ngspice benches of the specification |
 | `signoff/` | Sign-off configuration, the locked limits, and `pending` |
-| `tests/` | pytest tests and their helpers (`tests/nets.py`) |
+| `tests/` | pytest tests, their shared fixture (`tests/conftest.py`) and helpers (`tests/nets.py`) |
 | `doc/` | The design review and studies |
