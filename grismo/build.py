@@ -26,7 +26,8 @@ def build(names=None, root=ROOT, commit=False):
         (root / folder).mkdir(parents=True, exist_ok=True)
 
     # Export every device that the cells need in one KLayout run
-    devices.export([devices.mos_request(cells[name].params.device) for name in names])
+    devices.export([devices.mos_request(cells[name].params.device) for name in names
+                    if hasattr(cells[name].params, "device")])
 
     for name in names:
         start = time.time()

@@ -2,8 +2,8 @@
 
 from dataclasses import dataclass
 
-from grismo.layout import array, mirror, pair
-from grismo.params import DiffPair, Mirror, Mos, MosArray
+from grismo.layout import array, mirror, pair, ring
+from grismo.params import DiffPair, GuardRing, Mirror, Mos, MosArray
 
 # Unit devices
 PAIR_DEVICE = Mos("sg13_hv_nmos", w=2.0, l=0.5)
@@ -13,6 +13,7 @@ ARRAY_DEVICE = Mos("sg13_hv_pmos", w=4.0, l=1.0)
 # Port directions for the LEF
 PAIR_DIRECTIONS = {"da": "inout", "db": "inout", "ga": "input", "gb": "input", "s": "inout", "b": "ground"}
 MIRROR_DIRECTIONS = {"in": "input", "out": "output", "s": "inout", "b": "ground"}
+RING_DIRECTIONS = {"p": {"b": "ground"}, "n": {"b": "power"}}
 
 
 @dataclass(frozen=True)
@@ -54,4 +55,10 @@ def catalogue():
     for name, (rows, columns, groups) in arrays.items():
         params = MosArray(name, ARRAY_DEVICE, rows=rows, columns=columns, groups=groups)
         cells[name] = Entry(array.mosarray, params, array.ports(params), array_directions(params))
+
+    # Guard rings: kind and inner size in um
+    for kind in ("p", "n"):
+        for size, inner in (("s", 10.0), ("m", 20.0), ("l", 40.0)):
+            params = GuardRing(f"ring_{kind}_{size}", kind, inner, inner)
+            cells[params.name] = Entry(ring.ring_cell, params, ring.PORTS, RING_DIRECTIONS[kind])
     return cells

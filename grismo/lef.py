@@ -44,7 +44,8 @@ def abstract(cell, ports, directions):
             pins[port.metal].insert(kdb.Box(*port.box))
         lines += ["    END", f"  END {name}"]
 
-    # Obstruction: every metal shape outside the pins, as merged boxes
+    # Obstruction: every metal shape outside the pins, as boxes
+    # Split each merged polygon into horizontal strips, so that a ring's inside stays free.
     lines.append("  OBS")
     for name, index in metal_layers.items():
         region = (kdb.Region(top.begin_shapes_rec(index)).merged() - pins[name]).merged()
@@ -52,7 +53,10 @@ def abstract(cell, ports, directions):
             continue
         lines.append(f"    LAYER {name} ;")
         for polygon in region.each():
-            box = polygon.bbox()
-            lines.append(f"      RECT {fmt(box.left)} {fmt(box.bottom)} {fmt(box.right)} {fmt(box.top)} ;")
+            for part in polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
+                box = part.bbox()
+                if kdb.Polygon(box).area() != part.area():
+                    raise ValueError(f"lef: {cell.name} has {name} that is not made of rectangles")
+                lines.append(f"      RECT {fmt(box.left)} {fmt(box.bottom)} {fmt(box.right)} {fmt(box.top)} ;")
     lines += ["  END", f"END {cell.name}", "", "END LIBRARY"]
     return "\n".join(lines) + "\n"

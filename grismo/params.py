@@ -210,3 +210,24 @@ class MosArray:
     def pattern(self):
         """Rows of group letters, without the dummy ring."""
         return array_pattern(self.rows, self.columns, self.groups)
+
+
+RING_KINDS = ("p", "n")
+
+
+@dataclass(frozen=True)
+class GuardRing:
+    """Stand-alone guard ring: p+ substrate ring or n-well ring round an empty inner box of given size."""
+
+    name: str
+    kind: str
+    width: float
+    height: float
+
+    def __post_init__(self):
+        check_name(self.name)
+        if self.kind not in RING_KINDS:
+            raise ValueError(f"kind: {self.kind!r} is not a ring kind (known: {', '.join(RING_KINDS)})")
+        for key in ("width", "height"):
+            if to_grid(getattr(self, key), key) <= 0:
+                raise ValueError(f"{key}: {getattr(self, key)} um leaves no inner space")

@@ -1,7 +1,11 @@
 """Guard rings"""
 
+from grismo.cell import new_cell
 from grismo.layout import rules
 from grismo.layout.rows import snap, via1
+from grismo.params import to_grid
+
+PORTS = ("b",)
 
 
 def contacts_along(cell, start, stop, fixed, vertical):
@@ -110,3 +114,13 @@ def guard_ring(cell, model, space_um, bulk_tracks):
         via1(cell, inner[0] - width // 2, centre)
         via1(cell, inner[2] + width // 2, centre)
     return outer
+
+
+def ring_cell(params):
+    """Generate a stand-alone guard ring from a GuardRing parameter object; its one port b is the ring."""
+    kind = "p+ substrate ring" if params.kind == "p" else "n-well ring"
+    inner = (0, 0, to_grid(params.width, "width"), to_grid(params.height, "height"))
+    cell = new_cell(params.name, about=f"{kind}, {params.width:g} x {params.height:g} um inside")
+    draw = p_ring if params.kind == "p" else n_ring
+    draw(cell, inner, net="b")
+    return cell.finish()

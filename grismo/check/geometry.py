@@ -1,0 +1,361 @@
+"""Centroid, dummy and guard ring check"""
+
+import argparse
+import sys
+from dataclasses import dataclass, field
+from fractions import Fraction
+from itertools import combinations
+from pathlib import Path
+
+import klayout.db as kdb
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# Layers as (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_TEXT = (8, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+METAL2_TEXT = (10, 25)
+NWELL = (31, 0)
+
+# Largest distance between the gate centroids of two groups that must coincide: one grid step
+CENTROID_LIMIT_NM = 5
+
+
+class GeometryError(Exception):
+    """A GDS that the check cannot read or judge."""
+
+
+@dataclass
+class Finger:
+    """One extracted MOS finger: its nets, gate area (dbu^2) and gate centroid (dbu, exact)."""
+
+    gate: str
+    diffusions: tuple
+    area: int
+    x: Fraction
+    y: Fraction
+    bottom: int
+    top: int
+    dummy: bool = False
+
+    @property
+    def group(self):
+        return f"{self.gate}:{','.join(self.diffusions)}"
+
+
+@dataclass
+class Report:
+    """What the check found in one cell."""
+
+    cell: str
+    dbu: float
+    ring: str = ""
+    bulk: str = ""
+    fingers: list = field(default_factory=list)
+    groups: dict = field(default_factory=dict)
+    worst: tuple = ()
+    rows: int = 0
+    faults: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.faults
+
+    def nm(self, value):
+        return float(value) * self.dbu * 1000
+
+
+def polygon_centroid(polygon):
+    """Return (area, x, y) of a polygon without holes, exactly, in dbu."""
+    points = [(point.x, point.y) for point in polygon.each_point_hull()]
+    twice_area = 0
+    x_sum = 0
+    y_sum = 0
+    for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1]):
+        cross = x0 * y1 - x1 * y0
+        twice_area += cross
+        x_sum += (x0 + x1) * cross
+        y_sum += (y0 + y1) * cross
+    if twice_area == 0:
+        raise GeometryError("a gate polygon has no area")
+    return Fraction(abs(twice_area), 2), Fraction(x_sum, 3 * twice_area), Fraction(y_sum, 3 * twice_area)
+
+
+def region_centroid(region):
+    """Return (area, x, y) of a region of polygons without holes, weighted by area."""
+    area = 0
+    x = Fraction(0)
+    y = Fraction(0)
+    for polygon in region.each():
+        if polygon.holes():
+            raise GeometryError("a gate polygon has a hole")
+        part, px, py = polygon_centroid(polygon)
+        area += part
+        x += part * px
+        y += part * py
+    if area == 0:
+        raise GeometryError("a gate has no area")
+    return area, x / area, y / area
+
+
+def worst_pair(centroids):
+    """Return (distance squared, first, second) of the two centroids farthest apart, or () for fewer than two.
+
+    centroids: {name: (x, y)}. Ties go to the pair that sorts first by name, whatever the order given.
+    """
+    worst = ()
+    for first, second in combinations(sorted(centroids), 2):
+        (x0, y0), (x1, y1) = centroids[first], centroids[second]
+        squared = (x1 - x0) ** 2 + (y1 - y0) ** 2
+        if not worst or squared > worst[0]:
+            worst = (squared, first, second)
+    return worst
+
+
+def loops(region):
+    """Return (outer polygon, hole polygon) for every hole of every merged polygon of a region."""
+    found = []
+    for polygon in region.merged().each():
+        for index in range(polygon.holes()):
+            found.append((polygon, kdb.Polygon(list(polygon.each_point_hole(index)))))
+    return found
+
+
+def read_layout(path):
+    """Read a GDS and return its layout and flattened single top cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise GeometryError(f"no GDS at {path}")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise GeometryError(f"{path} can't be read as GDS: {str(error).splitlines()[0]}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise GeometryError(f"{path} has {len(tops)} top cells, not one")
+    top = tops[0]
+    top.flatten(True)
+    return layout, top
+
+
+def extract(layout, top):
+    """Extract the MOS fingers and the labelled nets; return (extractor, circuit, layer regions)."""
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    layers = {}
+    for name, spec in (("activ", ACTIV), ("poly", GATPOLY), ("cont", CONT), ("metal1", METAL1),
+                       ("via1", VIA1), ("metal2", METAL2)):
+        layers[name] = extractor.make_layer(layout.layer(*spec), name)
+    texts = [extractor.make_text_layer(layout.layer(*spec), name)
+             for name, spec in (("metal1_text", METAL1_TEXT), ("metal2_text", METAL2_TEXT))]
+
+    # Fingers: gate where poly crosses Activ, diffusion beside it
+    gate = layers["activ"] & layers["poly"]
+    diffusion = layers["activ"] - layers["poly"]
+    extractor.register(gate, "gate")
+    extractor.register(diffusion, "diffusion")
+    extractor.extract_devices(kdb.DeviceExtractorMOS3Transistor("MOS"),
+                              {"SD": diffusion, "G": gate, "P": layers["poly"]})
+
+    # Connectivity from the gate poly and the diffusion up to Metal2 and its labels
+    for name in ("poly", "cont", "metal1", "via1", "metal2"):
+        extractor.connect(layers[name])
+    extractor.connect(diffusion)
+    for lower, upper in (("poly", "cont"), ("cont", "metal1"), ("metal1", "via1"), ("via1", "metal2")):
+        extractor.connect(layers[lower], layers[upper])
+    extractor.connect(diffusion, layers["cont"])
+    extractor.connect(layers["metal1"], texts[0])
+    extractor.connect(layers["metal2"], texts[1])
+    extractor.extract_netlist()
+    circuit = extractor.netlist().circuit_by_name(top.name)
+    if circuit is None:
+        raise GeometryError(f"cell {top.name} gave no circuit")
+    return extractor, circuit, layers
+
+
+def gate_region(extractor, device):
+    """Return the gate shapes of one extracted device."""
+    gate_id = device.device_class().terminal_id("G")
+    net = device.net_for_terminal(gate_id)
+    for reference in net.each_terminal():
+        if reference.device().id() == device.id() and reference.terminal_id() == gate_id:
+            region = kdb.Region()
+            for shapes in extractor.shapes_of_terminal(reference).values():
+                region += shapes
+            return region
+    raise GeometryError(f"device {device.id()} has no gate shapes")
+
+
+def check_ring(report, layout, top, extractor, layers, gates):
+    """Find the guard ring: one closed loop in Activ and in Metal1 whose inside holds every gate."""
+    every_gate = kdb.Region()
+    for region in gates:
+        every_gate += region
+    psd = kdb.Region(top.begin_shapes_rec(layout.layer(*PSD)))
+    nwell = kdb.Region(top.begin_shapes_rec(layout.layer(*NWELL)))
+    activ = kdb.Region(top.begin_shapes_rec(layout.layer(*ACTIV)))
+    metal1 = kdb.Region(top.begin_shapes_rec(layout.layer(*METAL1)))
+
+    found = {}
+    for name, region in (("Activ", activ), ("Metal1", metal1)):
+        around = [(outer, hole) for outer, hole in loops(region)
+                  if (every_gate - kdb.Region(hole)).is_empty()]
+        if not around:
+            report.faults.append(f"guard ring: {name} is not one closed loop round every device")
+            continue
+        found[name] = min(around, key=lambda loop: loop[1].area())
+    if "Activ" in found:
+        outer = kdb.Region(found["Activ"][0])
+        if (outer - psd).is_empty():
+            report.ring = "p+"
+        elif (outer & psd).is_empty() and (outer - nwell).is_empty():
+            report.ring = "n-well"
+        else:
+            report.faults.append("guard ring: the Activ loop is neither p+ nor an n-well tie")
+    if "Metal1" in found:
+        outer, _ = found["Metal1"]
+        piece = outer.decompose_trapezoids(kdb.Polygon.TD_htrapezoids)[0]
+        net = extractor.probe_net(layers["metal1"], piece.bbox().center())
+        report.bulk = net.name if net is not None and net.name else ""
+        if not report.bulk:
+            report.faults.append("guard ring: the Metal1 loop carries no label")
+
+
+def check_rows(report):
+    """Group fingers into rows by their gate's vertical extent, and ask for a dummy at each row end."""
+    rows = []
+    for finger in sorted(report.fingers, key=lambda item: (item.bottom, item.x)):
+        if rows and finger.bottom < rows[-1][0].top:
+            rows[-1].append(finger)
+        else:
+            rows.append([finger])
+    report.rows = len(rows)
+    for number, row in enumerate(rows, 1):
+        row.sort(key=lambda item: item.x)
+        for side, finger in (("left", row[0]), ("right", row[-1])):
+            if not finger.dummy:
+                report.faults.append(f"row {number} at y = {report.nm(finger.y) / 1000:.3f} um: the {side} end"
+                                     f" finger is group {finger.group}, not a dummy")
+
+
+def check_centroids(report):
+    """Compare the gate centroids of every two active groups."""
+    groups = {}
+    for finger in report.fingers:
+        if finger.dummy:
+            continue
+        area, x, y, count = groups.get(finger.group, (0, Fraction(0), Fraction(0), 0))
+        groups[finger.group] = (area + finger.area, x + finger.area * finger.x, y + finger.area * finger.y,
+                                count + 1)
+    report.groups = {name: (area, x / area, y / area, count) for name, (area, x, y, count) in groups.items()}
+    report.worst = worst_pair({name: (x, y) for name, (_, x, y, _) in report.groups.items()})
+    if report.worst:
+        squared, first, second = report.worst
+        limit = Fraction(CENTROID_LIMIT_NM) / Fraction(report.dbu * 1000).limit_denominator(1000)
+        if squared > limit ** 2:
+            report.faults.append(f"groups {first} and {second}: centroids {distance_nm(report):.1f} nm apart,"
+                                 f" limit {CENTROID_LIMIT_NM} nm")
+
+
+def distance_nm(report):
+    """Return the worst centroid distance of a report in nm, or 0 with fewer than two groups."""
+    if not report.worst:
+        return 0.0
+    return report.nm(report.worst[0] ** 0.5) if report.worst[0] else 0.0
+
+
+def check(path):
+    """Check one built GDS and return its Report; raise GeometryError where it can't be judged."""
+    layout, top = read_layout(path)
+    report = Report(cell=top.name, dbu=layout.dbu)
+    labels = [shape for spec in (METAL1_TEXT, METAL2_TEXT) for shape in top.shapes(layout.layer(*spec)).each()
+              if shape.is_text()]
+    if not labels:
+        raise GeometryError(f"{path} has no port label on Metal1 or Metal2")
+    extractor, circuit, layers = extract(layout, top)
+
+    # Nets and gate shapes of every finger
+    gates = []
+    names = ("S", "G", "D")
+    for device in circuit.each_device():
+        ids = [device.device_class().terminal_id(name) for name in names]
+        nets = [device.net_for_terminal(index) for index in ids]
+        region = gate_region(extractor, device)
+        gates.append(region)
+        area, x, y = region_centroid(region)
+        box = region.bbox()
+        unnamed = [name for name, net in zip(names, nets) if net is None or not net.name]
+        if unnamed:
+            report.faults.append(f"finger at ({float(x) * layout.dbu:.3f}, {float(y) * layout.dbu:.3f}) um:"
+                                 f" terminal {', '.join(unnamed)} reaches no label")
+            continue
+        source, gate, drain = (net.name for net in nets)
+        report.fingers.append(Finger(gate=gate, diffusions=tuple(sorted({source, drain})), area=area, x=x, y=y,
+                                     bottom=box.bottom, top=box.top))
+
+    check_ring(report, layout, top, extractor, layers, gates)
+
+    # A dummy has its gate on the bulk, or on the one net of both its diffusions
+    for finger in report.fingers:
+        finger.dummy = finger.gate == report.bulk or finger.diffusions == (finger.gate,)
+    check_rows(report)
+    check_centroids(report)
+    return report
+
+
+def table(reports):
+    """Return the figures of every report as a text table."""
+    lines = [f"{'cell':<16} {'ring':<7} {'bulk':<5} {'fingers':>7} {'dummies':>7} {'rows':>4} {'groups':>6}"
+             f" {'worst centroid distance (nm)':>28}  result"]
+    for report in reports:
+        dummies = sum(1 for finger in report.fingers if finger.dummy)
+        result = "pass" if report.passed else "FAIL"
+        lines.append(f"{report.cell:<16} {report.ring or '-':<7} {report.bulk or '-':<5} {len(report.fingers):>7}"
+                     f" {dummies:>7} {report.rows:>4} {len(report.groups):>6} {distance_nm(report):>28.3f}  {result}")
+    return "\n".join(lines)
+
+
+def catalogue_paths(root=ROOT):
+    """Return the built GDS path of every catalogue cell."""
+    from grismo.cells import catalogue
+    return [root / "build" / "gds" / f"{name}.gds" for name in catalogue()]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check the centroids, dummies and guard ring of built cells")
+    parser.add_argument("gds", nargs="*", help="GDS files (default: every catalogue cell under build/gds)")
+    args = parser.parse_args(argv)
+    paths = [Path(path) for path in args.gds] or catalogue_paths()
+
+    reports = []
+    failed = 0
+    for path in paths:
+        print(f"geometry: checking {path}")
+        try:
+            report = check(path)
+        except GeometryError as error:
+            print(f"geometry: FAIL {path.stem}: {error}")
+            failed += 1
+            continue
+        reports.append(report)
+        for name, (area, x, y, count) in sorted(report.groups.items()):
+            print(f"geometry:   {report.cell} group {name}: {count} fingers, gate area"
+                  f" {area * report.dbu ** 2:.3f} um^2, centroid ({report.nm(x) / 1000:.4f},"
+                  f" {report.nm(y) / 1000:.4f}) um")
+        for fault in report.faults:
+            print(f"geometry: FAIL {report.cell}: {fault}")
+        failed += not report.passed
+
+    print(table(reports))
+    print(f"geometry: {len(paths) - failed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
