@@ -6,9 +6,9 @@ STAMP = build/.setup
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup views netlists test signoff summary clean
+.PHONY: all setup views netlists check-geometry test signoff summary clean
 
-all: views summary
+all: views check-geometry summary
 
 # Install the Python packages and look for the ones that come with the machine
 setup: $(STAMP)
@@ -28,6 +28,10 @@ views: setup
 # The committed schematics and LEF views, after a generator change
 netlists: setup
 	$(PYTHON) -m grismo.build --commit
+
+# Centroids, dummies and guard rings of every built cell
+check-geometry: views
+	$(PYTHON) -m grismo.check.geometry
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -228,7 +228,10 @@ def check_ring(report, layout, top, extractor, layers, gates):
 
 
 def check_rows(report):
-    """Group fingers into rows by their gate's vertical extent, and ask for a dummy at each row end."""
+    """Group fingers into rows by their gates' vertical extent, counted from the bottom.
+
+    Ask for a dummy at each row end.
+    """
     rows = []
     for finger in sorted(report.fingers, key=lambda item: (item.bottom, item.x)):
         if rows and finger.bottom < rows[-1][0].top:

@@ -1,0 +1,161 @@
+"""Hand-made layouts for the geometric check"""
+
+import gdstk
+
+# Layers as (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_TEXT = (8, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+METAL2_TEXT = (10, 25)
+NWELL = (31, 0)
+
+# Finger drawing, in nm
+GATE_LENGTH = 500
+ACTIV_HALF = 600
+STRIP = 425
+PAD_HALF = 145
+CONT_HALF = 80
+VIA_HALF = 95
+BUS_HALF = 200
+BUS_PITCH = 700
+RING_WIDTH = 600
+RING_SPACE = 1000
+ROW_PITCH = 14000
+DUMMY = "."
+
+
+class Drawing:
+    """A gdstk cell drawn in integer nm."""
+
+    def __init__(self, name):
+        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.cell = self.library.new_cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer[0], texttype=layer[1]))
+
+    def via(self, x, y):
+        self.rect(VIA1, x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
+        self.rect(METAL1, x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
+        self.rect(METAL2, x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
+
+    def contact(self, x, y):
+        self.rect(CONT, x - CONT_HALF, y - CONT_HALF, x + CONT_HALF, y + CONT_HALF)
+        self.rect(METAL1, x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
+
+
+def nets_of(letter):
+    """Return the (gate, source, drain) bus names of a finger letter; a dummy has all three on b."""
+    if letter == DUMMY:
+        return "b", "b", "b"
+    return "g" + letter.lower(), "s", "d" + letter.lower()
+
+
+def draw_row(drawing, letters, y, pitch, shifts, widths, row, unlabelled, start=0):
+    """Draw one row of fingers at height y with their gate buses above and diffusion buses below.
+
+    unlabelled: bus names to leave without a label, or None for no labels at all.
+    """
+    height = max(widths.get((row, column), 2000) for column in range(len(letters)))
+    gates = sorted({nets_of(letter)[0] for letter in letters})
+    below = ["s"] + sorted({nets_of(letter)[2] for letter in letters} - {"b"}) + ["b"]
+    gate_y = {name: y + height + 1000 + index * BUS_PITCH for index, name in enumerate(gates)}
+    below_y = {name: y - 1000 - index * BUS_PITCH for index, name in enumerate(below)}
+    xs = []
+
+    for column, letter in enumerate(letters):
+        x = start + column * pitch + shifts.get((row, column), 0)
+        xs.append(x)
+        width = widths.get((row, column), 2000)
+        gate, source, drain = nets_of(letter)
+
+        # Device, gate contact above
+        drawing.rect(ACTIV, x - ACTIV_HALF, y, x + ACTIV_HALF, y + width)
+        drawing.rect(GATPOLY, x - GATE_LENGTH // 2, y - 200, x + GATE_LENGTH // 2, y + width + 600)
+        drawing.contact(x, y + width + 430)
+        drawing.rect(METAL1, x - PAD_HALF, y + width + 430, x + PAD_HALF, gate_y[gate])
+        drawing.via(x, gate_y[gate])
+
+        # Diffusion contacts, strips down to the buses
+        for dx, net in ((-STRIP, source), (STRIP, drain)):
+            drawing.contact(x + dx, y + width // 2)
+            drawing.rect(METAL1, x + dx - PAD_HALF, below_y[net], x + dx + PAD_HALF, y + width // 2)
+            drawing.via(x + dx, below_y[net])
+
+    # Buses across the row, each labelled at its left end
+    left, right = min(xs) - 1000, max(xs) + 1000
+    for name, centre in list(gate_y.items()) + list(below_y.items()):
+        drawing.rect(METAL2, left, centre - BUS_HALF, right, centre + BUS_HALF)
+        if unlabelled is not None and name not in unlabelled:
+            drawing.label(METAL2_TEXT, name, left + 200, centre)
+    return min(below_y.values()) - BUS_HALF, max(gate_y.values()) + BUS_HALF, left, right
+
+
+def draw_ring(drawing, box, kind, gaps, overlap, label):
+    """Draw a ring of Activ and Metal1 round box; gaps is {layer name: gap in nm} cut in the right side."""
+    x0, y0, x1, y1 = box
+    w = RING_WIDTH
+    sides = [(x0 - w, y0 - w, x1 + w, y0), (x0 - w, y1, x1 + w, y1 + w), (x0 - w, y0, x0, y1)]
+    for name, layer in (("Activ", ACTIV), ("Metal1", METAL1)):
+        for side in sides:
+            drawing.rect(layer, *side)
+        gap = gaps.get(name, 0)
+        middle = (y0 + y1) // 2
+        if overlap:
+            # Draw the right side as two pieces that overlap, and repeat the corners
+            drawing.rect(layer, x1, y0 - w, x1 + w, middle + 500)
+            drawing.rect(layer, x1, middle - 500, x1 + w, y1 + w)
+        else:
+            drawing.rect(layer, x1, y0, x1 + w, middle)
+            drawing.rect(layer, x1, middle + gap, x1 + w, y1)
+    if kind == "p":
+        drawing.rect(PSD, x0 - w - 30, y0 - w - 30, x1 + w + 30, y1 + w + 30)
+    else:
+        drawing.rect(NWELL, x0 - w - 240, y0 - w - 240, x1 + w + 240, y1 + w + 240)
+    if label:
+        drawing.label(METAL1_TEXT, "b", (x0 + x1) // 2, y0 - w // 2)
+
+
+def write_case(path, rows, pitch=1500, shifts=None, widths=None, ring="p", gaps=None, overlap=False,
+               labels=True, missing=(), outside=None, name="case"):
+    """Write a hand-made cell of finger rows inside a guard ring, and return its path.
+
+    rows: strings of group letters, DUMMY for a dummy. shifts: {(row, column): dx in nm}.
+    widths: {(row, column): gate width in nm}. ring: "p", "n" or None. gaps: {layer name: nm}.
+    labels: False leaves every label out. missing: bus names left without a label.
+    outside: a row of letters drawn beside the ring, outside it.
+    """
+    drawing = Drawing(name)
+    unlabelled = tuple(missing) if labels else None
+    bounds = []
+    for row, letters in enumerate(rows):
+        bounds.append(draw_row(drawing, letters, -row * ROW_PITCH, pitch, shifts or {}, widths or {}, row,
+                               unlabelled))
+    bottom = min(bound[0] for bound in bounds)
+    top = max(bound[1] for bound in bounds)
+    left = min(bound[2] for bound in bounds)
+    right = max(bound[3] for bound in bounds)
+    box = (left - RING_SPACE, bottom - RING_SPACE, right + RING_SPACE, top + RING_SPACE)
+    if ring:
+        draw_ring(drawing, box, ring, gaps or {}, overlap, labels)
+    if outside:
+        draw_row(drawing, outside, 0, pitch, {}, {}, 0, unlabelled, start=box[2] + 5000)
+    drawing.library.write_gds(str(path))
+    return path
+
+
+def write_empty_ring(path, gaps=None, name="ring"):
+    """Write a guard ring with nothing inside."""
+    drawing = Drawing(name)
+    draw_ring(drawing, (0, 0, 10000, 10000), "p", gaps or {}, False, True)
+    drawing.library.write_gds(str(path))
+    return path

@@ -1,0 +1,182 @@
+"""Geometric check"""
+
+import math
+
+import pytest
+
+from cases.geometry_cases import write_case, write_empty_ring
+from grismo.cells import catalogue
+from grismo.check import geometry
+from grismo.check.geometry import GeometryError, check, distance_nm, worst_pair
+
+
+def run(tmp_path, **case):
+    """Write a hand-made case, check it and print what was found."""
+    report = check(write_case(tmp_path / "case.gds", **case))
+    print(f"geometry test: {case}: worst {distance_nm(report):.3f} nm, faults {report.faults}")
+    return report
+
+
+# Built cells
+
+@pytest.mark.parametrize("name", list(catalogue()))
+def test_catalogue_cell_passes(built, name):
+    _, _, _, path = built[name]
+    report = check(path)
+    print(f"geometry test: {name}: {len(report.fingers)} fingers, {len(report.groups)} groups,"
+          f" worst {distance_nm(report):.3f} nm, ring {report.ring}")
+    assert report.passed, report.faults
+    assert report.ring and report.bulk == "b"
+
+
+# Centroids
+
+def test_centroids_one_grid_step_apart_pass(tmp_path):
+    # Moving one of two A fingers by 10 nm moves the A centroid by 5 nm
+    report = run(tmp_path, rows=[".ABBA."], shifts={(0, 1): 10})
+    assert distance_nm(report) == pytest.approx(5.0, abs=1e-9)
+    assert report.passed
+
+
+@pytest.mark.parametrize("shift, distance", [(11, 5.5), (20, 10.0)])
+def test_centroids_past_the_limit_fail(tmp_path, shift, distance):
+    report = run(tmp_path, rows=[".ABBA."], shifts={(0, 1): shift})
+    assert distance_nm(report) == pytest.approx(distance, abs=1e-9)
+    assert any("centroids" in fault and "ga:da,s" in fault and "gb:db,s" in fault for fault in report.faults)
+
+
+@pytest.mark.parametrize("column", [1, 2], ids=["A moved", "B moved"])
+def test_either_group_moved_fails(tmp_path, column):
+    report = run(tmp_path, rows=[".ABBA."], shifts={(0, column): 20})
+    assert distance_nm(report) == pytest.approx(10.0, abs=1e-9)
+    assert not report.passed
+
+
+@pytest.mark.parametrize("shifts", [{(0, 1): 20, (0, 3): -10}, {(0, 1): -10, (0, 3): 20}],
+                         ids=["A out, C in", "A in, C out"])
+def test_worst_of_three_groups_in_both_orders(tmp_path, shifts):
+    # A and C move apart by 10 and 5 nm either way; B stays, so A to C is the worst pair at 15 nm
+    report = run(tmp_path, rows=[".ABCCBA."], shifts=shifts)
+    assert distance_nm(report) == pytest.approx(15.0, abs=1e-9)
+    assert report.worst[1:] == ("ga:da,s", "gc:dc,s")
+    assert not report.passed
+
+
+@pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a")])
+def test_worst_pair_does_not_follow_the_order_given(order):
+    points = {"a": (0, 0), "b": (3, 4), "c": (0, 1)}
+    centroids = {name: points[name] for name in order}
+    assert worst_pair(centroids) == (25, "a", "b")
+    assert worst_pair({"a": (0, 0)}) == ()
+
+
+def test_centroid_against_hand_calculation(tmp_path):
+    # Row .ABBA. at a 1500 nm pitch: A at x = 1500 and 6000 nm, B at 3000 and 4500 nm, gates 500 nm long
+    # rising from y = 0 by their width. A: widths 2000 and 2000, centroid (3750, 1000) nm.
+    # B: width 1000 at 3000 and 3000 at 4500, so x = (1000 * 3000 + 3000 * 4500) / 4000 = 4125 and
+    # y = (1000 * 500 + 3000 * 1500) / 4000 = 1250. Distance sqrt(375^2 + 250^2) = 450.69 nm.
+    report = run(tmp_path, rows=[".ABBA."], widths={(0, 2): 1000, (0, 3): 3000})
+    area_a, xa, ya, count_a = report.groups["ga:da,s"]
+    area_b, xb, yb, count_b = report.groups["gb:db,s"]
+    assert (count_a, count_b) == (2, 2)
+    assert area_a * report.dbu ** 2 == pytest.approx(2 * 0.5 * 2.0)
+    assert area_b * report.dbu ** 2 == pytest.approx(0.5 * 1.0 + 0.5 * 3.0)
+    assert (report.nm(xa), report.nm(ya)) == pytest.approx((3750.0, 1000.0))
+    assert (report.nm(xb), report.nm(yb)) == pytest.approx((4125.0, 1250.0))
+    assert distance_nm(report) == pytest.approx(math.hypot(375, 250), abs=1e-6)
+
+
+# Guard ring
+
+@pytest.mark.parametrize("layer", ["Activ", "Metal1"])
+def test_ring_gap_of_one_grid_step_fails(tmp_path, layer):
+    report = run(tmp_path, rows=[".ABBA."], gaps={layer: 5})
+    assert report.faults == [f"guard ring: {layer} is not one closed loop round every device"]
+
+
+def test_ring_of_abutting_pieces_passes(tmp_path):
+    report = run(tmp_path, rows=[".ABBA."], gaps={"Activ": 0, "Metal1": 0})
+    assert report.passed
+
+
+def test_ring_of_overlapping_segments_passes(tmp_path):
+    report = run(tmp_path, rows=[".ABBA."], overlap=True)
+    assert report.passed and report.ring == "p+"
+
+
+def test_n_well_ring_is_named(tmp_path):
+    report = run(tmp_path, rows=[".ABBA."], ring="n")
+    assert report.passed and report.ring == "n-well"
+
+
+def test_no_ring_fails(tmp_path):
+    report = run(tmp_path, rows=[".ABBA."], ring=None)
+    assert any("Activ is not one closed loop" in fault for fault in report.faults)
+    assert any("Metal1 is not one closed loop" in fault for fault in report.faults)
+
+
+def test_finger_outside_the_ring_fails(tmp_path):
+    report = run(tmp_path, rows=[".ABBA."], outside=".A.")
+    assert any("Activ is not one closed loop round every device" in fault for fault in report.faults)
+
+
+def test_empty_ring(tmp_path):
+    assert check(write_empty_ring(tmp_path / "ring.gds")).passed
+    report = check(write_empty_ring(tmp_path / "open.gds", gaps={"Activ": 5}))
+    assert report.faults == ["guard ring: Activ is not one closed loop round every device"]
+
+
+# Dummies
+
+@pytest.mark.parametrize("rows, side", [([".ABBA"], "right"), (["ABBA."], "left")])
+def test_row_end_without_dummy_fails(tmp_path, rows, side):
+    report = run(tmp_path, rows=rows)
+    assert len(report.faults) == 1
+    assert f"the {side} end finger is group" in report.faults[0]
+
+
+def test_lower_row_end_without_dummy_fails(tmp_path):
+    # Rows are counted from the bottom, and the case draws its second row below the first
+    report = run(tmp_path, rows=[".ABBA.", ".BAAB"])
+    assert report.rows == 2
+    assert report.faults == ["row 1 at y = -13.000 um: the right end finger is group gb:db,s, not a dummy"]
+
+
+def test_two_rows_pass(tmp_path):
+    report = run(tmp_path, rows=[".ABBA.", ".BAAB."])
+    assert report.passed and report.rows == 2 and distance_nm(report) == 0
+
+
+# Inputs that can't be judged
+
+def test_unlabelled_gate_fails(tmp_path):
+    report = run(tmp_path, rows=[".ABBA."], missing=("gb",))
+    assert sum("terminal G reaches no label" in fault for fault in report.faults) == 2
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(GeometryError, match="no GDS"):
+        check(tmp_path / "missing.gds")
+
+
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58 this is not a stream file" * 4)
+    with pytest.raises(GeometryError, match="can't be read"):
+        check(path)
+
+
+def test_gds_without_labels_fails(tmp_path):
+    with pytest.raises(GeometryError, match="no port label"):
+        check(write_case(tmp_path / "bare.gds", rows=[".ABBA."], labels=False))
+
+
+def test_command_exit_status(tmp_path, capsys):
+    good = write_case(tmp_path / "good.gds", rows=[".ABBA."])
+    moved = write_case(tmp_path / "moved.gds", rows=[".ABBA."], shifts={(0, 1): 20})
+    assert geometry.main([str(good)]) == 0
+    assert geometry.main([str(good), str(moved)]) == 1
+    assert geometry.main([str(tmp_path / "missing.gds")]) == 1
+    output = capsys.readouterr().out
+    assert "geometry: FAIL case: groups ga:da,s and gb:db,s: centroids 10.0 nm apart" in output
+    assert "geometry: FAIL missing: no GDS" in output

@@ -2,7 +2,7 @@
 
 Grismo is a Python library of matched analog layout cells for the 3.3 V thick-oxide devices of the IHP SG13G2 kit (sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rppd). Several chips share one set of cells, so every cell is generated from a parameter object, and its GDS, SPICE schematic and LEF abstract are all written from that one object. The library exists for one block, the fully balanced differential difference gain amplifier (DDGA) of the paper "Differential Difference Gain Amplifier (DDGA) and Its Applications", which is built from these cells in a later release.
 
-Release 0.1 is the set of primitives. This version holds three of them, each at three sizes: the common-centroid differential pair, the interdigitated current mirror and the matched MOS array.
+Release 0.1 is the set of primitives. This version holds four of them, each at three sizes: the common-centroid differential pair, the interdigitated current mirror, the matched MOS array and the guard ring. A geometric check of the project's own reads every built cell and finds its centroids, dummies and guard ring.
 
 ## Set-up
 
@@ -21,6 +21,7 @@ The other targets are listed below.
 |---|---|
 | `make views` | Writes `build/gds/CELL.gds`, `build/cells/CELL.spice` and `build/lef/CELL.lef` for every cell of the catalogue |
 | `make netlists` | Writes the same views and also the committed copies in `cells/` and `lef/`; run it after you change a generator, and commit the result |
+| `make check-geometry` | Builds the views and runs the geometric check on every cell of the catalogue |
 | `make signoff` | Builds the views and runs `signoff run signoff/primitives.toml` |
 | `make clean` | Removes `build/` |
 
