@@ -13,12 +13,14 @@ as each finding below says, and no requirement was eased.
 A second review read the plan and the specification. Its four cases were
 found by reading only, and nothing was simulated for them.
 
-Release 0.1 is being built at present. Its first two steps hold the flow and
-the differential pair, current mirror and MOS array primitives
-(``diffpair_n_{s,m,l}``, ``mirror_n_{s,m,l}`` and ``mosarray_p_{s,m,l}``), and
-no part of the DDGA exists yet. The test or run that covers each finding therefore belongs to a
-later step, and each finding stays open in ``signoff/pending`` under the rows
-named in its last column.
+Release 0.1 is being built at present. Its first three steps hold the flow,
+the differential pair, current mirror, MOS array and guard ring primitives
+(``diffpair_n_{s,m,l}``, ``mirror_n_{s,m,l}``, ``mosarray_p_{s,m,l}``,
+``ring_p_{s,m,l}`` and ``ring_n_{s,m,l}``), the geometric check and the three
+planted faults of the primitives. No part of the DDGA exists yet. The test or
+run that covers each finding therefore belongs to a later step, except for the
+primitives' part of finding 11, and each finding stays open in
+``signoff/pending`` under the rows named in its last column.
 
 Findings of the first review
 ----------------------------
@@ -166,15 +168,18 @@ The severities are those given by the first review.
      - Medium
      - Every fault whose patch touches a generator has
        ``build = "make views"``.
-     - The ``[[fault]]`` entries, run on every CI run. They are added with the
-       primitives and the DDGA in later steps. Open as ``primitives:faults:*``
-       and ``ddga:faults:*``, with the single faults under their
-       ``grismo:fault:*`` rows.
+     - The ``[[fault]]`` entries, run on every CI run. The three faults of
+       the primitives (``ring_segment``, ``finger_off_centroid`` and
+       ``pair_spacing``) patch a generator, carry ``build = "make views"``
+       and are caught. The faults of the DDGA come with the DDGA. Open as
+       ``ddga:faults:*``, ``grismo:fault:m1c_half_width``,
+       ``grismo:fault:cmfb_sense_via`` and ``grismo:fault:bias_line_open``.
 
 The fault table in *Grismo architecture*, section Faults, shows no ``build``
 entry for the deleted ring segment and the off-centroid finger. Both patch a
 generator, and ``make check-geometry`` reads the built cells, so both need
-``build = "make views"`` under finding 11.
+``build = "make views"`` under finding 11. Both entries of
+``signoff/primitives.toml`` have it.
 
 Cases of the second review
 --------------------------

@@ -29,7 +29,7 @@ The other targets are listed below.
 
 Sign-off is the machine's `signoff` command, a tool that this project needs and does not ship. It runs the kit's DRC deck, LVS with Magic and netgen, extraction, the LEF check, the comparison of committed and rebuilt views, and the benches of the specification at every corner on the extracted netlists. The specification is the locked file `signoff/primitives.limits.toml`.
 
-Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything which failed is an open item in `signoff/pending`, the one list of what is not built or not met. `.ci/run` prints that list on every run.
+Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything which failed is an open item in `signoff/pending`, the one list of what is not built or not met. `.ci/run` runs the tests, builds the views, runs the geometric check and `signoff run signoff/primitives.toml`, and prints that list on every run.
 
 ## Using a generator
 
@@ -72,8 +72,12 @@ A parameter object refuses each of these with an error that names the parameter:
 | A mirror ratio that needs a fractional number of output units, or a ratio of zero or less | `ratio` |
 | An odd number of reference units with an odd number of output units, which can't share a centroid in one row | `reference_units` |
 | Array groups that can't share the units equally, or groups of an odd number of units | `groups` |
+| A ring kind other than `p` or `n` | `kind` |
+| A ring inside of zero or less, or off the grid | `width` or `height` |
 
 The kit's MOS devices come from its PCells in KLayout. The first build collects every distinct device that the requested cells need, exports them all in one KLayout process into `build/devices/`, named by a hash of their parameters, and later builds reuse them.
+
+A LEF view has a pin for each labelled port. Every other metal shape becomes an obstruction, written as the rectangles that make up the shape, so that the inside of a ring stays free for routing.
 
 ## Cells
 
@@ -133,6 +137,76 @@ The unit is meant for 5 to 80 uA. Its gate voltage and its gm / ID at 20 uA are 
 | `b` | Metal1 | The n-well, through its ring |
 
 The n-well ring is drawn as Activ without pSD inside the NWell, 240 nm inside the well's edge (rule NW.e). It carries no nBuLay, and is made 1 um wide all the same so that a buried layer added later meets rule NBL.a.
+
+### Guard ring
+
+`ring_p_s`, `ring_p_m` and `ring_p_l` are p+ substrate rings (Activ, pSD, Cont and Metal1, 0.6 um wide), and `ring_n_s`, `ring_n_m` and `ring_n_l` are n-well rings (NWell, Activ, Cont and Metal1, 1 um wide). Each surrounds an empty inside of 10 x 10, 20 x 20 or 40 x 40 um. They come from the ring generator that draws the ring of every other primitive. The n-well ring is drawn as the kit's ntap1 is drawn, with Activ outside pSD as its n+ area. The kit uses its nSD layer only to block the n+ implant in other devices, so the ring carries no nSD.
+
+| Cell | Kind | Inside (um) | Size (um) |
+|---|---|---|---|
+| `ring_p_s` | p+ substrate | 10 x 10 | 11.26 x 11.26 |
+| `ring_p_m` | p+ substrate | 20 x 20 | 21.26 x 21.26 |
+| `ring_p_l` | p+ substrate | 40 x 40 | 41.26 x 41.26 |
+| `ring_n_s` | n-well | 10 x 10 | 12.48 x 12.48 |
+| `ring_n_m` | n-well | 20 x 20 | 22.48 x 22.48 |
+| `ring_n_l` | n-well | 40 x 40 | 42.48 x 42.48 |
+
+| Port | Layer | Function |
+|---|---|---|
+| `b` | Metal1 | The ring, labelled on its bottom side |
+
+You draw a ring of another size like this:
+
+```python
+from grismo.layout.ring import ring_cell
+from grismo.params import GuardRing
+
+ring = ring_cell(GuardRing("my_ring", "n", width=15.0, height=8.0))
+```
+
+A ring has no device, so its schematic is an empty subcircuit with the one port `b`. `signoff`'s LVS refuses a cell whose schematic holds no device, so the LVS of the six rings stands open as a `tool:` row of `signoff/pending`. The geometric check stands in for it: it finds each ring closed in Activ and in Metal1, with the label `b` on its Metal1.
+
+## Geometric check
+
+`make check-geometry` builds the views and runs `python3 -m grismo.check.geometry` on the GDS of every cell of the catalogue. You can also name GDS files after the module. The check reads only the GDS and its labels. KLayout's netlist extractor finds each finger where GatPoly crosses Activ, and traces its gate and its two diffusions through Cont, Metal1, Via1 and Metal2 to the labelled nets. The check then judges three things.
+
+| Item | Rule |
+|---|---|
+| Centroids | The active fingers fall into groups by their gate net and diffusion nets, written as `gate:diffusions` (for example `ga:da,s`). The area-weighted centroids of the gate areas of every two groups lie within 5 nm, one grid step. The worst pair is reported. |
+| Dummies | A finger whose gate is on the ring's net, or on the one net of both its diffusions, is a dummy. The fingers are sorted into rows by the vertical extent of their gates, counted from the bottom, and the finger at each end of a row must be a dummy. |
+| Guard ring | Activ and Metal1 each hold a closed loop whose inside holds the gate of every finger. The Activ loop is p+ (under pSD) or an n-well tie (in NWell and outside pSD), and the Metal1 loop carries a label. |
+
+A diode-connected finger, with its gate on one of its diffusions only, is an active finger, as the mirror's reference units are. Every finger's terminals must reach a label. The check prints each group's centroid and a table of the figures, and exits non-zero after a line `geometry: FAIL CELL: ...` that names the groups, the row or the ring's layer. A missing GDS, one that can't be read, or one without a label on Metal1 or Metal2 fails too.
+
+`make check-geometry` at commit 0bc6350 gave this table. Every cell passes, and the centroids of every cell coincide exactly.
+
+| Cell | Ring | Fingers | Dummies | Rows | Groups | Worst centroid distance (nm) |
+|---|---|---|---|---|---|---|
+| `diffpair_n_s` | p+ | 6 | 2 | 1 | 2 | 0 |
+| `diffpair_n_m` | p+ | 12 | 4 | 2 | 2 | 0 |
+| `diffpair_n_l` | p+ | 20 | 4 | 2 | 2 | 0 |
+| `mirror_n_s` | p+ | 6 | 2 | 1 | 2 | 0 |
+| `mirror_n_m` | p+ | 8 | 2 | 1 | 2 | 0 |
+| `mirror_n_l` | p+ | 12 | 2 | 1 | 2 | 0 |
+| `mosarray_p_s` | n-well | 24 | 16 | 4 | 2 | 0 |
+| `mosarray_p_m` | n-well | 36 | 20 | 6 | 4 | 0 |
+| `mosarray_p_l` | n-well | 60 | 28 | 6 | 4 | 0 |
+| `ring_p_s`, `_m`, `_l` | p+ | 0 | 0 | 0 | 0 | none |
+| `ring_n_s`, `_m`, `_l` | n-well | 0 | 0 | 0 | 0 | none |
+
+The tests in `tests/test_geometry.py` run the check on layouts that `tests/cases/geometry_cases.py` draws: centroids 5 nm apart (pass) and 5.5 and 10 nm apart (fail), the worst of three groups with either group moved farther, a hand-calculated centroid of fingers of unequal width, ring gaps of 5 nm in Activ and in Metal1 (fail), rings of abutting and of overlapping pieces (pass), a finger outside the ring, a row end without a dummy at either end, an unlabelled gate, and a missing, a garbled and an unlabelled GDS.
+
+## Faults
+
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, as a `[[fault]]` entry of `signoff/primitives.toml`. The views are built again from the patched copy with `make views`, and the fault is caught when the named check fails on the copy and passes on the project.
+
+| Fault | What the patch does | Caught by |
+|---|---|---|
+| `ring_segment` | Deletes the right side of every guard ring, with its contacts | `make check-geometry`, which prints "is not one closed loop round every device" |
+| `finger_off_centroid` | Swaps the last two active fingers of the first row of every pair (ABBA becomes ABAB), which moves one A and one B finger a pitch each | `make check-geometry`, which prints "centroids" (1500, 750 and 375 nm apart in the three pairs) |
+| `pair_spacing` | Cuts the Activ space between fingers to 205 nm, under the 210 nm of rule Act.b. The spacing lives in `rows.py`, so the mirror and the array get it as well as the pair | The kit's DRC deck, on Act.b |
+
+All three were caught in `signoff run signoff/primitives.toml` at commit 0bc6350.
 
 ## Benches
 
@@ -204,9 +278,10 @@ The bench `pair_gm` reads the gm of `diffpair_n_s` at a 20 uA tail as the slope 
 | `grismo/params.py` | Parameter objects |
 | `grismo/layout/` | Device export, rows of fingers, guard rings, the pair, mirror and array generators, the kit's rule numbers |
 | `grismo/netlist.py`, `grismo/lef.py` | SPICE and LEF writers |
+| `grismo/check/` | The geometric check |
 | `grismo/cells.py` | The catalogue of cells and their parameters |
 | `cells/`, `lef/` | Generated schematics and LEF views, committed |
 | `benches/` | ngspice benches of the specification |
 | `signoff/` | Sign-off configuration, the locked limits, and `pending` |
-| `tests/` | pytest tests, their shared fixture (`tests/conftest.py`) and helpers (`tests/nets.py`) |
+| `tests/` | pytest tests, their shared fixture (`tests/conftest.py`) and helpers (`tests/nets.py`); the layouts that the tests draw (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | The design review and studies |
