@@ -63,7 +63,7 @@ def nets_of(letter):
 def draw_row(drawing, letters, y, pitch, shifts, widths, row, unlabelled, start=0):
     """Draw one row of fingers at height y with their gate buses above and diffusion buses below.
 
-    unlabelled: bus names to leave without a label, or None for no labels at all.
+    start: x of the first finger. unlabelled: bus names to leave without a label, or None for no labels.
     """
     height = max(widths.get((row, column), 2000) for column in range(len(letters)))
     gates = sorted({nets_of(letter)[0] for letter in letters})
@@ -103,8 +103,10 @@ def draw_row(drawing, letters, y, pitch, shifts, widths, row, unlabelled, start=
 def draw_ring(drawing, box, kind, gaps, overlap, label):
     """Draw a ring of Activ and Metal1 round box; gaps is {layer name: gap in nm} cut in the right side."""
     x0, y0, x1, y1 = box
-    w = RING_WIDTH
-    sides = [(x0 - w, y0 - w, x1 + w, y0), (x0 - w, y1, x1 + w, y1 + w), (x0 - w, y0, x0, y1)]
+    width = RING_WIDTH
+    sides = [(x0 - width, y0 - width, x1 + width, y0),   # bottom
+             (x0 - width, y1, x1 + width, y1 + width),   # top
+             (x0 - width, y0, x0, y1)]                   # left
     for name, layer in (("Activ", ACTIV), ("Metal1", METAL1)):
         for side in sides:
             drawing.rect(layer, *side)
@@ -112,17 +114,17 @@ def draw_ring(drawing, box, kind, gaps, overlap, label):
         middle = (y0 + y1) // 2
         if overlap:
             # Draw the right side as two pieces that overlap, and repeat the corners
-            drawing.rect(layer, x1, y0 - w, x1 + w, middle + 500)
-            drawing.rect(layer, x1, middle - 500, x1 + w, y1 + w)
+            drawing.rect(layer, x1, y0 - width, x1 + width, middle + 500)
+            drawing.rect(layer, x1, middle - 500, x1 + width, y1 + width)
         else:
-            drawing.rect(layer, x1, y0, x1 + w, middle)
-            drawing.rect(layer, x1, middle + gap, x1 + w, y1)
+            drawing.rect(layer, x1, y0, x1 + width, middle)
+            drawing.rect(layer, x1, middle + gap, x1 + width, y1)
     if kind == "p":
-        drawing.rect(PSD, x0 - w - 30, y0 - w - 30, x1 + w + 30, y1 + w + 30)
+        drawing.rect(PSD, x0 - width - 30, y0 - width - 30, x1 + width + 30, y1 + width + 30)
     else:
-        drawing.rect(NWELL, x0 - w - 240, y0 - w - 240, x1 + w + 240, y1 + w + 240)
+        drawing.rect(NWELL, x0 - width - 240, y0 - width - 240, x1 + width + 240, y1 + width + 240)
     if label:
-        drawing.label(METAL1_TEXT, "b", (x0 + x1) // 2, y0 - w // 2)
+        drawing.label(METAL1_TEXT, "b", (x0 + x1) // 2, y0 - width // 2)
 
 
 def write_case(path, rows, pitch=1500, shifts=None, widths=None, ring="p", gaps=None, overlap=False,
