@@ -9,19 +9,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-ROOT = Path(__file__).resolve().parents[2]
+from grismo.layout.rules import (ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, NWELL, PSD,
+                                 VIA1)
 
-# Layers as (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_TEXT = (8, 25)
-PSD = (14, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-METAL2_TEXT = (10, 25)
-NWELL = (31, 0)
+ROOT = Path(__file__).resolve().parents[2]
 
 # Largest distance between the gate centroids of two groups that must coincide: one grid step
 CENTROID_LIMIT_NM = 5

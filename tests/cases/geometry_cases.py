@@ -2,17 +2,7 @@
 
 import gdstk
 
-# Layers as (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_TEXT = (8, 25)
-PSD = (14, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-METAL2_TEXT = (10, 25)
-NWELL = (31, 0)
+from grismo.layout.rules import ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, NWELL, PSD, VIA1
 
 # Finger drawing, in nm
 GATE_LENGTH = 500
