@@ -2,12 +2,13 @@
 
 import math
 
+import klayout.db as kdb
 import pytest
 
 from cases.geometry_cases import write_case, write_empty_ring
 from grismo.cells import catalogue
 from grismo.check import geometry
-from grismo.check.geometry import GeometryError, check, distance_nm, worst_pair
+from grismo.check.geometry import GeometryError, check, distance_nm, innermost, worst_pair
 
 
 def run(tmp_path, **case):
@@ -107,6 +108,23 @@ def test_ring_of_overlapping_segments_passes(tmp_path):
 def test_n_well_ring_is_named(tmp_path):
     report = run(tmp_path, rows=[".ABBA."], ring="n")
     assert report.passed and report.ring == "n-well"
+
+
+@pytest.mark.parametrize("inner, outer", [("p", "n"), ("n", "p")])
+def test_inner_of_two_rings_is_the_guard_ring(tmp_path, inner, outer):
+    report = run(tmp_path, rows=[".ABBA."], ring=inner, second_ring=outer)
+    assert report.passed
+    assert (report.ring, report.bulk) == ({"p": "p+", "n": "n-well"}[inner], "b")
+
+
+def test_innermost_does_not_follow_the_order_given():
+    def loop(size):
+        hole = kdb.Polygon(kdb.Box(0, 0, size, size))
+        return (hole, hole)
+
+    small, large = loop(1000), loop(2000)
+    assert innermost([small, large]) is small
+    assert innermost([large, small]) is small
 
 
 def test_no_ring_fails(tmp_path):

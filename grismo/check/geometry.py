@@ -118,6 +118,11 @@ def loops(region):
     return found
 
 
+def innermost(found):
+    """Return the loop with the smallest hole from a list of (outer polygon, hole polygon)."""
+    return min(found, key=lambda loop: (loop[1].area(), str(loop[1])))
+
+
 def read_layout(path):
     """Read a GDS and return its layout and flattened single top cell."""
     path = Path(path)
@@ -200,7 +205,7 @@ def check_ring(report, layout, top, extractor, layers, gates):
         if not around:
             report.faults.append(f"guard ring: {name} is not one closed loop round every device")
             continue
-        found[name] = min(around, key=lambda loop: loop[1].area())
+        found[name] = innermost(around)
     if "Activ" in found:
         outer = kdb.Region(found["Activ"][0])
         if (outer - psd).is_empty():

@@ -91,7 +91,10 @@ def draw_row(drawing, letters, y, pitch, shifts, widths, row, unlabelled, start=
 
 
 def draw_ring(drawing, box, kind, gaps, overlap, label):
-    """Draw a ring of Activ and Metal1 round box; gaps is {layer name: gap in nm} cut in the right side."""
+    """Draw a ring of Activ and Metal1 round box, labelled label unless that is empty.
+
+    gaps is {layer name: gap in nm} cut in the right side.
+    """
     x0, y0, x1, y1 = box
     width = RING_WIDTH
     sides = [(x0 - width, y0 - width, x1 + width, y0),   # bottom
@@ -110,21 +113,29 @@ def draw_ring(drawing, box, kind, gaps, overlap, label):
             drawing.rect(layer, x1, y0, x1 + width, middle)
             drawing.rect(layer, x1, middle + gap, x1 + width, y1)
     if kind == "p":
-        drawing.rect(PSD, x0 - width - 30, y0 - width - 30, x1 + width + 30, y1 + width + 30)
+        # Implant as a ring, 30 nm past the Activ on both edges
+        grow = 30
+        outer = (x0 - width - grow, y0 - width - grow, x1 + width + grow, y1 + width + grow)
+        inner = (x0 + grow, y0 + grow, x1 - grow, y1 - grow)
+        drawing.rect(PSD, outer[0], outer[1], outer[2], inner[1])
+        drawing.rect(PSD, outer[0], inner[3], outer[2], outer[3])
+        drawing.rect(PSD, outer[0], inner[1], inner[0], inner[3])
+        drawing.rect(PSD, inner[2], inner[1], outer[2], inner[3])
     else:
         drawing.rect(NWELL, x0 - width - 240, y0 - width - 240, x1 + width + 240, y1 + width + 240)
     if label:
-        drawing.label(METAL1_TEXT, "b", (x0 + x1) // 2, y0 - width // 2)
+        drawing.label(METAL1_TEXT, label, (x0 + x1) // 2, y0 - width // 2)
 
 
 def write_case(path, rows, pitch=1500, shifts=None, widths=None, ring="p", gaps=None, overlap=False,
-               labels=True, missing=(), outside=None, name="case"):
+               labels=True, missing=(), outside=None, second_ring=None, name="case"):
     """Write a hand-made cell of finger rows inside a guard ring, and return its path.
 
     rows: strings of group letters, DUMMY for a dummy. shifts: {(row, column): dx in nm}.
     widths: {(row, column): gate width in nm}. ring: "p", "n" or None. gaps: {layer name: nm}.
     labels: False leaves every label out. missing: bus names left without a label.
-    outside: a row of letters drawn beside the ring, outside it.
+    outside: a row of letters drawn beside the ring, outside it. second_ring: the kind of a ring
+    labelled w, drawn 3 um outside the first.
     """
     drawing = Drawing(name)
     unlabelled = tuple(missing) if labels else None
@@ -138,7 +149,11 @@ def write_case(path, rows, pitch=1500, shifts=None, widths=None, ring="p", gaps=
     right = max(bound[3] for bound in bounds)
     box = (left - RING_SPACE, bottom - RING_SPACE, right + RING_SPACE, top + RING_SPACE)
     if ring:
-        draw_ring(drawing, box, ring, gaps or {}, overlap, labels)
+        draw_ring(drawing, box, ring, gaps or {}, overlap, "b" if labels else "")
+    if second_ring:
+        space = RING_WIDTH + 3000
+        wider = (box[0] - space, box[1] - space, box[2] + space, box[3] + space)
+        draw_ring(drawing, wider, second_ring, {}, False, "w" if labels else "")
     if outside:
         draw_row(drawing, outside, 0, pitch, {}, {}, 0, unlabelled, start=box[2] + 5000)
     drawing.library.write_gds(str(path))
@@ -148,6 +163,6 @@ def write_case(path, rows, pitch=1500, shifts=None, widths=None, ring="p", gaps=
 def write_empty_ring(path, gaps=None, name="ring"):
     """Write a guard ring with nothing inside."""
     drawing = Drawing(name)
-    draw_ring(drawing, (0, 0, 10000, 10000), "p", gaps or {}, False, True)
+    draw_ring(drawing, (0, 0, 10000, 10000), "p", gaps or {}, False, "b")
     drawing.library.write_gds(str(path))
     return path
