@@ -172,6 +172,16 @@ def test_unlabelled_gate_fails(tmp_path):
     assert sum("terminal G reaches no label" in fault for fault in report.faults) == 2
 
 
+def test_two_labels_on_one_finger_net_fail(tmp_path):
+    report = run(tmp_path, rows=[".ABBA."], extra={"da": "db"})
+    assert sum("one net carries the labels da,db" in fault for fault in report.faults) == 2
+
+
+def test_two_labels_on_the_ring_fail(tmp_path):
+    report = run(tmp_path, rows=[".ABBA."], extra={"ring": "s"})
+    assert report.faults == ["guard ring: the Metal1 loop carries the labels b,s"]
+
+
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(GeometryError, match="no GDS"):
         check(tmp_path / "missing.gds")

@@ -221,6 +221,8 @@ def check_ring(report, layout, top, extractor, layers, gates):
         report.bulk = net.name if net is not None and net.name else ""
         if not report.bulk:
             report.faults.append("guard ring: the Metal1 loop carries no label")
+        elif "," in report.bulk:
+            report.faults.append(f"guard ring: the Metal1 loop carries the labels {report.bulk}")
 
 
 def check_rows(report):
@@ -289,10 +291,16 @@ def check(path):
         gates.append(region)
         area, x, y = region_centroid(region)
         box = region.bbox()
+        place = f"finger at ({float(x) * layout.dbu:.3f}, {float(y) * layout.dbu:.3f}) um"
         unnamed = [name for name, net in zip(names, nets) if net is None or not net.name]
         if unnamed:
-            report.faults.append(f"finger at ({float(x) * layout.dbu:.3f}, {float(y) * layout.dbu:.3f}) um:"
-                                 f" terminal {', '.join(unnamed)} reaches no label")
+            report.faults.append(f"{place}: terminal {', '.join(unnamed)} reaches no label")
+            continue
+
+        # KLayout names a net that carries several labels by all of them, joined with commas
+        joined = sorted({net.name for net in nets if "," in net.name})
+        if joined:
+            report.faults.append(f"{place}: one net carries the labels {' and '.join(joined)}")
             continue
         source, gate, drain = (net.name for net in nets)
         report.fingers.append(Finger(gate=gate, diffusions=tuple(sorted({source, drain})), area=area, x=x, y=y,

@@ -50,10 +50,11 @@ def nets_of(letter):
     return "g" + letter.lower(), "s", "d" + letter.lower()
 
 
-def draw_row(drawing, letters, y, pitch, shifts, widths, row, unlabelled, start=0):
+def draw_row(drawing, letters, y, pitch, shifts, widths, row, unlabelled, start=0, extra=None):
     """Draw one row of fingers at height y with their gate buses above and diffusion buses below.
 
     start: x of the first finger. unlabelled: bus names to leave without a label, or None for no labels.
+    extra: {bus name: text} of a second label to put on a bus.
     """
     height = max(widths.get((row, column), 2000) for column in range(len(letters)))
     gates = sorted({nets_of(letter)[0] for letter in letters})
@@ -87,11 +88,13 @@ def draw_row(drawing, letters, y, pitch, shifts, widths, row, unlabelled, start=
         drawing.rect(METAL2, left, centre - BUS_HALF, right, centre + BUS_HALF)
         if unlabelled is not None and name not in unlabelled:
             drawing.label(METAL2_TEXT, name, left + 200, centre)
+        if name in (extra or {}):
+            drawing.label(METAL2_TEXT, extra[name], right - 200, centre)
     return min(below_y.values()) - BUS_HALF, max(gate_y.values()) + BUS_HALF, left, right
 
 
 def draw_ring(drawing, box, kind, gaps, overlap, label):
-    """Draw a ring of Activ and Metal1 round box, labelled label unless that is empty.
+    """Draw a ring of Activ and Metal1 round box, with a label for each name of label (comma separated).
 
     gaps is {layer name: gap in nm} cut in the right side.
     """
@@ -123,17 +126,18 @@ def draw_ring(drawing, box, kind, gaps, overlap, label):
         drawing.rect(PSD, inner[2], inner[1], outer[2], inner[3])
     else:
         drawing.rect(NWELL, x0 - width - 240, y0 - width - 240, x1 + width + 240, y1 + width + 240)
-    if label:
-        drawing.label(METAL1_TEXT, label, (x0 + x1) // 2, y0 - width // 2)
+    for index, text in enumerate(label.split(",") if label else ()):
+        drawing.label(METAL1_TEXT, text, (x0 + x1) // 2 + index * 1000, y0 - width // 2)
 
 
 def write_case(path, rows, pitch=1500, shifts=None, widths=None, ring="p", gaps=None, overlap=False,
-               labels=True, missing=(), outside=None, second_ring=None, name="case"):
+               labels=True, missing=(), extra=None, outside=None, second_ring=None, name="case"):
     """Write a hand-made cell of finger rows inside a guard ring, and return its path.
 
     rows: strings of group letters, DUMMY for a dummy. shifts: {(row, column): dx in nm}.
     widths: {(row, column): gate width in nm}. ring: "p", "n" or None. gaps: {layer name: nm}.
     labels: False leaves every label out. missing: bus names left without a label.
+    extra: {bus name: text} of a second label on a bus, or {"ring": text} on the ring.
     outside: a row of letters drawn beside the ring, outside it. second_ring: the kind of a ring
     labelled w, drawn 3 um outside the first.
     """
@@ -142,14 +146,17 @@ def write_case(path, rows, pitch=1500, shifts=None, widths=None, ring="p", gaps=
     bounds = []
     for row, letters in enumerate(rows):
         bounds.append(draw_row(drawing, letters, -row * ROW_PITCH, pitch, shifts or {}, widths or {}, row,
-                               unlabelled))
+                               unlabelled, extra=extra))
     bottom = min(bound[0] for bound in bounds)
     top = max(bound[1] for bound in bounds)
     left = min(bound[2] for bound in bounds)
     right = max(bound[3] for bound in bounds)
     box = (left - RING_SPACE, bottom - RING_SPACE, right + RING_SPACE, top + RING_SPACE)
     if ring:
-        draw_ring(drawing, box, ring, gaps or {}, overlap, "b" if labels else "")
+        ring_label = "b"
+        if "ring" in (extra or {}):
+            ring_label += "," + extra["ring"]
+        draw_ring(drawing, box, ring, gaps or {}, overlap, ring_label if labels else "")
     if second_ring:
         space = RING_WIDTH + 3000
         wider = (box[0] - space, box[1] - space, box[2] + space, box[3] + space)
