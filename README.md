@@ -176,7 +176,7 @@ A ring has no device, so its schematic is an empty subcircuit with the one port 
 | Dummies | A finger whose gate is on the ring's net, or on the one net of both its diffusions, is a dummy. The fingers are sorted into rows by the vertical extent of their gates, counted from the bottom, and the finger at each end of a row must be a dummy. |
 | Guard ring | Activ and Metal1 each hold a closed loop whose inside holds the gate of every finger. The Activ loop is p+ (under pSD) or an n-well tie (in NWell and outside pSD), and the Metal1 loop carries a label. |
 
-A diode-connected finger, with its gate on one of its diffusions only, is an active finger, as the mirror's reference units are. Every finger's terminals must reach a label. The check prints each group's centroid and a table of the figures, and exits non-zero after a line `geometry: FAIL CELL: ...` that names the groups, the row or the ring's layer. A missing GDS, one that can't be read, or one without a label on Metal1 or Metal2 fails too.
+A diode-connected finger, with its gate on one of its diffusions only, is an active finger, as the mirror's reference units are. Every terminal of a finger must reach exactly one label, and so must the ring's Metal1. Two labels on one net are taken as a short, because the groups can't be told apart then. Where two rings both surround the fingers, the inner one is the guard ring. The check prints each group's centroid and a table of the figures, and exits non-zero after a line `geometry: FAIL CELL: ...` that names the groups, the row or the ring's layer. A missing GDS, one that can't be read, or one without a label on Metal1 or Metal2 fails too.
 
 `make check-geometry` at commit 0bc6350 gave this table. Every cell passes, and the centroids of every cell coincide exactly.
 
@@ -194,7 +194,7 @@ A diode-connected finger, with its gate on one of its diffusions only, is an act
 | `ring_p_s`, `_m`, `_l` | p+ | 0 | 0 | 0 | 0 | none |
 | `ring_n_s`, `_m`, `_l` | n-well | 0 | 0 | 0 | 0 | none |
 
-The tests in `tests/test_geometry.py` run the check on layouts that `tests/cases/geometry_cases.py` draws: centroids 5 nm apart (pass) and 5.5 and 10 nm apart (fail), the worst of three groups with either group moved farther, a hand-calculated centroid of fingers of unequal width, ring gaps of 5 nm in Activ and in Metal1 (fail), rings of abutting and of overlapping pieces (pass), a finger outside the ring, a row end without a dummy at either end, an unlabelled gate, and a missing, a garbled and an unlabelled GDS.
+The tests in `tests/test_geometry.py` run the check on layouts that `tests/cases/geometry_cases.py` draws: centroids 5 nm apart (pass) and 5.5 and 10 nm apart (fail), the worst of three groups with either group moved farther, a hand-calculated centroid of fingers of unequal width, ring gaps of 5 nm in Activ and in Metal1 (fail), rings of abutting and of overlapping pieces (pass), a p+ ring inside an n-well ring and the reverse, a finger outside the ring, a row end without a dummy at either end, an unlabelled gate, two labels on a drain net or on the ring, and a missing, a garbled and an unlabelled GDS.
 
 ## Faults
 
