@@ -25,7 +25,7 @@ def build(names=None, root=ROOT, commit=False):
     for folder in ("build/gds", "build/lef", "build/cells", "cells", "lef"):
         (root / folder).mkdir(parents=True, exist_ok=True)
 
-    # Export every device that the cells need in one KLayout run
+    # Export every device that the cells need in one KLayout run; a ring has none
     devices.export([devices.mos_request(cells[name].params.device) for name in names
                     if hasattr(cells[name].params, "device")])
 
