@@ -178,7 +178,7 @@ A ring has no device, so its schematic is an empty subcircuit with the one port 
 
 A diode-connected finger, with its gate on one of its diffusions only, is an active finger, as the mirror's reference units are. Every terminal of a finger must reach exactly one label, and so must the ring's Metal1. Two labels on one net are taken as a short, because the groups can't be told apart then. Where two rings both surround the fingers, the inner one is the guard ring. The check prints each group's centroid and a table of the figures, and exits non-zero after a line `geometry: FAIL CELL: ...` that names the groups, the row or the ring's layer. A missing GDS, one that can't be read, or one without a label on Metal1 or Metal2 fails too.
 
-`make check-geometry` at commit 0bc6350 gave this table. Every cell passes, and the centroids of every cell coincide exactly.
+The geometric check in `.ci/run` on a clean clone at commit 2637660 gave this table. Every cell passes, and the centroids of every cell coincide exactly.
 
 | Cell | Ring | Fingers | Dummies | Rows | Groups | Worst centroid distance (nm) |
 |---|---|---|---|---|---|---|
@@ -206,7 +206,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | `finger_off_centroid` | Swaps the last two active fingers of the first row of every pair (ABBA becomes ABAB), which moves one A and one B finger a pitch each | `make check-geometry`, which prints "centroids" (1500, 750 and 375 nm apart in the three pairs) |
 | `pair_spacing` | Cuts the Activ space between fingers to 205 nm, under the 210 nm of rule Act.b. The spacing lives in `rows.py`, so the mirror and the array get it as well as the pair | The kit's DRC deck, on Act.b |
 
-All three were caught in `signoff run signoff/primitives.toml` at commit 0bc6350.
+All three were caught in `signoff run signoff/primitives.toml`, as `.ci/run` ran it on a clean clone at commit 2637660.
 
 ## Benches
 
@@ -221,7 +221,7 @@ Each bench is a plain ngspice deck that instantiates the cells by name. `signoff
 
 ## Results
 
-These figures come from `signoff run signoff/primitives.toml` at commit 8d9b6be, as run by `.ci/run` on a clean clone, on the netlists that Magic extracted with wiring resistance. The locked rows hold at every corner, and the worst corner is given. The random rows are a characterisation with no limit, from 40 mismatch samples with fixed seeds at tt, given as mean and 3 sigma about it. With 40 samples a 3-sigma figure is known to about 11 %.
+These figures come from `signoff run signoff/primitives.toml` at commit 8d9b6be, as run by `.ci/run` on a clean clone, on the netlists that Magic extracted with wiring resistance. The same run at commit 2637660 gave the same worst figures for the three locked rows. The locked rows hold at every corner, and the worst corner is given. The random rows are a characterisation with no limit, from 40 mismatch samples with fixed seeds at tt, given as mean and 3 sigma about it. With 40 samples a 3-sigma figure is known to about 11 %.
 
 ### Locked rows
 
