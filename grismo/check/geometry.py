@@ -28,7 +28,7 @@ class Finger:
 
     gate: str
     diffusions: tuple
-    area: int
+    area: Fraction
     x: Fraction
     y: Fraction
     bottom: int
@@ -266,9 +266,7 @@ def check_centroids(report):
 
 def distance_nm(report):
     """Return the worst centroid distance of a report in nm, or 0 with fewer than two groups."""
-    if not report.worst:
-        return 0.0
-    return report.nm(report.worst[0] ** 0.5) if report.worst[0] else 0.0
+    return report.nm(float(report.worst[0]) ** 0.5) if report.worst else 0.0
 
 
 def check(path):
