@@ -8,6 +8,7 @@ from pathlib import Path
 from grismo import lef, netlist
 from grismo.layout import devices
 from grismo.cells import catalogue
+from grismo.params import CapArray
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -26,8 +27,14 @@ def build(names=None, root=ROOT, commit=False):
         (root / folder).mkdir(parents=True, exist_ok=True)
 
     # Export every device that the cells need in one KLayout run; a ring has none
-    devices.export([devices.mos_request(cells[name].params.device) for name in names
-                    if hasattr(cells[name].params, "device")])
+    requests = []
+    for name in names:
+        params = cells[name].params
+        if hasattr(params, "device"):
+            requests.append(devices.mos_request(params.device))
+        elif isinstance(params, CapArray):
+            requests.append(devices.cap_request(params.unit_nm))
+    devices.export(requests)
 
     for name in names:
         start = time.time()

@@ -2,8 +2,8 @@
 
 from dataclasses import dataclass
 
-from grismo.layout import array, mirror, pair, ring
-from grismo.params import DiffPair, GuardRing, Mirror, Mos, MosArray
+from grismo.layout import array, capacitor, mirror, pair, ring
+from grismo.params import CapArray, DiffPair, GuardRing, Mirror, Mos, MosArray
 
 # Unit devices
 PAIR_DEVICE = Mos("sg13_hv_nmos", w=2.0, l=0.5)
@@ -14,6 +14,7 @@ ARRAY_DEVICE = Mos("sg13_hv_pmos", w=4.0, l=1.0)
 PAIR_DIRECTIONS = {"da": "inout", "db": "inout", "ga": "input", "gb": "input", "s": "inout", "b": "ground"}
 MIRROR_DIRECTIONS = {"in": "input", "out": "output", "s": "inout", "b": "ground"}
 RING_DIRECTIONS = {"p": {"b": "ground"}, "n": {"b": "power"}}
+CAP_DIRECTIONS = {"top_a": "inout", "top_b": "inout", "bottom": "inout"}
 
 
 @dataclass(frozen=True)
@@ -61,4 +62,9 @@ def catalogue():
         for size, inner in (("s", 10.0), ("m", 20.0), ("l", 40.0)):
             params = GuardRing(f"ring_{kind}_{size}", kind, inner, inner)
             cells[params.name] = Entry(ring.ring_cell, params, ring.PORTS, RING_DIRECTIONS[kind])
+
+    # Capacitor arrays: active rows and columns of 7 x 7 um units
+    for size, active in (("s", 2), ("m", 4), ("l", 6)):
+        params = CapArray(f"capmim_{size}", active, active)
+        cells[params.name] = Entry(capacitor.caparray, params, capacitor.PORTS, CAP_DIRECTIONS)
     return cells

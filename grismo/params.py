@@ -231,3 +231,54 @@ class GuardRing:
         for key in ("width", "height"):
             if to_grid(getattr(self, key), key) <= 0:
                 raise ValueError(f"{key}: {getattr(self, key)} um leaves no inner space")
+
+
+# Side of a square cap_cmim unit, in nm: the strap routing needs 7 um, MIM.g allows 75 um
+CAP_UNIT_LIMITS = (7000, 75000)
+
+
+def split_column_pattern(rows, columns):
+    """Return rows of A and B, bottom row first, with each column split into a lower and an upper half.
+
+    Odd columns (counted from 1) hold A above B, even columns B above A, so that every column holds
+    both groups equally and the pattern is symmetric through its centre.
+    """
+    if rows % 2 or columns % 2:
+        raise ValueError(f"rows, columns: {rows} x {columns} units can't be split into halves of whole columns")
+    lower = "".join("B" if column % 2 == 0 else "A" for column in range(columns))
+    upper = "".join("A" if column % 2 == 0 else "B" for column in range(columns))
+    return tuple([lower] * (rows // 2) + [upper] * (rows // 2))
+
+
+@dataclass(frozen=True)
+class CapArray:
+    """Array of square cap_cmim units in two groups on one centroid, inside a ring of dummy units."""
+
+    name: str
+    rows: int
+    columns: int
+    unit: float = 7.0
+
+    def __post_init__(self):
+        check_name(self.name)
+        for key in ("rows", "columns"):
+            value = getattr(self, key)
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                raise ValueError(f"{key}: {value!r} is not a positive whole number")
+        low, high = CAP_UNIT_LIMITS
+        if not low <= to_grid(self.unit, "unit") <= high:
+            raise ValueError(f"unit: {self.unit} um is outside {low / 1000:g} to {high / 1000:g} um")
+        split_column_pattern(self.rows, self.columns)
+
+    @property
+    def unit_nm(self):
+        return to_grid(self.unit, "unit")
+
+    @property
+    def letters(self):
+        return GROUP_LETTERS[:2]
+
+    @property
+    def pattern(self):
+        """Rows of group letters, bottom row first, without the dummy ring."""
+        return split_column_pattern(self.rows, self.columns)

@@ -7,7 +7,7 @@ import klayout.db as kdb
 
 from grismo import netlist
 
-TEXT_LAYERS = ((8, 25), (10, 25))
+TEXT_LAYERS = ((8, 25), (10, 25), (67, 25), (126, 25), (134, 25))
 AREA_TOLERANCE = 1e-6          # um^2
 
 

@@ -18,9 +18,9 @@ def run(tmp_path, **case):
     return report
 
 
-# Built cells
+# Built cells; the capacitor arrays have no guard ring and are checked in test_capacitor
 
-@pytest.mark.parametrize("name", list(catalogue()))
+@pytest.mark.parametrize("name", [name for name in catalogue() if not name.startswith("capmim_")])
 def test_catalogue_cell_passes(built, name):
     _, _, _, path = built[name]
     report = check(path)

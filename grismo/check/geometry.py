@@ -9,8 +9,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from grismo.layout.rules import (ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, NWELL, PSD,
-                                 VIA1)
+from grismo.layout.rules import (ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, METAL5,
+                                 METAL5_TEXT, MIM, NWELL, PSD, TOPMETAL1, TOPMETAL1_TEXT, TOPMETAL2, TOPMETAL2_TEXT,
+                                 TOPVIA1, TOPVIA2, VIA1, VMIM)
+
+# Label layers that name nets
+TEXT_LAYERS = (METAL1_TEXT, METAL2_TEXT, METAL5_TEXT, TOPMETAL1_TEXT, TOPMETAL2_TEXT)
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -24,7 +28,10 @@ class GeometryError(Exception):
 
 @dataclass
 class Finger:
-    """One extracted MOS finger: its nets, gate area (dbu^2) and gate centroid (dbu, exact)."""
+    """One extracted MOS finger or MIM unit: its nets, area (dbu^2) and centroid (dbu, exact).
+
+    A MIM unit's top plate stands in the gate's place and its bottom plate in the diffusions'.
+    """
 
     gate: str
     diffusions: tuple
@@ -34,6 +41,8 @@ class Finger:
     bottom: int
     top: int
     dummy: bool = False
+    left: int = 0
+    right: int = 0
 
     @property
     def group(self):
@@ -46,6 +55,7 @@ class Report:
 
     cell: str
     dbu: float
+    kind: str = "mos"
     ring: str = ""
     bulk: str = ""
     fingers: list = field(default_factory=list)
@@ -146,10 +156,13 @@ def extract(layout, top):
     extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
     layers = {}
     for name, spec in (("activ", ACTIV), ("poly", GATPOLY), ("cont", CONT), ("metal1", METAL1),
-                       ("via1", VIA1), ("metal2", METAL2)):
+                       ("via1", VIA1), ("metal2", METAL2), ("mim", MIM), ("vmim", VMIM), ("metal5", METAL5),
+                       ("topvia1", TOPVIA1), ("topmetal1", TOPMETAL1), ("topvia2", TOPVIA2),
+                       ("topmetal2", TOPMETAL2)):
         layers[name] = extractor.make_layer(layout.layer(*spec), name)
-    texts = [extractor.make_text_layer(layout.layer(*spec), name)
-             for name, spec in (("metal1_text", METAL1_TEXT), ("metal2_text", METAL2_TEXT))]
+    texts = {name: extractor.make_text_layer(layout.layer(*spec), name + "_text")
+             for name, spec in (("metal1", METAL1_TEXT), ("metal2", METAL2_TEXT), ("metal5", METAL5_TEXT),
+                                ("topmetal1", TOPMETAL1_TEXT), ("topmetal2", TOPMETAL2_TEXT))}
 
     # Fingers: gate where poly crosses Activ, diffusion beside it
     gate = layers["activ"] & layers["poly"]
@@ -166,8 +179,15 @@ def extract(layout, top):
     for lower, upper in (("poly", "cont"), ("cont", "metal1"), ("metal1", "via1"), ("via1", "metal2")):
         extractor.connect(layers[lower], layers[upper])
     extractor.connect(diffusion, layers["cont"])
-    extractor.connect(layers["metal1"], texts[0])
-    extractor.connect(layers["metal2"], texts[1])
+
+    # MIM top plates through Vmim up to TopMetal2, and TopVia1 down to the Metal5 bottom plates
+    for name in ("mim", "vmim", "metal5", "topvia1", "topmetal1", "topvia2", "topmetal2"):
+        extractor.connect(layers[name])
+    for lower, upper in (("mim", "vmim"), ("vmim", "topmetal1"), ("metal5", "topvia1"), ("topvia1", "topmetal1"),
+                         ("topmetal1", "topvia2"), ("topvia2", "topmetal2")):
+        extractor.connect(layers[lower], layers[upper])
+    for name, text in texts.items():
+        extractor.connect(layers[name], text)
     extractor.extract_netlist()
     circuit = extractor.netlist().circuit_by_name(top.name)
     if circuit is None:
@@ -273,11 +293,12 @@ def check(path):
     """Check one built GDS and return its Report; raise GeometryError where it can't be judged."""
     layout, top = read_layout(path)
     report = Report(cell=top.name, dbu=layout.dbu)
-    labels = [shape for spec in (METAL1_TEXT, METAL2_TEXT) for shape in top.shapes(layout.layer(*spec)).each()
-              if shape.is_text()]
+    labels = [shape for spec in TEXT_LAYERS for shape in top.shapes(layout.layer(*spec)).each() if shape.is_text()]
     if not labels:
-        raise GeometryError(f"{path} has no port label on Metal1 or Metal2")
+        raise GeometryError(f"{path} has no port label on Metal1, Metal2, Metal5, TopMetal1 or TopMetal2")
     extractor, circuit, layers = extract(layout, top)
+    if not any(True for _ in circuit.each_device()) and not layers["mim"].is_empty():
+        return check_capacitors(report, extractor, layers)
 
     # Nets and gate shapes of every finger
     gates = []
@@ -314,9 +335,67 @@ def check(path):
     return report
 
 
+def check_capacitors(report, extractor, layers):
+    """Check a MIM array: each unit's top and bottom plate nets, the dummy ring and the groups' centroids.
+
+    A unit whose top plate sits on its bottom plate's net is a dummy; the others are grouped by top plate.
+    """
+    report.kind = "mim"
+    clusters = {}
+    for polygon in layers["mim"].merged().each():
+        region = kdb.Region(polygon)
+        area, x, y = region_centroid(region)
+        box = polygon.bbox()
+        place = f"MIM unit at ({float(x) * report.dbu:.3f}, {float(y) * report.dbu:.3f}) um"
+        inside = kdb.Point(box.left + 1, box.bottom + 1)
+        nets = [extractor.probe_net(layers[name], inside) for name in ("mim", "metal5")]
+        unnamed = [side for side, net in zip(("top", "bottom"), nets) if net is None or not net.name]
+        if unnamed:
+            report.faults.append(f"{place}: the {' and '.join(unnamed)} plate reaches no label")
+            continue
+        joined = sorted({net.name for net in nets if "," in net.name})
+        if joined:
+            report.faults.append(f"{place}: one net carries the labels {' and '.join(joined)}")
+            continue
+        top_plate, bottom_plate = (net.name for net in nets)
+        for net in nets:
+            clusters.setdefault(net.name, set()).add(net.cluster_id)
+        report.fingers.append(Finger(gate=top_plate, diffusions=(bottom_plate,), area=area, x=x, y=y,
+                                     bottom=box.bottom, top=box.top, left=box.left, right=box.right,
+                                     dummy=top_plate == bottom_plate))
+    if not report.fingers:
+        report.faults.append("no MIM unit reaches a label")
+        return report
+
+    # Ask for one net a label, so that two groups can't pass as one
+    for name, found in sorted(clusters.items()):
+        if len(found) > 1:
+            report.faults.append(f"the label {name} names {len(found)} separate nets")
+    check_rows(report)
+    check_columns(report)
+    check_centroids(report)
+    return report
+
+
+def check_columns(report):
+    """Group units into columns by their horizontal extent, counted from the left; ask for a dummy at each end."""
+    columns = []
+    for unit in sorted(report.fingers, key=lambda item: (item.left, item.y)):
+        if columns and unit.left < columns[-1][0].right:
+            columns[-1].append(unit)
+        else:
+            columns.append([unit])
+    for number, column in enumerate(columns, 1):
+        column.sort(key=lambda item: item.y)
+        for side, unit in (("lower", column[0]), ("upper", column[-1])):
+            if not unit.dummy:
+                report.faults.append(f"column {number} at x = {report.nm(unit.x) / 1000:.3f} um: the {side} end"
+                                     f" unit is group {unit.group}, not a dummy")
+
+
 def table(reports):
     """Return the figures of every report as a text table."""
-    lines = [f"{'cell':<16} {'ring':<7} {'bulk':<5} {'fingers':>7} {'dummies':>7} {'rows':>4} {'groups':>6}"
+    lines = [f"{'cell':<16} {'ring':<7} {'bulk':<5} {'devices':>7} {'dummies':>7} {'rows':>4} {'groups':>6}"
              f" {'worst centroid distance (nm)':>28}  result"]
     for report in reports:
         dummies = sum(1 for finger in report.fingers if finger.dummy)
@@ -350,7 +429,8 @@ def main(argv=None):
             continue
         reports.append(report)
         for name, (area, x, y, count) in sorted(report.groups.items()):
-            print(f"geometry:   {report.cell} group {name}: {count} fingers, gate area"
+            what = "fingers, gate area" if report.kind == "mos" else "units, MIM area"
+            print(f"geometry:   {report.cell} group {name}: {count} {what}"
                   f" {area * report.dbu ** 2:.3f} um^2, centroid ({report.nm(x) / 1000:.4f},"
                   f" {report.nm(y) / 1000:.4f}) um")
         for fault in report.faults:

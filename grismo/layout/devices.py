@@ -18,6 +18,7 @@ KIT = "ihp-sg13g2"
 PCELLS = {
     "sg13_hv_nmos": "nmosHV",
     "sg13_hv_pmos": "pmosHV",
+    "cap_cmim": "cmim",
 }
 
 
@@ -40,6 +41,11 @@ def mos_request(mos, fingers=1):
     pcell = PCELLS[mos.model]
     params = {"w": um(mos.w_nm * fingers), "l": um(mos.l_nm), "ng": str(fingers)}
     return pcell, params
+
+
+def cap_request(side_nm):
+    """Return the PCell name and parameters of a square cap_cmim unit."""
+    return PCELLS["cap_cmim"], {"w": um(side_nm), "l": um(side_nm)}
 
 
 def klayout_env(kit=KIT):
@@ -102,6 +108,14 @@ def load(library, key, path):
 def mos_cell(library, mos):
     """Return the one-finger device cell of a MOS in a gdstk library, exporting it if it is not cached."""
     pcell, params = mos_request(mos)
+    key = device_key(pcell, params)
+    paths = export([(pcell, params)])
+    return load(library, key, paths[key])
+
+
+def cap_cell(library, side_nm):
+    """Return the cell of a square cap_cmim unit in a gdstk library, exporting it if it is not cached."""
+    pcell, params = cap_request(side_nm)
     key = device_key(pcell, params)
     paths = export([(pcell, params)])
     return load(library, key, paths[key])

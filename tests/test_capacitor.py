@@ -1,0 +1,191 @@
+"""MIM capacitor arrays"""
+
+import klayout.db as kdb
+import pytest
+
+from cases.capacitor_cases import write_capacitor_case
+from grismo.cells import catalogue
+from grismo.check.geometry import check, distance_nm
+from grismo.layout import rules
+from grismo.params import CapArray, centroid, split_column_pattern
+
+CAPACITORS = [name for name in catalogue() if name.startswith("capmim_")]
+
+# A 2 x 2 array of active units in its dummy ring, top row first
+RING = ["....", ".AB.", ".BA.", "...."]
+
+
+def run(tmp_path, **case):
+    """Write a hand-made array, check it and print what was found."""
+    report = check(write_capacitor_case(tmp_path / "case.gds", **case))
+    print(f"capacitor test: {case}: worst {distance_nm(report):.3f} nm, faults {report.faults}")
+    return report
+
+
+# Parameters
+
+@pytest.mark.parametrize("rows, columns", [(2, 2), (4, 4), (6, 6), (2, 6)])
+def test_pattern_shares_columns_and_centroid(rows, columns):
+    pattern = split_column_pattern(rows, columns)
+    print(f"capacitor test: {rows} x {columns}: {' / '.join(reversed(pattern))}")
+    for column in range(columns):
+        letters = [row[column] for row in pattern]
+        assert letters.count("A") == letters.count("B") == rows // 2
+    assert centroid(pattern, "A") == centroid(pattern, "B")
+
+
+@pytest.mark.parametrize("rows, columns", [(3, 4), (4, 3), (1, 2)])
+def test_pattern_needs_even_rows_and_columns(rows, columns):
+    with pytest.raises(ValueError, match="halves"):
+        CapArray("capmim_x", rows, columns)
+
+
+@pytest.mark.parametrize("unit, message", [(6.995, "outside"), (75.005, "outside"), (7.002, "grid"),
+                                           ("seven", "length")])
+def test_unit_outside_its_range_or_grid_fails(unit, message):
+    with pytest.raises(ValueError, match=message):
+        CapArray("capmim_x", 2, 2, unit=unit)
+
+
+@pytest.mark.parametrize("unit", [7.0, 75.0])
+def test_unit_at_its_limits_passes(unit):
+    assert CapArray("capmim_x", 2, 2, unit=unit).unit_nm == round(unit * 1000)
+
+
+@pytest.mark.parametrize("rows", [0, -2, 2.0, True])
+def test_rows_must_be_a_positive_whole_number(rows):
+    with pytest.raises(ValueError, match="rows"):
+        CapArray("capmim_x", rows, 2)
+
+
+# Built cells
+
+@pytest.mark.parametrize("name", CAPACITORS)
+def test_built_array_passes_the_geometric_check(built, name):
+    _, params, _, path = built[name]
+    report = check(path)
+    active = params.rows * params.columns
+    dummies = (params.rows + 2) * (params.columns + 2) - active
+    print(f"capacitor test: {name}: {len(report.fingers)} units, worst {distance_nm(report):.3f} nm")
+    assert report.passed, report.faults
+    assert report.kind == "mim"
+    assert sorted(report.groups) == ["top_a:bottom", "top_b:bottom"]
+    assert [report.groups[group][3] for group in sorted(report.groups)] == [active // 2, active // 2]
+    assert sum(unit.dummy for unit in report.fingers) == dummies
+
+
+@pytest.mark.parametrize("name", CAPACITORS)
+def test_schematic_lists_every_unit(built, name):
+    cell, params, ports, _ = built[name]
+    active = params.rows * params.columns
+    nets = [device.terminals for device in cell.devices]
+    print(f"capacitor test: {name}: {len(nets)} devices")
+    assert ports == ("top_a", "top_b", "bottom")
+    assert all(device.model == "cap_cmim" and dict(device.params) == {"w": "7u", "l": "7u"}
+               for device in cell.devices)
+    assert nets.count(("top_a", "bottom")) == nets.count(("top_b", "bottom")) == active // 2
+    assert nets.count(("bottom", "bottom")) == len(nets) - active
+
+
+def routing(path):
+    """Return {net: (TopMetal1 area, TopMetal2 area, TopVia2 count)} of a built array, areas in um^2."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    layers = {name: extractor.make_layer(layout.layer(*spec), name)
+              for name, spec in (("mim", rules.MIM), ("vmim", rules.VMIM), ("topmetal1", rules.TOPMETAL1),
+                                 ("topvia2", rules.TOPVIA2), ("topmetal2", rules.TOPMETAL2))}
+    text = extractor.make_text_layer(layout.layer(*rules.TOPMETAL2_TEXT), "text")
+    for name in layers:
+        extractor.connect(layers[name])
+    for lower, upper in (("mim", "vmim"), ("vmim", "topmetal1"), ("topmetal1", "topvia2"),
+                         ("topvia2", "topmetal2")):
+        extractor.connect(layers[lower], layers[upper])
+    extractor.connect(layers["topmetal2"], text)
+    extractor.extract_netlist()
+    circuit = extractor.netlist().circuit_by_name(top.name)
+    found = {}
+    for name in ("top_a", "top_b"):
+        net = circuit.net_by_name(name)
+        shapes = {layer: extractor.shapes_of_net(net, layers[layer], True).merged()
+                  for layer in ("topmetal1", "topmetal2", "topvia2")}
+        found[name] = (shapes["topmetal1"].area() * layout.dbu ** 2, shapes["topmetal2"].area() * layout.dbu ** 2,
+                       shapes["topvia2"].count())
+    return found
+
+
+@pytest.mark.parametrize("name", CAPACITORS)
+def test_both_groups_have_one_routing(built, name):
+    found = routing(built[name][3])
+    print(f"capacitor test: {name}: TopMetal1, TopMetal2 (um^2) and TopVia2 of each group {found}")
+    assert found["top_a"] == found["top_b"]
+    assert found["top_a"][2] > 0
+
+
+# Hand-made arrays
+
+def test_hand_made_array_passes(tmp_path):
+    report = run(tmp_path, rows=RING)
+    assert report.passed
+    assert distance_nm(report) == 0
+
+
+def test_unit_moved_one_grid_step_passes(tmp_path):
+    # Moving one of two A units by 10 nm moves the A centroid by 5 nm
+    report = run(tmp_path, rows=RING, shifts={(1, 1): 10})
+    assert distance_nm(report) == pytest.approx(5.0, abs=1e-9)
+    assert report.passed
+
+
+@pytest.mark.parametrize("place", [(1, 1), (1, 2)], ids=["A moved", "B moved"])
+def test_either_group_past_the_limit_fails(tmp_path, place):
+    report = run(tmp_path, rows=RING, shifts={place: 11})
+    assert distance_nm(report) == pytest.approx(5.5, abs=1e-9)
+    assert any("centroids" in fault and "top_a:bottom" in fault and "top_b:bottom" in fault
+               for fault in report.faults)
+
+
+def test_centroid_against_hand_calculation(tmp_path):
+    # Units at an 8000 nm pitch, rows counted from the top of four. A: 7000 x 7000 at (8000, 16000) and
+    # 7500 x 7000 at (16000, 8000), centroid x = (49 * 11500 + 52.5 * 19750) / 101.5 = 15767.24 nm and
+    # y = (49 * 19500 + 52.5 * 11500) / 101.5 = 15362.07 nm. B: 7000 x 7000 at (16000, 16000) and
+    # (8000, 8000), centroid (15500, 15500). Distance hypot(267.24, 137.93) = 300.74 nm.
+    report = run(tmp_path, rows=RING, sizes={(2, 2): (7500, 7000)})
+    area_a, xa, ya, _ = report.groups["top_a:bottom"]
+    area_b, xb, yb, _ = report.groups["top_b:bottom"]
+    assert area_a * report.dbu ** 2 == pytest.approx(49 + 52.5)
+    assert area_b * report.dbu ** 2 == pytest.approx(98)
+    assert (report.nm(xa), report.nm(ya)) == pytest.approx((15767.241, 15362.069), abs=1e-3)
+    assert (report.nm(xb), report.nm(yb)) == pytest.approx((15500.0, 15500.0))
+    assert distance_nm(report) == pytest.approx(300.737, abs=1e-3)
+
+
+@pytest.mark.parametrize("rows, fault", [
+    (["A...", ".AB.", ".BA.", "...B"], "row 4"),
+    ([".A..", ".AB.", ".BA.", "..B."], "column 2"),
+], ids=["corner", "edge"])
+def test_active_unit_in_the_ring_fails(tmp_path, rows, fault):
+    report = run(tmp_path, rows=rows)
+    assert any(fault in text and "not a dummy" in text for text in report.faults)
+
+
+def test_unlabelled_group_fails(tmp_path):
+    report = run(tmp_path, rows=RING, labels={"top_b": None})
+    assert any("the top plate reaches no label" in fault for fault in report.faults)
+
+
+def test_unlabelled_bottom_plate_fails(tmp_path):
+    report = run(tmp_path, rows=RING, labels={"bottom": None})
+    assert any("top and bottom plate reaches no label" in fault for fault in report.faults)
+
+
+def test_two_labels_on_one_group_fail(tmp_path):
+    report = run(tmp_path, rows=RING, extra={"top_a": "top_b"})
+    assert any("one net carries the labels top_a,top_b" in fault for fault in report.faults)
+
+
+def test_one_label_on_two_groups_fails(tmp_path):
+    # Both buses named top_b: the units of both groups would otherwise count as one group
+    report = run(tmp_path, rows=RING, labels={"top_a": "top_b"})
+    assert any("the label top_b names 2 separate nets" in fault for fault in report.faults)
