@@ -6,9 +6,9 @@ STAMP = build/.setup
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup views netlists check-geometry test signoff summary clean
+.PHONY: all setup views netlists check-geometry check-rules test signoff summary clean
 
-all: views check-geometry summary
+all: views check-geometry check-rules summary
 
 # Install the Python packages and look for the ones that come with the machine
 setup: $(STAMP)
@@ -33,6 +33,10 @@ netlists: setup
 check-geometry: views
 	$(PYTHON) -m grismo.check.geometry
 
+# The project's own LU.b and wide-metal spacing measurement of every built cell
+check-rules: views
+	$(PYTHON) -m grismo.check.rules
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
@@ -41,7 +45,7 @@ signoff: views
 
 # Typical-corner benches of the specification on the schematics
 summary: views
-	@for bench in pair mirror array; do \
+	@for bench in pair mirror array cap; do \
 		echo "summary: $$bench bench at tt on the schematics"; \
 		$(SIGNOFF) sim signoff/primitives.toml $$bench --corner tt --schematic | grep -E "^row [a-z_]+,|rror" || exit 1; \
 	done
