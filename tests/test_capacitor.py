@@ -87,8 +87,8 @@ def test_schematic_lists_every_unit(built, name):
     assert nets.count(("bottom", "bottom")) == len(nets) - active
 
 
-def routing(path):
-    """Return {net: (TopMetal1 area, TopMetal2 area, TopVia2 count)} of a built array, areas in um^2."""
+def extract_top_plates(path):
+    """Return the layout, extractor, layers and circuit of a built array, traced from the MIM to TopMetal2."""
     layout = kdb.Layout()
     layout.read(str(path))
     top = layout.top_cells()[0]
@@ -104,7 +104,12 @@ def routing(path):
         extractor.connect(layers[lower], layers[upper])
     extractor.connect(layers["topmetal2"], text)
     extractor.extract_netlist()
-    circuit = extractor.netlist().circuit_by_name(top.name)
+    return layout, extractor, layers, extractor.netlist().circuit_by_name(top.name)
+
+
+def routing(path):
+    """Return {net: (TopMetal1 area, TopMetal2 area, TopVia2 count)} of a built array, areas in um^2."""
+    layout, extractor, layers, circuit = extract_top_plates(path)
     found = {}
     for name in ("top_a", "top_b"):
         net = circuit.net_by_name(name)
@@ -121,6 +126,23 @@ def test_both_groups_have_one_routing(built, name):
     print(f"capacitor test: {name}: TopMetal1, TopMetal2 (um^2) and TopVia2 of each group {found}")
     assert found["top_a"] == found["top_b"]
     assert found["top_a"][2] > 0
+
+
+@pytest.mark.parametrize("name", CAPACITORS)
+def test_no_strap_crosses_a_unit_of_the_other_group(built, name):
+    path = built[name][3]
+    report = check(path)
+    layout, extractor, layers, circuit = extract_top_plates(path)
+    for group, other in (("top_a", "top_b"), ("top_b", "top_a")):
+        units = kdb.Region()
+        for unit in report.fingers:
+            if unit.gate == other:
+                units.insert(kdb.Box(unit.left, unit.bottom, unit.right, unit.top))
+        straps = extractor.shapes_of_net(circuit.net_by_name(group), layers["topmetal2"], True)
+        overlap = (straps & units).area() * layout.dbu ** 2
+        print(f"capacitor test: {name}: {group} TopMetal2 over {units.count()} units of {other}: {overlap} um^2")
+        assert units.count() > 0
+        assert overlap == 0
 
 
 # Hand-made arrays
