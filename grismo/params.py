@@ -58,6 +58,14 @@ def centroid(rows, group):
     return (sum(p[0] for p in places) / count, sum(p[1] for p in places) / count)
 
 
+def check_counts(params, keys):
+    """Reject a count that is not a positive whole number."""
+    for key in keys:
+        value = getattr(params, key)
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            raise ValueError(f"{key}: {value!r} is not a positive whole number")
+
+
 def check_name(name):
     """Reject a cell name that GDS, SPICE and LEF can't all carry."""
     if not name or not name.replace("_", "").isalnum():
@@ -187,10 +195,7 @@ class MosArray:
 
     def __post_init__(self):
         check_name(self.name)
-        for key in ("rows", "columns", "groups"):
-            value = getattr(self, key)
-            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-                raise ValueError(f"{key}: {value!r} is not a positive whole number")
+        check_counts(self, ("rows", "columns", "groups"))
         if self.groups > len(GROUP_LETTERS):
             raise ValueError(f"groups: {self.groups} is more than the {len(GROUP_LETTERS)} groups a cell can name")
         units = self.rows * self.columns
@@ -261,10 +266,7 @@ class CapArray:
 
     def __post_init__(self):
         check_name(self.name)
-        for key in ("rows", "columns"):
-            value = getattr(self, key)
-            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-                raise ValueError(f"{key}: {value!r} is not a positive whole number")
+        check_counts(self, ("rows", "columns"))
         low, high = CAP_UNIT_LIMITS
         if not low <= to_grid(self.unit, "unit") <= high:
             raise ValueError(f"unit: {self.unit} um is outside {low / 1000:g} to {high / 1000:g} um")

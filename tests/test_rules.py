@@ -57,7 +57,7 @@ def test_distance_against_hand_calculation(tmp_path):
     expected = math.hypot(12000, 15990)
     report = run(write_latchup_case(tmp_path / "case.gds", nplus=[(6000, 9990, 12000, 15990)],
                                     ties=[(-2000, -2000, 0, 0)]))
-    print(f"rules test: measured {report.distance} nm, by hand {expected:.2f} nm")
+    print(f"rules test: measured {report.distance} nm, calculated {expected:.2f} nm")
     assert abs(report.distance - expected) <= 2
     assert math.hypot(report.far[0] - 12000, report.far[1] - 15990) < 5
     assert report.passed

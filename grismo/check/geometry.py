@@ -9,6 +9,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from grismo.check import catalogue_paths
+
 from grismo.layout.rules import (ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, METAL5,
                                  METAL5_TEXT, MIM, NWELL, PSD, TOPMETAL1, TOPMETAL1_TEXT, TOPMETAL2, TOPMETAL2_TEXT,
                                  TOPVIA1, TOPVIA2, VIA1, VMIM)
@@ -16,7 +18,6 @@ from grismo.layout.rules import (ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, META
 # Label layers that name nets
 TEXT_LAYERS = (METAL1_TEXT, METAL2_TEXT, METAL5_TEXT, TOPMETAL1_TEXT, TOPMETAL2_TEXT)
 
-ROOT = Path(__file__).resolve().parents[2]
 
 # Largest distance between the gate centroids of two groups that must coincide: one grid step
 CENTROID_LIMIT_NM = 5
@@ -245,24 +246,30 @@ def check_ring(report, layout, top, extractor, layers, gates):
             report.faults.append(f"guard ring: the Metal1 loop carries the labels {report.bulk}")
 
 
-def check_rows(report):
-    """Group fingers into rows by their gates' vertical extent, counted from the bottom.
+def check_ends(report, across):
+    """Sort the devices into lines and ask for a dummy at each end of every line.
 
-    Ask for a dummy at each row end.
+    Rows (across = "y") are found by the devices' vertical extent, counted from the bottom, and columns
+    (across = "x") by their horizontal extent, counted from the left.
     """
-    rows = []
-    for finger in sorted(report.fingers, key=lambda item: (item.bottom, item.x)):
-        if rows and finger.bottom < rows[-1][0].top:
-            rows[-1].append(finger)
+    if across == "y":
+        low, high, along, kind, sides = "bottom", "top", "x", "row", ("left", "right")
+    else:
+        low, high, along, kind, sides = "left", "right", "y", "column", ("lower", "upper")
+    lines = []
+    for device in sorted(report.fingers, key=lambda item: (getattr(item, low), getattr(item, along))):
+        if lines and getattr(device, low) < getattr(lines[-1][0], high):
+            lines[-1].append(device)
         else:
-            rows.append([finger])
-    report.rows = len(rows)
-    for number, row in enumerate(rows, 1):
-        row.sort(key=lambda item: item.x)
-        for side, finger in (("left", row[0]), ("right", row[-1])):
-            if not finger.dummy:
-                report.faults.append(f"row {number} at y = {report.nm(finger.y) / 1000:.3f} um: the {side} end"
-                                     f" finger is group {finger.group}, not a dummy")
+            lines.append([device])
+    for number, line in enumerate(lines, 1):
+        line.sort(key=lambda item: getattr(item, along))
+        for side, device in zip(sides, (line[0], line[-1])):
+            if not device.dummy:
+                what = "finger" if report.kind == "mos" else "unit"
+                report.faults.append(f"{kind} {number} at {across} = {report.nm(getattr(device, across)) / 1000:.3f}"
+                                     f" um: the {side} end {what} is group {device.group}, not a dummy")
+    return len(lines)
 
 
 def check_centroids(report):
@@ -330,7 +337,7 @@ def check(path):
     # A dummy has its gate on the bulk, or on the one net of both its diffusions
     for finger in report.fingers:
         finger.dummy = finger.gate == report.bulk or finger.diffusions == (finger.gate,)
-    check_rows(report)
+    report.rows = check_ends(report, "y")
     check_centroids(report)
     return report
 
@@ -371,26 +378,10 @@ def check_capacitors(report, extractor, layers):
     for name, found in sorted(clusters.items()):
         if len(found) > 1:
             report.faults.append(f"the label {name} names {len(found)} separate nets")
-    check_rows(report)
-    check_columns(report)
+    report.rows = check_ends(report, "y")
+    check_ends(report, "x")
     check_centroids(report)
     return report
-
-
-def check_columns(report):
-    """Group units into columns by their horizontal extent, counted from the left; ask for a dummy at each end."""
-    columns = []
-    for unit in sorted(report.fingers, key=lambda item: (item.left, item.y)):
-        if columns and unit.left < columns[-1][0].right:
-            columns[-1].append(unit)
-        else:
-            columns.append([unit])
-    for number, column in enumerate(columns, 1):
-        column.sort(key=lambda item: item.y)
-        for side, unit in (("lower", column[0]), ("upper", column[-1])):
-            if not unit.dummy:
-                report.faults.append(f"column {number} at x = {report.nm(unit.x) / 1000:.3f} um: the {side} end"
-                                     f" unit is group {unit.group}, not a dummy")
 
 
 def table(reports):
@@ -403,12 +394,6 @@ def table(reports):
         lines.append(f"{report.cell:<16} {report.ring or '-':<7} {report.bulk or '-':<5} {len(report.fingers):>7}"
                      f" {dummies:>7} {report.rows:>4} {len(report.groups):>6} {distance_nm(report):>28.3f}  {result}")
     return "\n".join(lines)
-
-
-def catalogue_paths(root=ROOT):
-    """Return the built GDS path of every catalogue cell."""
-    from grismo.cells import catalogue
-    return [root / "build" / "gds" / f"{name}.gds" for name in catalogue()]
 
 
 def main(argv=None):

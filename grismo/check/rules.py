@@ -9,9 +9,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from grismo.check import catalogue_paths
+
 from grismo.layout.rules import ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, TOPMETAL2
 
-ROOT = Path(__file__).resolve().parents[2]
 
 METAL_LAYERS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4, "Metal5": METAL5,
                 "TopMetal2": TOPMETAL2}
@@ -371,12 +372,6 @@ def table(reports):
         result = "pass" if report.passed else "FAIL"
         lines.append(f"{report.cell:<16} {reach:>9} " + " ".join(spaces) + f"  {result}")
     return "\n".join(lines)
-
-
-def catalogue_paths(root=ROOT):
-    """Return the built GDS path of every catalogue cell."""
-    from grismo.cells import catalogue
-    return [root / "build" / "gds" / f"{name}.gds" for name in catalogue()]
 
 
 def main(argv=None):

@@ -30,8 +30,15 @@ class Drawing:
         self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
                                       layer=layer[0], datatype=layer[1]))
 
+    def polygon(self, layer, points):
+        self.cell.add(gdstk.Polygon([(x / 1000, y / 1000) for x, y in points], layer=layer[0], datatype=layer[1]))
+
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer[0], texttype=layer[1]))
+
+    def write(self, path):
+        self.library.write_gds(str(path))
+        return path
 
     def via(self, x, y):
         self.rect(VIA1, x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)

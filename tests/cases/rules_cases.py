@@ -2,6 +2,7 @@
 
 import gdstk
 
+from cases.geometry_cases import Drawing
 from grismo.check.rules import METAL_LAYERS
 from grismo.layout.rules import ACTIV, CONT, NWELL, PSD, PSD_OVER_ACTIV
 
@@ -12,25 +13,6 @@ TIE = (-2000, 0, 0, 2000)
 # Wide line drawing, in nm
 NEIGHBOUR_WIDTH = 200
 OVERHANG = 2000
-
-
-class Drawing:
-    """A gdstk cell drawn in integer nm."""
-
-    def __init__(self, name):
-        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
-        self.cell = self.library.new_cell(name)
-
-    def rect(self, layer, x0, y0, x1, y1):
-        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
-                                      layer=layer[0], datatype=layer[1]))
-
-    def polygon(self, layer, points):
-        self.cell.add(gdstk.Polygon([(x / 1000, y / 1000) for x, y in points], layer=layer[0], datatype=layer[1]))
-
-    def write(self, path):
-        self.library.write_gds(str(path))
-        return path
 
 
 def draw_p_plus(drawing, box, contact=True):
