@@ -2,7 +2,7 @@
 
 Grismo is a Python library of matched analog layout cells for the 3.3 V thick-oxide devices of the IHP SG13G2 kit (sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rppd). Several chips share one set of cells, so every cell is generated from a parameter object, and its GDS, SPICE schematic and LEF abstract are all written from that one object. The library exists for one block, the fully balanced differential difference gain amplifier (DDGA) of the paper "Differential Difference Gain Amplifier (DDGA) and Its Applications", which is built from these cells in a later release.
 
-Release 0.1 is the set of primitives. This version holds four of them, each at three sizes: the common-centroid differential pair, the interdigitated current mirror, the matched MOS array and the guard ring. A geometric check of the project's own reads every built cell and finds its centroids, dummies and guard ring.
+Release 0.1 is the set of primitives. This version holds five of them, each at three sizes: the common-centroid differential pair, the interdigitated current mirror, the matched MOS array, the guard ring and the cap_cmim capacitor array. Two checks of the project's own read every built cell. The geometric check finds its centroids, dummies and guard ring, and the rule check measures two of the kit's rules, LU.b and the space beside wide metal.
 
 ## Set-up
 
@@ -22,6 +22,7 @@ The other targets are listed below.
 | `make views` | Writes `build/gds/CELL.gds`, `build/cells/CELL.spice` and `build/lef/CELL.lef` for every cell of the catalogue |
 | `make netlists` | Writes the same views and also the committed copies in `cells/` and `lef/`; run it after you change a generator, and commit the result |
 | `make check-geometry` | Builds the views and runs the geometric check on every cell of the catalogue |
+| `make check-rules` | Builds the views and runs the rule check on every cell of the catalogue |
 | `make signoff` | Builds the views and runs `signoff run signoff/primitives.toml` |
 | `make clean` | Removes `build/` |
 
@@ -29,7 +30,7 @@ The other targets are listed below.
 
 Sign-off is the machine's `signoff` command, a tool that this project needs and does not ship. It runs the kit's DRC deck, LVS with Magic and netgen, extraction, the LEF check, the comparison of committed and rebuilt views, and the benches of the specification at every corner on the extracted netlists. The specification is the locked file `signoff/primitives.limits.toml`.
 
-Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything which failed is an open item in `signoff/pending`, the one list of what is not built or not met. `.ci/run` runs the tests, builds the views, runs the geometric check and `signoff run signoff/primitives.toml`, and prints that list on every run.
+Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything which failed is an open item in `signoff/pending`, the one list of what is not built or not met. `.ci/run` runs the tests, builds the views, runs the geometric check, the rule check and `signoff run signoff/primitives.toml`, and prints that list on every run.
 
 ## Using a generator
 
@@ -61,6 +62,16 @@ spice = netlist.subcircuit(array, ports(array_params))
 
 A `Mirror` places its reference and output units in one row, symmetric about the middle, so that both groups have one centroid. A `MosArray` deals its units to the groups so that each unit and its reflection through the centre belong to the same group. You read the pattern that was chosen from `params.row` or `params.pattern`.
 
+A capacitor array takes the number of active rows and columns and the side of a square unit in um:
+
+```python
+from grismo.layout.capacitor import PORTS, caparray
+from grismo.params import CapArray
+
+caps = caparray(CapArray("my_caps", rows=4, columns=6, unit=10.0))
+spice = netlist.subcircuit(caps, PORTS)
+```
+
 A parameter object refuses each of these with an error that names the parameter:
 
 | Input | Parameter named |
@@ -74,8 +85,10 @@ A parameter object refuses each of these with an error that names the parameter:
 | Array groups that can't share the units equally, or groups of an odd number of units | `groups` |
 | A ring kind other than `p` or `n` | `kind` |
 | A ring inside of zero or less, or off the grid | `width` or `height` |
+| A capacitor array with an odd number of rows or columns, which can't be split into halves | `rows, columns` |
+| A capacitor unit under 7 um, over 75 um (rule MIM.g) or off the grid | `unit` |
 
-The kit's MOS devices come from its PCells in KLayout. The first build collects every distinct device that the requested cells need, exports them all in one KLayout process into `build/devices/`, named by a hash of their parameters, and later builds reuse them.
+The kit's MOS and cap_cmim devices come from its PCells in KLayout. The first build collects every distinct device that the requested cells need, exports them all in one KLayout process into `build/devices/`, named by a hash of their parameters, and later builds reuse them.
 
 A LEF view has a pin for each labelled port. Every other metal shape becomes an obstruction, written as the rectangles that make up the shape, so that the inside of a ring stays free for routing.
 
@@ -166,9 +179,29 @@ ring = ring_cell(GuardRing("my_ring", "n", width=15.0, height=8.0))
 
 A ring has no device, so its schematic is an empty subcircuit with the one port `b`. `signoff`'s LVS refuses a cell whose schematic holds no device, so the LVS of the six rings stands open as a `tool:` row of `signoff/pending`. The geometric check stands in for it: it finds each ring closed in Activ and in Metal1, with the label `b` on its Metal1.
 
+### Capacitor array
+
+`capmim_s`, `capmim_m` and `capmim_l` are arrays of cap_cmim units, 7 x 7 um each, at a pitch of 8 um, in two groups A and B on one centroid. A ring of dummy units surrounds the active units. The bottom plates of all units share one Metal5 sheet, which is the port `bottom`. The top plate of each dummy is tied to that sheet by a TopMetal1 bar and a TopVia1 beyond its MIM edge, so a dummy is a shorted unit on the `bottom` net.
+
+Each column of active units is split into an upper and a lower half of one group each. Odd columns, counted from the left, hold A above B, and even columns B above A. Every column therefore holds as many A as B units, and the pattern is symmetric through its centre. A TopMetal2 strap, 2 um wide, runs over the units of each half and meets each unit's top plate with two TopVia2. The straps of the upper halves lead up to two buses above the array, and those of the lower halves down to two buses below it. Odd columns reach the inner bus directly, and even columns pass under it on a TopMetal1 jumper with a TopVia2 at each end. The lower half is the upper half mirrored, with A and B exchanged, so both groups have the same strap, bus and jumper lengths and the same number of vias. A vertical TopMetal2 line over the left dummy column joins the two A buses, and one over the right dummy column joins the two B buses. No strap passes over a unit of the other group, which a checkerboard pattern could not avoid.
+
+| Cell | Active units | Devices (active + dummy) | Pattern (rows, top first) | Group capacitance at tt | Size (um) |
+|---|---|---|---|---|---|
+| `capmim_s` | 2 x 2 | 4 + 12 | AB / BA | 156.4 fF | 35.00 x 57.80 |
+| `capmim_m` | 4 x 4 | 16 + 20 | ABAB / ABAB / BABA / BABA | 612.8 fF | 51.00 x 73.80 |
+| `capmim_l` | 6 x 6 | 36 + 28 | ABABAB three times, then BABABA three times | 1370.4 fF | 67.00 x 89.80 |
+
+| Port | Layer | Function |
+|---|---|---|
+| `top_a` | TopMetal2 | Top plates of group A, the vertical line on the left |
+| `top_b` | TopMetal2 | Top plates of group B, the vertical line on the right |
+| `bottom` | Metal5 | The shared bottom plates and the dummies, labelled in the sheet's lower left corner |
+
+Use the top plates for the signal nodes and the bottom plate for ground or the low-impedance node, because the bottom plate carries the array's capacitance to the substrate. In Magic's extraction at commit ccd2198 that is 16.1, 29.2 and 46.0 fF for the three sizes, against 4.4, 7.3 and 10.2 fF from each group's top plates. The two groups also couple to each other by 5.7, 18.9 and 38.9 fF, which is 3.6, 3.1 and 2.8 % of a group's capacitance. A circuit that puts the two groups on different nodes sees that coupling. The extraction gives only the total, so its share between neighbouring top plates and the routing is not known.
+
 ## Geometric check
 
-`make check-geometry` builds the views and runs `python3 -m grismo.check.geometry` on the GDS of every cell of the catalogue. You can also name GDS files after the module. The check reads only the GDS and its labels. KLayout's netlist extractor finds each finger where GatPoly crosses Activ, and traces its gate and its two diffusions through Cont, Metal1, Via1 and Metal2 to the labelled nets. The check then judges three things.
+`make check-geometry` builds the views and runs `python3 -m grismo.check.geometry` on the GDS of every cell of the catalogue. You can also name GDS files after the module. The check reads only the GDS and its labels. KLayout's netlist extractor finds each finger where GatPoly crosses Activ, and traces its gate and its two diffusions through Cont, Metal1, Via1 and Metal2 to the labelled nets. The check then judges three things. A cell without a finger but with MIM shapes is judged as a capacitor array, which is described after the table below.
 
 | Item | Rule |
 |---|---|
@@ -178,9 +211,11 @@ A ring has no device, so its schematic is an empty subcircuit with the one port 
 
 A diode-connected finger, with its gate on one of its diffusions only, is an active finger, as the mirror's reference units are. Every terminal of a finger must reach exactly one label, and so must the ring's Metal1. Two labels on one net are taken as a short, because the groups can't be told apart then. Where two rings both surround the fingers, the inner one is the guard ring. The check prints each group's centroid and a table of the figures, and exits non-zero after a line `geometry: FAIL CELL: ...` that names the groups, the row or the ring's layer. A missing GDS, one that can't be read, or one without a label on Metal1 or Metal2 fails too.
 
-The geometric check in `.ci/run` on a clean clone at commit 2637660 gave this table. Every cell passes, and the centroids of every cell coincide exactly.
+In a capacitor array, each MIM shape is a unit. Its top plate is traced through Vmim, TopMetal1, TopVia2 and TopMetal2, and its bottom plate is the Metal5 under it, which TopVia1 joins to TopMetal1. A unit whose top plate is on its bottom plate's net is a dummy, and the others fall into groups by their top plate net, written as `top:bottom` (for example `top_a:bottom`). The area-weighted centroids of the MIM areas of the two groups lie within 5 nm. The units are sorted into rows by their vertical extent and into columns by their horizontal extent, and the unit at each end of every row and every column must be a dummy, which asks for a closed ring of dummies. Each plate must reach one label, and a label that names two separate nets fails, so that two groups can't pass as one. There is no guard ring to find.
 
-| Cell | Ring | Fingers | Dummies | Rows | Groups | Worst centroid distance (nm) |
+The geometric check in `.ci/run` on a clean clone at commit ccd2198 gave this table. Every cell passes, and the centroids of every cell coincide exactly. The column Devices counts the fingers or, in a capacitor array, the MIM units.
+
+| Cell | Ring | Devices | Dummies | Rows | Groups | Worst centroid distance (nm) |
 |---|---|---|---|---|---|---|
 | `diffpair_n_s` | p+ | 6 | 2 | 1 | 2 | 0 |
 | `diffpair_n_m` | p+ | 12 | 4 | 2 | 2 | 0 |
@@ -193,8 +228,38 @@ The geometric check in `.ci/run` on a clean clone at commit 2637660 gave this ta
 | `mosarray_p_l` | n-well | 60 | 28 | 6 | 4 | 0 |
 | `ring_p_s`, `_m`, `_l` | p+ | 0 | 0 | 0 | 0 | none |
 | `ring_n_s`, `_m`, `_l` | n-well | 0 | 0 | 0 | 0 | none |
+| `capmim_s` | none | 16 | 12 | 4 | 2 | 0 |
+| `capmim_m` | none | 36 | 20 | 6 | 2 | 0 |
+| `capmim_l` | none | 64 | 28 | 8 | 2 | 0 |
 
-The tests in `tests/test_geometry.py` run the check on layouts that `tests/cases/geometry_cases.py` draws: centroids 5 nm apart (pass) and 5.5 and 10 nm apart (fail), the worst of three groups with either group moved farther, a hand-calculated centroid of fingers of unequal width, ring gaps of 5 nm in Activ and in Metal1 (fail), rings of abutting and of overlapping pieces (pass), a p+ ring inside an n-well ring and the reverse, a finger outside the ring, a row end without a dummy at either end, an unlabelled gate, two labels on a drain net or on the ring, and a missing, a garbled and an unlabelled GDS.
+The tests in `tests/test_geometry.py` run the check on layouts that `tests/cases/geometry_cases.py` draws: centroids 5 nm apart (pass) and 5.5 and 10 nm apart (fail), the worst of three groups with either group moved farther, a hand-calculated centroid of fingers of unequal width, ring gaps of 5 nm in Activ and in Metal1 (fail), rings of abutting and of overlapping pieces (pass), a p+ ring inside an n-well ring and the reverse, a finger outside the ring, a row end without a dummy at either end, an unlabelled gate, two labels on a drain net or on the ring, and a missing, a garbled and an unlabelled GDS. The tests in `tests/test_capacitor.py` do the same for capacitor arrays that `tests/cases/capacitor_cases.py` draws: one unit moved by 10 nm (5 nm, pass) and either group's unit moved by 11 nm (5.5 nm, fail), a hand-calculated centroid of units of unequal width, an active unit at a corner and at an edge of the ring, an unlabelled group and bottom plate, two labels on one group, and one label on both groups. They also measure each built array's routing from its GDS and find equal TopMetal1 and TopMetal2 areas and TopVia2 counts for both groups, and no TopMetal2 of one group over a unit of the other.
+
+## Rule check
+
+`make check-rules` builds the views and runs `python3 -m grismo.check.rules` on the GDS of every cell of the catalogue. It measures two of the kit's rules on its own, with `klayout.db`, beside the kit's DRC deck that `signoff` runs.
+
+| Rule | What is measured | Limit |
+|---|---|---|
+| LU.b | The greatest distance from any point of an N+ area outside a well (Activ outside pSD and NWell) to the nearest substrate tie (Activ under pSD, outside NWell, with at least one Cont) | 20 um |
+| M1.e | The least space beside a Metal1 line wider than 0.3 um, over a parallel run above 1 um | 0.22 um |
+| Mn.e | The same on Metal2 to Metal5, beside a line wider than 0.39 um | 0.24 um |
+| M1.f, Mn.f | The same on Metal1 to Metal5, beside a line wider than 10 um over a run above 10 um | 0.6 um |
+| TM2.bR | The same on TopMetal2, beside a line wider than 5 um over a run above 50 um | 5 um |
+
+The wide part of a layer is what survives shrinking it by half the width and growing it back, so a line exactly as wide as the width is not wide. A space counts where an edge of the wide part faces a metal edge of the same layer, another shape or the same shape across a notch, and the run is the length over which the two edges overlap. Spaces are searched up to twice the limit. For LU.b the ties are grown by a polygon of 512 sides drawn inside a 20 um circle, and any N+ left over fails. The polygon falls short of the circle by at most 1.2 nm, so the check is strict by that much. The greatest distance is found to 1 nm by halving the radius. A cell with no N+ outside a well says that there was nothing to measure.
+
+The check exits non-zero after a line `rules: FAIL CELL: ...` that names the rule and the place in um. A missing GDS, a file without a GDS header, one that KLayout can't read, one with two top cells or a database unit other than 1 nm fails too. The rule check in `.ci/run` on a clean clone at commit ccd2198 gave this table; a dash means that nothing was measured.
+
+| Cell | LU.b, greatest distance (um) | Mn.e, least space (um) | Other rules | Result |
+|---|---|---|---|---|
+| `diffpair_n_s` | 4.355 | 0.300 | none measured | pass |
+| `diffpair_n_m`, `diffpair_n_l` | 5.800 | 0.300 | none measured | pass |
+| `mirror_n_s`, `_m`, `_l` | 6.005 | 0.300 | none measured | pass |
+| `mosarray_p_s`, `_m`, `_l` | no N+ outside a well | 0.300 | none measured | pass |
+| `ring_p_*`, `ring_n_*` | no N+ outside a well | none measured | none measured | pass |
+| `capmim_s`, `_m`, `_l` | no N+ outside a well | none measured | none measured | pass |
+
+The Mn.e figure is the space between the 0.4 um Metal2 tracks, which are wide under Mn.e by 10 nm. No other rule found a wide line with a neighbour within twice its limit. The tests in `tests/test_rules.py` draw their layouts with `tests/cases/rules_cases.py`: N+ areas 19.99 um (pass) and 20.01 um (fail) from a tie, a hand-calculated corner distance of 19.992 um, two N+ areas and two neighbours of unequal distance drawn in both orders, an uncontacted p+ area and p+ inside a well, which are not ties, Metal1 spaces of 0.22 um (pass) and 0.215 um (fail) beside a 0.31 um line over a 1.01 um run, the same space over a run of exactly 1 um and beside a line of exactly 0.3 um (both pass), the limits of the other rules just met and just missed, a space and run checked against the drawn coordinates, and a missing, a garbled and a two-top-cell GDS.
 
 ## Faults
 
@@ -205,8 +270,9 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | `ring_segment` | Deletes the right side of every guard ring, with its contacts | `make check-geometry`, which prints "is not one closed loop round every device" |
 | `finger_off_centroid` | Swaps the last two active fingers of the first row of every pair (ABBA becomes ABAB), which moves one A and one B finger a pitch each | `make check-geometry`, which prints "centroids" (1500, 750 and 375 nm apart in the three pairs) |
 | `pair_spacing` | Cuts the Activ space between fingers to 205 nm, under the 210 nm of rule Act.b. The spacing lives in `rows.py`, so the mirror and the array get it as well as the pair | The kit's DRC deck, on Act.b |
+| `dummy_tie_open` | Leaves out the tie of the first dummy unit of every capacitor array, so that its top plate floats | `make check-geometry`, which prints "plate reaches no label" |
 
-All three were caught in `signoff run signoff/primitives.toml`, as `.ci/run` ran it on a clean clone at commit 2637660.
+All four were caught in `signoff run signoff/primitives.toml`, as `.ci/run` ran it on a clean clone at commit ccd2198.
 
 ## Benches
 
@@ -218,6 +284,9 @@ Each bench is a plain ngspice deck that instantiates the cells by name. `signoff
 | `pair_gm` | pair_gm_slope | As `pair`, `diffpair_n_s` only | The slope gm over the swing |
 | `mirror` | mirror_error, mirror_mismatch_s, _m, _l, mirror_unit_vgs_low, _high | 20 uA a reference unit into `in`, `out` held at the voltage of `in` through a 0 V meter | The output current against the nominal ratio, once a size, absolute and signed in % |
 | `array` | array_spread, array_mismatch_s, _m, _l, array_unit_vsg | Group A diode-connected at 20 uA a unit, every other drain held at its voltage through a 0 V meter | The largest deviation of a group current from the group mean, once a size, in %; the signed deviation of group B for the samples |
+| `cap` | cap_ratio | The bottom plate driven with 1 V at 1 MHz from ground, each group's top plates held at vdd / 2 by a source that carries the group's current | Each group's capacitance from its current, and the absolute ratio error between the groups, once a size, in % |
+
+The cap bench holds the top plates at vdd / 2 because the biquad's common mode puts them there. The kit's cmim model has no voltage coefficient, so that bias does not change the figures. The bench measures the capacitance between each group's top plates and the shared bottom plate. The coupling between the groups and the capacitance of the top plates to the substrate do not enter it, because both ends of those capacitances sit at the same AC voltage.
 
 ## Results
 
@@ -236,6 +305,16 @@ These figures come from `signoff run signoff/primitives.toml` at commit 8d9b6be,
 | `mosarray_p_s` | array_spread | 1 % | 0.0051 % | ff_cold |
 | `mosarray_p_m` | array_spread | 1 % | 0.024 % | ff_cold |
 | `mosarray_p_l` | array_spread | 1 % | 0.031 % | ff_cold |
+
+The capacitor arrays were added at commit ccd2198, and their row comes from `signoff run signoff/primitives.toml` as `.ci/run` ran it on a clean clone at that commit.
+
+| Cell | Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| `capmim_s` | cap_ratio | 1 % | 0.0217 % | 0.0198 % | 0.0239 % |
+| `capmim_m` | cap_ratio | 1 % | 0.0055 % | 0.0050 % | 0.0061 % |
+| `capmim_l` | cap_ratio | 1 % | 0.0025 % | 0.0023 % | 0.0027 % |
+
+The ratio error comes from the wiring alone. In the extracted `capmim_s`, group A's top plates couple to the bottom plate by 7.179 fF of wiring and group B's by 7.213 fF, and (149.24 + 7.179) / (149.24 + 7.213) - 1 = -0.0217 %, which is the bench's figure at tt. The 149.24 fF of a group on the schematic is two units of 1.5 fF/um^2 x 49 um^2 plus 0.04 fF/um x 28 um of edge, from the kit's cmim model. The worst-case and best-case passives scale the units' capacitance by 1.1 and 0.9, which gives 171.2 and 141.7 fF for a group of `capmim_s`. The wiring stays, so the ratio error moves only with the wiring's share.
 
 The systematic figures come from the resistance of the wiring alone, because the groups of a cell are the same device. On the schematics, `make summary` at the same commit gives at most 8e-11 % for the mirrors and 2e-10 % for the arrays at tt, which also shows that each bench divides by the right nominal current.
 
@@ -276,9 +355,9 @@ The bench `pair_gm` reads the gm of `diffpair_n_s` at a 20 uA tail as the slope 
 | Path | Contents |
 |---|---|
 | `grismo/params.py` | Parameter objects |
-| `grismo/layout/` | Device export, rows of fingers, guard rings, the pair, mirror and array generators, the kit's rule numbers |
+| `grismo/layout/` | Device export, rows of fingers, guard rings, the pair, mirror, array and capacitor generators, the kit's layers and rule numbers |
 | `grismo/netlist.py`, `grismo/lef.py` | SPICE and LEF writers |
-| `grismo/check/` | The geometric check |
+| `grismo/check/` | The geometric check and the rule check |
 | `grismo/cells.py` | The catalogue of cells and their parameters |
 | `cells/`, `lef/` | Generated schematics and LEF views, committed |
 | `benches/` | ngspice benches of the specification |
