@@ -10,7 +10,6 @@ from pathlib import Path
 import klayout.db as kdb
 
 from grismo.check import catalogue_paths
-
 from grismo.layout.rules import (ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, METAL5,
                                  METAL5_TEXT, MIM, NWELL, PSD, TOPMETAL1, TOPMETAL1_TEXT, TOPMETAL2, TOPMETAL2_TEXT,
                                  TOPVIA1, TOPVIA2, VIA1, VMIM)
@@ -354,7 +353,7 @@ def check_capacitors(report, extractor, layers):
         area, x, y = region_centroid(region)
         box = polygon.bbox()
         place = f"MIM unit at ({float(x) * report.dbu:.3f}, {float(y) * report.dbu:.3f}) um"
-        inside = kdb.Point(box.left + 1, box.bottom + 1)
+        inside = polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids)[0].bbox().center()
         nets = [extractor.probe_net(layers[name], inside) for name in ("mim", "metal5")]
         unnamed = [side for side, net in zip(("top", "bottom"), nets) if net is None or not net.name]
         if unnamed:

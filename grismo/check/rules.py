@@ -10,7 +10,6 @@ from pathlib import Path
 import klayout.db as kdb
 
 from grismo.check import catalogue_paths
-
 from grismo.layout.rules import ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, TOPMETAL2
 
 
