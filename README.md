@@ -306,7 +306,7 @@ These figures come from `signoff run signoff/primitives.toml` at commit 8d9b6be,
 | `mosarray_p_m` | array_spread | 1 % | 0.024 % | ff_cold |
 | `mosarray_p_l` | array_spread | 1 % | 0.031 % | ff_cold |
 
-The capacitor arrays were added at commit ccd2198, and their row comes from `signoff run signoff/primitives.toml` as `.ci/run` ran it on a clean clone at that commit.
+The capacitor arrays were added at commit ccd2198, and their row comes from `signoff run signoff/primitives.toml` as `.ci/run` ran it on a clean clone at that commit. The same run at commit dd1ae61 gave the same figures.
 
 | Cell | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
