@@ -1,6 +1,5 @@
 """Centroid, dummy and guard ring check"""
 
-import argparse
 import sys
 from dataclasses import dataclass, field
 from fractions import Fraction
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from grismo.check import catalogue_paths
+from grismo.check import run_checks
 from grismo.layout.rules import (ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, METAL5,
                                  METAL5_TEXT, MIM, NWELL, PSD, TOPMETAL1, TOPMETAL1_TEXT, TOPMETAL2, TOPMETAL2_TEXT,
                                  TOPVIA1, TOPVIA2, VIA1, VMIM)
@@ -295,6 +294,19 @@ def distance_nm(report):
     return report.nm(float(report.worst[0]) ** 0.5) if report.worst else 0.0
 
 
+def unlabelled(nets, sides):
+    """Return the sides whose net reaches no label."""
+    return [side for side, net in zip(sides, nets) if net is None or not net.name]
+
+
+def joined(nets):
+    """Return the names of the nets that carry several labels.
+
+    KLayout names such a net by all of its labels, joined with commas.
+    """
+    return sorted({net.name for net in nets if "," in net.name})
+
+
 def check(path):
     """Check one built GDS and return its Report; raise GeometryError where it can't be judged."""
     layout, top = read_layout(path)
@@ -317,15 +329,11 @@ def check(path):
         area, x, y = region_centroid(region)
         box = region.bbox()
         place = f"finger at ({float(x) * layout.dbu:.3f}, {float(y) * layout.dbu:.3f}) um"
-        unnamed = [name for name, net in zip(names, nets) if net is None or not net.name]
-        if unnamed:
-            report.faults.append(f"{place}: terminal {', '.join(unnamed)} reaches no label")
+        if unlabelled(nets, names):
+            report.faults.append(f"{place}: terminal {', '.join(unlabelled(nets, names))} reaches no label")
             continue
-
-        # KLayout names a net that carries several labels by all of them, joined with commas
-        joined = sorted({net.name for net in nets if "," in net.name})
-        if joined:
-            report.faults.append(f"{place}: one net carries the labels {' and '.join(joined)}")
+        if joined(nets):
+            report.faults.append(f"{place}: one net carries the labels {' and '.join(joined(nets))}")
             continue
         source, gate, drain = (net.name for net in nets)
         report.fingers.append(Finger(gate=gate, diffusions=tuple(sorted({source, drain})), area=area, x=x, y=y,
@@ -355,13 +363,12 @@ def check_capacitors(report, extractor, layers):
         place = f"MIM unit at ({float(x) * report.dbu:.3f}, {float(y) * report.dbu:.3f}) um"
         inside = polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids)[0].bbox().center()
         nets = [extractor.probe_net(layers[name], inside) for name in ("mim", "metal5")]
-        unnamed = [side for side, net in zip(("top", "bottom"), nets) if net is None or not net.name]
-        if unnamed:
-            report.faults.append(f"{place}: the {' and '.join(unnamed)} plate reaches no label")
+        if unlabelled(nets, ("top", "bottom")):
+            report.faults.append(f"{place}: the {' and '.join(unlabelled(nets, ('top', 'bottom')))} plate"
+                                 " reaches no label")
             continue
-        joined = sorted({net.name for net in nets if "," in net.name})
-        if joined:
-            report.faults.append(f"{place}: one net carries the labels {' and '.join(joined)}")
+        if joined(nets):
+            report.faults.append(f"{place}: one net carries the labels {' and '.join(joined(nets))}")
             continue
         top_plate, bottom_plate = (net.name for net in nets)
         for net in nets:
@@ -395,35 +402,17 @@ def table(reports):
     return "\n".join(lines)
 
 
+def describe(report):
+    """Return the lines that give each group's centroid in one cell."""
+    what = "fingers, gate area" if report.kind == "mos" else "units, MIM area"
+    return [f"group {name}: {count} {what} {area * report.dbu ** 2:.3f} um^2, centroid"
+            f" ({report.nm(x) / 1000:.4f}, {report.nm(y) / 1000:.4f}) um"
+            for name, (area, x, y, count) in sorted(report.groups.items())]
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check the centroids, dummies and guard ring of built cells")
-    parser.add_argument("gds", nargs="*", help="GDS files (default: every catalogue cell under build/gds)")
-    args = parser.parse_args(argv)
-    paths = [Path(path) for path in args.gds] or catalogue_paths()
-
-    reports = []
-    failed = 0
-    for path in paths:
-        print(f"geometry: checking {path}")
-        try:
-            report = check(path)
-        except GeometryError as error:
-            print(f"geometry: FAIL {path.stem}: {error}")
-            failed += 1
-            continue
-        reports.append(report)
-        for name, (area, x, y, count) in sorted(report.groups.items()):
-            what = "fingers, gate area" if report.kind == "mos" else "units, MIM area"
-            print(f"geometry:   {report.cell} group {name}: {count} {what}"
-                  f" {area * report.dbu ** 2:.3f} um^2, centroid ({report.nm(x) / 1000:.4f},"
-                  f" {report.nm(y) / 1000:.4f}) um")
-        for fault in report.faults:
-            print(f"geometry: FAIL {report.cell}: {fault}")
-        failed += not report.passed
-
-    print(table(reports))
-    print(f"geometry: {len(paths) - failed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_checks(argv, "geometry", "Check the centroids, dummies and guard ring of built cells", check,
+                      GeometryError, describe, table)
 
 
 if __name__ == "__main__":

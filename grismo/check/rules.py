@@ -1,6 +1,5 @@
 """Latch-up and wide-metal space check"""
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass, field
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from grismo.check import catalogue_paths
+from grismo.check import run_checks
 from grismo.layout.rules import ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, TOPMETAL2
 
 
@@ -374,31 +373,8 @@ def table(reports):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Measure LU.b and the space beside wide metal lines of built cells")
-    parser.add_argument("gds", nargs="*", help="GDS files (default: every catalogue cell under build/gds)")
-    args = parser.parse_args(argv)
-    paths = [Path(path) for path in args.gds] or catalogue_paths()
-
-    reports = []
-    failed = 0
-    for path in paths:
-        print(f"rules: checking {path}")
-        try:
-            report = check(path)
-        except RuleError as error:
-            print(f"rules: FAIL {path.stem}: {error}")
-            failed += 1
-            continue
-        reports.append(report)
-        for line in describe(report):
-            print(f"rules:   {report.cell} {line}")
-        for fault in report.faults:
-            print(f"rules: FAIL {report.cell}: {fault}")
-        failed += not report.passed
-
-    print(table(reports))
-    print(f"rules: {len(paths) - failed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_checks(argv, "rules", "Measure LU.b and the space beside wide metal lines of built cells", check,
+                      RuleError, describe, table)
 
 
 if __name__ == "__main__":
