@@ -3,6 +3,8 @@
 import argparse
 from pathlib import Path
 
+import klayout.db as kdb
+
 ROOT = Path(__file__).resolve().parents[2]
 
 
@@ -10,6 +12,28 @@ def catalogue_paths(root=ROOT):
     """Return the built GDS path of every catalogue cell."""
     from grismo.cells import catalogue
     return [root / "build" / "gds" / f"{name}.gds" for name in catalogue()]
+
+
+def read_gds(path, error):
+    """Read a GDS file and return its layout and single top cell; raise error where that fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"no GDS at {path}")
+
+    # Check the stream header first, because KLayout also reads other formats without a complaint
+    with path.open("rb") as stream:
+        header = stream.read(4)
+    if len(header) < 4 or header[2:4] != b"\x00\x02":
+        raise error(f"{path} has no GDS header record")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise error(f"{path} can't be read as GDS: {str(problem).splitlines()[0]}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise error(f"{path} has {len(tops)} top cells, not one")
+    return layout, tops[0]
 
 
 def run_checks(argv, name, description, check, error, describe, table):

@@ -4,11 +4,10 @@ import sys
 from dataclasses import dataclass, field
 from fractions import Fraction
 from itertools import combinations
-from pathlib import Path
 
 import klayout.db as kdb
 
-from grismo.check import run_checks
+from grismo.check import read_gds, run_checks
 from grismo.layout.rules import (ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, METAL5,
                                  METAL5_TEXT, MIM, NWELL, PSD, TOPMETAL1, TOPMETAL1_TEXT, TOPMETAL2, TOPMETAL2_TEXT,
                                  TOPVIA1, TOPVIA2, VIA1, VMIM)
@@ -134,18 +133,7 @@ def innermost(found):
 
 def read_layout(path):
     """Read a GDS and return its layout and flattened single top cell."""
-    path = Path(path)
-    if not path.is_file():
-        raise GeometryError(f"no GDS at {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise GeometryError(f"{path} can't be read as GDS: {str(error).splitlines()[0]}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise GeometryError(f"{path} has {len(tops)} top cells, not one")
-    top = tops[0]
+    layout, top = read_gds(path, GeometryError)
     top.flatten(True)
     return layout, top
 

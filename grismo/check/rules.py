@@ -4,11 +4,10 @@ import math
 import sys
 from dataclasses import dataclass, field
 from functools import lru_cache
-from pathlib import Path
 
 import klayout.db as kdb
 
-from grismo.check import run_checks
+from grismo.check import read_gds, run_checks
 from grismo.layout.rules import ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, TOPMETAL2
 
 
@@ -93,27 +92,11 @@ def place(x, y):
 
 
 def read_layout(path):
-    """Read a GDS and return its layout and single top cell."""
-    path = Path(path)
-    if not path.is_file():
-        raise RuleError(f"no GDS at {path}")
-
-    # Check the stream header first, because KLayout also reads other formats without a complaint
-    with path.open("rb") as stream:
-        header = stream.read(4)
-    if len(header) < 4 or header[2:4] != b"\x00\x02":
-        raise RuleError(f"{path} has no GDS header record")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RuleError(f"{path} can't be read as GDS: {str(error).splitlines()[0]}") from None
+    """Read a GDS with a database unit of 1 nm and return its layout and single top cell."""
+    layout, top = read_gds(path, RuleError)
     if abs(layout.dbu - DBU_UM) > 1e-12:
         raise RuleError(f"{path} has a database unit of {layout.dbu} um, not {DBU_UM} um")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RuleError(f"{path} has {len(tops)} top cells, not one")
-    return layout, tops[0]
+    return layout, top
 
 
 def region(layout, top, spec):
