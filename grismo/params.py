@@ -238,7 +238,7 @@ class GuardRing:
                 raise ValueError(f"{key}: {getattr(self, key)} um leaves no inner space")
 
 
-# Side of a square cap_cmim unit, in nm: the strap routing needs 7 um, MIM.g allows 75 um
+# Side of a square cap_cmim unit, in nm: from the plan's 7 um unit up to the 75 um that MIM.g allows
 CAP_UNIT_LIMITS = (7000, 75000)
 
 

@@ -7,6 +7,7 @@ from cases.capacitor_cases import write_capacitor_case
 from grismo.cells import catalogue
 from grismo.check.geometry import check, distance_nm
 from grismo.layout import rules
+from grismo.layout.capacitor import caparray
 from grismo.params import CapArray, centroid, split_column_pattern
 
 CAPACITORS = [name for name in catalogue() if name.startswith("capmim_")]
@@ -143,6 +144,21 @@ def test_no_strap_crosses_a_unit_of_the_other_group(built, name):
         print(f"capacitor test: {name}: {group} TopMetal2 over {units.count()} units of {other}: {overlap} um^2")
         assert units.count() > 0
         assert overlap == 0
+
+
+@pytest.mark.parametrize("unit", [7.0, 10.0])
+def test_top_plates_keep_their_space_at_any_unit_size(tmp_path, unit):
+    # The PCell's plate sits 350 nm inside a 7 um MIM but 40 nm outside a 10 um one
+    cell = caparray(CapArray("capmim_x", 2, 2, unit=unit))
+    path = tmp_path / "capmim_x.gds"
+    cell.write_gds(path)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    plates = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*rules.TOPMETAL1)))
+    close = plates.space_check(rules.TOPMETAL1_SPACE)
+    print(f"capacitor test: {unit} um units: {close.count()} TopMetal1 spaces under"
+          f" {rules.TOPMETAL1_SPACE} nm")
+    assert close.is_empty()
 
 
 # Hand-made arrays

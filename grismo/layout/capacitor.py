@@ -9,8 +9,7 @@ PORTS = ("top_a", "top_b", "bottom")
 DUMMY = "."
 
 # Project choices, in nm
-UNIT_SPACE = 1000             # MIM to MIM; TM1.b between the top plates asks 940 with the PCell's 350 inset
-PLATE_INSET = 350             # the PCell's TopMetal1 inside the MIM edge
+UNIT_SPACE = 1000             # least MIM to MIM; MIM.b asks 600
 STRAP = rules.TOPMETAL2_WIDTH
 VIA_OFFSET = 1000             # each TopVia2 above and below a unit's middle
 TIE_CLEAR = 1000              # MIM edge to a dummy's TopVia1
@@ -56,7 +55,11 @@ def caparray(params):
     cell = new_cell(params.name, about=f"cap_cmim array of 2 groups, rows {' / '.join(reversed(pattern))}")
     unit_cell = devices.cap_cell(cell.library, params.unit_nm)
     unit = params.unit_nm
-    pitch = unit + UNIT_SPACE
+
+    # Space the units so that the top plates keep TM1.b; the PCell's plate inset follows the unit size
+    inset = plate_inset(unit_cell)
+    space = max(UNIT_SPACE, rules.TOPMETAL1_SPACE - 2 * inset)
+    pitch = unit + -(-space // rules.GRID) * rules.GRID
 
     # Dummy ring round the groups' rows, bottom row first
     columns = params.columns + 2
@@ -73,7 +76,7 @@ def caparray(params):
             cell.place(unit_cell, x0, y0)
             numbers[letter] = numbers.get(letter, 0) + 1
             if letter == DUMMY:
-                tie(cell, unit, x0, y0, outward(row, column, len(rows), columns))
+                tie(cell, unit, inset, x0, y0, outward(row, column, len(rows), columns))
                 cell.devices.append(Device(f"D{numbers[letter]}", "cap_cmim", ("bottom", "bottom"), size))
                 continue
             top_vias(cell, x0 + unit // 2, y0 + unit // 2)
@@ -141,12 +144,26 @@ def outward(row, column, rows, columns):
     return "down" if row == 0 else "up"
 
 
-def tie(cell, unit, x0, y0, side):
+def plate_inset(unit_cell):
+    """Return the least distance in nm from the MIM edge in to the top plate's edge of a unit cell."""
+    boxes = {}
+    for polygon in unit_cell.polygons:
+        key = (polygon.layer, polygon.datatype)
+        if key in (rules.MIM, rules.TOPMETAL1):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            boxes.setdefault(key, []).append(tuple(round(v * 1000) for v in (x0, y0, x1, y1)))
+    if len(boxes.get(rules.MIM, [])) != 1 or len(boxes.get(rules.TOPMETAL1, [])) != 1:
+        raise RuntimeError(f"capacitor: device {unit_cell.name} is not one MIM with one top plate")
+    (mim,), (plate,) = boxes[rules.MIM], boxes[rules.TOPMETAL1]
+    return min(plate[0] - mim[0], plate[1] - mim[1], mim[2] - plate[2], mim[3] - plate[3])
+
+
+def tie(cell, unit, inset, x0, y0, side):
     """Tie a dummy's top plate to the Metal5 sheet: a TopMetal1 bar out past the MIM edge and a TopVia1."""
     half = rules.TOPMETAL1_WIDTH // 2
     via = rules.TOPVIA1_SIZE
     middle = unit // 2
-    overlap = PLATE_INSET + rules.TOPMETAL1_WIDTH
+    overlap = inset + rules.TOPMETAL1_WIDTH
 
     # Bar from inside the plate to past the MIM edge, the via at its outer end
     if side in ("left", "right"):
