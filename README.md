@@ -72,6 +72,8 @@ caps = caparray(CapArray("my_caps", rows=4, columns=6, unit=10.0))
 spice = netlist.subcircuit(caps, PORTS)
 ```
 
+Only the three catalogue arrays are signed off. Arrays of 7, 7.5, 8.3, 10, 13 and 21 um units, this example among them, passed the kit's DRC and LVS in `signoff run --only drc,lvs` on a trial configuration kept under `build/` at commit aa5f47a. Nothing else was run on them.
+
 A parameter object refuses each of these with an error that names the parameter:
 
 | Input | Parameter named |
@@ -181,7 +183,7 @@ A ring has no device, so its schematic is an empty subcircuit with the one port 
 
 ### Capacitor array
 
-`capmim_s`, `capmim_m` and `capmim_l` are arrays of cap_cmim units, 7 x 7 um each, at a pitch of 8 um, in two groups A and B on one centroid. A ring of dummy units surrounds the active units. The bottom plates of all units share one Metal5 sheet, which is the port `bottom`. The top plate of each dummy is tied to that sheet by a TopMetal1 bar and a TopVia1 beyond its MIM edge, so a dummy is a shorted unit on the `bottom` net.
+`capmim_s`, `capmim_m` and `capmim_l` are arrays of cap_cmim units, 7 x 7 um each, at a pitch of 8 um, in two groups A and B on one centroid. The kit's PCell places the top plate 350 nm inside a 7 um MIM but 40 nm outside a 10 um one, so the generator reads the plate from the unit and widens the space between units where rule TM1.b asks for it. A ring of dummy units surrounds the active units. The bottom plates of all units share one Metal5 sheet, which is the port `bottom`. The top plate of each dummy is tied to that sheet by a TopMetal1 bar and a TopVia1 beyond its MIM edge, so a dummy is a shorted unit on the `bottom` net.
 
 Each column of active units is split into an upper and a lower half of one group each. Odd columns, counted from the left, hold A above B, and even columns B above A. Every column therefore holds as many A as B units, and the pattern is symmetric through its centre. A TopMetal2 strap, 2 um wide, runs over the units of each half and meets each unit's top plate with two TopVia2. The straps of the upper halves lead up to two buses above the array, and those of the lower halves down to two buses below it. Odd columns reach the inner bus directly, and even columns pass under it on a TopMetal1 jumper with a TopVia2 at each end. The lower half is the upper half mirrored, with A and B exchanged, so both groups have the same strap, bus and jumper lengths and the same number of vias. A vertical TopMetal2 line over the left dummy column joins the two A buses, and one over the right dummy column joins the two B buses. No strap passes over a unit of the other group, which a checkerboard pattern could not avoid.
 
