@@ -6,9 +6,9 @@ STAMP = build/.setup
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup views netlists check-geometry check-rules test signoff summary clean
+.PHONY: all setup views netlists check-geometry check-rules tables sizing sizing-search test signoff summary clean
 
-all: views check-geometry check-rules summary
+all: views check-geometry check-rules sizing summary
 
 # Install the Python packages and look for the ones that come with the machine
 setup: $(STAMP)
@@ -36,6 +36,19 @@ check-geometry: views
 # The project's own LU.b and wide-metal spacing measurement of every built cell
 check-rules: views
 	$(PYTHON) -m grismo.check.rules
+
+# Device tables and mismatch constants for the sizing, from ngspice runs
+tables: setup
+	$(PYTHON) -m grismo.sizing.tables
+	$(PYTHON) -m grismo.sizing.mismatch
+
+# gm/ID sizing of the FCS cell and the common-mode loop, from the committed tables
+sizing: setup
+	$(PYTHON) -m grismo.sizing.report
+
+# Grid of mirror units and sense amplifiers that the sizes in the code were picked from
+sizing-search: setup
+	$(PYTHON) -m grismo.sizing.search
 
 test: setup
 	$(PYTHON) -m pytest -q tests

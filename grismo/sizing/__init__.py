@@ -1,0 +1,1 @@
+"""Sizing of the DDGA from the kit's device tables"""

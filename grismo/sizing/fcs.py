@@ -1,0 +1,450 @@
+"""FCS cell sizing"""
+
+import math
+import sys
+from dataclasses import dataclass, field, replace
+
+from scipy.optimize import brentq
+
+from grismo.sizing.device import TableError, Tables
+from grismo.sizing.mismatch import read_constants
+from grismo.sizing.tables import CORNERS
+
+# Bias currents of the specification
+IB_POINTS = (5e-6, 20e-6, 80e-6)
+
+# Limits of the specification and the project's 30 % goal before layout
+GM_RATIO_LIMIT, GM_RATIO_GOAL = 3.0, 3.9
+BETA_TARGET, BETA_LIMIT, BETA_GOAL = 1.5, 0.10, 0.07
+BETA_SPREAD_LIMIT = 0.05
+OFFSET_LIMIT, OFFSET_GOAL = 15e-3, 10.5e-3
+SUPPLY_LIMIT, SUPPLY_GOAL = 800e-6, 560e-6
+FLATNESS_LIMIT = 10.0
+
+# The prototype's gm bench read 8.7 % of flatness where these tables give 7.2 % for the same
+# 8/0.5 um and 40/0.5 um pairs, so the pair width is picked against the limit over this ratio.
+FLATNESS_BENCH_RATIO = 1.2
+SATURATION_LIMIT = 0.050
+
+# Headroom case of the plan: 100 mV of input at IB = 80 uA and VDD = 3.0 V
+HEADROOM_VDD = 3.0
+HEADROOM_IB = 80e-6
+INPUT_SWING = 0.100
+FLATNESS_SWING = 0.050
+FLATNESS_IB = 20e-6
+
+# Gate, drain and well estimates for capacitances that the tables do not hold.
+# The n-well figures are the kit's isolation-box outer diode (diodes.lib), taken as a stand-in.
+WELL_AREA_CAP = 70e-18
+WELL_EDGE_CAP = 0.47e-15
+FINGER_WIDTH = 5.0
+FINGER_PITCH_EXTRA = 1.0
+WELL_BORDER = 1.5
+
+
+@dataclass(frozen=True)
+class Size:
+    """Width and length of one device, in um."""
+
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
+class FcsSizes:
+    """Devices of one FCS cell: pairs, mirror units and unit counts."""
+
+    nmos_pair: Size = Size(8.0, 0.5)
+    pmos_pair: Size = Size(40.0, 0.5)
+    nmos_unit: Size = Size(20.0, 2.0)
+    pmos_unit: Size = Size(40.0, 2.0)
+    bias_diode_units: int = 2
+    nmos_tail_units: int = 4
+    flip_units: int = 2
+    pmos_diode_units: int = 8
+    pmos_tail_units: int = 14
+    trim_units: int = 4
+    cascode: Size | None = Size(8.0, 0.5)
+    steering: Size = Size(10.0, 0.5)
+
+    def __post_init__(self):
+        for name in ("bias_diode_units", "nmos_tail_units", "flip_units", "pmos_diode_units",
+                     "pmos_tail_units", "trim_units"):
+            value = getattr(self, name)
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                raise ValueError(f"{name}: {value!r} is not a positive unit count")
+        if 2 * self.bias_diode_units != self.nmos_tail_units:
+            raise ValueError("nmos_tail_units: the NMOS tail must be twice the bias diode (2 IB)")
+        if self.bias_diode_units != self.flip_units:
+            raise ValueError("flip_units: the flip branch must equal the bias diode (IB)")
+        if 2 * (self.pmos_tail_units + self.trim_units / 2) != 4 * self.pmos_diode_units:
+            raise ValueError("pmos_tail_units: the main tail and half the trim must carry 2 IB")
+
+    @property
+    def trim_fraction(self):
+        """Return t, the trim current over the tail current."""
+        return self.trim_units / (2 * self.pmos_diode_units)
+
+
+@dataclass
+class Corner:
+    """One corner or crossing of the sizing: tables, supply and reference."""
+
+    name: str
+    vdd: float
+
+    @property
+    def vcm(self):
+        return self.vdd / 2
+
+
+def corners():
+    """Return every locked corner and both crossings."""
+    return [Corner(name, vdd) for name, (_, _, vdd) in CORNERS.items()]
+
+
+# Pairs
+
+def pair_currents(tables, kind, corner, size, inputs, tail, first_width=None, well=None):
+    """Solve a pair with its tail current; return (source voltage, current of each device).
+
+    An NMOS pair has its bulk on vss. A PMOS pair has its well on its own source, or on the
+    voltage `well` when one is given.
+    """
+    first = size.w if first_width is None else first_width
+    high, low = max(inputs), min(inputs)
+
+    if kind == "nmos":
+        def currents(source):
+            return [tables.current("nmos", corner, width, size.l, gate - source, source)
+                    for width, gate in ((first, inputs[0]), (size.w, inputs[1]))]
+        start, stop = max(high - 2.39, -0.29), min(low - 0.21, 1.2)
+    else:
+        def currents(source):
+            bulk = 0.0 if well is None else well - source
+            return [tables.current("pmos", corner, width, size.l, source - gate, bulk)
+                    for width, gate in ((first, inputs[0]), (size.w, inputs[1]))]
+        start, stop = high + 0.21, low + 2.39 if well is None else min(low + 2.39, well + 0.29)
+
+    def error(source):
+        return sum(currents(source)) - tail
+
+    try:
+        source = brentq(error, start, stop, xtol=1e-9)
+    except ValueError:
+        raise TableError(f"sizing: the {kind} pair cannot carry {tail * 1e6:.3g} uA within the tables") from None
+    return source, currents(source)
+
+
+def pair_slope(tables, kind, corner, size, vcm, tail, vd, first_width=None, step=0.5e-3):
+    """Return d(I1 - I2) / dvd of a pair at a differential input vd."""
+    def difference(value):
+        _, (one, two) = pair_currents(tables, kind, corner, size, (vcm + value / 2, vcm - value / 2),
+                                      tail, first_width)
+        return one - two
+    return (difference(vd + step) - difference(vd - step)) / (2 * step)
+
+
+def cell_gm(tables, sizes, corner, ib, vd=0.0, nmos_first_width=None):
+    """Return the cell's gm = (gN + gP) / 2 as the slope of both pairs at an input vd.
+
+    The PMOS pair's drains are crossed onto the outputs, so its falling difference current adds.
+    """
+    vcm = CORNERS[corner][2] / 2
+    slope_n = pair_slope(tables, "nmos", corner, sizes.nmos_pair, vcm, 2 * ib, vd, nmos_first_width)
+    slope_p = pair_slope(tables, "pmos", corner, sizes.pmos_pair, vcm, 2 * ib, vd)
+    return (slope_n - slope_p) / 2
+
+
+def device_point(tables, kind, corner, size, units, current, vsb=0.0):
+    """Return the operating point of a group of mirror units carrying a current."""
+    return tables.point(kind, corner, size.w * units, size.l, current, vsb)
+
+
+# Operating point of one cell
+
+@dataclass
+class CellPoint:
+    """Node voltages, device margins and tail imbalance terms of one cell."""
+
+    nodes: dict = field(default_factory=dict)
+    margins: dict = field(default_factory=dict)
+    terms: dict = field(default_factory=dict)
+
+
+def cell_point(tables, sizes, corner, vdd, ib, cmref, fraction=0.5, vd=0.0, output_swing=0.0):
+    """Return the operating point of one cell.
+
+    cmref is the level of the reference line, fraction the share f of the trim current that the
+    steering pair sends into the PMOS tail node. The outputs sit at vcm plus or minus output_swing.
+    """
+    vcm = vdd / 2
+    t = sizes.trim_fraction
+    trim = 2 * ib * t
+    point = CellPoint()
+    inputs = (vcm + vd / 2, vcm - vd / 2)
+    outputs = (vcm - output_swing, vcm + output_swing)
+
+    # Bias diode and NMOS tail
+    diode = device_point(tables, "nmos", corner, sizes.nmos_unit, sizes.bias_diode_units, ib)
+    tail_n = device_point(tables, "nmos", corner, sizes.nmos_unit, sizes.nmos_tail_units, 2 * ib)
+
+    # NMOS pair on its tail
+    source_n, currents_n = pair_currents(tables, "nmos", corner, sizes.nmos_pair, inputs, 2 * ib)
+    pair_n = [tables.point("nmos", corner, sizes.nmos_pair.w, sizes.nmos_pair.l, current, source_n)
+              for current in currents_n]
+
+    # PMOS pair with its well on the tail node
+    source_p, currents_p = pair_currents(tables, "pmos", corner, sizes.pmos_pair, inputs, 2 * ib)
+    pair_p = [tables.point("pmos", corner, sizes.pmos_pair.w, sizes.pmos_pair.l, current, 0.0)
+              for current in currents_p]
+
+    # Flip branch, its cascode and the PMOS diode
+    diode_p = device_point(tables, "pmos", corner, sizes.pmos_unit, sizes.pmos_diode_units, ib)
+    diode_p_node = vdd - diode_p.vgs
+    flip = device_point(tables, "nmos", corner, sizes.nmos_unit, sizes.flip_units, ib)
+    if sizes.cascode is not None:
+        def cascode_error(source):
+            gate = tables.gate_voltage("nmos", corner, sizes.cascode.w, sizes.cascode.l, ib, source)
+            return vcm - gate - source
+        flip_drain = brentq(cascode_error, -0.29, min(vcm - 0.21, 1.2), xtol=1e-9)
+        cascode = tables.point("nmos", corner, sizes.cascode.w, sizes.cascode.l, ib, flip_drain)
+        point.margins["flip cascode"] = diode_p_node - flip_drain - cascode.vdsat
+    else:
+        flip_drain = diode_p_node
+
+    # PMOS main tail, trim source and steering pair
+    tail_p = device_point(tables, "pmos", corner, sizes.pmos_unit, sizes.pmos_tail_units, 2 * ib * (1 - t / 2))
+    trim_source = device_point(tables, "pmos", corner, sizes.pmos_unit, sizes.trim_units, trim)
+    steer_tail = tables.point("pmos", corner, sizes.steering.w, sizes.steering.l, fraction * trim, 0.0)
+    steer_vss = tables.point("pmos", corner, sizes.steering.w, sizes.steering.l, (1 - fraction) * trim, 0.0)
+    steer_source = cmref + steer_vss.vgs
+    cmfb = steer_source - steer_tail.vgs
+
+    # Saturation margins, VDS - VDsat, worst over the two outputs
+    point.margins["bias diode"] = diode.vgs - diode.vdsat
+    point.margins["nmos tail"] = source_n - tail_n.vdsat
+    point.margins["nmos pair"] = min(min(outputs) - source_n - device.vdsat for device in pair_n)
+    point.margins["pmos pair"] = min(source_p - max(outputs) - device.vdsat for device in pair_p)
+    point.margins["flip"] = flip_drain - flip.vdsat
+    point.margins["pmos diode"] = diode_p.vgs - diode_p.vdsat
+    point.margins["pmos tail"] = vdd - source_p - tail_p.vdsat
+    point.margins["trim source"] = vdd - steer_source - trim_source.vdsat
+    point.margins["steer to tail"] = steer_source - source_p - steer_tail.vdsat
+    point.margins["steer to vss"] = steer_source - steer_vss.vdsat
+
+    # Tail imbalance from the mirrors' drain voltages, each against its own diode
+    unit_n = device_point(tables, "nmos", corner, sizes.nmos_unit, 1, ib / sizes.bias_diode_units)
+    unit_p = device_point(tables, "pmos", corner, sizes.pmos_unit, 1, ib / sizes.pmos_diode_units)
+    slope_n = unit_n.gds / unit_n.current
+    slope_p = unit_p.gds / unit_p.current
+    point.terms["nmos tail"] = -slope_n * (source_n - diode.vgs)
+    point.terms["flip branch"] = slope_n * (flip_drain - diode.vgs)
+    point.terms["pmos tail"] = (1 - t / 2) * slope_p * ((vdd - source_p) - diode_p.vgs)
+    point.terms["trim source"] = (t / 2) * slope_p * ((vdd - steer_source) - diode_p.vgs)
+
+    point.nodes.update({
+        "vcm": vcm, "nmos tail node": source_n, "pmos tail node": source_p, "flip drain": flip_drain,
+        "pmos diode": diode_p_node, "steering source": steer_source, "cmref": cmref, "cmfb": cmfb,
+    })
+    point.devices = {"nmos pair": pair_n, "pmos pair": pair_p, "steer to tail": steer_tail,
+                     "steer to vss": steer_vss, "pmos tail": tail_p, "trim source": trim_source,
+                     "nmos unit": unit_n, "pmos unit": unit_p}
+    return point
+
+
+def imbalance(point):
+    """Return the systematic tail imbalance, PMOS over NMOS, as a fraction of 2 IB."""
+    return sum(point.terms.values())
+
+
+def random_imbalance(tables, sizes, corner, ib, constants):
+    """Return one sigma of the random tail imbalance, as a fraction of 2 IB.
+
+    The bias diode is common to the NMOS tail and the flip branch, so it cancels; the PMOS diode
+    sets both the main tail and the trim source.
+    """
+    avt_n, avt_p = constants
+    unit_n = device_point(tables, "nmos", corner, sizes.nmos_unit, 1, ib / sizes.bias_diode_units)
+    unit_p = device_point(tables, "pmos", corner, sizes.pmos_unit, 1, ib / sizes.pmos_diode_units)
+    sigma_n = avt_n / math.sqrt(sizes.nmos_unit.w * sizes.nmos_unit.l)
+    sigma_p = avt_p / math.sqrt(sizes.pmos_unit.w * sizes.pmos_unit.l)
+    t = sizes.trim_fraction
+    nmos = unit_n.gm_id ** 2 * sigma_n ** 2 * (1 / sizes.nmos_tail_units + 1 / sizes.flip_units)
+    pmos = unit_p.gm_id ** 2 * sigma_p ** 2 * (1 / sizes.pmos_diode_units
+                                               + (1 - t / 2) ** 2 / sizes.pmos_tail_units
+                                               + (t / 2) ** 2 / sizes.trim_units)
+    return math.sqrt(nmos + pmos)
+
+
+def trim_check(systematic, random_three_sigma, trim_range):
+    """Return (used, passed): the trim range that the imbalance asks and whether it fits."""
+    used = abs(systematic) + random_three_sigma
+    return used, used <= trim_range
+
+
+def fraction_range(systematic, random_three_sigma, t):
+    """Return the least and greatest share f that the imbalance asks of the steering pair."""
+    low = 0.5 - (systematic + random_three_sigma) / t
+    high = 0.5 - (systematic - random_three_sigma) / t
+    return low, high
+
+
+def saturation_check(margins, limit=SATURATION_LIMIT):
+    """Return (device, margin, passed) of the least saturation margin."""
+    if not margins:
+        raise ValueError("sizing: no saturation margin to judge")
+    device = min(margins, key=margins.get)
+    return device, margins[device], margins[device] >= limit
+
+
+# Headroom
+
+def headroom(tables, sizes, corner, vdd=HEADROOM_VDD, ib=HEADROOM_IB, vd=INPUT_SWING, well_on_vdd=False):
+    """Return (NMOS, PMOS) headroom: the input voltage left above VGS + VDsat of the tail.
+
+    Each pair needs abs(VGS) + VDsat(tail) at most vcm - vd / 2 (NMOS) or vdd - vcm - vd / 2 (PMOS),
+    with VGS that of the device at the lower input (NMOS) or the higher one (PMOS). well_on_vdd
+    puts the PMOS pair's well on vdd instead of its tail node.
+    """
+    vcm = vdd / 2
+    inputs = (vcm + vd / 2, vcm - vd / 2)
+    t = sizes.trim_fraction
+    source_n, _ = pair_currents(tables, "nmos", corner, sizes.nmos_pair, inputs, 2 * ib)
+    tail_n = device_point(tables, "nmos", corner, sizes.nmos_unit, sizes.nmos_tail_units, 2 * ib)
+    source_p, _ = pair_currents(tables, "pmos", corner, sizes.pmos_pair, inputs, 2 * ib,
+                                well=vdd if well_on_vdd else None)
+    tail_p = device_point(tables, "pmos", corner, sizes.pmos_unit, sizes.pmos_tail_units, 2 * ib * (1 - t / 2))
+    nmos_need = (min(inputs) - source_n) + tail_n.vdsat
+    pmos_need = (source_p - max(inputs)) + tail_p.vdsat
+    return (vcm - vd / 2) - nmos_need, (vdd - vcm - vd / 2) - pmos_need
+
+
+def headroom_check(left):
+    """Return whether a headroom is met (at least 0 V left)."""
+    return left >= 0
+
+
+# Offset, flatness, gm and beta
+
+def offset_three_sigma(tables, sizes, corner, ib, constants):
+    """Return the A-cell input offset at 3 sigma, (gN dVn + gP dVp) / (gN + gP)."""
+    avt_n, avt_p = constants
+    vcm = CORNERS[corner][2] / 2
+    _, (current_n, _) = pair_currents(tables, "nmos", corner, sizes.nmos_pair, (vcm, vcm), 2 * ib)
+    source_n, _ = pair_currents(tables, "nmos", corner, sizes.nmos_pair, (vcm, vcm), 2 * ib)
+    gn = tables.point("nmos", corner, sizes.nmos_pair.w, sizes.nmos_pair.l, current_n, source_n).gm
+    gp = tables.point("pmos", corner, sizes.pmos_pair.w, sizes.pmos_pair.l, ib, 0.0).gm
+    pair_n = math.sqrt(2) * avt_n / math.sqrt(sizes.nmos_pair.w * sizes.nmos_pair.l)
+    pair_p = math.sqrt(2) * avt_p / math.sqrt(sizes.pmos_pair.w * sizes.pmos_pair.l)
+    return 3 * math.hypot(gn * pair_n, gp * pair_p) / (gn + gp)
+
+
+def flatness(tables, sizes, corner, ib=FLATNESS_IB, swing=FLATNESS_SWING, points=11):
+    """Return the largest deviation of the slope gm(vd) from gm(0) over plus or minus swing, in %."""
+    centre = cell_gm(tables, sizes, corner, ib, 0.0)
+    worst = 0.0
+    for k in range(points):
+        vd = -swing + 2 * swing * k / (points - 1)
+        worst = max(worst, abs(cell_gm(tables, sizes, corner, ib, vd) / centre - 1))
+    return 100 * worst
+
+
+def output_conductance(tables, sizes, corner, ib):
+    """Return the conductance of one cell output: half the gds of one device of each pair."""
+    vcm = CORNERS[corner][2] / 2
+    source_n, _ = pair_currents(tables, "nmos", corner, sizes.nmos_pair, (vcm, vcm), 2 * ib)
+    gds_n = tables.point("nmos", corner, sizes.nmos_pair.w, sizes.nmos_pair.l, ib, source_n).gds
+    gds_p = tables.point("pmos", corner, sizes.pmos_pair.w, sizes.pmos_pair.l, ib, 0.0).gds
+    return (gds_n + gds_p) / 2
+
+
+def beta(tables, sizes, corner, ratio, ibd=20e-6, first_width=None):
+    """Return beta = gmC / (gmD + the conductances of both cells at w).
+
+    first_width gives M1 of cell C a width of its own (the planted fault of the specification).
+    """
+    ibc = ratio * ibd
+    gm_c = cell_gm(tables, sizes, corner, ibc, nmos_first_width=first_width)
+    gm_d = cell_gm(tables, sizes, corner, ibd)
+    load = output_conductance(tables, sizes, corner, ibc) + output_conductance(tables, sizes, corner, ibd)
+    return gm_c / (gm_d + load)
+
+
+def beta_ratio(tables, sizes, corner="tt", target=BETA_TARGET, ibd=20e-6):
+    """Return the current ratio r = IBC / IBD that gives beta = target at one corner."""
+    return brentq(lambda ratio: beta(tables, sizes, corner, ratio, ibd) - target, 1.0, 4.0, xtol=1e-6)
+
+
+def spread(values):
+    """Return (max - min) / the first value."""
+    values = list(values)
+    return (max(values) - min(values)) / values[0]
+
+
+def worst(values, pick=min):
+    """Return (key, value) of the worst entry of a dict, picked by min or max."""
+    if not values:
+        raise ValueError("sizing: nothing to pick a worst value from")
+    key = pick(values, key=values.get)
+    return key, values[key]
+
+
+# Pair width
+
+# Candidate NMOS pair widths in um at the pair length; the PMOS pair keeps its width ratio
+PAIR_WIDTHS = (4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0, 16.0, 32.0, 64.0)
+
+
+def scale_pairs(sizes, scale):
+    """Return the sizes with both pairs scaled, the cascode and steering pair following them.
+
+    The flip cascode runs at the NMOS pair's current density and the steering pair at the PMOS
+    pair's, so both scale with their pair.
+    """
+    def times(size):
+        return Size(size.w * scale, size.l)
+    return replace(sizes, nmos_pair=times(sizes.nmos_pair), pmos_pair=times(sizes.pmos_pair),
+                   cascode=None if sizes.cascode is None else times(sizes.cascode),
+                   steering=times(sizes.steering))
+
+
+def pair_table(tables, sizes, constants, supply, widths=PAIR_WIDTHS):
+    """Return {NMOS pair width: (worst flatness in %, worst offset at 3 sigma, gm per supply current at 80 uA)}."""
+    table = {}
+    for width in widths:
+        scaled = scale_pairs(sizes, width / sizes.nmos_pair.w)
+        flat = max(flatness(tables, scaled, corner) for corner in CORNERS)
+        offset = max(offset_three_sigma(tables, scaled, corner, 20e-6, constants) for corner in CORNERS)
+        efficiency = cell_gm(tables, scaled, "tt", 80e-6) / supply(80e-6)
+        table[width] = (flat, offset, efficiency)
+    return table
+
+
+def pick_pair_width(table, flatness_goal=FLATNESS_LIMIT / FLATNESS_BENCH_RATIO, offset_goal=OFFSET_GOAL):
+    """Return the widest pair whose flatness and offset stay within their goals; fail when none does."""
+    within = [width for width, (flat, offset, _) in table.items() if flat <= flatness_goal and offset <= offset_goal]
+    if not within:
+        raise ValueError(f"sizing: no pair width keeps the gm flatness within {flatness_goal:g} % and the "
+                         f"offset within {offset_goal * 1e3:g} mV")
+    return max(within)
+
+
+# Supply current
+
+def cell_supply(sizes, ib):
+    """Return one cell's supply current: bias diode, flip branch, PMOS tail and trim."""
+    t = sizes.trim_fraction
+    return ib + ib + 2 * ib * (1 - t / 2) + 2 * ib * t
+
+
+# Report
+
+def main(argv=None):
+    """Print the FCS tables."""
+    from grismo.sizing import report
+    return report.main(["fcs"] + list(sys.argv[1:] if argv is None else argv))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
