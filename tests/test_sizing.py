@@ -235,6 +235,28 @@ def test_small_steering_pair_drops_trim_source(tables, sizes, sense):
     assert point.margins["trim source"] < fcs.SATURATION_LIMIT
 
 
+def test_level_sigma_against_hand_calculation(tables, sizes, sense):
+    # Hand figures: 4.5 mV um over sqrt(12 x 0.8) for the load and over sqrt(11 x 0.5) for the steering device
+    load, steering = 4.5 / (12 * 0.8) ** 0.5, 4.5 / (11 * 0.5) ** 0.5
+    assert (sense.load, sizes.steering) == (Size(12.0, 0.8), Size(11.0, 0.5))
+    sigma = 1e3 * cmfb.level_sigma(tables, sizes, sense, "tt", 3.3, CONSTANTS)
+    print(f"sizing: steering source level {sigma:.3f} mV a sigma, {(load ** 2 + steering ** 2) ** 0.5:.3f} mV "
+          "from the load and the steering device alone")
+    assert (load ** 2 + steering ** 2) ** 0.5 < sigma < (load ** 2 + steering ** 2) ** 0.5 + 0.5
+
+
+def test_survey_lowers_trim_margin_by_level(tables, sizes, sense):
+    corner = fcs.Corner("ss_cold", 3.0)
+    sensed = cmfb.sense_point(tables, sense, corner.name, corner.vdd)
+    level = 3 * cmfb.level_sigma(tables, sizes, sense, corner.name, corner.vdd, CONSTANTS)
+    least = report.saturation(tables, sizes, sense, corner, CONSTANTS)
+    point = fcs.cell_point(tables, sizes, corner.name, corner.vdd, 80e-6, sensed.cmref)
+    assert least["trim source"][0] <= point.margins["trim source"] - level
+    assert least["bias diode"][0] == pytest.approx(
+        min(fcs.cell_point(tables, sizes, corner.name, corner.vdd, ib, sensed.cmref).margins["bias diode"]
+            for ib in fcs.IB_POINTS))
+
+
 def test_trim_margin_follows_load_length(tables, sizes, sense):
     margins = []
     for length in (0.8, 1.0):

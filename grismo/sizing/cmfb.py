@@ -23,7 +23,7 @@ CMFB_WIRING = 0.05e-12
 class SenseSizes:
     """Devices of the CMFB sense amplifier."""
 
-    input: Size = Size(20.0, 1.0)
+    input: Size = Size(14.0, 1.0)
     load: Size = Size(12.0, 0.8)
     tail_unit: Size = Size(20.0, 2.0)
     tail_units: int = 5
@@ -85,6 +85,21 @@ def sense_point(tables, sense, corner, vdd):
     }
     return SensePoint(cmref=cmref, tail_node=tail_node, gain=device.gm / load.gm, input=device,
                       load=load, tail=tail, margins=margins)
+
+
+def level_sigma(tables, sizes, sense, corner, vdd, constants):
+    """Return one sigma of the steering source level, which sets the trim source's drain voltage.
+
+    The level is cmref plus abs(VGS) of the steering device on cmref. It moves with the threshold
+    of the copy's diode load, the current of the copy's tail and the threshold of that device.
+    """
+    avt_n, avt_p = constants
+    sensed = sense_point(tables, sense, corner, vdd)
+    load = avt_p / math.sqrt(sense.load.w * sense.load.l)
+    tail_group = avt_n / math.sqrt(sense.tail_unit.w * sense.tail_unit.l * sense.tail_units)
+    tail = sensed.tail.gm_id * tail_group / sensed.load.gm_id
+    steering = avt_p / math.sqrt(sizes.steering.w * sizes.steering.l)
+    return math.sqrt(load ** 2 + tail ** 2 + steering ** 2)
 
 
 # Phase sum

@@ -65,7 +65,7 @@ class FcsSizes:
     pmos_tail_units: int = 14
     trim_units: int = 4
     cascode: Size | None = Size(8.0, 0.5)
-    steering: Size = Size(10.0, 0.5)
+    steering: Size = Size(11.0, 0.5)
 
     def __post_init__(self):
         for name in ("bias_diode_units", "nmos_tail_units", "flip_units", "pmos_diode_units",

@@ -64,6 +64,10 @@ def saturation(tables, sizes, sense, corner, constants):
         if device not in least or margin < least[device][0]:
             least[device] = (margin, where)
 
+    # Lower the margins beside the steering source by 3 sigma of its level
+    level = 3 * cmfb.level_sigma(tables, sizes, sense, corner.name, corner.vdd, constants)
+    shifted = {"trim source": level, "steer to tail": level}
+
     for device, margin in sensed.margins.items():
         keep(device, margin, "")
     for ib in IB_POINTS:
@@ -75,7 +79,8 @@ def saturation(tables, sizes, sense, corner, constants):
                 point = fcs.cell_point(tables, sizes, corner.name, corner.vdd, ib, sensed.cmref, fraction,
                                        vd, swing)
                 for device, margin in point.margins.items():
-                    keep(device, margin, f"{microamps(ib)}, f {fraction:.3f}, vd {vd * 1e3:+.0f} mV")
+                    keep(device, margin - shifted.get(device, 0.0),
+                         f"{microamps(ib)}, f {fraction:.3f}, vd {vd * 1e3:+.0f} mV")
     return least
 
 
@@ -179,7 +184,8 @@ def fcs_report(tables, sizes, sense, constants, report):
 
     # Saturation margins
     say(f"Least saturation margin VDS - VDsat (mV) over IB = 5, 20 and 80 uA, the f range and vd = 0 and "
-        f"+/- {fcs.INPUT_SWING * 1e3:g} mV")
+        f"+/- {fcs.INPUT_SWING * 1e3:g} mV;")
+    say("  the trim source and the steering device to the tail lose 3 sigma of the steering source level too")
     table = {corner.name: saturation(tables, sizes, sense, corner, constants) for corner in corners}
     devices = list(table["tt"])
     say(f"  {'device':14} " + " ".join(f"{corner.name:>8}" for corner in corners))

@@ -10,10 +10,11 @@ from grismo.sizing import cmfb, fcs, report
 from grismo.sizing.device import TableError, Tables
 from grismo.sizing.fcs import IB_POINTS, Size
 
-# Candidates: mirror units, sense inputs and loads, and the sense tails against ibcm
+# Candidates: mirror units, steering pair, sense inputs and loads, and the sense tails against ibcm
 NMOS_UNITS = (Size(10.0, 2.0), Size(20.0, 2.0))
 PMOS_UNITS = (Size(20.0, 2.0), Size(40.0, 2.0))
-SENSE_INPUTS = (Size(10.0, 1.0), Size(20.0, 1.0), Size(40.0, 1.0))
+STEERING = (Size(10.0, 0.5), Size(11.0, 0.5), Size(12.0, 0.5))
+SENSE_INPUTS = (Size(10.0, 1.0), Size(14.0, 1.0), Size(20.0, 1.0))
 SENSE_LOADS = (Size(8.0, 0.8), Size(10.0, 0.8), Size(12.0, 0.8), Size(12.0, 1.0), Size(16.0, 1.0))
 SENSE_TAILS = ((2, 2), (5, 4))
 
@@ -22,10 +23,10 @@ def candidates(sizes=None, sense=None):
     """Return every (FCS sizes, sense sizes) pair of the grid around the given sizes."""
     sizes = fcs.FcsSizes() if sizes is None else sizes
     sense = cmfb.SenseSizes() if sense is None else sense
-    grid = itertools.product(NMOS_UNITS, PMOS_UNITS, SENSE_INPUTS, SENSE_LOADS, SENSE_TAILS)
-    return [(replace(sizes, nmos_unit=nmos, pmos_unit=pmos),
+    grid = itertools.product(NMOS_UNITS, PMOS_UNITS, STEERING, SENSE_INPUTS, SENSE_LOADS, SENSE_TAILS)
+    return [(replace(sizes, nmos_unit=nmos, pmos_unit=pmos, steering=steering),
              replace(sense, input=sense_input, load=load, tail_units=tail, bias_units=bias))
-            for nmos, pmos, sense_input, load, (tail, bias) in grid]
+            for nmos, pmos, steering, sense_input, load, (tail, bias) in grid]
 
 
 def figures(candidate):
@@ -72,7 +73,7 @@ def rank(results):
 def describe(candidate):
     sizes, sense = candidate
     return (f"NMOS unit {sizes.nmos_unit.w:g}/{sizes.nmos_unit.l:g}, PMOS unit {sizes.pmos_unit.w:g}/"
-            f"{sizes.pmos_unit.l:g}, sense input {sense.input.w:g}/{sense.input.l:g}, load "
+            f"{sizes.pmos_unit.l:g}, steering {sizes.steering.w:g}/{sizes.steering.l:g}, sense input {sense.input.w:g}/{sense.input.l:g}, load "
             f"{sense.load.w:g}/{sense.load.l:g}, tails {sense.tail_units}:{sense.bias_units}")
 
 
@@ -86,9 +87,9 @@ def main(argv=None):
     for candidate, _, error in failed:
         print(f"search: {describe(candidate)} left the tables: {error}")
     ranked = rank(results)
-    print(f"  {'candidate':78} {'PM deg':>7} {'cm mV':>6} {'sat mV':>7} {'supply':>7} {'margin':>7}")
+    print(f"  {'candidate':96} {'PM deg':>7} {'cm mV':>6} {'sat mV':>7} {'supply':>7} {'margin':>7}")
     for candidate, worst, _ in ranked[:15]:
-        print(f"  {describe(candidate):78} {worst['phase margin']:7.1f} {worst['cm error'] * 1e3:6.1f} "
+        print(f"  {describe(candidate):96} {worst['phase margin']:7.1f} {worst['cm error'] * 1e3:6.1f} "
               f"{worst['saturation'] * 1e3:7.1f} {worst['supply'] * 1e6:7.0f} {100 * least_margin(worst):6.1f}%")
     print("  margin: the least margin to the goals (phase margin, common-mode error, saturation, supply), "
           "each relative to its goal")
