@@ -344,3 +344,101 @@ def test_pair_gm_against_ngspice(tmp_path, tables, sizes, kind):
           f"{simulated * 1e6:.1f} uS from ngspice; source {source:.3f} V and {simulated_source:.3f} V")
     assert predicted == pytest.approx(simulated, rel=0.03)
     assert source == pytest.approx(simulated_source, abs=5e-3)
+
+
+# Second simulation: the PMOS half of the cell at the cold crossing
+
+def run_deck(tmp_path, deck, names):
+    """Run one ngspice deck in tmp_path and return the printed values of `names`."""
+    (tmp_path / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT_MODELS / "osdi"))
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if name.strip() in names:
+            values[name.strip()] = float(value)
+    missing = [name for name in names if name not in values]
+    assert not missing, f"ngspice printed no {missing}:\n{result.stdout[-2000:]}"
+    return values
+
+
+def pmos_half(sizes, sense, vdd, vcm, ib, dump):
+    """Return the deck of the PMOS half of one cell, with both steering gates on cmref.
+
+    The outputs are held at vcm. cmref comes from a sense load diode on the sense tail current.
+    """
+    model = "sg13_hv_pmos"
+    unit = sizes.pmos_unit
+
+    def device(name, drain, gate, source, size, units=1):
+        width = size.w * units
+        return f"X{name} {drain} {gate} {source} {source} {model} w={width:g}u l={size.l:g}u ng={max(2, round(width / 5))}"
+
+    lines = [
+        "* PMOS half of the FCS cell",
+        f".lib {KIT_MODELS}/models/cornerMOShv.lib mos_ss",
+        ".temp -40",
+        f"Vdd vdd 0 {vdd}",
+        f"Vcm vcm 0 {vcm}",
+        f"Vout out 0 {vcm}",
+        f"Ib pg 0 {ib}",
+        f"Isense cmref 0 {sense.tail_current}",
+        device("diode", "pg", "pg", "vdd", unit, sizes.pmos_diode_units),
+        device("main", "t", "pg", "vdd", unit, sizes.pmos_tail_units),
+        device("trim", "s", "pg", "vdd", unit, sizes.trim_units),
+        device("steer_tail", "t", "cmref", "s", sizes.steering),
+        device("steer_vss", "dump" if dump else "0", "cmref", "s", sizes.steering),
+        device("p1", "out", "vcm", "t", sizes.pmos_pair),
+        device("p2", "out", "vcm", "t", sizes.pmos_pair),
+        device("load", "cmref", "cmref", "vdd", sense.load),
+    ]
+    if dump:
+        lines.append(device("dump", "0", "vcm", "dump", sizes.dump_cascode))
+    lines += [
+        ".control",
+        "op",
+        "print v(t) v(s) v(cmref)",
+        f"print @n.xtrim.n{model}[vdss] @n.xsteer_tail.n{model}[ids] @n.xsteer_vss.n{model}[ids]",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("dump", [True, False])
+def test_pmos_half_against_ngspice(tmp_path, tables, sizes, sense, dump):
+    model = "sg13_hv_pmos"
+    names = ["v(t)", "v(s)", "v(cmref)", f"@n.xtrim.n{model}[vdss]", f"@n.xsteer_tail.n{model}[ids]",
+             f"@n.xsteer_vss.n{model}[ids]"]
+    chosen = sizes if dump else replace(sizes, dump_cascode=None)
+    simulated = run_deck(tmp_path, pmos_half(chosen, sense, 3.0, 1.5, 80e-6, dump), names)
+    to_tail, to_vss = simulated[names[4]], simulated[names[5]]
+    fraction = to_tail / (to_tail + to_vss)
+    margin = 3.0 - simulated["v(s)"] - simulated[names[3]]
+
+    sensed = cmfb.sense_point(tables, sense, "ss_cold", 3.0)
+    point = fcs.cell_point(tables, chosen, "ss_cold", 3.0, 80e-6, sensed.cmref, fraction)
+    print(f"sizing: PMOS half at ss_cold, 80 uA, dump cascode {dump}: f {fraction:.4f} at equal gates; "
+          f"steering source {point.nodes['steering source']:.4f} V from the tables, {simulated['v(s)']:.4f} V "
+          f"from ngspice; trim margin {point.margins['trim source'] * 1e3:.1f} and {margin * 1e3:.1f} mV")
+    assert sensed.cmref == pytest.approx(simulated["v(cmref)"], abs=5e-3)
+    assert point.nodes["pmos tail node"] == pytest.approx(simulated["v(t)"], abs=5e-3)
+    assert point.nodes["steering source"] == pytest.approx(simulated["v(s)"], abs=5e-3)
+    assert point.margins["trim source"] == pytest.approx(margin, abs=5e-3)
+
+    # Check that equal gates give the share that the tables predict
+    assert abs(point.nodes["cmfb"] - sensed.cmref) < 3e-3
+    if not dump:
+        assert fraction < 0.49
+
+
+def test_dump_cascode_cancels_steering_step(tables, sizes, sense):
+    plain = replace(sizes, dump_cascode=None)
+    with_dump = cmfb.budget(tables, sizes, sense, "ss_cold", 3.0, 80e-6, CONSTANTS)
+    without = cmfb.budget(tables, plain, sense, "ss_cold", 3.0, 80e-6, CONSTANTS)
+    print(f"sizing: systematic cm error at ss_cold and 80 uA, {with_dump.systematic * 1e3:.1f} mV with the "
+          f"dump cascode and {without.systematic * 1e3:.1f} mV without")
+    assert abs(with_dump.systematic) < 5e-3
+    assert abs(without.systematic) > 10e-3

@@ -173,6 +173,9 @@ def loop(tables, sizes, sense, corner, vdd, ib, fraction=0.5, wiring=CMFB_WIRING
     pair_n, pair_p = cell.devices["nmos pair"][0], cell.devices["pmos pair"][0]
     own = pair_n.cjd + pair_n.cgd + pair_p.cjd + pair_p.cgd
     z_capacitance = z_load + 2 * own + sensed.input.cgs / 2 + sensed.input.cgd
+
+    # Add half of cell C's input, which loads zp only. Its sources follow half of zp.
+    z_capacitance += ((pair_n.cgs + pair_p.cgs) / 2 + pair_n.cgd + pair_p.cgd) / 2
     unity = transconductance / (2 * math.pi * z_capacitance)
 
     # cmfb line: diode load, two sense drains, the steering gates of cells A and B, wiring

@@ -8,7 +8,7 @@ from scipy.optimize import brentq
 
 from grismo.sizing.device import TableError, Tables
 from grismo.sizing.mismatch import read_constants
-from grismo.sizing.tables import CORNERS
+from grismo.sizing.tables import CORNERS, DRAIN_V
 
 # Bias currents of the specification
 IB_POINTS = (5e-6, 20e-6, 80e-6)
@@ -66,6 +66,7 @@ class FcsSizes:
     trim_units: int = 4
     cascode: Size | None = Size(8.0, 0.5)
     steering: Size = Size(11.0, 0.5)
+    dump_cascode: Size | None = Size(10.0, 0.5)
 
     def __post_init__(self):
         for name in ("bias_diode_units", "nmos_tail_units", "flip_units", "pmos_diode_units",
@@ -216,9 +217,15 @@ def cell_point(tables, sizes, corner, vdd, ib, cmref, fraction=0.5, vd=0.0, outp
     # PMOS main tail, trim source and steering pair
     tail_p = device_point(tables, "pmos", corner, sizes.pmos_unit, sizes.pmos_tail_units, 2 * ib * (1 - t / 2))
     trim_source = device_point(tables, "pmos", corner, sizes.pmos_unit, sizes.trim_units, trim)
-    steer_tail = tables.point("pmos", corner, sizes.steering.w, sizes.steering.l, fraction * trim, 0.0)
-    steer_vss = tables.point("pmos", corner, sizes.steering.w, sizes.steering.l, (1 - fraction) * trim, 0.0)
-    steer_source = cmref + steer_vss.vgs
+    # Dump cascode: gate on vcm at the PMOS pair's density, so its source sits near the tail node
+    if sizes.dump_cascode is not None:
+        dump = tables.point("pmos", corner, sizes.dump_cascode.w, sizes.dump_cascode.l, (1 - fraction) * trim, 0.0)
+        dump_drain = vcm + dump.vgs
+        point.margins["dump cascode"] = dump_drain - dump.vdsat
+    else:
+        dump_drain = 0.0
+    steer_tail, steer_vss, steer_source = steering_pair(tables, sizes, corner, trim, fraction, cmref, source_p,
+                                                        dump_drain)
     cmfb = steer_source - steer_tail.vgs
 
     # Saturation margins, VDS - VDsat, worst over the two outputs
@@ -231,7 +238,7 @@ def cell_point(tables, sizes, corner, vdd, ib, cmref, fraction=0.5, vd=0.0, outp
     point.margins["pmos tail"] = vdd - source_p - tail_p.vdsat
     point.margins["trim source"] = vdd - steer_source - trim_source.vdsat
     point.margins["steer to tail"] = steer_source - source_p - steer_tail.vdsat
-    point.margins["steer to vss"] = steer_source - steer_vss.vdsat
+    point.margins["steer to vss"] = steer_source - dump_drain - steer_vss.vdsat
 
     # Tail imbalance from the mirrors' drain voltages, each against its own diode
     unit_n = device_point(tables, "nmos", corner, sizes.nmos_unit, 1, ib / sizes.bias_diode_units)
@@ -246,11 +253,42 @@ def cell_point(tables, sizes, corner, vdd, ib, cmref, fraction=0.5, vd=0.0, outp
     point.nodes.update({
         "vcm": vcm, "nmos tail node": source_n, "pmos tail node": source_p, "flip drain": flip_drain,
         "pmos diode": diode_p_node, "steering source": steer_source, "cmref": cmref, "cmfb": cmfb,
+        "dump drain": dump_drain,
     })
     point.devices = {"nmos pair": pair_n, "pmos pair": pair_p, "steer to tail": steer_tail,
                      "steer to vss": steer_vss, "pmos tail": tail_p, "trim source": trim_source,
                      "nmos unit": unit_n, "pmos unit": unit_p}
     return point
+
+
+def at_drain(tables, kind, corner, size, current, vds):
+    """Return the point of a device carrying a current at its own VDS.
+
+    The tables hold abs(VDS) = 1 V, so the current is carried over linearly with gds / ID. A
+    single ngspice run of the steering pair agreed with this within 0.3 % of f at tt and at
+    the cold crossing (see the sizing document).
+    """
+    point = tables.point(kind, corner, size.w, size.l, current, 0.0)
+    for _ in range(3):
+        factor = 1 + point.gds / point.current * (vds - DRAIN_V)
+        point = tables.point(kind, corner, size.w, size.l, current / factor, 0.0)
+    return replace(point, current=current, gm=point.gm * factor, gds=point.gds * factor)
+
+
+def steering_pair(tables, sizes, corner, trim, fraction, cmref, tail_node, dump_drain=0.0):
+    """Return (device to the tail, device to vss, common source) of the steering pair.
+
+    Without the dump cascode the device to vss works at about five times the VDS of the device
+    to the tail, so at equal gate voltages it carries more. The two devices are solved at their
+    own drain voltages, the device to vss at the dump drain.
+    """
+    source = cmref + tables.point("pmos", corner, sizes.steering.w, sizes.steering.l,
+                                  (1 - fraction) * trim, 0.0).vgs
+    for _ in range(4):
+        to_vss = at_drain(tables, "pmos", corner, sizes.steering, (1 - fraction) * trim, source - dump_drain)
+        source = cmref + to_vss.vgs
+    to_tail = at_drain(tables, "pmos", corner, sizes.steering, fraction * trim, source - tail_node)
+    return to_tail, to_vss, source
 
 
 def imbalance(point):
@@ -397,16 +435,17 @@ PAIR_WIDTHS = (4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0, 16.0, 32.0, 64.0)
 
 
 def scale_pairs(sizes, scale):
-    """Return the sizes with both pairs scaled, the cascode and steering pair following them.
+    """Return the sizes with both pairs scaled, the cascodes and steering pair following them.
 
-    The flip cascode runs at the NMOS pair's current density and the steering pair at the PMOS
-    pair's, so both scale with their pair.
+    The flip cascode runs at the NMOS pair's current density, the steering pair and the dump
+    cascode at the PMOS pair's, so each scales with its pair.
     """
     def times(size):
         return Size(size.w * scale, size.l)
     return replace(sizes, nmos_pair=times(sizes.nmos_pair), pmos_pair=times(sizes.pmos_pair),
                    cascode=None if sizes.cascode is None else times(sizes.cascode),
-                   steering=times(sizes.steering))
+                   steering=times(sizes.steering),
+                   dump_cascode=None if sizes.dump_cascode is None else times(sizes.dump_cascode))
 
 
 def pair_table(tables, sizes, constants, supply, widths=PAIR_WIDTHS):

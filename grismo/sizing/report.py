@@ -66,7 +66,7 @@ def saturation(tables, sizes, sense, corner, constants):
 
     # Lower the margins beside the steering source by 3 sigma of its level
     level = 3 * cmfb.level_sigma(tables, sizes, sense, corner.name, corner.vdd, constants)
-    shifted = {"trim source": level, "steer to tail": level}
+    shifted = {"trim source": level, "steer to tail": level, "steer to vss": level}
 
     for device, margin in sensed.margins.items():
         keep(device, margin, "")
@@ -98,7 +98,9 @@ def fcs_report(tables, sizes, sense, constants, report):
     say(f"  PMOS unit {sizes.pmos_unit.w:g}/{sizes.pmos_unit.l:g}: diode {sizes.pmos_diode_units}, "
         f"main tail {sizes.pmos_tail_units}, trim {sizes.trim_units} (t = {t:g})")
     cascode = "none" if sizes.cascode is None else f"{sizes.cascode.w:g}/{sizes.cascode.l:g}"
-    say(f"  flip cascode {cascode}, steering pair {sizes.steering.w:g}/{sizes.steering.l:g}")
+    dump = "none" if sizes.dump_cascode is None else f"{sizes.dump_cascode.w:g}/{sizes.dump_cascode.l:g}"
+    say(f"  flip cascode {cascode}, steering pair {sizes.steering.w:g}/{sizes.steering.l:g}, "
+        f"dump cascode {dump}")
     say(f"  mismatch constants used: NMOS {constants[0] * 1e3:.2f} mV um, PMOS {constants[1] * 1e3:.2f} mV um")
     say()
 
@@ -130,7 +132,7 @@ def fcs_report(tables, sizes, sense, constants, report):
     say()
 
     # Pair width against flatness and offset
-    say("Pair width: both pairs scaled together, the flip cascode and steering pair with them")
+    say("Pair width: both pairs scaled together, the cascodes and steering pair with them")
     say(f"  {'NMOS':>9} {'PMOS':>9} {'flat %':>7} {'offset':>7} {'gm/I 80':>8}")
     table = fcs.pair_table(tables, sizes, constants, lambda ib: supply_current(sizes, sense, ib))
     for width, (flat, offset, efficiency) in table.items():
@@ -185,7 +187,7 @@ def fcs_report(tables, sizes, sense, constants, report):
     # Saturation margins
     say(f"Least saturation margin VDS - VDsat (mV) over IB = 5, 20 and 80 uA, the f range and vd = 0 and "
         f"+/- {fcs.INPUT_SWING * 1e3:g} mV;")
-    say("  the trim source and the steering device to the tail lose 3 sigma of the steering source level too")
+    say("  the trim source and both steering devices lose 3 sigma of the steering source level too")
     table = {corner.name: saturation(tables, sizes, sense, corner, constants) for corner in corners}
     devices = list(table["tt"])
     say(f"  {'device':14} " + " ".join(f"{corner.name:>8}" for corner in corners))
