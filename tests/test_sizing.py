@@ -228,11 +228,16 @@ def test_well_on_vdd_loses_pmos_headroom(tables, sizes):
     assert shared < own - 0.1
 
 
-def test_small_steering_pair_drops_trim_source(tables, sizes, sense):
-    sensed = cmfb.sense_point(tables, sense, "ss_cold", 3.0)
+@pytest.mark.parametrize("corner", ["ss_hot", "ss_cold"])
+def test_small_steering_pair_drops_trim_source(tables, sizes, sense, corner):
+    sensed = cmfb.sense_point(tables, sense, corner, 3.0)
     small = replace(sizes, steering=Size(4.0, 0.5))
-    point = fcs.cell_point(tables, small, "ss_cold", 3.0, 80e-6, sensed.cmref)
+    point = fcs.cell_point(tables, small, corner, 3.0, 80e-6, sensed.cmref)
+    chosen = fcs.cell_point(tables, sizes, corner, 3.0, 80e-6, sensed.cmref)
+    print(f"sizing: trim source at {corner} and 80 uA, {point.margins['trim source'] * 1e3:.1f} mV with a 4/0.5 "
+          f"steering pair, {chosen.margins['trim source'] * 1e3:.1f} mV with the chosen one")
     assert point.margins["trim source"] < fcs.SATURATION_LIMIT
+    assert chosen.margins["trim source"] >= fcs.SATURATION_LIMIT
 
 
 def test_level_sigma_against_hand_calculation(tables, sizes, sense):
@@ -296,6 +301,22 @@ def test_report_passes():
 
 # Second simulation: gm of the pair devices against an ngspice operating point
 
+def run_deck(tmp_path, deck, names):
+    """Run one ngspice deck in tmp_path and return the printed values of `names`."""
+    (tmp_path / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT_MODELS / "osdi"))
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if name.strip() in names:
+            values[name.strip()] = float(value)
+    missing = [name for name in names if name not in values]
+    assert not missing, f"ngspice printed no {missing}:\n{result.stdout[-2000:]}"
+    return values
+
+
 def operating_point(tmp_path, model, w, l, current, vcm):
     """Return (source voltage, gm) of one device, gate and drain at vcm, its current forced into the source.
 
@@ -320,15 +341,7 @@ def operating_point(tmp_path, model, w, l, current, vcm):
         ".endc",
         ".end",
     ]) + "\n"
-    (tmp_path / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT_MODELS / "osdi"))
-    (tmp_path / "op.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if name.strip() in ("v(s)", f"@n.xm.n{model}[gm]"):
-            values[name.strip()] = float(value)
+    values = run_deck(tmp_path, deck, ["v(s)", f"@n.xm.n{model}[gm]"])
     return values["v(s)"], values[f"@n.xm.n{model}[gm]"]
 
 
@@ -347,22 +360,6 @@ def test_pair_gm_against_ngspice(tmp_path, tables, sizes, kind):
 
 
 # Second simulation: the PMOS half of the cell at the cold crossing
-
-def run_deck(tmp_path, deck, names):
-    """Run one ngspice deck in tmp_path and return the printed values of `names`."""
-    (tmp_path / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT_MODELS / "osdi"))
-    (tmp_path / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if name.strip() in names:
-            values[name.strip()] = float(value)
-    missing = [name for name in names if name not in values]
-    assert not missing, f"ngspice printed no {missing}:\n{result.stdout[-2000:]}"
-    return values
-
 
 def pmos_half(sizes, sense, vdd, vcm, ib, dump):
     """Return the deck of the PMOS half of one cell, with both steering gates on cmref.

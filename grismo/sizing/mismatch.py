@@ -1,9 +1,7 @@
 """Threshold mismatch constants"""
 
 import math
-import os
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
@@ -12,9 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
+from grismo.sizing.tables import KIT_MODELS, run_sweep
+
 FOLDER = Path(__file__).with_name("tables")
 SUMMARY = FOLDER / "mismatch.csv"
-KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 DEVICES = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
@@ -42,12 +41,6 @@ GATE_V = (0.2, 1.0, 0.001)
 
 COLUMNS = ("device", "w_um", "l_um", "samples", "seed", "sigma_dvgs_mv", "avt_mv_um", "avt_error_mv_um")
 SAMPLE_COLUMNS = ("sample", "dvgs_mv")
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-osdi {osdi}/psp103.osdi
-"""
-
 
 def sample_path(device, folder=FOLDER):
     """Return the path of the per-pair file of one device type."""
@@ -109,15 +102,7 @@ def simulate(device, samples, seed, folder):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT_MODELS / "osdi"))
-    (folder / "deck.sp").write_text(deck(device, samples, seed))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=600)
-    output = folder / "sweep.txt"
-    if result.returncode != 0 or not output.exists():
-        raise RuntimeError(f"mismatch: ngspice failed for {DEVICES[device]}:\n{result.stdout[-2000:]}"
-                           f"{result.stderr[-2000:]}")
-    data = np.loadtxt(output)
+    data = run_sweep(folder, deck(device, samples, seed), f"mismatch: {DEVICES[device]}")
     return np.abs(data[:, 0]), np.abs(data[:, 1:])
 
 

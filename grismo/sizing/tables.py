@@ -88,19 +88,23 @@ def deck(device, corner):
     return "\n".join(lines) + "\n"
 
 
+def run_sweep(folder, text, name):
+    """Run one deck in folder with the kit's models and return the columns of its sweep.txt."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT_MODELS / "osdi"))
+    (folder / "sweep.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=600)
+    output = folder / "sweep.txt"
+    if result.returncode != 0 or not output.exists():
+        raise RuntimeError(f"{name}: ngspice failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return np.loadtxt(output)
+
+
 def simulate(device, corner):
     """Run one sweep in its own folder and return the rows of its table."""
     with tempfile.TemporaryDirectory(prefix=f"tables_{device}_{corner}_") as folder:
-        folder = Path(folder)
-        (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT_MODELS / "osdi"))
-        (folder / "sweep.sp").write_text(deck(device, corner))
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=600)
-        output = folder / "sweep.txt"
-        if result.returncode != 0 or not output.exists():
-            raise RuntimeError(f"tables: ngspice failed for {device} at {corner}:\n{result.stdout[-2000:]}"
-                               f"{result.stderr[-2000:]}")
-        data = np.loadtxt(output)
+        data = run_sweep(folder, deck(device, corner), f"tables: {device} at {corner}")
     return rows(device, data)
 
 
