@@ -11,16 +11,19 @@ DDGA, CMFB amplifier or extracted netlist was simulated. The plan was changed
 as each finding below says, and no requirement was eased.
 
 A second review read the plan and the specification. Its four cases were
-found by reading only, and nothing was simulated for them.
+found by reading only, and nothing was simulated for them. Three more rounds
+followed: a review of the revised DDGA design with single-device runs, and two
+passes and a width study of a schematic prototype simulated with the kit's
+models. Their findings are numbered 16 to 30, as in *Design review of the
+architecture*.
 
-Release 0.1 is being built at present. Its first three steps hold the flow,
-the differential pair, current mirror, MOS array and guard ring primitives
-(``diffpair_n_{s,m,l}``, ``mirror_n_{s,m,l}``, ``mosarray_p_{s,m,l}``,
-``ring_p_{s,m,l}`` and ``ring_n_{s,m,l}``), the geometric check and the three
-planted faults of the primitives. No part of the DDGA exists yet. The test or
-run that covers each finding therefore belongs to a later step, except for the
-primitives' part of finding 11, and each finding stays open in
-``signoff/pending`` under the rows named in its last column.
+Release 0.1, the primitives, is built. Release 0.2 has its first step, the
+sizing code of the FCS cell and the common-mode loop (*Sizing of the FCS cell
+and the common-mode loop*). Its tests in ``tests/test_sizing.py`` cover the
+parts of findings 16 to 30 that can be judged on single-device tables. The
+DDGA's netlists, benches and layout do not exist yet, so every finding whose
+test or run needs them stays open in ``signoff/pending`` under the rows named
+in its last column.
 
 Findings of the first review
 ----------------------------
@@ -100,9 +103,11 @@ The severities are those given by the first review.
        eighth on ``cmfb``. The sizing code checks
        R_out² G_s ≤ C_z / (3 gm_trim C_cmfb) at 80 uA, and the sense
        amplifier's current is counted in the supply budget.
-     - A sizing test of the bound, and the cmloop run at IB = 80 uA on the
-       extracted netlist. The sizing code, the DDGA layout and its extraction
-       are not built yet. Open as ``grismo:step:gmid_sizing``,
+     - The plan later replaced this bound with the phase sum of finding 16,
+       which ``make sizing`` checks at IB = 5, 20 and 80 uA with the trim
+       split as the plan says (14.4 degrees at worst, 75.6 degrees of margin
+       with 0.05 pF on ``cmfb``). The cmloop run at IB = 80 uA on the
+       extracted netlist is not built yet. Open as
        ``ddga:spec:cmfb_phase_margin`` and ``grismo:step:extraction``.
    * - 6
      - The gm bench reports twice the cell's gm
@@ -146,7 +151,10 @@ The severities are those given by the first review.
        figures.
      - The ``[[fault]]`` entry, run on every CI run, and a pending row with
        the figures while the fault is not caught. The entry comes with the
-       FCS cell, which is not built yet. Open as
+       FCS cell, which is not built yet. The sizing estimates beta under the
+       fault at 1.327 to 1.363, outside the window at five corners and inside
+       at ss_hot (1.355) and ff_hot (1.363), and
+       ``test_m1c_half_width_lowers_beta`` checks the drop. Open as
        ``grismo:fault:m1c_half_width`` and ``ddga:faults:*``.
    * - 10
      - Rewiring ``cmfb`` by name after RC extraction
@@ -184,12 +192,13 @@ generator, and ``make check-geometry`` reads the built cells, so both need
 Cases of the second review
 --------------------------
 
-The cases are numbered as in *Cases from a second review of the plan*. Read
-against *Grismo architecture*, each of them applies to the plan as written.
+The cases are numbered 12 to 15, as in *Design review of the architecture*.
+Read against *Grismo architecture*, each of them applies to the plan as
+written.
 The severities are this project's own. The DDGA is not built, so each case is
 marked not built yet, and the fifth column gives the rule that the part must
-follow when it is built. Cases 1 to 3 need the FCS cell or the CMFB loop and
-were not simulated. Case 4 was run on the bare pair ``diffpair_n_s``, the
+follow when it is built. Cases 12 to 14 need the FCS cell or the CMFB loop and
+were not simulated. Case 15 was run on the bare pair ``diffpair_n_s``, the
 shortest block that shows it (see *Slope and ratio gm of the small pair*).
 
 .. list-table::
@@ -202,7 +211,7 @@ shortest block that shows it (see *Slope and ratio gm of the small pair*).
      - Severity
      - Rule for the part
      - Test or run, and open rows
-   * - 1
+   * - 12
      - A shared ``cmfb`` line sets the same trim current in every cell
      - With IBA = IBB = 80 uA and IBC = IBD = 5 uA, which the separate bias
        pins allow, the CMFB settles where each trim in A and B gives 20 uA,
@@ -219,7 +228,7 @@ shortest block that shows it (see *Slope and ratio gm of the small pair*).
      - Not built yet. The beta bench measures beta and the DC level of w at
        unequal IBs, such as IBA = IBB = 80 uA with IBC = IBD = 5 uA. Open as
        ``grismo:cell:fcs``, ``ddga:spec:beta`` and ``grismo:step:benches``.
-   * - 2
+   * - 13
      - The cm error is signed off without mismatch
      - At IB = 20 uA each tail carries 40 uA and its trim 5 uA. If mismatch
        makes the PMOS tails of A and B 6 % too strong, which is half of the
@@ -234,10 +243,14 @@ shortest block that shows it (see *Slope and ratio gm of the small pair*).
      - The cm bench runs with mismatch samples at each IB, and its 3-sigma
        error is held to the 50 mV limit. The tails and the CMFB gain are sized
        to meet it.
-     - Not built yet. The cm bench with mismatch samples at IB = 5, 20 and
-       80 uA. Open as ``ddga:spec:cm_error``, ``grismo:step:monte_carlo`` and
+     - The sizing prints the 3-sigma budget term by term at IB = 5, 20 and
+       80 uA at every corner (32.6 mV at worst), and
+       ``test_budget_within_goal_at_each_ib`` holds it within 35 mV at tt.
+       The cm bench with mismatch samples at IB = 5, 20 and 80 uA is not
+       built yet. Open as ``ddga:spec:cm_error``,
+       ``ddga:spec:cm_error_mismatch``, ``grismo:step:monte_carlo`` and
        ``grismo:step:benches``.
-   * - 3
+   * - 14
      - Cell D's second output has no stated destination
      - Only the output of D into w is described. The other output needs a
        return near mid-supply for D to load w, and vcm is the obvious choice.
@@ -257,7 +270,7 @@ shortest block that shows it (see *Slope and ratio gm of the small pair*).
        permitted source impedance. Open as ``grismo:cell:ddga``,
        ``ddga:spec:beta``, ``ddga:spec:cm_error`` and
        ``grismo:view:datasheet``.
-   * - 4
+   * - 15
      - gm flatness taken from the ratio i / v
      - The gm bench uses i(meter) / (vp1 - vn1) for flatness from -50 to
        +50 mV. A differential pair gives i close to g (v - a v³), so the ratio
@@ -276,6 +289,200 @@ shortest block that shows it (see *Slope and ratio gm of the small pair*).
        stretch row ``pair_gm_slope`` of the primitives prints the slope
        figure in every sign-off run. The flatness measure of the gm bench is
        open as ``grismo:stretch:gm_flatness`` and ``grismo:step:benches``.
+
+Findings of the later rounds
+----------------------------
+
+Findings 16 to 18 come from a review of the revised design with single-device
+and tail-node runs. Findings 19 to 22 come from a schematic prototype of the
+FCS cell, the CMFB amplifier and the whole DDGA, findings 23 to 27 from its
+second pass at every corner and crossing, and findings 28 to 30 from a study
+of its pair width. None of these runs was repeated here. The severities are
+those of *Design review of the architecture*. Each sizing test named below is
+in ``tests/test_sizing.py`` and runs in ``make test``, and each table named is
+printed by ``make sizing``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 13 26 7 24 27
+
+   * - No.
+     - Title
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run, and open rows
+   * - 16
+     - A ratio of 2.5 f_u for each pole lets the phase margin fall below
+       55 degrees
+     - Two poles at 2.5 f_u leave 50.9 degrees, and a third at 10 f_u leaves
+       45.9.
+     - High
+     - The phase sum of every non-dominant pole stays within 30 degrees at
+       the crossover, at 80 uA and 0.2 pF a z pin.
+     - ``test_two_poles_at_two_and_a_half_unity_fail`` (50.9 degrees, a sum
+       of 39.1) and ``test_two_poles_at_four_unity_pass_short_of_goal``. The
+       plan's 55 degrees for two poles at 3.2 f_u is a listed miss (57.8
+       degrees with the solved crossover). The cmloop run at 80 uA on the
+       extracted netlist is open as ``ddga:spec:cmfb_phase_margin`` and
+       ``grismo:step:extraction``.
+   * - 17
+     - The headroom holds only with the PMOS pair's well on its source
+     - With the well on VDD, abs(VGS) is 1.11 V at VSB = 0.6 V and the trim
+       stack does not fit.
+     - Medium
+     - The PMOS pair sits in its own n-well on its tail node, with its own
+       ring.
+     - The sizing solves the pair with its well on its tail node, and
+       ``test_well_on_vdd_loses_pmos_headroom`` finds more than 100 mV lost
+       at ss_cold with the well on VDD. The netlist test that the pair's bulk
+       is its tail node is open as ``grismo:step:netlists``.
+   * - 18
+     - The trim range does not cover the tail mismatch at 5 uA
+     - 10 / 2 um and 40 / 2 um mirror units give about 12.8 % at 3 sigma
+       against the 12.5 % of t = 1/4.
+     - Medium
+     - The sizing checks the range against 3 sigma at every IB; 20 / 2 um
+       units.
+     - ``test_tail_mismatch_past_trim_range_fails`` (12.8 % fails, 12.4 %
+       passes) and the tail imbalance table (6.33 % used at worst, ff_cold and
+       5 uA). The cm_error_mismatch row at 5 uA is open as
+       ``ddga:spec:cm_error_mismatch`` and ``grismo:step:benches``.
+   * - 19
+     - The flip branch makes a systematic term that the budget left out
+     - The flip NMOS at about 2.5 V VDS makes the PMOS tail 8 % strong, the
+       trim is used up at ff_cold and 5 uA, and the error is 59.4 mV without
+       mismatch.
+     - High
+     - A flip cascode with its gate on ``vcm``, 20 / 2 um units, and the
+       imbalance printed term by term.
+     - ``test_uncascoded_flip_at_two_and_a_half_volts_fails_trim`` (the drain
+       at 2.47 V asks 13.4 % of the range) and the term-by-term table. The cm
+       bench without mismatch at ff_cold and 5 uA is open as
+       ``ddga:spec:cm_error`` and ``grismo:step:benches``.
+   * - 20
+     - A plain diode replica for ``cmref`` does not track ``cmfb``
+     - With ``ibcm`` = 20 uA, ``cmref`` carries 6.8 to 7.8 % of the probe
+       signal.
+     - High
+     - ``cmref`` from a copy of a sense input pair with both gates on
+       ``vcm``, and ``ibcm`` of about 40 uA.
+     - The sizing builds ``cmref`` from the copy, and
+       ``test_pmos_half_against_ngspice`` finds its level within 5 mV of
+       ngspice at the cold crossing. The cm bench at every corner and the
+       cmloop bench's ``cmref`` check are open as ``ddga:spec:cm_error``,
+       ``ddga:spec:cmfb_phase_margin`` and ``grismo:step:benches``.
+   * - 21
+     - A small steering pair drops the trim source out of saturation
+     - A 4 / 0.5 um steering pair at 80 uA.
+     - Medium
+     - The steering pair at the PMOS pair's current density; every device's
+       margin printed and failed below 50 mV.
+     - ``test_small_steering_pair_drops_trim_source`` at ss_hot and ss_cold
+       (-102 and -68 mV with 4 / 0.5 um, 97 and 84 mV with 11 / 0.5 um) and
+       the saturation table. The bench measure of the trim source's margin is
+       open as ``grismo:step:benches``.
+   * - 22
+     - The loop figures of the plan were far from the circuit
+     - The plan expected 170 to 280 MHz and a sense gain of 5; the prototype
+       gave 50 to 72 MHz and about 1.7.
+     - Medium
+     - The budget and the phase sum come from operating points.
+     - The sizing takes the sense gain and the steering gm from operating
+       points (``cmfb.loop`` and ``cmfb.budget``), and *Sizing of the FCS
+       cell and the common-mode loop* compares them with the prototype on
+       its sizes. The test of the budget against a DC run with mismatch needs
+       the netlist and is open as ``grismo:step:benches`` and
+       ``grismo:step:monte_carlo``.
+   * - 23
+     - The ``cmfb`` line's capacitance costs phase fast
+     - 0.05, 0.1 and 0.2 pF leave 68, 64 and 56 degrees at 80 uA.
+     - High
+     - A 0.05 pF budget for the wiring, in the phase sum.
+     - ``test_cmfb_wiring_of_0_2_pf_fails_goal`` (65.4 degrees at tt). The
+       sizing loses about 4 degrees for each 0.05 pF. The cmloop run on the
+       extracted netlist is open as ``ddga:spec:cmfb_phase_margin`` and
+       ``grismo:step:extraction``.
+   * - 24
+     - The 5 % rule on ``cmref`` named no frequency
+     - ``cmref`` carries 4.8 to 7.0 % of the probe at 100 MHz and up to
+       13.5 % near 300 MHz.
+     - Medium
+     - 5 % of the line's voltage at the crossover; cmloop prints both.
+     - The cmloop tests at 4 % and 6 % coupling need the cmloop bench, which
+       is not built. Open as ``ddga:spec:cmfb_phase_margin`` and
+       ``grismo:step:benches``.
+   * - 25
+     - The i(vcm) test of the beta bench measures the bench
+     - The bench's source returns up to 4.9 uA of other currents.
+     - Medium
+     - The current is metered at the block's ``vcm`` pin.
+     - The beta bench with a meter at the pin is not built. Open as
+       ``ddga:spec:beta`` and ``grismo:step:benches``.
+   * - 26
+     - beta_ab_bias could not see the bias of cells A and B
+     - With zp forced, beta at 5 and 80 uA equalled the 20 uA value.
+     - Medium
+     - The row drives ``p1`` with a floating resistor between zp and zn and
+       reads the measured vz.
+     - Not built. Open as ``ddga:spec:beta_ab_bias`` and
+       ``grismo:step:benches``.
+   * - 27
+     - The trim source falls below 50 mV at the cold crossing
+     - 53.6 mV without mismatch and 44.1 mV in the worst of 40 samples.
+     - Medium
+     - The sizing holds 50 mV over the mismatch range.
+     - The saturation table takes the 3-sigma range of f and 3 sigma of the
+       steering source level (58.6 mV at worst, ss_cold and 80 uA).
+       ``test_trim_source_one_millivolt_short_fails``,
+       ``test_survey_lowers_trim_margin_by_level`` and
+       ``test_pmos_half_against_ngspice``, which agrees with ngspice within
+       1 mV. On the prototype's sizes the tables and ngspice give 86 to
+       92 mV, and the cause of the prototype's lower figure was not found.
+       The netlist's saturation table is open as ``grismo:step:netlists``
+       and ``grismo:step:benches``.
+   * - 28
+     - The trim source's headroom is set by the ``cmfb`` level
+     - Pairs 8 times wider gave only 1.4 mV more.
+     - Medium
+     - The sense amplifier's diode loads set the level.
+     - ``test_trim_margin_follows_load_length`` (more than 20 mV from 0.8 to
+       1 um at ss_cold). The sizing lowered the steering source instead, with
+       the 11 / 0.5 um steering pair and the dump cascode, which keeps the
+       line's pole high.
+   * - 29
+     - The flip cascode must scale with the NMOS pair
+     - With pairs 8 times wider and the cascode kept, the error reached
+       51.5 mV.
+     - Medium
+     - The cascode at the NMOS pair's current density.
+     - ``test_cascode_at_pair_density_cancels_flip_term``,
+       ``test_quarter_density_cascode_raises_systematic_term`` and
+       ``test_kept_cascode_with_wide_pairs_raises_cm_error`` (22.4 mV kept,
+       16.0 mV scaled). That a quarter density uses up the trim range is a
+       listed miss: the sizing finds 6.7 % of 12.5 %.
+   * - 30
+     - Wider pairs trade gm flatness for gm per current
+     - 8 times wider pairs: 0.87 mS/mA but 23.9 % of flatness at tt.
+     - Medium
+     - The pair width is chosen to meet every stretch row.
+     - The pair-width table (8 / 0.5 um is the widest within 8.3 % of
+       flatness), ``test_wider_pairs_fail_flatness`` and
+       ``test_pair_width_picks_widest_within_goals``. The gm bench's
+       flatness is open as ``grismo:stretch:gm_flatness`` and
+       ``grismo:step:benches``.
+
+The sizing also found a case that the rounds above did not name. The
+steering pair's device to ``vss`` works at about five times the VDS of the
+device to the tail node, so at equal gates it carries more, and the loop
+needs a step between ``cmfb`` and ``cmref`` to restore f. On the prototype's
+sizes that step gives -2.0 to -9.3 mV of common-mode error without mismatch,
+and on the chosen sizes without a cascode it gives -15.2 mV at the cold
+crossing and 80 uA. A PMOS cascode with its gate on ``vcm`` at the PMOS pair's
+current density brings the drain of that device to the tail node's voltage,
+and the error to -4.5 mV. ``test_dump_cascode_cancels_steering_step`` and
+``test_pmos_half_against_ngspice`` cover it. *Grismo architecture* still
+draws the dump branch straight to ``vss``.
 
 Found while building the primitives
 -----------------------------------

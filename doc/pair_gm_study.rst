@@ -1,7 +1,7 @@
 Slope and ratio gm of the small pair
 ====================================
 
-This study tests case 4 of the second design review on a block that exists
+This study tests case 15 of the design review on a block that exists
 now. The case says that for a differential pair the current i is close to
 g (vd - a vd^3). The ratio i / vd then deviates from its value at balance by
 a vd^2, while the slope di/dvd deviates by 3 a vd^2. A flatness figure taken
