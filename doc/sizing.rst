@@ -32,8 +32,8 @@ Running the sizing
        non-zero when a figure misses its limit.
    * - ``make sizing-search``
      - Ranks a grid of mirror units, steering pairs and sense amplifiers, and
-       fails when its pick differs from the sizes in the code. It takes about
-       three minutes on eight cores.
+       fails when its pick differs from the sizes in the code. It took two to
+       four minutes on eight cores.
 
 You change a size in ``FcsSizes`` (``grismo/sizing/fcs.py``) or
 ``SenseSizes`` (``grismo/sizing/cmfb.py``), and run ``make sizing`` to see
