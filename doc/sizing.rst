@@ -505,14 +505,15 @@ the estimate with other sources at one point each.
      - 2.7691 V, 90.0 mV, f = 0.472 at equal gates (ngspice)
    * - Mismatch constant
      - read by the Monte Carlo
-     - sample sigma times sqrt(W L / 2), by hand
+     - sample sigma times sqrt(W L / 2), recomputed in the test from the
+       samples
    * - Phase margin with two poles at 2.5 f_u
      - 50.9 degrees
      - 50.9 degrees, as in *Design review of the architecture*, finding 16
    * - Steering source level, one sigma
      - 2.74 mV
-     - 2.41 mV from the load and the steering device by hand, the tail's
-       part left out
+     - 2.41 mV as the root sum of squares of the load's and the steering
+       device's threshold sigma, without the tail's part
 
 What the estimate leaves out
 ----------------------------
