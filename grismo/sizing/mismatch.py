@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from grismo.sizing.tables import KIT_MODELS, run_sweep
+from grismo.sizing.tables import KIT_MODELS, run_sweep, sweep_control
 
 FOLDER = Path(__file__).with_name("tables")
 SUMMARY = FOLDER / "mismatch.csv"
@@ -82,17 +82,7 @@ def deck(device, samples, seed):
             saves.append(saved(device, side, pair))
 
     # Sweep and write the currents
-    start, stop, step = GATE_V
-    lines += [
-        ".control",
-        "set wr_singlescale",
-        "save " + " ".join(saves),
-        f"dc vg {sign * start} {sign * (stop + step / 2)} {sign * step}",
-        "wrdata sweep.txt " + " ".join(saves),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + sweep_control(saves, GATE_V, sign, single_scale=True)) + "\n"
 
 
 def simulate(device, samples, seed, folder):

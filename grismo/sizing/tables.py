@@ -76,16 +76,24 @@ def deck(device, corner):
             lines.append(f"{name} d g 0 b{index} {model} w={WIDTH_UM}u l={length}u ng={FINGERS}")
             saves += [f"@n.{name}.n{model}[{quantity}]" for quantity in QUANTITIES]
             index += 1
-    start, stop, step = GATE_V
-    lines += [
+    return "\n".join(lines + sweep_control(saves, GATE_V, sign)) + "\n"
+
+
+def sweep_control(saves, gate, sign, single_scale=False):
+    """Return the control lines that sweep vg over gate (start, stop, step) and write the saves to sweep.txt.
+
+    Without single_scale, wrdata repeats the sweep value before each saved column.
+    """
+    start, stop, step = gate
+    return [
         ".control",
+        *(["set wr_singlescale"] if single_scale else []),
         "save " + " ".join(saves),
         f"dc vg {sign * start} {sign * (stop + step / 2)} {sign * step}",
         "wrdata sweep.txt " + " ".join(saves),
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def run_sweep(folder, text, name):
