@@ -7,7 +7,7 @@ import pytest
 from grismo.cells import catalogue
 from grismo.layout.array import drain_name
 from grismo.params import centroid
-from nets import device_lines, differences, measure_nets
+from nets import device_lines, differences, measure_nets, measure_tracks, renamed
 
 CELLS = [name for name in catalogue() if name.startswith("mosarray")]
 
@@ -53,3 +53,21 @@ def test_drain_wiring_symmetry(built, name):
         print(f"array: {name} {net}: {wiring[net]}")
     for first, second in itertools.combinations(drains, 2):
         assert differences(wiring, first, second) == []
+
+
+# Mirrored tracks and joins
+
+@pytest.mark.parametrize("name", CELLS)
+def test_drain_tracks_and_joins_match(built, name):
+    _, params, _, path = built[name]
+    drains = [drain_name(letter) for letter in params.letters]
+    tracks = measure_tracks(path)
+    to_d = {net: "d" for net in drains}
+    for net in drains:
+        print(f"array: {name} {net}: {tracks[net]}, joins summed {sum(tracks[net].joins):.3f} um")
+    first = tracks[drains[0]]
+    for net in drains[1:]:
+        assert tracks[net].distances == first.distances
+        assert renamed(tracks[net], to_d).neighbours == renamed(first, to_d).neighbours
+        assert len(tracks[net].joins) == len(first.joins) == 2
+        assert sum(tracks[net].joins) == pytest.approx(sum(first.joins), abs=1e-6)

@@ -4,7 +4,7 @@ import gdstk
 import pytest
 
 from grismo.cells import catalogue
-from nets import device_lines, differences, measure_nets
+from nets import device_lines, differences, measure_nets, measure_tracks, renamed
 
 CELLS = [name for name in catalogue() if name.startswith("diffpair")]
 PAIRS = (("da", "db"), ("ga", "gb"))
@@ -69,3 +69,52 @@ def test_symmetry_measurement_finds_extra_via(tmp_path, first, second):
 def test_measurement_needs_gds(tmp_path):
     with pytest.raises(FileNotFoundError):
         measure_nets(tmp_path / "missing.gds", ("da", "db"))
+
+
+# Mirrored tracks
+
+@pytest.mark.parametrize("name", CELLS)
+def test_tracks_are_mirrored(built, name):
+    _, _, _, path = built[name]
+    tracks = measure_tracks(path)
+    for net in ("da", "db", "ga", "gb"):
+        print(f"pair: {name} {net}: {tracks[net]}")
+    to_a = {"db": "da", "gb": "ga"}
+    for first, second in PAIRS:
+        assert renamed(tracks[first], to_a) == renamed(tracks[second], to_a)
+    assert all(set(pair) & {"s"} for pair in tracks["da"].neighbours + tracks["db"].neighbours)
+
+
+def write_rows_control(path, first, second):
+    """Write one row of two fingers with a track of net first 1 um below it and one of second 2 um below."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("rows_control")
+    cell.add(gdstk.rectangle((0, 0), (4, 2), layer=1, datatype=0))
+    for x in (1, 3):
+        cell.add(gdstk.rectangle((x - 0.25, -0.2), (x + 0.25, 2.2), layer=5, datatype=0))
+    for name, y in ((first, -1.0), (second, -2.0)):
+        cell.add(gdstk.rectangle((-1, y - 0.2), (5, y + 0.2), layer=10, datatype=0))
+        cell.add(gdstk.Label(name, (2, y), layer=10, texttype=25))
+    library.write_gds(str(path))
+
+
+@pytest.mark.parametrize("first, second", (("da", "db"), ("db", "da")))
+def test_track_measurement_finds_unequal_distances(tmp_path, first, second):
+    path = tmp_path / "rows_control.gds"
+    write_rows_control(path, first, second)
+    tracks = measure_tracks(path)
+    print(f"pair: control {first} {tracks[first]}, {second} {tracks[second]}")
+    assert tracks[first].distances == (1.0,) and tracks[second].distances == (2.0,)
+    assert renamed(tracks["da"], {"db": "da"}) != renamed(tracks["db"], {"db": "da"})
+
+
+def test_track_measurement_needs_gds(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        measure_tracks(tmp_path / "missing.gds")
+
+
+def test_track_measurement_needs_rows(tmp_path):
+    path = tmp_path / "no_rows.gds"
+    write_control(path)
+    with pytest.raises(LookupError, match="no gate"):
+        measure_tracks(path)

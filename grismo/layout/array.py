@@ -3,7 +3,7 @@
 from grismo.cell import new_cell
 from grismo.layout import devices
 from grismo.layout.ring import guard_ring
-from grismo.layout.rows import DUMMY, draw_rows
+from grismo.layout.rows import DUMMY, Group, draw_rows
 
 
 def ports(params):
@@ -15,6 +15,22 @@ def drain_name(letter):
     return "d" + letter.lower()
 
 
+def stacks(params):
+    """Return the tracks above and below each row of the array, dummy rows included.
+
+    Groups A, C, ... are wired above each row and B, D, ... below it. The drain tracks on each side
+    swap order from one row to the next, so that every group has its drains as near the devices as
+    every other group, summed over an even number of rows.
+    """
+    upper = [drain_name(letter) for letter in params.letters[0::2]]
+    lower = [drain_name(letter) for letter in params.letters[1::2]]
+    rows = [((), ())]
+    for row in range(params.rows):
+        order = 1 if row % 2 == 0 else -1
+        rows.append((("s", *upper[::order], "g"), ("s", *lower[::order], "g")))
+    return rows + [((), ())]
+
+
 def mosarray(params):
     """Generate a MOS array from a MosArray parameter object: the groups' units inside a ring of dummy units."""
     pattern = params.pattern
@@ -24,19 +40,21 @@ def mosarray(params):
     # Active rows between dummy units, and a dummy row above and below
     width = params.columns + 2
     rows = [DUMMY * width] + [DUMMY + row + DUMMY for row in pattern] + [DUMMY * width]
-    nets = {letter: (drain_name(letter), "g", "s") for letter in params.letters}
-    drains = tuple(drain_name(letter) for letter in params.letters)
-    left = ["g", "s"] + list(drains[0::2])
-    right = list(drains[1::2])
-    plan = draw_rows(cell, params.device, device_cell, rows, nets, ("g",), ("s",) + drains + ("b",),
-                     side_slots=max(len(left), len(right)))
+    groups = {letter: Group(drain_name(letter), "g", "s", up=index % 2 == 0)
+              for index, letter in enumerate(params.letters)}
+    drains = [drain_name(letter) for letter in params.letters]
+    plan = draw_rows(cell, params.device, device_cell, rows, groups, stacks(params),
+                     side_slots=2 + len(drains))
 
-    # Join each net's tracks of all rows on the sides
-    for slot, name in enumerate(left):
-        plan.join(cell, "left", slot, [name])
-    for slot, name in enumerate(right):
-        plan.join(cell, "right", slot, [name])
+    # Join the source and gate tracks on both sides, and every drain on both sides in opposite
+    # slot orders, so that each group's two joins lie at the same summed distance from the array.
+    # Every drain join spans all drain tracks, so that the joins of all groups have one length.
+    for side, order in (("left", drains), ("right", drains[::-1])):
+        plan.join(cell, side, 0, ["s"])
+        plan.join(cell, side, 1, ["g"])
+        for slot, name in enumerate(order, start=2):
+            plan.join(cell, side, slot, [name], reach=drains)
 
-    plan.label(cell, ("g", "s") + drains)
+    plan.label(cell, ("g", "s", *drains))
     guard_ring(cell, params.device.model, params.ring_space, plan.tracks["b"])
     return cell.finish()

@@ -3,9 +3,13 @@
 from grismo.cell import new_cell
 from grismo.layout import devices
 from grismo.layout.ring import guard_ring
-from grismo.layout.rows import DUMMY, draw_rows
+from grismo.layout.rows import DUMMY, Group, draw_rows
 
 PORTS = ("in", "out", "s", "b")
+
+# Reference units are wired above the row and output units below it
+GROUPS = {"R": Group("in", "g", "s", up=True), "O": Group("out", "g", "s", up=False)}
+STACK = (("s", "in", "g"), ("s", "out", "g"))
 
 
 def mirror(params):
@@ -20,13 +24,13 @@ def mirror(params):
 
     # One row of reference and output units between dummies
     ends = DUMMY * params.dummies
-    nets = {"R": ("in", "g", "s"), "O": ("out", "g", "s")}
-    plan = draw_rows(cell, params.device, device_cell, [ends + params.row + ends], nets,
-                     ("g",), ("s", "in", "out", "b"), side_slots=1,
-                     aliases={"g": "in"})
+    plan = draw_rows(cell, params.device, device_cell, [ends + params.row + ends], GROUPS, [STACK],
+                     side_slots=2, aliases={"g": "in"})
 
-    # Tie the gates to the reference drains
-    plan.join(cell, "left", 0, ["g", "in"])
+    # Join the source tracks, and tie the gates to the reference drains, on both sides
+    for side in ("left", "right"):
+        plan.join(cell, side, 0, ["s"])
+        plan.join(cell, side, 1, ["g", "in"])
 
     plan.label(cell, ("in", "out", "s"))
     guard_ring(cell, params.device.model, params.ring_space, plan.tracks["b"])

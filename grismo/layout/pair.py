@@ -3,9 +3,13 @@
 from grismo.cell import new_cell
 from grismo.layout import devices
 from grismo.layout.ring import guard_ring
-from grismo.layout.rows import DUMMY, draw_rows
+from grismo.layout.rows import DUMMY, Group, draw_rows
 
 PORTS = ("da", "db", "ga", "gb", "s", "b")
+
+# Group A is wired above each row and group B below it, each with a source track next to the row
+GROUPS = {"A": Group("da", "ga", "s", up=True), "B": Group("db", "gb", "s", up=False)}
+STACK = (("s", "da", "ga"), ("s", "db", "gb"))
 
 
 def diffpair(params):
@@ -16,19 +20,18 @@ def diffpair(params):
     # Rows of A and B fingers between dummies
     ends = DUMMY * params.dummies
     rows = [ends + pattern + ends for pattern in params.rows]
-    nets = {"A": ("da", "ga", "s"), "B": ("db", "gb", "s")}
     joined = len(params.rows) > 1
-    plan = draw_rows(cell, params.device, device_cell, rows, nets, ("ga", "gb"), ("s", "da", "db", "b"),
-                     side_slots=3 if joined else 0)
+    plan = draw_rows(cell, params.device, device_cell, rows, GROUPS, [STACK] * len(rows),
+                     side_slots=3 if joined else 1)
 
-    # Join the tracks of all rows on the sides
+    # Join the source tracks on both sides, and the tracks of A on the left and of B on the right
+    plan.join(cell, "left", 0, ["s"])
+    plan.join(cell, "right", 0, ["s"])
     if joined:
-        for slot, name in enumerate(("ga", "da", "s")):
-            plan.join(cell, "left", slot, [name])
-        for slot, name in enumerate(("gb", "db")):
-            plan.join(cell, "right", slot, [name])
+        for slot, (a, b) in enumerate((("da", "db"), ("ga", "gb")), start=1):
+            plan.join(cell, "left", slot, [a])
+            plan.join(cell, "right", slot, [b])
 
     plan.label(cell, [name for name in PORTS if name != "b"])
     guard_ring(cell, params.device.model, params.ring_space, plan.tracks["b"])
     return cell.finish()
-

@@ -11,6 +11,12 @@ FINGER_SPACE = 320
 # Dummy finger in a row string; its devices are named D1, D2 and so on
 DUMMY = "."
 
+# Bulk track, drawn above the first row, between rows and below the last row
+BULK = "b"
+
+# Metal1 line from a finger to its track; M1.a asks 160
+LINE_WIDTH = 160
+
 
 def snap(value):
     """Round a coordinate in nm up to the grid."""
@@ -38,21 +44,6 @@ def union(boxes):
     return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
-class Tracks:
-    """Horizontal Metal2 tracks, top to bottom, below a y coordinate."""
-
-    def __init__(self, names, top):
-        self.y = {}
-        pitch = rules.TRACK_WIDTH + rules.TRACK_SPACE
-        for index, name in enumerate(names):
-            self.y[name] = top - rules.TRACK_WIDTH // 2 - index * pitch
-        self.bottom = top - len(names) * pitch + rules.TRACK_SPACE
-
-    def box(self, name, x0, x1):
-        centre = self.y[name]
-        return (x0, centre - rules.TRACK_WIDTH // 2, x1, centre + rules.TRACK_WIDTH // 2)
-
-
 def via1(cell, x, y):
     """Draw a Via1 centred at (x, y) with its Metal1 and Metal2 pads."""
     half = rules.VIA1_SIZE // 2
@@ -66,6 +57,20 @@ def device_line(name, mos, d, g, s, b):
     """Return the schematic device of one finger."""
     return Device(name=name, model=mos.model, terminals=(d, g, s, b),
                   params=(("w", f"{mos.w_nm / 1000:g}u"), ("l", f"{mos.l_nm / 1000:g}u"), ("ng", "1")))
+
+
+@dataclass(frozen=True)
+class Group:
+    """The drain, gate and source tracks of one group of fingers, and the side of the row its wiring takes.
+
+    A group with up set is contacted above its row and wired to tracks above it, the others below,
+    so that two groups on opposite sides are mirror images about the row.
+    """
+
+    drain: str
+    gate: str
+    source: str
+    up: bool
 
 
 @dataclass
@@ -92,63 +97,93 @@ class Plan:
                 else:
                     cell.rect(rules.METAL2, box)
 
-    def join(self, cell, side, slot, names):
-        """Join the tracks of the given names with one Metal1 bar in a side slot."""
+    def centres(self, names):
+        """Return the y of every track of the given names."""
+        return [(box[1] + box[3]) // 2 for name in names for box in self.tracks[name]]
+
+    def join(self, cell, side, slot, names, reach=()):
+        """Join the tracks of the given names with one Metal1 bar in a side slot.
+
+        The bar runs from the lowest to the highest of these tracks, or over the tracks of reach as
+        well, so that joins of several nets can be given one length.
+        """
         x = self.side_x(side, slot)
         pad = rules.PAD // 2
-        centres = [(box[1] + box[3]) // 2 for name in names for box in self.tracks[name]]
-        cell.rect(rules.METAL1, (x - pad, min(centres) - pad, x + pad, max(centres) + pad))
+        centres = self.centres(names)
+        ends = centres + self.centres(reach)
+        cell.rect(rules.METAL1, (x - pad, min(ends) - pad, x + pad, max(ends) + pad))
         for centre in centres:
             via1(cell, x, centre)
 
 
-def draw_rows(cell, mos, device_cell, rows, nets, gate_names, channel_names, side_slots=0, aliases=None):
-    """Place rows of one-finger devices with their gate tracks above and channel tracks below.
+class Stack:
+    """Horizontal Metal2 tracks and device rows, placed from the top down."""
 
-    rows: strings of letters, DUMMY for a dummy (all terminals on b). nets: {letter: (drain, gate, source)},
-    each a track name. side_slots: Metal1 join slots to leave on each side. aliases: {track: net} for
-    tracks that the cell joins to another net, as the schematic names them. Returns the Plan.
+    def __init__(self, plan):
+        self.plan = plan
+        self.y = 0
+        self.centres = {}
+
+    def track(self, name):
+        """Place the next track below the last one and return its centre."""
+        centre = self.y - rules.TRACK_WIDTH // 2
+        self.plan.tracks.setdefault(name, []).append(
+            (self.plan.x_left, centre - rules.TRACK_WIDTH // 2, self.plan.x_right, centre + rules.TRACK_WIDTH // 2))
+        self.y -= rules.TRACK_WIDTH + rules.TRACK_SPACE
+        return centre
+
+    def gap(self, height):
+        """Move down by the given height and return the new y."""
+        self.y -= height
+        return self.y
+
+
+def draw_rows(cell, mos, device_cell, rows, groups, stacks, side_slots=0, aliases=None):
+    """Place rows of one-finger devices, each between its own tracks above and below.
+
+    rows: strings of group letters, DUMMY for a dummy (all terminals on b). groups: {letter: Group}.
+    stacks: for each row, the track names above it and below it, each listed from the row outwards.
+    side_slots: Metal1 join slots to leave on each side. aliases: {track: net} for tracks that the
+    cell joins to another net, as the schematic names them. A bulk track runs above the first row,
+    between rows and below the last. Returns the Plan.
     """
     finger = finger_geometry(device_cell)
     activ, poly, oxide = finger["activ"], finger["poly"], finger["oxide"]
     activ_width = activ[2] - activ[0]
+    activ_height = activ[3] - activ[1]
     pitch = snap(activ_width + FINGER_SPACE)
     pad = rules.PAD // 2
+    line = LINE_WIDTH // 2
     strips = {"left": (finger["left"][0] + finger["left"][2]) // 2,
               "right": (finger["right"][0] + finger["right"][2]) // 2}
     gate_centre = (poly[0] + poly[2]) // 2
 
-    # Gate contact above the Activ
+    # Gate contact beyond the Activ, as offsets from the Activ edge
     cont = rules.CONT_SIZE
-    cont_bottom = activ[3] + rules.GATE_CONT_TO_ACTIV
-    poly_top = cont_bottom + cont + rules.POLY_OVER_GATE_CONT
-    gate_pad = (gate_centre - pad, cont_bottom - rules.METAL1_END_OVER_CONT,
-                gate_centre + pad, cont_bottom + cont + rules.METAL1_END_OVER_CONT)
+    cont_near = rules.GATE_CONT_TO_ACTIV
+    poly_reach = cont_near + cont + rules.POLY_OVER_GATE_CONT
+    pad_near = cont_near - rules.METAL1_END_OVER_CONT
+    pad_reach = cont_near + cont + rules.METAL1_END_OVER_CONT
 
-    # Vertical plan of one row, from its top edge downwards
-    track_pitch = rules.TRACK_WIDTH + rules.TRACK_SPACE
-    device_height = gate_pad[3] - activ[1]
     columns = len(rows[0])
-    plan = Plan(tracks={name: [] for name in gate_names + channel_names})
+    plan = Plan()
     plan.array_width = (columns - 1) * pitch + activ_width
     side = side_slots * plan.slot
     plan.x_left = -side - rules.METAL1_SPACE
     plan.x_right = plan.array_width + side + rules.METAL1_SPACE
 
-    # Rows with active fingers all have every track, so that their pitch is one; rows of dummies only need b
+    # Tracks and rows from the top down
+    stack = Stack(plan)
+    bulk_top = stack.track(BULK)
     counts = {}
-    top = 0
-    for letters in rows:
-        active = any(letter != DUMMY for letter in letters)
-        row_gates = gate_names if active else ()
-        row_channel = channel_names if active else ("b",)
-        row_top = top
-        gate_tracks = Tracks(row_gates, row_top)
-        device_y = gate_tracks.bottom - rules.TRACK_SPACE - gate_pad[3]
-        channel = Tracks(row_channel, device_y + activ[1] - rules.TRACK_SPACE)
-        top -= (len(row_gates) * track_pitch + device_height + rules.TRACK_SPACE
-                + len(row_channel) * track_pitch + rules.TRACK_SPACE)
-        used = {"b"}
+    for letters, (above, below) in zip(rows, stacks):
+        centres = {("up", name): stack.track(name) for name in reversed(above)}
+        activ_top = stack.gap(pad_reach)
+        activ_bottom = stack.gap(activ_height)
+        stack.gap(pad_reach + rules.TRACK_SPACE)
+        centres.update({("down", name): stack.track(name) for name in below})
+        bulk_bottom = stack.track(BULK)
+        device_y = activ_bottom - activ[1]
 
         for column, letter in enumerate(letters):
             x = column * pitch - activ[0]
@@ -157,50 +192,50 @@ def draw_rows(cell, mos, device_cell, rows, nets, gate_names, channel_names, sid
             right = x + strips["right"]
             gate = x + gate_centre
 
-            # Gate contact
-            cell.rect(rules.GATPOLY, (x + poly[0], device_y + activ[3], x + poly[2], device_y + poly_top))
-            cell.rect(rules.CONT, (gate - cont // 2, device_y + cont_bottom,
-                                   gate + cont // 2, device_y + cont_bottom + cont))
-            pad_box = (gate - pad, device_y + gate_pad[1], gate + pad, device_y + gate_pad[3])
-            cell.rect(rules.METAL1, pad_box)
+            # Gate contact above the Activ for dummies and upper groups, below it for the others
+            up = letter == DUMMY or groups[letter].up
+            sign = 1 if up else -1
+            edge = activ_top if up else activ_bottom
 
-            # Strips down across the whole channel
-            for centre in (left, right):
-                cell.rect(rules.METAL1, (centre - pad, channel.bottom, centre + pad, device_y + activ[1]))
+            def span(near, far):
+                low, high = sorted((edge + sign * near, edge + sign * far))
+                return low, high
+
+            poly_low, poly_high = span(0, poly_reach)
+            cell.rect(rules.GATPOLY, (x + poly[0], poly_low, x + poly[2], poly_high))
+            cont_low, cont_high = span(cont_near, cont_near + cont)
+            cell.rect(rules.CONT, (gate - cont // 2, cont_low, gate + cont // 2, cont_high))
+            pad_low, pad_high = span(pad_near, pad_reach)
+            cell.rect(rules.METAL1, (gate - pad, pad_low, gate + pad, pad_high))
 
             counts[letter] = counts.get(letter, 0) + 1
-            name = f"D{counts[letter]}" if letter == DUMMY else f"M{letter}{counts[letter]}"
             if letter == DUMMY:
-                # Tie the gate to the left strip, and both strips to the bulk track
-                cell.rect(rules.METAL1, (x + finger["left"][0], device_y + activ[3],
-                                         x + finger["left"][2], pad_box[3]))
-                cell.rect(rules.METAL1, (x + finger["left"][0], pad_box[1], pad_box[2], pad_box[3]))
-                via1(cell, left, channel.y["b"])
-                via1(cell, right, channel.y["b"])
-                cell.devices.append(device_line(name, mos, "b", "b", "b", "b"))
+                # Tie the gate to the left strip, and both strips to the bulk tracks above and below
+                cell.rect(rules.METAL1, (x + finger["left"][0], pad_low, gate + pad, pad_high))
+                for centre in (left, right):
+                    cell.rect(rules.METAL1, (centre - line, bulk_bottom, centre + line, bulk_top))
+                    via1(cell, centre, bulk_top)
+                    via1(cell, centre, bulk_bottom)
+                cell.devices.append(device_line(f"D{counts[letter]}", mos, BULK, BULK, BULK, BULK))
                 continue
 
-            drain, gate_net, source = nets[letter]
-            used.update((drain, gate_net, source))
-            via1(cell, left, channel.y[source])
-            via1(cell, right, channel.y[drain])
-            cell.rect(rules.METAL1, (gate - pad, pad_box[1], gate + pad, row_top))
-            via1(cell, gate, gate_tracks.y[gate_net])
-            schematic = [(aliases or {}).get(track, track) for track in (drain, gate_net, source)]
-            cell.devices.append(device_line(name, mos, *schematic, "b"))
+            # Source, drain and gate lines out to their tracks on the group's side
+            group = groups[letter]
+            way = "up" if group.up else "down"
+            for x_line, net, start in ((left, group.source, edge), (right, group.drain, edge),
+                                       (gate, group.gate, pad_high if up else pad_low)):
+                target = centres[(way, net)]
+                low, high = sorted((start, target))
+                cell.rect(rules.METAL1, (x_line - line, low, x_line + line, high))
+                via1(cell, x_line, target)
+            schematic = [(aliases or {}).get(track, track) for track in (group.drain, group.gate, group.source)]
+            cell.devices.append(device_line(f"M{letter}{counts[letter]}", mos, *schematic, BULK))
 
-        # Thick oxide over the row, its gate contacts and the devices' own oxide
+        # Thick oxide over the row, its gate contacts on both sides and the devices' own oxide
         cell.rect(rules.THICK_GATE_OX,
                   (min(-rules.THICK_OX_OVER_ACTIV, oxide[0] - activ[0]),
-                   device_y + min(poly[1] - rules.THICK_OX_OVER_POLY, oxide[1]),
+                   min(activ_bottom - poly_reach - rules.THICK_OX_OVER_POLY, device_y + oxide[1]),
                    plan.array_width + max(rules.THICK_OX_OVER_ACTIV, oxide[2] - activ[2]),
-                   device_y + max(poly_top + rules.THICK_OX_OVER_POLY, oxide[3])))
-
-        # Tracks that the row uses
-        for name in row_gates:
-            if name in used:
-                plan.tracks[name].append(gate_tracks.box(name, plan.x_left, plan.x_right))
-        for name in row_channel:
-            if name in used:
-                plan.tracks[name].append(channel.box(name, plan.x_left, plan.x_right))
+                   max(activ_top + poly_reach + rules.THICK_OX_OVER_POLY, device_y + oxide[3])))
+        bulk_top = bulk_bottom
     return plan
