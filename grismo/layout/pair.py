@@ -24,14 +24,16 @@ def diffpair(params):
     plan = draw_rows(cell, params.device, device_cell, rows, GROUPS, [STACK] * len(rows),
                      side_slots=3 if joined else 1)
 
-    # Join the source tracks on both sides, and the tracks of A on the left and of B on the right
-    plan.join(cell, "left", 0, ["s"])
-    plan.join(cell, "right", 0, ["s"])
+    # Join the source tracks on both sides, and the tracks of A on the left and of B on the right.
+    # Both source joins are the port s, whose middles lie as far from the source track of A as from
+    # that of B. A port on the upper source track alone put the tail current nearer to A.
+    plan.join(cell, "left", 0, ["s"], port="s")
+    plan.join(cell, "right", 0, ["s"], port="s")
     if joined:
         for slot, (a, b) in enumerate((("da", "db"), ("ga", "gb")), start=1):
             plan.join(cell, "left", slot, [a])
             plan.join(cell, "right", slot, [b])
 
-    plan.label(cell, [name for name in PORTS if name != "b"])
+    plan.label(cell, ("da", "db", "ga", "gb"))
     guard_ring(cell, params.device.model, params.ring_space, plan.tracks["b"])
     return cell.finish()

@@ -101,17 +101,22 @@ class Plan:
         """Return the y of every track of the given names."""
         return [(box[1] + box[3]) // 2 for name in names for box in self.tracks[name]]
 
-    def join(self, cell, side, slot, names, reach=()):
+    def join(self, cell, side, slot, names, reach=(), port=""):
         """Join the tracks of the given names with one Metal1 bar in a side slot.
 
         The bar runs from the lowest to the highest of these tracks, or over the tracks of reach as
-        well, so that joins of several nets can be given one length.
+        well, so that joins of several nets can be given one length. With port, the bar is labelled
+        as that port.
         """
         x = self.side_x(side, slot)
         pad = rules.PAD // 2
         centres = self.centres(names)
         ends = centres + self.centres(reach)
-        cell.rect(rules.METAL1, (x - pad, min(ends) - pad, x + pad, max(ends) + pad))
+        bar = (x - pad, min(ends) - pad, x + pad, max(ends) + pad)
+        if port:
+            cell.port(port, "Metal1", bar)
+        else:
+            cell.rect(rules.METAL1, bar)
         for centre in centres:
             via1(cell, x, centre)
 
