@@ -20,6 +20,10 @@ if not request_path:
 with open(request_path) as handle:
     devices = json.load(handle)
 
+# Write no timestamps, so that two exports of one device are equal byte for byte
+options = pya.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+
 library = pya.Library.library_by_name("SG13_dev")
 if library is None:
     print("pcell_export: the kit's SG13_dev library is not loaded (check KLAYOUT_PATH)")
@@ -49,5 +53,5 @@ for device in devices:
         if cell.cell_index() != top.cell_index():
             layout.delete_cell(cell.cell_index())
 
-    layout.write(device["path"])
+    layout.write(device["path"], options)
     print(f"pcell_export: {device['name']} ({device['pcell']} {device['params']})")
