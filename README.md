@@ -93,7 +93,7 @@ A parameter object refuses each of these with an error that names the parameter:
 | A capacitor array with an odd number of rows or columns, which can't be split into halves | `rows, columns` |
 | A capacitor unit under 7 um, over 75 um (rule MIM.g) or off the grid | `unit` |
 
-The kit's MOS and cap_cmim devices come from its PCells in KLayout. The first build collects every distinct device that the requested cells need, exports them all in one KLayout process into `build/devices/`, named by a hash of their parameters, and later builds reuse them.
+The kit's MOS and cap_cmim devices come from its PCells in KLayout. The first build collects every distinct device that the requested cells need, exports them all in one KLayout process into `build/devices/`, and keeps a SHA-256 digest beside each. A device is named by a hash of its parameters, the export script, the KLayout version and the files of the kit's SG13_dev PCell library, so that a new KLayout or a change to the kit's PCells exports every device again. Later builds reuse a device only when its file matches its digest, and export any other again in the same KLayout run, with a line that names the file.
 
 A LEF view has a pin for each labelled port. Every other metal shape becomes an obstruction, written as the rectangles that make up the shape, so that the inside of a ring stays free for routing.
 
