@@ -1,6 +1,8 @@
 """Parameter objects"""
 
+import math
 from dataclasses import dataclass
+from numbers import Integral, Real
 
 GRID_NM = 5
 
@@ -10,14 +12,37 @@ MODEL_LIMITS = {
     "sg13_hv_pmos": {"w": 300, "l": 400},
 }
 
+# Largest drawn sizes in nm, from "Valid range for model" (W and L up to 10 um) in the kit's sg13g2_moshv_parm.lib
+MODEL_MAXIMA = {
+    "sg13_hv_nmos": {"w": 10000, "l": 10000},
+    "sg13_hv_pmos": {"w": 10000, "l": 10000},
+}
+
+# Devices a row and rows a cell, dummies included, so that a cell's devices span 0.72 mm at most, over a linear gradient
+ROW_DEVICES_MAX = 64
+ROWS_MAX = 16
+
+# Dummies at each row end, beyond which more only widen the row
+DUMMIES_MAX = 4
+
+
+def is_real(value):
+    """Return whether a value is a real number: an int, a float or a numpy number, not a bool."""
+    return isinstance(value, Real) and not isinstance(value, bool)
+
 
 def to_grid(value_um, name):
     """Return a length in um as an integer number of nm on the layout grid."""
+    if not is_real(value_um):
+        raise ValueError(f"{name}: {value_um!r} is not a length in um")
     try:
-        nm = round(float(value_um) * 1000)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name}: {value_um!r} is not a length in um") from None
-    if abs(float(value_um) * 1000 - nm) > 1e-6 or nm % GRID_NM:
+        exact = float(value_um) * 1000
+    except OverflowError:
+        raise ValueError(f"{name}: the value is too large for a length in um") from None
+    if not math.isfinite(exact):
+        raise ValueError(f"{name}: {value_um} um is not a finite length")
+    nm = round(exact)
+    if abs(exact - nm) > 1e-6 or nm % GRID_NM:
         raise ValueError(f"{name}: {value_um} um is off the {GRID_NM} nm grid")
     return nm
 
@@ -31,16 +56,20 @@ class Mos:
     l: float
 
     def __post_init__(self):
-        if self.model not in MODEL_LIMITS:
+        if not isinstance(self.model, str) or self.model not in MODEL_LIMITS:
             known = ", ".join(sorted(MODEL_LIMITS))
             raise ValueError(f"model: unknown device model {self.model!r} (known: {known})")
+
+        # Sizes within the model's range
         limits = MODEL_LIMITS[self.model]
-        w = to_grid(self.w, "w")
-        l = to_grid(self.l, "l")
-        if w < limits["w"]:
-            raise ValueError(f"w: {self.w} um is under the {self.model} minimum of {limits['w'] / 1000} um")
-        if l < limits["l"]:
-            raise ValueError(f"l: {self.l} um is under the {self.model} minimum of {limits['l'] / 1000} um")
+        maxima = MODEL_MAXIMA[self.model]
+        for key in ("w", "l"):
+            value = getattr(self, key)
+            nm = to_grid(value, key)
+            if nm < limits[key]:
+                raise ValueError(f"{key}: {value} um is under the {self.model} minimum of {limits[key] / 1000} um")
+            if nm > maxima[key]:
+                raise ValueError(f"{key}: {value} um is over the {self.model} maximum of {maxima[key] / 1000} um")
 
     @property
     def w_nm(self):
@@ -58,18 +87,46 @@ def centroid(rows, group):
     return (sum(p[0] for p in places) / count, sum(p[1] for p in places) / count)
 
 
+def check_whole(params, key):
+    """Reject a count that is not an integer, and return it as int."""
+    value = getattr(params, key)
+    if not isinstance(value, Integral) or isinstance(value, bool):
+        raise ValueError(f"{key}: {value!r} is not an integer")
+
+    # Store a numpy integer as int. Its sums wrap round at its width and would pass a bound.
+    object.__setattr__(params, key, int(value))
+    return int(value)
+
+
 def check_counts(params, keys):
     """Reject a count that is not a positive whole number."""
     for key in keys:
-        value = getattr(params, key)
-        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-            raise ValueError(f"{key}: {value!r} is not a positive whole number")
+        if check_whole(params, key) < 1:
+            raise ValueError(f"{key}: {getattr(params, key)} is not a positive whole number")
+
+
+def check_dummies(params, device_word):
+    """Reject a number of dummies at each row end outside 1 to DUMMIES_MAX."""
+    dummies = check_whole(params, "dummies")
+    if dummies < 1:
+        raise ValueError(f"dummies: {dummies} leaves a row end without a dummy {device_word}")
+    if dummies > DUMMIES_MAX:
+        raise ValueError(f"dummies: {dummies} is over the {DUMMIES_MAX} dummies a row end may hold")
+    return dummies
 
 
 def check_name(name):
     """Reject a cell name that GDS, SPICE and LEF can't all carry."""
-    if not name or not name.replace("_", "").isalnum():
+    if not isinstance(name, str):
+        raise ValueError(f"name: {name!r} is not a string")
+    if not name.isascii() or not name.replace("_", "").isalnum():
         raise ValueError(f"name: {name!r} is not a cell name")
+
+
+def check_device(device):
+    """Reject a device that is not a Mos."""
+    if not isinstance(device, Mos):
+        raise ValueError(f"device: {device!r} is not a Mos")
 
 
 @dataclass(frozen=True)
@@ -84,17 +141,27 @@ class DiffPair:
 
     def __post_init__(self):
         check_name(self.name)
-        if not isinstance(self.rows, tuple) or not self.rows:
+        check_device(self.device)
+        if not isinstance(self.rows, tuple) or not self.rows or not all(isinstance(row, str) for row in self.rows):
             raise ValueError("rows: give a tuple of one or more strings of A and B")
+        if len(self.rows) > ROWS_MAX:
+            raise ValueError(f"rows: {len(self.rows)} rows are over the {ROWS_MAX} rows a cell holds")
         if len({len(row) for row in self.rows}) != 1:
             raise ValueError(f"rows: {self.rows} are not all of one length")
+
+        # Row length with the dummies at both ends
+        dummies = check_dummies(self, "finger")
+        devices = len(self.rows[0]) + 2 * dummies
+        if devices > ROW_DEVICES_MAX:
+            raise ValueError(f"rows: {len(self.rows[0])} fingers and {2 * dummies} dummies make {devices} devices "
+                             f"a row, over the {ROW_DEVICES_MAX} a row holds")
+
+        # Letters and centroids
         for row in self.rows:
             if not row or set(row) - {"A", "B"}:
                 raise ValueError(f"rows: {row!r} holds a letter other than A and B")
             if row.count("A") != row.count("B"):
                 raise ValueError(f"rows: {row!r} has unequal A and B fingers")
-        if self.dummies < 1:
-            raise ValueError(f"dummies: {self.dummies} leaves a row end without a dummy finger")
         if centroid(self.rows, "A") != centroid(self.rows, "B"):
             raise ValueError(f"rows: {self.rows} puts A and B on different centroids")
         to_grid(self.ring_space, "ring_space")
@@ -133,17 +200,33 @@ class Mirror:
 
     def __post_init__(self):
         check_name(self.name)
-        if not isinstance(self.reference_units, int) or isinstance(self.reference_units, bool) \
-                or self.reference_units < 1:
-            raise ValueError(f"reference_units: {self.reference_units!r} is not a positive whole number")
-        if not isinstance(self.ratio, (int, float)) or isinstance(self.ratio, bool):
+        check_device(self.device)
+        check_counts(self, ("reference_units",))
+        if not is_real(self.ratio):
             raise ValueError(f"ratio: {self.ratio!r} is not a number")
-        output = self.ratio * self.reference_units
-        if self.ratio <= 0 or abs(output - round(output)) > 1e-9:
+        try:
+            ratio = float(self.ratio)
+        except OverflowError:
+            raise ValueError("ratio: the value is too large for a mirror ratio") from None
+        if not math.isfinite(ratio):
+            raise ValueError(f"ratio: {self.ratio} is not a finite number")
+        dummies = check_dummies(self, "unit")
+
+        # Room in the row for the reference units, one output unit at least, and the dummies
+        room = ROW_DEVICES_MAX - 2 * dummies
+        if self.reference_units >= room:
+            raise ValueError(f"reference_units: {self.reference_units} reference units and {2 * dummies} dummies "
+                             f"leave no room for an output unit in a row of {ROW_DEVICES_MAX} devices")
+
+        # Whole output units that fit the row
+        output = ratio * self.reference_units
+        if ratio > 0 and output > room - self.reference_units:
+            raise ValueError(f"ratio: 1 : {self.ratio} needs {output:g} output units beside "
+                             f"{self.reference_units} reference units and {2 * dummies} dummies, over the "
+                             f"{ROW_DEVICES_MAX} devices a row holds")
+        if ratio <= 0 or abs(output - round(output)) > 1e-9:
             raise ValueError(f"ratio: 1 : {self.ratio} needs {output:g} output units beside "
                              f"{self.reference_units} reference units; the units can't realise it")
-        if self.dummies < 1:
-            raise ValueError(f"dummies: {self.dummies} leaves a row end without a dummy unit")
         mirror_row(self.reference_units, self.output_units)
         to_grid(self.ring_space, "ring_space")
 
@@ -195,7 +278,18 @@ class MosArray:
 
     def __post_init__(self):
         check_name(self.name)
+        check_device(self.device)
         check_counts(self, ("rows", "columns", "groups"))
+
+        # Count the ring of dummy units, one unit on each side
+        if self.rows + 2 > ROWS_MAX:
+            raise ValueError(f"rows: {self.rows} rows and the dummy rows above and below make {self.rows + 2}, "
+                             f"over the {ROWS_MAX} rows a cell holds")
+        if self.columns + 2 > ROW_DEVICES_MAX:
+            raise ValueError(f"columns: {self.columns} columns and the dummy units at both ends make "
+                             f"{self.columns + 2} devices a row, over the {ROW_DEVICES_MAX} a row holds")
+
+        # Groups on one centroid
         if self.groups > len(GROUP_LETTERS):
             raise ValueError(f"groups: {self.groups} is more than the {len(GROUP_LETTERS)} groups a cell can name")
         units = self.rows * self.columns
@@ -231,7 +325,7 @@ class GuardRing:
 
     def __post_init__(self):
         check_name(self.name)
-        if self.kind not in RING_KINDS:
+        if not isinstance(self.kind, str) or self.kind not in RING_KINDS:
             raise ValueError(f"kind: {self.kind!r} is not a ring kind (known: {', '.join(RING_KINDS)})")
         for key in ("width", "height"):
             if to_grid(getattr(self, key), key) <= 0:

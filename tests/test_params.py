@@ -1,10 +1,14 @@
 """Parameter checks"""
 
+import math
+
+import numpy as np
 import pytest
 
 from grismo.cell import new_cell
+from grismo.cells import catalogue
 from grismo.layout import devices, rules
-from grismo.params import DiffPair, Mirror, Mos, MosArray, centroid
+from grismo.params import CapArray, DiffPair, GuardRing, Mirror, Mos, MosArray, centroid
 
 DEVICE = Mos("sg13_hv_nmos", w=2.0, l=0.5)
 
@@ -201,3 +205,302 @@ def test_garbled_array_size_is_rejected(key, value):
     sizes[key] = value
     with pytest.raises(ValueError, match=rf"^{key}: "):
         MosArray("array_check", ARRAY_DEVICE, **sizes)
+
+
+# Refused inputs of every kind
+
+def shown(value):
+    """Return a repr short enough for a progress line."""
+    text = repr(value)
+    return text if len(text) <= 40 else f"{text[:10]}... ({len(text)} characters)"
+
+
+def refused(name, build):
+    """Build a parameter object that must fail, and check that its error names the parameter."""
+    with pytest.raises(ValueError, match=rf"^{name}: ") as caught:
+        build()
+    message = str(caught.value)
+    print(f"params: refused: {message[:160]}")
+    return message
+
+
+NOT_LENGTHS = ["2.0", "two", True, False, None, math.inf, -math.inf, math.nan, np.float64(math.nan), 1j, 10 ** 400]
+LENGTH_IDS = ["str_number", "str_word", "true", "false", "none", "inf", "minus_inf", "nan", "numpy_nan", "complex",
+              "huge_int"]
+
+
+@pytest.mark.parametrize("value", NOT_LENGTHS, ids=LENGTH_IDS)
+@pytest.mark.parametrize("key", ["w", "l"])
+def test_device_size_that_is_not_a_length_names_size(key, value):
+    print(f"params: Mos {key} = {shown(value)}")
+    sizes = {"w": 2.0, "l": 0.5}
+    sizes[key] = value
+    refused(key, lambda: Mos("sg13_hv_nmos", **sizes))
+
+
+@pytest.mark.parametrize("value", NOT_LENGTHS, ids=LENGTH_IDS)
+@pytest.mark.parametrize("kind", ["pair", "mirror", "array"])
+def test_ring_space_that_is_not_a_length_names_ring_space(kind, value):
+    print(f"params: {kind} ring_space = {shown(value)}")
+    build = {
+        "pair": lambda: DiffPair("pair", DEVICE, ("ABBA",), ring_space=value),
+        "mirror": lambda: Mirror("mirror_check", MIRROR_DEVICE, reference_units=2, ratio=1, ring_space=value),
+        "array": lambda: MosArray("array_check", ARRAY_DEVICE, rows=2, columns=4, groups=2, ring_space=value),
+    }[kind]
+    refused("ring_space", build)
+
+
+@pytest.mark.parametrize("value", NOT_LENGTHS, ids=LENGTH_IDS)
+@pytest.mark.parametrize("key", ["width", "height"])
+def test_ring_inside_that_is_not_a_length_names_side(key, value):
+    print(f"params: GuardRing {key} = {shown(value)}")
+    sides = {"width": 10.0, "height": 10.0}
+    sides[key] = value
+    refused(key, lambda: GuardRing("ring_check", "p", **sides))
+
+
+@pytest.mark.parametrize("value", NOT_LENGTHS, ids=LENGTH_IDS)
+def test_capacitor_unit_that_is_not_a_length_names_unit(value):
+    print(f"params: CapArray unit = {shown(value)}")
+    refused("unit", lambda: CapArray("capmim_check", 2, 2, unit=value))
+
+
+def test_length_given_as_string_is_refused_not_read():
+    print("params: Mos l = '2.0' beside l = 2.0")
+    message = refused("l", lambda: Mos("sg13_hv_nmos", w=2.0, l="2.0"))
+    assert message == "l: '2.0' is not a length in um"
+
+
+@pytest.mark.parametrize("value", [1.5, "2", 2.0, True, None, np.float64(2.0)],
+                         ids=["fraction", "str", "float", "true", "none", "numpy_float"])
+@pytest.mark.parametrize("kind", ["pair", "mirror"])
+def test_dummies_that_are_not_integers_name_dummies(kind, value):
+    print(f"params: {kind} dummies = {shown(value)}")
+    build = {
+        "pair": lambda: DiffPair("pair", DEVICE, ("ABBA",), dummies=value),
+        "mirror": lambda: Mirror("mirror_check", MIRROR_DEVICE, reference_units=2, ratio=1, dummies=value),
+    }[kind]
+    refused("dummies", build)
+
+
+@pytest.mark.parametrize("value", [None, "sg13_hv_nmos", ("sg13_hv_nmos", 2.0, 0.5)], ids=["none", "str", "tuple"])
+@pytest.mark.parametrize("kind", ["pair", "mirror", "array"])
+def test_device_that_is_not_a_mos_names_device(kind, value):
+    print(f"params: {kind} device = {shown(value)}")
+    build = {
+        "pair": lambda: DiffPair("pair", value, ("ABBA",)),
+        "mirror": lambda: Mirror("mirror_check", value, reference_units=2, ratio=1),
+        "array": lambda: MosArray("array_check", value, rows=2, columns=4, groups=2),
+    }[kind]
+    refused("device", build)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf, np.float64(math.inf), 10 ** 400],
+                         ids=["nan", "inf", "minus_inf", "numpy_inf", "huge_int"])
+def test_ratio_that_is_not_finite_names_ratio(value):
+    print(f"params: Mirror ratio = {shown(value)}")
+    refused("ratio", lambda: Mirror("mirror_check", MIRROR_DEVICE, reference_units=2, ratio=value))
+
+
+@pytest.mark.parametrize("value", [None, 5, b"pair", ["pair"], "pair_\u00b5", "pair\u00b2", "_", "pair-1"],
+                         ids=["none", "int", "bytes", "list", "micro_sign", "superscript", "underscore", "dash"])
+@pytest.mark.parametrize("kind", ["pair", "mirror", "array", "ring", "capacitor"])
+def test_name_that_is_not_a_cell_name_names_name(kind, value):
+    print(f"params: {kind} name = {shown(value)}")
+    build = {
+        "pair": lambda: DiffPair(value, DEVICE, ("ABBA",)),
+        "mirror": lambda: Mirror(value, MIRROR_DEVICE, reference_units=2, ratio=1),
+        "array": lambda: MosArray(value, ARRAY_DEVICE, rows=2, columns=4, groups=2),
+        "ring": lambda: GuardRing(value, "p", 10.0, 10.0),
+        "capacitor": lambda: CapArray(value, 2, 2),
+    }[kind]
+    refused("name", build)
+
+
+@pytest.mark.parametrize("value", [None, 5, ["sg13_hv_nmos"], b"sg13_hv_nmos"], ids=["none", "int", "list", "bytes"])
+def test_model_that_is_not_a_string_names_model(value):
+    print(f"params: Mos model = {shown(value)}")
+    refused("model", lambda: Mos(value, w=2.0, l=0.5))
+
+
+@pytest.mark.parametrize("value", [None, ["p"], 1], ids=["none", "list", "int"])
+def test_ring_kind_that_is_not_a_string_names_kind(value):
+    print(f"params: GuardRing kind = {shown(value)}")
+    refused("kind", lambda: GuardRing("ring_check", value, 10.0, 10.0))
+
+
+@pytest.mark.parametrize("rows", [(1,), ("ABBA", None), ["ABBA"]], ids=["int_row", "none_row", "list"])
+def test_rows_that_are_not_strings_name_rows(rows):
+    print(f"params: DiffPair rows = {rows!r}")
+    refused("rows", lambda: DiffPair("pair", DEVICE, rows))
+
+
+@pytest.mark.parametrize("key, value", [("rows", 2.0), ("columns", "2"), ("rows", True), ("columns", None)])
+def test_capacitor_count_that_is_not_an_integer_names_count(key, value):
+    print(f"params: CapArray {key} = {shown(value)}")
+    counts = {"rows": 2, "columns": 2}
+    counts[key] = value
+    refused(key, lambda: CapArray("capmim_check", **counts))
+
+
+# Device size bounds
+
+@pytest.mark.parametrize("model", ["sg13_hv_nmos", "sg13_hv_pmos"])
+@pytest.mark.parametrize("key", ["w", "l"])
+def test_size_over_model_maximum_names_size(model, key):
+    print(f"params: {model} {key} = 10.005 um")
+    sizes = {"w": 2.0, "l": 1.0}
+    sizes[key] = 10.005
+    message = refused(key, lambda: Mos(model, **sizes))
+    assert "maximum of 10.0 um" in message
+
+
+@pytest.mark.parametrize("model", ["sg13_hv_nmos", "sg13_hv_pmos"])
+def test_size_at_model_maximum_is_accepted(model):
+    print(f"params: {model} 10 x 10 um")
+    device = Mos(model, w=10.0, l=10.0)
+    assert (device.w_nm, device.l_nm) == (10000, 10000)
+
+
+# Unit count bounds
+
+def test_pair_of_sixteen_rows_is_accepted():
+    print("params: DiffPair of 16 rows ABBA")
+    assert DiffPair("pair", DEVICE, ("ABBA",) * 16).fingers == 32
+
+
+def test_pair_of_seventeen_rows_names_rows():
+    print("params: DiffPair of 17 rows ABBA")
+    assert "16 rows" in refused("rows", lambda: DiffPair("pair", DEVICE, ("ABBA",) * 17))
+
+
+WIDEST_PAIR_ROWS = ("AB" * 31, "BA" * 31)
+
+
+def test_pair_row_of_sixty_four_devices_is_accepted():
+    print("params: DiffPair rows of 62 fingers and 2 dummies")
+    assert DiffPair("pair", DEVICE, WIDEST_PAIR_ROWS, dummies=1).fingers == 62
+
+
+@pytest.mark.parametrize("rows, dummies", [(WIDEST_PAIR_ROWS, 2), (("AB" * 32, "BA" * 32), 1)],
+                         ids=["62_fingers_4_dummies", "64_fingers_2_dummies"])
+def test_pair_row_over_sixty_four_devices_names_rows(rows, dummies):
+    print(f"params: DiffPair rows of {len(rows[0])} fingers and {2 * dummies} dummies")
+    assert "66 devices" in refused("rows", lambda: DiffPair("pair", DEVICE, rows, dummies=dummies))
+
+
+@pytest.mark.parametrize("kind", ["pair", "mirror"])
+def test_four_dummies_are_accepted_and_five_name_dummies(kind):
+    build = {
+        "pair": lambda dummies: DiffPair("pair", DEVICE, ("ABBA",), dummies=dummies),
+        "mirror": lambda dummies: Mirror("mirror_check", MIRROR_DEVICE, reference_units=2, ratio=1, dummies=dummies),
+    }[kind]
+    print(f"params: {kind} with 4 dummies")
+    assert build(4).dummies == 4
+    print(f"params: {kind} with 5 dummies")
+    assert "over the 4" in refused("dummies", lambda: build(5))
+
+
+def test_mirror_row_of_sixty_four_devices_is_accepted():
+    print("params: Mirror of 2 reference, 60 output units and 2 dummies")
+    mirror = Mirror("mirror_check", MIRROR_DEVICE, reference_units=2, ratio=30)
+    assert len(mirror.row) + 2 * mirror.dummies == 64
+
+
+@pytest.mark.parametrize("reference, ratio, dummies", [(2, 30.5, 1), (2, 30, 2), (32, 1, 1), (2, 1e9, 1),
+                                                        (2, 1e308, 1)],
+                         ids=["65_devices", "66_with_4_dummies", "66_of_32_reference", "ratio_1e9", "ratio_1e308"])
+def test_mirror_row_over_sixty_four_devices_names_ratio(reference, ratio, dummies):
+    print(f"params: Mirror of {reference} reference units at 1 : {ratio} with {2 * dummies} dummies")
+    message = refused("ratio", lambda: Mirror("mirror_check", MIRROR_DEVICE, reference_units=reference, ratio=ratio,
+                                              dummies=dummies))
+    assert "over the 64" in message
+
+
+@pytest.mark.parametrize("reference", [62, 10 ** 400], ids=["62", "huge"])
+def test_reference_units_that_leave_no_output_unit_name_reference_units(reference):
+    print(f"params: Mirror of {shown(reference)} reference units")
+    message = refused("reference_units", lambda: Mirror("mirror_check", MIRROR_DEVICE, reference_units=reference,
+                                                        ratio=1))
+    assert "no room" in message
+
+
+@pytest.mark.parametrize("rows, columns", [(14, 4), (2, 62)], ids=["14_rows", "62_columns"])
+def test_array_at_its_bounds_is_accepted(rows, columns):
+    print(f"params: MosArray of {rows} x {columns} units and the dummy ring")
+    array = MosArray("array_check", ARRAY_DEVICE, rows=rows, columns=columns, groups=2)
+    assert (len(array.pattern), len(array.pattern[0])) == (rows, columns)
+
+
+@pytest.mark.parametrize("key, rows, columns", [("rows", 15, 4), ("columns", 2, 63), ("rows", np.int8(127), 4)],
+                         ids=["15_rows", "63_columns", "int8_127_rows"])
+def test_array_over_its_bounds_names_count(key, rows, columns):
+    print(f"params: MosArray of {rows!r} x {columns!r} units and the dummy ring")
+    message = refused(key, lambda: MosArray("array_check", ARRAY_DEVICE, rows=rows, columns=columns, groups=2))
+    assert "16 rows" in message or "64 a row" in message
+
+
+# Numpy numbers
+
+def test_numpy_counts_are_accepted_and_stored_as_int():
+    print("params: DiffPair dummies np.int64(2)")
+    pair = DiffPair("pair", DEVICE, ("ABBA",), dummies=np.int64(2))
+    assert type(pair.dummies) is int and pair == DiffPair("pair", DEVICE, ("ABBA",), dummies=2)
+
+    print("params: Mirror reference_units np.int32(2), ratio np.float64(1.5), dummies np.uint8(1)")
+    mirror = Mirror("mirror_check", MIRROR_DEVICE, reference_units=np.int32(2), ratio=np.float64(1.5),
+                    dummies=np.uint8(1))
+    assert type(mirror.reference_units) is int and type(mirror.dummies) is int
+    assert (mirror.output_units, mirror.row) == (3, "ORORO")
+
+    print("params: MosArray rows np.int16(4), columns np.uint64(4), groups np.int8(4)")
+    array = MosArray("array_check", ARRAY_DEVICE, rows=np.int16(4), columns=np.uint64(4), groups=np.int8(4))
+    assert array == MosArray("array_check", ARRAY_DEVICE, rows=4, columns=4, groups=4)
+    assert array.pattern == ("ABCD", "CDAB", "BADC", "DCBA")
+
+    print("params: CapArray rows and columns np.int64(4)")
+    caps = CapArray("capmim_check", np.int64(4), np.int64(4))
+    assert caps.pattern == CapArray("capmim_check", 4, 4).pattern
+
+
+def test_numpy_lengths_are_accepted():
+    print("params: Mos w np.float64(2.0), l np.float32(0.5); GuardRing np.int64(10) x np.float64(20.0)")
+    device = Mos("sg13_hv_nmos", w=np.float64(2.0), l=np.float32(0.5))
+    assert (device.w_nm, device.l_nm) == (2000, 500)
+    ring = GuardRing("ring_check", "p", np.int64(10), np.float64(20.0))
+    assert ring == GuardRing("ring_check", "p", 10.0, 20.0)
+
+
+# Catalogue
+
+CATALOGUE_PARAMS = {
+    "diffpair_n_s": DiffPair("diffpair_n_s", Mos("sg13_hv_nmos", 2.0, 0.5), ("ABBA",)),
+    "diffpair_n_m": DiffPair("diffpair_n_m", Mos("sg13_hv_nmos", 2.0, 0.5), ("ABBA", "BAAB")),
+    "diffpair_n_l": DiffPair("diffpair_n_l", Mos("sg13_hv_nmos", 2.0, 0.5), ("ABBAABBA", "BAABBAAB")),
+    "mirror_n_s": Mirror("mirror_n_s", Mos("sg13_hv_nmos", 6.0, 2.0), 2, 1),
+    "mirror_n_m": Mirror("mirror_n_m", Mos("sg13_hv_nmos", 6.0, 2.0), 2, 2),
+    "mirror_n_l": Mirror("mirror_n_l", Mos("sg13_hv_nmos", 6.0, 2.0), 2, 4),
+    "mosarray_p_s": MosArray("mosarray_p_s", Mos("sg13_hv_pmos", 4.0, 1.0), 2, 4, 2),
+    "mosarray_p_m": MosArray("mosarray_p_m", Mos("sg13_hv_pmos", 4.0, 1.0), 4, 4, 4),
+    "mosarray_p_l": MosArray("mosarray_p_l", Mos("sg13_hv_pmos", 4.0, 1.0), 4, 8, 4),
+    **{f"ring_{kind}_{size}": GuardRing(f"ring_{kind}_{size}", kind, inner, inner)
+       for kind in ("p", "n") for size, inner in (("s", 10.0), ("m", 20.0), ("l", 40.0))},
+    "capmim_s": CapArray("capmim_s", 2, 2, 7.0),
+    "capmim_m": CapArray("capmim_m", 4, 4, 7.0),
+    "capmim_l": CapArray("capmim_l", 6, 6, 7.0),
+}
+
+
+def test_catalogue_keeps_its_parameters():
+    entries = catalogue()
+    assert sorted(entries) == sorted(CATALOGUE_PARAMS)
+    for name, entry in entries.items():
+        print(f"params: catalogue {name}: {entry.params}")
+        assert entry.params == CATALOGUE_PARAMS[name]
+
+
+def test_catalogue_builds(built):
+    for name, (cell, params, _, path) in built.items():
+        x0, y0, x1, y1 = cell.bbox()
+        print(f"params: catalogue {name} built, {(x1 - x0) / 1000:g} x {(y1 - y0) / 1000:g} um")
+        assert params == CATALOGUE_PARAMS[name] and path.stat().st_size > 0 and x1 > x0 and y1 > y0
