@@ -77,21 +77,28 @@ spice = netlist.subcircuit(caps, PORTS)
 
 Only the three catalogue arrays are signed off. Arrays of 7, 7.5, 8.3, 10, 13 and 21 um units, this example among them, passed the kit's DRC and LVS in `signoff run --only drc,lvs` on a trial configuration kept under `build/` at commit aa5f47a. Nothing else was run on them.
 
-A parameter object refuses each of these with an error that names the parameter:
+A parameter object refuses each of these with a `ValueError` that names the parameter and, for a bound, gives the bound:
 
 | Input | Parameter named |
 |---|---|
-| A length off the 5 nm grid | `w`, `l` or `ring_space` |
-| A width or length under the model's minimum (sg13_hv_nmos 0.3 um by 0.45 um, sg13_hv_pmos 0.3 um by 0.4 um) | `w` or `l` |
-| An unknown device model | `model` |
+| A length that is not an int, a float or a numpy number (a string such as `"2.0"`, a bool, `None`), a length that is infinite or NaN, or one off the 5 nm grid | `w`, `l`, `ring_space`, `width`, `height` or `unit` |
+| A width or length under the model's minimum (sg13_hv_nmos 0.3 um by 0.45 um, sg13_hv_pmos 0.3 um by 0.4 um), or over 10 um, the top of the valid range that the kit states for both models | `w` or `l` |
+| A device model that is not one of these two names | `model` |
+| A device that is not a `Mos` | `device` |
+| A name that is not a string of ASCII letters, digits and underscores | `name` |
+| A count that is not an integer (a float such as 1.5 or 2.0, a string, a bool), or a count under 1 | `dummies`, `reference_units`, `rows`, `columns` or `groups` |
+| More than 4 dummies at each row end | `dummies` |
+| A pair of more than 16 rows, or of rows that hold more than 64 devices with their dummies | `rows` |
 | A pair row with unequal A and B counts, or A and B on different centroids | `rows` |
-| A mirror ratio that needs a fractional number of output units, or a ratio of zero or less | `ratio` |
+| A mirror ratio that is not a finite number, a ratio that needs a fractional number of output units, or a ratio of zero or less | `ratio` |
+| A mirror row of more than 64 devices, reference and output units and dummies together | `ratio`, or `reference_units` when the reference units and dummies leave no room for an output unit |
 | An odd number of reference units with an odd number of output units, which can't share a centroid in one row | `reference_units` |
+| An array of more than 14 rows or 62 columns of units, which its ring of dummy units makes 16 rows of 64 devices | `rows` or `columns` |
 | Array groups that can't share the units equally, or groups of an odd number of units | `groups` |
 | A ring kind other than `p` or `n` | `kind` |
-| A ring inside of zero or less, or off the grid | `width` or `height` |
+| A ring inside of zero or less | `width` or `height` |
 | A capacitor array with an odd number of rows or columns, which can't be split into halves | `rows, columns` |
-| A capacitor unit under 7 um, over 75 um (rule MIM.g) or off the grid | `unit` |
+| A capacitor unit under 7 um or over 75 um (rule MIM.g) | `unit` |
 
 The kit's MOS and cap_cmim devices come from its PCells in KLayout. The first build collects every distinct device that the requested cells need, exports them all in one KLayout process into `build/devices/`, named by a hash of their parameters, and later builds reuse them.
 
