@@ -18,12 +18,16 @@ MODEL_MAXIMA = {
     "sg13_hv_pmos": {"w": 10000, "l": 10000},
 }
 
-# Devices a row and rows a cell, dummies included, so that a cell's devices span 0.72 mm at most, over a linear gradient
+# Devices a row and rows a cell, dummies included; a cell of 10 um fingers then spans about 0.72 mm
 ROW_DEVICES_MAX = 64
 ROWS_MAX = 16
 
 # Dummies at each row end, beyond which more only widen the row
 DUMMIES_MAX = 4
+
+# Least space from a cell's drawing to its guard ring, in nm. The ring's Metal1 is wider than 0.3 um,
+# so rule M1.e asks 0.22 um beside it, and the ring's Activ needs the 0.21 um of Act.b.
+RING_SPACE_MIN = 220
 
 
 def is_real(value):
@@ -123,6 +127,13 @@ def check_name(name):
         raise ValueError(f"name: {name!r} is not a cell name")
 
 
+def check_ring_space(params):
+    """Reject a guard ring space off the grid or under the kit's spacing rules."""
+    if to_grid(params.ring_space, "ring_space") < RING_SPACE_MIN:
+        raise ValueError(f"ring_space: {params.ring_space} um is under the {RING_SPACE_MIN / 1000} um "
+                         "that rule M1.e asks beside the ring's Metal1")
+
+
 def check_device(device):
     """Reject a device that is not a Mos."""
     if not isinstance(device, Mos):
@@ -164,7 +175,7 @@ class DiffPair:
                 raise ValueError(f"rows: {row!r} has unequal A and B fingers")
         if centroid(self.rows, "A") != centroid(self.rows, "B"):
             raise ValueError(f"rows: {self.rows} puts A and B on different centroids")
-        to_grid(self.ring_space, "ring_space")
+        check_ring_space(self)
 
     @property
     def fingers(self):
@@ -228,7 +239,7 @@ class Mirror:
             raise ValueError(f"ratio: 1 : {self.ratio} needs {output:g} output units beside "
                              f"{self.reference_units} reference units; the units can't realise it")
         mirror_row(self.reference_units, self.output_units)
-        to_grid(self.ring_space, "ring_space")
+        check_ring_space(self)
 
     @property
     def output_units(self):
@@ -299,7 +310,7 @@ class MosArray:
         if self.groups > 1 and share % 2:
             raise ValueError(f"groups: {self.groups} groups of {share} units can't share a centroid; "
                              "each group needs an even number of units")
-        to_grid(self.ring_space, "ring_space")
+        check_ring_space(self)
 
     @property
     def letters(self):

@@ -8,7 +8,7 @@ import pytest
 from grismo.cell import new_cell
 from grismo.cells import catalogue
 from grismo.layout import devices, rules
-from grismo.params import CapArray, DiffPair, GuardRing, Mirror, Mos, MosArray, centroid
+from grismo.params import RING_SPACE_MIN, CapArray, DiffPair, GuardRing, Mirror, Mos, MosArray, centroid
 
 DEVICE = Mos("sg13_hv_nmos", w=2.0, l=0.5)
 
@@ -248,6 +248,30 @@ def test_ring_space_that_is_not_a_length_names_ring_space(kind, value):
         "array": lambda: MosArray("array_check", ARRAY_DEVICE, rows=2, columns=4, groups=2, ring_space=value),
     }[kind]
     refused("ring_space", build)
+
+
+def ring_space_cell(kind, value):
+    """Return the parameter object of one kind of cell with the given ring space."""
+    return {
+        "pair": lambda: DiffPair("pair", DEVICE, ("ABBA",), ring_space=value),
+        "mirror": lambda: Mirror("mirror_check", MIRROR_DEVICE, reference_units=2, ratio=1, ring_space=value),
+        "array": lambda: MosArray("array_check", ARRAY_DEVICE, rows=2, columns=4, groups=2, ring_space=value),
+    }[kind]()
+
+
+@pytest.mark.parametrize("value", [-1.0, 0, 0.215], ids=["negative", "zero", "one_step_under"])
+@pytest.mark.parametrize("kind", ["pair", "mirror", "array"])
+def test_ring_space_under_the_rule_names_ring_space(kind, value):
+    print(f"params: {kind} ring_space = {value} um, under {RING_SPACE_MIN} nm")
+    with pytest.raises(ValueError, match=r"^ring_space: .*M1\.e"):
+        ring_space_cell(kind, value)
+
+
+@pytest.mark.parametrize("kind", ["pair", "mirror", "array"])
+def test_ring_space_at_the_rule_is_accepted(kind):
+    params = ring_space_cell(kind, RING_SPACE_MIN / 1000)
+    print(f"params: {kind} ring_space = {params.ring_space} um accepted")
+    assert params.ring_space == 0.22
 
 
 @pytest.mark.parametrize("value", NOT_LENGTHS, ids=LENGTH_IDS)

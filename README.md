@@ -97,6 +97,7 @@ A parameter object refuses each of these with a `ValueError` that names the para
 | Array groups that can't share the units equally, or groups of an odd number of units | `groups` |
 | A ring kind other than `p` or `n` | `kind` |
 | A ring inside of zero or less | `width` or `height` |
+| A pair, mirror or array whose guard ring lies less than 0.22 um from its drawing, the space that rule M1.e asks beside the ring's Metal1 | `ring_space` |
 | A capacitor array with an odd number of rows or columns, which can't be split into halves | `rows, columns` |
 | A capacitor unit under 7 um or over 75 um (rule MIM.g) | `unit` |
 
@@ -112,30 +113,30 @@ A LEF view has a pin for each labelled port. Every other metal shape becomes an 
 
 | Cell | Fingers a side | Devices (active + dummy) | Rows | Size (um) |
 |---|---|---|---|---|
-| `diffpair_n_s` | 2 | 4 + 2 | ABBA | 12.48 x 9.97 |
-| `diffpair_n_m` | 4 | 8 + 4 | ABBA / BAAB | 15.12 x 17.28 |
-| `diffpair_n_l` | 8 | 16 + 4 | ABBAABBA / BAABBAAB | 21.12 x 17.28 |
+| `diffpair_n_s` | 2 | 4 + 2 | ABBA | 13.24 x 11.88 |
+| `diffpair_n_m` | 4 | 8 + 4 | ABBA / BAAB | 15.12 x 20.10 |
+| `diffpair_n_l` | 8 | 16 + 4 | ABBAABBA / BAABBAAB | 21.12 x 20.10 |
 
 | Port | Layer | Function |
 |---|---|---|
 | `da`, `db` | Metal2 | Drains of A and B |
 | `ga`, `gb` | Metal2 | Gates of A and B |
-| `s` | Metal2 | Common source (tail) |
+| `s` | Metal1 | Common source (tail), the source joins on both sides |
 | `b` | Metal1 | Bulk, the guard ring |
 
-Above each row run the two gate tracks on Metal2, and below it a channel of four Metal2 tracks (`s`, `da`, `db`, `b`). Every drain and source strip crosses the whole channel and every gate line reaches the top track, so A and B have the same wiring length and the same number of vias. In a cell of two rows, the tracks of the rows are joined by Metal1 lines beside the array, A on the left and B on the right at the same distance.
+The wiring of B is the mirror image of the wiring of A about the row. Each finger of A has its gate contact above the row, and its source, drain and gate lines run up to three Metal2 tracks, `s`, `da` and `ga`, in that order from the row outwards. Each finger of B has its gate contact below the row and runs down to `s`, `db` and `gb`. Both drains therefore lie beside a source track, their vias sit at the same distance from the devices, and A and B have the same wiring length and number of vias. A bulk track `b`, which ties the dummies to the guard ring, runs above the first row, between the rows and below the last. The two source tracks of each row are joined by Metal1 bars on both sides of the array, and both bars are labelled as the port `s`. Their middles lie as far from the tracks of A as from those of B, so that the tail current enters the cell as near to A as to B. In a cell of two rows, the drain and gate tracks of the rows are joined by Metal1 bars beside the array, A on the left and B on the right at the same distance.
 
 ### Current mirror
 
-`mirror_n_s`, `mirror_n_m` and `mirror_n_l` are NMOS current mirrors of sg13_hv_nmos units, 6 um wide and 2 um long, one device a unit. The reference (R) and output (O) units share one row, placed symmetrically about its middle so that both groups have one centroid, with a dummy unit at each end and a p+ guard ring at 1 um. The reference units are diode-connected inside the cell, so the port `in` is both their drains and every gate.
+`mirror_n_s`, `mirror_n_m` and `mirror_n_l` are NMOS current mirrors of sg13_hv_nmos units, 6 um wide and 2 um long, one device a unit. The reference (R) and output (O) units share one row, placed symmetrically about its middle so that both groups have one centroid, with a dummy unit at each end and a p+ guard ring at 1 um. The reference units are diode-connected inside the cell, so the port `in` is both their drains and every gate. As in the pair, the reference units are wired above the row (`s`, `in` and a gate track) and the output units below it (`s`, `out` and a gate track), and the source and gate tracks are joined on both sides.
 
 The unit is meant for 5 to 80 uA. Its gate voltage and its gm / ID at 20 uA are characterisation rows of the `mirror` bench, given under Results. The 2 um length keeps the output resistance high and the gm / ID low, which sets the random error.
 
 | Cell | Ratio | Units (reference + output) | Devices (active + dummy) | Row | Size (um) |
 |---|---|---|---|---|---|
-| `mirror_n_s` | 1 : 1 | 2 + 2 | 4 + 2 | ORRO | 22.24 x 13.27 |
-| `mirror_n_m` | 1 : 2 | 2 + 4 | 6 + 2 | OROORO | 28.24 x 13.27 |
-| `mirror_n_l` | 1 : 4 | 2 + 8 | 10 + 2 | OOROOOOROO | 40.24 x 13.27 |
+| `mirror_n_s` | 1 : 1 | 2 + 2 | 4 + 2 | ORRO | 23.18 x 15.88 |
+| `mirror_n_m` | 1 : 2 | 2 + 4 | 6 + 2 | OROORO | 29.18 x 15.88 |
+| `mirror_n_l` | 1 : 4 | 2 + 8 | 10 + 2 | OOROOOOROO | 41.18 x 15.88 |
 
 | Port | Layer | Function |
 |---|---|---|
@@ -150,9 +151,9 @@ The unit is meant for 5 to 80 uA. Its gate voltage and its gm / ID at 20 uA are 
 
 | Cell | Units | Groups | Devices (active + dummy) | Pattern (rows) | Size (um) |
 |---|---|---|---|---|---|
-| `mosarray_p_s` | 2 x 4 | 2 | 8 + 16 | ABAB / BABA | 19.34 x 33.11 |
-| `mosarray_p_m` | 4 x 4 | 4 | 16 + 20 | ABCD / CDAB / BADC / DCBA | 20.28 x 55.93 |
-| `mosarray_p_l` | 4 x 8 | 4 | 32 + 28 | ABCDABCD / CDABCDAB / BADCBADC / DCBADCBA | 28.28 x 55.93 |
+| `mosarray_p_s` | 2 x 4 | 2 | 8 + 16 | ABAB / BABA | 20.28 x 37.36 |
+| `mosarray_p_m` | 4 x 4 | 4 | 16 + 20 | ABCD / CDAB / BADC / DCBA | 22.16 x 63.40 |
+| `mosarray_p_l` | 4 x 8 | 4 | 32 + 28 | ABCDABCD / CDABCDAB / BADCBADC / DCBADCBA | 30.16 x 63.40 |
 
 | Port | Layer | Function |
 |---|---|---|
@@ -160,6 +161,8 @@ The unit is meant for 5 to 80 uA. Its gate voltage and its gm / ID at 20 uA are 
 | `s` | Metal2 | Common source |
 | `da`, `db`, `dc`, `dd` | Metal2 | Drain of each group (`da` and `db` only in `mosarray_p_s`) |
 | `b` | Metal1 | The n-well, through its ring |
+
+Groups A and C are wired above each row and groups B and D below it, each beside a source track. The two drain tracks on a side change places from one row to the next, so that over the rows every group's vias lie as near the devices as every other group's. Every drain is joined on both sides of the array, in opposite slot orders on the left and the right, so that the two joins of each group lie at the same summed distance from the units, and every drain join has one length. The source and gate tracks are joined on both sides, nearer the array.
 
 The n-well ring is drawn as Activ without pSD inside the NWell, 240 nm inside the well's edge (rule NW.e). It carries no nBuLay, and is made 1 um wide all the same so that a buried layer added later meets rule NBL.a.
 
