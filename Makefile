@@ -6,7 +6,7 @@ STAMP = build/.setup
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup views netlists check-geometry check-rules tables sizing sizing-search test signoff summary clean
+.PHONY: all setup views netlists check-geometry check-rules tables sizing sizing-search test signoff summary crossings clean
 
 all: views check-geometry check-rules sizing summary
 
@@ -62,6 +62,10 @@ summary: views
 		echo "summary: $$bench bench at tt on the schematics"; \
 		$(SIGNOFF) sim signoff/primitives.toml $$bench --corner tt --schematic | grep -E "^row [a-z_]+,|rror" || exit 1; \
 	done
+
+# Benches of the locked rows once at each crossing, on the extracted netlists, outside CI
+crossings: views
+	$(PYTHON) -m grismo.crossings --signoff $(SIGNOFF)
 
 clean:
 	rm -rf build
