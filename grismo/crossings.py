@@ -207,11 +207,11 @@ def run_crossing(crossing, rows, signoff="signoff", root=ROOT, timeout=TIMEOUT):
 
 def table(figures):
     """Return the closing table, one line a figure."""
-    lines = [f"{'Crossing':<12} {'Cell':<13} {'Row':<13} {'Figure':>14} {'Limit':>8}  Verdict"]
+    lines = [f"{'Crossing':<12} {'Cell':<13} {'Row':<13} {'Figure':>16} {'Limit':>8}  Verdict"]
     for figure in figures:
         unit = figure.row.unit
         lines.append(f"{figure.crossing:<12} {figure.cell:<13} {figure.row.name:<13} "
-                     f"{f'{abs(figure.value):.6g} {unit}':>14} {f'{figure.row.limit:g} {unit}':>8}  "
+                     f"{f'{abs(figure.value):.6g} {unit}':>16} {f'{figure.row.limit:g} {unit}':>8}  "
                      + ("met" if figure.passed else "MISSED"))
     return "\n".join(lines)
 
