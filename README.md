@@ -24,6 +24,7 @@ The other targets are listed below.
 | `make check-geometry` | Builds the views and runs the geometric check on every cell of the catalogue |
 | `make check-rules` | Builds the views and runs the rule check on every cell of the catalogue |
 | `make signoff` | Builds the views and runs `signoff run signoff/primitives.toml` |
+| `make crossings` | Builds the views, runs the benches of the locked rows once at each crossing outside CI, and fails when a figure misses its limit or a run fails |
 | `make tables` | Sweeps the kit's devices and runs the mismatch Monte Carlo in ngspice, and writes the sizing tables in `grismo/sizing/tables/` |
 | `make sizing` | Prints the sizing of the FCS cell and the common-mode loop from the committed tables, and fails when a figure misses its limit |
 | `make sizing-search` | Ranks a grid of mirror units, steering pairs and sense amplifiers, and fails when its pick is not the sizes in the code |
@@ -295,7 +296,7 @@ The cap bench holds the top plates at vdd / 2 because the biquad's common mode p
 
 ## Results
 
-These figures come from `signoff run signoff/primitives.toml` at commit 8d9b6be, as run by `.ci/run` on a clean clone, on the netlists that Magic extracted with wiring resistance. The same run at commit 2637660 gave the same worst figures for the three locked rows. The locked rows hold at every corner, and the worst corner is given. The random rows are a characterisation with no limit, from 40 mismatch samples with fixed seeds at tt, given as mean and 3 sigma about it. With 40 samples a 3-sigma figure is known to about 11 %.
+These figures come from `signoff run signoff/primitives.toml` at commit 8d9b6be, as run by `.ci/run` on a clean clone, on the netlists that Magic extracted with wiring resistance. The same run at commit 2637660 gave the same worst figures for the three locked rows. The locked rows hold at every corner, and the worst corner is given. `make crossings` runs the same rows once at the crossings of process, temperature, supply and passives, and *Crossings of the primitives* (`doc/crossings.rst`) gives its figures and the commit that they come from. The random rows are a characterisation with no limit, from 40 mismatch samples with fixed seeds at tt, given as mean and 3 sigma about it. With 40 samples a 3-sigma figure is known to about 11 %.
 
 ### Locked rows
 
