@@ -3,6 +3,8 @@
 import argparse
 import csv
 import math
+import os
+import signal
 import subprocess
 import sys
 import time
@@ -187,21 +189,28 @@ def run_crossing(crossing, rows, signoff="signoff", root=ROOT, timeout=TIMEOUT):
     print(f"crossings: {crossing.name} ({crossing.about}): {' '.join(words)}", flush=True)
     start = time.monotonic()
     try:
-        result = subprocess.run(words, cwd=root, capture_output=True, text=True, timeout=timeout)
+        process = subprocess.Popen(words, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   start_new_session=True)
     except FileNotFoundError:
         raise CrossingError(f"{crossing.name}: there is no {signoff} to run") from None
+
+    # Stop the whole session on a time-out, because signoff's ngspice runs outlive a killed signoff
+    try:
+        output, _ = process.communicate(timeout=timeout)
     except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
         raise CrossingError(f"{crossing.name}: signoff sim ran past {timeout} s") from None
-    log.write_text(result.stdout + result.stderr)
-    for line in (result.stdout + result.stderr).splitlines():
+    log.write_text(output)
+    for line in output.splitlines():
         print(f"crossings:   {line}")
-    print(f"crossings: {crossing.name} ran in {time.monotonic() - start:.0f} s, exit {result.returncode}", flush=True)
+    print(f"crossings: {crossing.name} ran in {time.monotonic() - start:.0f} s, exit {process.returncode}", flush=True)
 
     figures = read_figures(values, crossing, rows)
 
     # Fail on a non-zero exit too, which signoff gives for any broken run of the benches
-    if result.returncode != 0 and all(figure.passed for figure in figures):
-        raise CrossingError(f"{crossing.name}: signoff sim exited with {result.returncode}; see {log}")
+    if process.returncode != 0 and all(figure.passed for figure in figures):
+        raise CrossingError(f"{crossing.name}: signoff sim exited with {process.returncode}; see {log}")
     return figures
 
 

@@ -31,14 +31,18 @@ for bench in benches:
 if {write}:
     (folder / "values.csv").write_text("\\n".join(lines) + "\\n")
 print("fake signoff sim at " + where)
+if {sleep}:
+    import time
+    time.sleep({sleep})
 sys.exit({status})
 """
 
 
-def fake_signoff(folder, value=0.01, status=0, count=3, write=True):
+def fake_signoff(folder, value=0.01, status=0, count=3, write=True, sleep=0):
     """Write a stand-in for signoff and return its path."""
     path = folder / "fake_signoff"
-    path.write_text(FAKE.format(python=sys.executable, value=value, status=status, count=count, write=write))
+    path.write_text(FAKE.format(python=sys.executable, value=value, status=status, count=count, write=write,
+                                sleep=sleep))
     path.chmod(0o755)
     return str(path)
 
@@ -168,6 +172,12 @@ def test_run_that_writes_no_values_fails(tmp_path):
     signoff = fake_signoff(tmp_path, write=False)
     with pytest.raises(CrossingError, match="wrote no"):
         run_crossing(COLD, ROWS, signoff, root)
+
+
+def test_run_past_its_time_fails(tmp_path):
+    signoff = fake_signoff(tmp_path, sleep=30)
+    with pytest.raises(CrossingError, match="ran past"):
+        run_crossing(COLD, ROWS, signoff, project(tmp_path / "project"), timeout=1)
 
 
 def test_missing_signoff_fails(tmp_path):
