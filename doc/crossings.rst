@@ -105,7 +105,7 @@ decks, logs and ``spec/values.csv`` under ``build/crossings/CROSSING/``.
 Results
 -------
 
-These figures come from ``make crossings`` at commit b6a5074. Every figure
+These figures come from ``make crossings`` at commit c8acd4a. Every figure
 met its limit, and the run exited with 0. The last column is the worst figure
 over the locked corners that the README gives under Results, from
 ``signoff run signoff/primitives.toml`` at commit 8d9b6be for the MOS cells
@@ -231,6 +231,6 @@ arrays hold no transistor, and their figures moved with neither the
 temperature nor the supply.
 
 The layouts of the pair, the mirror and the array are being changed, so these
-figures hold for the layouts at commit b6a5074 only. Run ``make crossings``
+figures hold for the layouts at commit c8acd4a only. Run ``make crossings``
 again on the changed layouts, and put its figures and commit in place of
 these.
