@@ -146,6 +146,9 @@ class Stack:
 def draw_rows(cell, mos, device_cell, rows, groups, stacks, side_slots=0, aliases=None):
     """Place rows of one-finger devices, each between its own tracks above and below.
 
+    Each finger's drain and gate lines run to the tracks on its group's side of the row. Its source
+    line runs to the source tracks on both sides.
+
     rows: strings of group letters, DUMMY for a dummy (all terminals on b). groups: {letter: Group}.
     stacks: for each row, the track names above it and below it, each listed from the row outwards.
     side_slots: Metal1 join slots to leave on each side. aliases: {track: net} for tracks that the
@@ -224,15 +227,20 @@ def draw_rows(cell, mos, device_cell, rows, groups, stacks, side_slots=0, aliase
                 cell.devices.append(device_line(f"D{counts[letter]}", mos, BULK, BULK, BULK, BULK))
                 continue
 
-            # Source, drain and gate lines out to their tracks on the group's side
+            # Drain and gate lines out to their tracks on the group's side
             group = groups[letter]
             way = "up" if group.up else "down"
-            for x_line, net, start in ((left, group.source, edge), (right, group.drain, edge),
-                                       (gate, group.gate, pad_high if up else pad_low)):
+            for x_line, net, start in ((right, group.drain, edge), (gate, group.gate, pad_high if up else pad_low)):
                 target = centres[(way, net)]
                 low, high = sorted((start, target))
                 cell.rect(rules.METAL1, (x_line - line, low, x_line + line, high))
                 via1(cell, x_line, target)
+
+            # Source line to its tracks on both sides, so that every group sees one source network
+            targets = [centres[key] for key in (("up", group.source), ("down", group.source)) if key in centres]
+            cell.rect(rules.METAL1, (left - line, min(targets + [activ_bottom]), left + line, max(targets + [activ_top])))
+            for target in targets:
+                via1(cell, left, target)
             schematic = [(aliases or {}).get(track, track) for track in (group.drain, group.gate, group.source)]
             cell.devices.append(device_line(f"M{letter}{counts[letter]}", mos, *schematic, BULK))
 
