@@ -1,57 +1,60 @@
 # Grismo build
 
-PYTHON ?= python3
-SIGNOFF ?= signoff
-STAMP = build/.setup
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup views netlists check-geometry check-rules tables sizing sizing-search test signoff summary clean
+# Base Python of the environment, picked by scripts/setup-environment when empty
+PYTHON ?=
+VENV ?= .venv
+ENV_PYTHON = $(VENV)/bin/python
+STAMP = $(VENV)/grismo-setup
+SIGNOFF ?= signoff
+
+.PHONY: all setup views netlists check-geometry check-rules tables sizing sizing-search test signoff summary clean FORCE
 
 all: views check-geometry check-rules sizing summary
 
-# Install the Python packages and look for the ones that come with the machine
+# Make the environment and install the packages and the project into it
 setup: $(STAMP)
 
-$(STAMP): pyproject.toml
-	@echo "setup: installing gdstk, scipy and pytest"
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore gdstk scipy pytest
-	@$(PYTHON) -c "import numpy" || { echo "setup: numpy is missing from $(PYTHON)"; exit 1; }
-	@$(PYTHON) -c "import klayout.db" || { echo "setup: the klayout module is missing from $(PYTHON)"; exit 1; }
-	@command -v klayout >/dev/null || { echo "setup: the klayout program is not on PATH"; exit 1; }
-	@mkdir -p build && touch $(STAMP)
+# A base named with PYTHON is judged on every run, so that it replaces an environment made on another.
+$(STAMP): pyproject.toml scripts/setup-environment $(if $(PYTHON),FORCE)
+	@scripts/setup-environment $(VENV) "$(PYTHON)"
+	@touch $(STAMP)
+
+FORCE:
 
 # Every GDS, SPICE schematic and LEF under build/
 views: setup
-	$(PYTHON) -m grismo.build
+	$(ENV_PYTHON) -m grismo.build
 
 # The committed schematics and LEF views, after a generator change
 netlists: setup
-	$(PYTHON) -m grismo.build --commit
+	$(ENV_PYTHON) -m grismo.build --commit
 
 # Centroids, dummies and guard rings of every built cell
 check-geometry: views
-	$(PYTHON) -m grismo.check.geometry
+	$(ENV_PYTHON) -m grismo.check.geometry
 
 # The project's own LU.b and wide-metal spacing measurement of every built cell
 check-rules: views
-	$(PYTHON) -m grismo.check.rules
+	$(ENV_PYTHON) -m grismo.check.rules
 
 # Device tables and mismatch constants for the sizing, from ngspice runs
 tables: setup
-	$(PYTHON) -m grismo.sizing.tables
-	$(PYTHON) -m grismo.sizing.mismatch
+	$(ENV_PYTHON) -m grismo.sizing.tables
+	$(ENV_PYTHON) -m grismo.sizing.mismatch
 
 # gm/ID sizing of the FCS cell and the common-mode loop, from the committed tables
 sizing: setup
-	$(PYTHON) -m grismo.sizing.report
+	$(ENV_PYTHON) -m grismo.sizing.report
 
 # Grid of mirror units and sense amplifiers that the sizes in the code were picked from
 sizing-search: setup
-	$(PYTHON) -m grismo.sizing.search
+	$(ENV_PYTHON) -m grismo.sizing.search
 
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(ENV_PYTHON) -m pytest -q tests
 
 signoff: views
 	$(SIGNOFF) run signoff/primitives.toml
