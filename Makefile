@@ -10,6 +10,9 @@ ENV_PYTHON = $(VENV)/bin/python
 STAMP = $(VENV)/grismo-setup
 SIGNOFF ?= signoff
 
+# Cores of each signoff call, half the machine's by default
+JOBS ?= $(shell cores=$$(nproc 2>/dev/null || echo 2); echo $$(( cores > 1 ? cores / 2 : 1 )))
+
 .PHONY: all setup views netlists check-geometry check-rules tables sizing sizing-search test signoff summary clean FORCE
 
 all: views check-geometry check-rules sizing summary
@@ -57,13 +60,13 @@ test: setup
 	$(ENV_PYTHON) -m pytest -q tests
 
 signoff: views
-	$(SIGNOFF) run signoff/primitives.toml
+	$(SIGNOFF) run -j $(JOBS) signoff/primitives.toml
 
 # Typical-corner benches of the specification on the schematics
 summary: views
 	@for bench in pair mirror array cap; do \
-		echo "summary: $$bench bench at tt on the schematics"; \
-		$(SIGNOFF) sim signoff/primitives.toml $$bench --corner tt --schematic | grep -E "^row [a-z_]+,|rror" || exit 1; \
+		echo "summary: $$bench bench at tt on the schematics, $(JOBS) cores"; \
+		$(SIGNOFF) sim -j $(JOBS) signoff/primitives.toml $$bench --corner tt --schematic | grep -E "^row [a-z_]+,|rror" || exit 1; \
 	done
 
 clean:
