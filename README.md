@@ -6,14 +6,31 @@ Release 0.1 is the set of primitives. This version holds five of them, each at t
 
 ## Set-up
 
-You need this machine's tools on PATH (KLayout, ngspice, Magic, netgen and `signoff`), the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 as `python3` with numpy and the `klayout` module. Two commands set up and check the project:
+You need this machine's tools on PATH (KLayout, ngspice, Magic, netgen and `signoff`), the IHP SG13G2 kit under `$PDK_ROOT`, and a Python of 3.11 or later that has numpy and the `klayout` module. Two commands set up and check the project:
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages, builds every view of every cell under `build/`, runs the sizing, and prints the typical-corner benches on the schematics |
-| `make test` | Installs the Python packages and runs the unit tests with pytest |
+| `make` | Makes the project's Python environment, builds every view of every cell under `build/`, runs the sizing, and prints the typical-corner benches on the schematics |
+| `make test` | Makes the project's Python environment and runs the unit tests and the README's examples with pytest |
 
-`make` installs gdstk, scipy and pytest from PyPI with pip. Every package that the plan names is served by the registry, so no substitute is used.
+Every target runs the Python of the project's environment, the virtual environment `.venv` at the root of the clone. The first `make` makes it on a base Python, the first of `$PYTHON_EXE`, `python3` and `/usr/bin/python3` that imports numpy and `klayout.db` and has the `venv` module. When none does, `make` stops and names each Python that it tried and what that Python lacked. You name the base yourself with `make PYTHON=/path/to/python3`, which also replaces an environment that was made on another base.
+
+The environment is made with `--system-site-packages`, so that the base's numpy and `klayout` module stay visible in it. A base that is itself a virtual environment, as `/opt/eda/bin/python3` is on this machine, passes on the site-packages of its own base and not its own, so the environment also reads the base's folders through the file `grismo-base.pth` in its site-packages. `make` then installs gdstk, scipy and pytest from PyPI with pip into the environment, and grismo itself in editable mode, so that a change to the sources takes effect without another install. Nothing is installed into the base, so the set-up also works where pip refuses a system install ("externally-managed-environment"). Every package that the plan names is served by the registry, so no substitute is used.
+
+`make clean` keeps the environment. To make it again from the start, remove `.venv` and run `make`.
+
+To run the examples below, or a script of your own, from a folder outside the clone, you activate the environment or call its Python:
+
+```sh
+source /path/to/grismo/.venv/bin/activate
+python my_script.py
+```
+
+```sh
+/path/to/grismo/.venv/bin/python my_script.py
+```
+
+The devices that a generator exports go to the clone's `build/devices/`, wherever the script runs.
 
 The other targets are listed below.
 
@@ -23,11 +40,14 @@ The other targets are listed below.
 | `make netlists` | Writes the same views and also the committed copies in `cells/` and `lef/`; run it after you change a generator, and commit the result |
 | `make check-geometry` | Builds the views and runs the geometric check on every cell of the catalogue |
 | `make check-rules` | Builds the views and runs the rule check on every cell of the catalogue |
+| `make summary` | Builds the views and runs the `pair`, `mirror`, `array` and `cap` benches at tt on the schematics with `signoff sim`, as the last step of `make` |
 | `make signoff` | Builds the views and runs `signoff run signoff/primitives.toml` |
 | `make tables` | Sweeps the kit's devices and runs the mismatch Monte Carlo in ngspice, and writes the sizing tables in `grismo/sizing/tables/` |
 | `make sizing` | Prints the sizing of the FCS cell and the common-mode loop from the committed tables, and fails when a figure misses its limit |
 | `make sizing-search` | Ranks a grid of mirror units, steering pairs and sense amplifiers, and fails when its pick is not the sizes in the code |
-| `make clean` | Removes `build/` |
+| `make setup` | Makes the project's Python environment and installs the packages into it, which every other target does first |
+| `make clean` | Removes `build/` and keeps `.venv` |
+| `make TARGET JOBS=N` | Gives each `signoff` call of the target N cores (`signoff -j N`). The default is half of the cores that `nproc` counts, at least 1, so that `make` leaves cores free |
 
 ## Sign-off
 
@@ -37,7 +57,7 @@ Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that e
 
 ## Using a generator
 
-A generator takes a parameter object and returns a `Cell` that holds the GDS library, the labelled ports and the schematic devices. You write the views from it like this:
+A generator takes a parameter object and returns a `Cell` that holds the GDS library, the labelled ports and the schematic devices. You run the examples of this section from any folder with the environment's Python, as Set-up describes. `tests/test_examples.py` runs each python block of this README alone, as a script in a temporary folder outside the clone. The mirror and capacitor examples call `netlist`, which only the first example imports, so they fail alone, and the test keeps them as expected failures. You write the views from a cell like this:
 
 ```python
 from grismo import lef, netlist
