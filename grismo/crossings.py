@@ -106,9 +106,9 @@ def read_rows(path=ROOT / LIMITS, names=ROWS):
     return rows
 
 
-def command(crossing, signoff="signoff"):
+def command(crossing, signoff="signoff", cores=CORES):
     """Return the signoff sim command of a crossing, without its mismatch samples."""
-    words = [signoff, "sim", crossing.config, *crossing.benches, "-j", str(CORES), "--samples", "0",
+    words = [signoff, "sim", crossing.config, *crossing.benches, "-j", str(cores), "--samples", "0",
              "--corner", crossing.corner]
     for setting in crossing.at:
         words += ["--at", setting]
@@ -177,9 +177,9 @@ def worst(figures):
     return max(figures, key=lambda figure: abs(figure.value))
 
 
-def run_crossing(crossing, rows, signoff="signoff", root=ROOT, timeout=TIMEOUT):
+def run_crossing(crossing, rows, signoff="signoff", root=ROOT, timeout=TIMEOUT, cores=CORES):
     """Run one crossing, keep signoff's output in its log, and return its figures."""
-    words = command(crossing, signoff)
+    words = command(crossing, signoff, cores)
     log = Path(root) / OUT / f"{crossing.name}.log"
     values = Path(root) / OUT / crossing.name / "spec" / "values.csv"
     log.parent.mkdir(parents=True, exist_ok=True)
@@ -228,6 +228,7 @@ def table(figures):
 def main(argv=None, root=ROOT):
     parser = argparse.ArgumentParser(description="Run the shortest benches once at each crossing, outside CI")
     parser.add_argument("--signoff", default="signoff", help="the sign-off command (default: signoff)")
+    parser.add_argument("-j", "--jobs", type=int, default=CORES, help=f"cores of each run (default: {CORES})")
     args = parser.parse_args(argv)
 
     try:
@@ -240,7 +241,7 @@ def main(argv=None, root=ROOT):
     figures, failed = [], []
     for crossing in CROSSINGS:
         try:
-            found = run_crossing(crossing, rows, args.signoff, root)
+            found = run_crossing(crossing, rows, args.signoff, root, cores=args.jobs)
         except CrossingError as problem:
             print(f"crossings: FAIL {problem}")
             failed.append(crossing.name)
