@@ -11,29 +11,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 README = ROOT / "README.md"
 
-# Blocks that fail on their own, by their first line: the reason and the error they print
-KNOWN_FAILURES = {}
-
-
-class KnownFailure(Exception):
-    """A block failed with the error that KNOWN_FAILURES gives for it."""
-
-
 def blocks():
     """Return every python block of the README, in order."""
     return re.findall(r"^```python\n(.*?)^```", README.read_text(), re.M | re.S)
 
 
 def cases():
-    params = []
-    for number, text in enumerate(blocks(), 1):
-        first = text.splitlines()[0]
-        marks = []
-        if first in KNOWN_FAILURES:
-            reason = KNOWN_FAILURES[first][0]
-            marks.append(pytest.mark.xfail(reason=reason, strict=True, raises=KnownFailure))
-        params.append(pytest.param(number, text, id=f"block{number}", marks=marks))
-    return params
+    return [pytest.param(number, text, id=f"block{number}") for number, text in enumerate(blocks(), 1)]
 
 
 def test_readme_has_examples():
@@ -54,8 +38,4 @@ def test_example_runs_outside_the_clone(number, text, tmp_path, capsys):
     env = {name: value for name, value in os.environ.items() if name != "PYTHONPATH"}
     result = subprocess.run([sys.executable, script.name], cwd=tmp_path, env=env,
                             capture_output=True, text=True, timeout=600)
-
-    # Tell the known failure from any other
-    if result.returncode != 0 and first in KNOWN_FAILURES and KNOWN_FAILURES[first][1] in result.stderr:
-        raise KnownFailure(result.stderr)
     assert result.returncode == 0, f"block {number} failed:\n{result.stdout}\n{result.stderr}"
