@@ -57,8 +57,9 @@ Running the crossings
 ---------------------
 
 You run all four crossings with ``make crossings``. It builds the views and
-runs ``python3 -m grismo.crossings``, which calls ``signoff sim`` once a
-crossing on 4 cores, with each ngspice run on one thread. It prints signoff's
+runs ``python -m grismo.crossings`` in the project's environment, which calls
+``signoff sim`` once a crossing on ``JOBS`` cores (``-j``, 4 when the module
+is run alone), with each ngspice run on one thread. It prints signoff's
 output as each crossing ends, then one line a figure with its limit, and exits
 non-zero when a figure misses its limit or a run fails. A missing or
 unreadable ``values.csv``, a figure that is no number, a wrong count of
@@ -105,11 +106,10 @@ decks, logs and ``spec/values.csv`` under ``build/crossings/CROSSING/``.
 Results
 -------
 
-These figures come from ``make crossings`` at commit c8acd4a. Every figure
-met its limit, and the run exited with 0. The last column is the worst figure
-over the locked corners that the README gives under Results, from
-``signoff run signoff/primitives.toml`` at commit 8d9b6be for the MOS cells
-and at commit ccd2198 for the capacitor arrays.
+These figures come from ``make crossings JOBS=6`` at commit ee1a54b. Every
+figure met its limit, and the run exited with 0. The last column is the worst
+figure over the locked corners that the README gives under Results, from
+``signoff run signoff/primitives.toml`` at the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -126,75 +126,75 @@ and at commit ccd2198 for the capacitor arrays.
    * - ``diffpair_n_s``
      - pair_offset
      - 100 uV
-     - 2.00 uV
-     - 2.01 uV
+     - 0.959 uV
+     - 0.960 uV
      - not run
      - not run
-     - 2.04 uV at ss_hot
+     - 0.974 uV at ss_hot
    * - ``diffpair_n_m``
      - pair_offset
      - 100 uV
-     - 2.02 uV
-     - 2.03 uV
+     - 0.037 uV
+     - 0.040 uV
      - not run
      - not run
-     - 2.05 uV at ss_hot
+     - 0.040 uV at ff_cold
    * - ``diffpair_n_l``
      - pair_offset
      - 100 uV
-     - 0.0106 uV
-     - 0.00978 uV
+     - 0.00004 uV
+     - 0.00004 uV
      - not run
      - not run
-     - 0.011 uV at ff_cold
+     - 0.00004 uV at ff_cold
    * - ``mirror_n_s``
      - mirror_error
      - 1 %
-     - 0.0102 %
-     - 0.00796 %
+     - 0.0051 %
+     - 0.0040 %
      - not run
      - not run
-     - 0.011 % at ff_cold
+     - 0.0053 % at ff_cold
    * - ``mirror_n_m``
      - mirror_error
      - 1 %
-     - 0.00500 %
-     - 0.00390 %
+     - 0.0025 %
+     - 0.0019 %
      - not run
      - not run
-     - 0.0052 % at ff_cold
+     - 0.0026 % at ff_cold
    * - ``mirror_n_l``
      - mirror_error
      - 1 %
-     - 0.0124 %
-     - 0.00968 %
+     - 0.0061 %
+     - 0.0048 %
      - not run
      - not run
-     - 0.013 % at ff_cold
+     - 0.0064 % at ff_cold
    * - ``mosarray_p_s``
      - array_spread
      - 1 %
-     - 0.00493 %
-     - 0.00385 %
+     - 0.0000024 %
+     - 0.0000019 %
      - not run
      - not run
-     - 0.0051 % at ff_cold
+     - 0.0000025 % at ff_cold
    * - ``mosarray_p_m``
      - array_spread
      - 1 %
-     - 0.0233 %
-     - 0.0182 %
+     - 0.0042 %
+     - 0.0033 %
      - not run
      - not run
-     - 0.024 % at ff_cold
+     - 0.0044 % at ff_cold
    * - ``mosarray_p_l``
      - array_spread
      - 1 %
-     - 0.0297 %
-     - 0.0231 %
+     - 0.000022 %
+     - 0.000020 %
      - not run
      - not run
-     - 0.031 % at ff_cold
+     - 0.000023 % at ff_cold
    * - ``capmim_s``
      - cap_ratio
      - 1 %
@@ -221,16 +221,12 @@ and at commit ccd2198 for the capacitor arrays.
      - 0.0027 % at ff_cold
 
 Every figure met its limit, so no row or pending entry was added. None lies
-above the worst locked-corner figure of its cell in the README.
+above the worst locked-corner figure of its cell.
 
-In this run the ratio error of the capacitor arrays followed the passives
-alone. ``ss_cold`` and ``ff_cold_wcs`` both gave 0.0197995 % for ``capmim_s``,
-and ``ff_hot`` and ``ss_hot_bcs`` both gave 0.0238923 %. These are the
-figures of ss_hot and ff_cold in the README to the digits given there. The
-arrays hold no transistor, and their figures moved with neither the
-temperature nor the supply.
-
-The layouts of the pair, the mirror and the array are being changed, so these
-figures hold for the layouts at commit c8acd4a only. Run ``make crossings``
-again on the changed layouts, and put its figures and commit in place of
-these.
+The ratio error of the capacitor arrays followed the passives alone.
+``ss_cold`` and ``ff_cold_wcs`` both gave 0.0197995 % for ``capmim_s``, and
+``ff_hot`` and ``ss_hot_bcs`` both gave 0.0238923 %, the figures of ss_hot and
+ff_cold. The arrays hold no transistor, and their figures moved with neither
+the temperature nor the supply. An earlier run at commit c8acd4a, on the
+layouts of the pair, mirror and array before commit 48ce388, also met every
+limit.

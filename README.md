@@ -124,6 +124,8 @@ A parameter object refuses each of these with a `ValueError` that names the para
 | A capacitor array with an odd number of rows or columns, which can't be split into halves | `rows, columns` |
 | A capacitor unit under 7 um or over 75 um (rule MIM.g) | `unit` |
 
+The least ring space, 0.22 um, passed the kit's DRC and LVS on all nine MOS primitives in `signoff run --only drc,lvs` on a trial configuration kept under `build/`, at commit 48ce388. At 0.12 um the same cells failed rule M1.b between the ring and the dummies' via pads, at commit 13d2c31.
+
 The kit's MOS and cap_cmim devices come from its PCells in KLayout. The first build collects every distinct device that the requested cells need, exports them all in one KLayout process into `build/devices/`, and keeps a SHA-256 digest beside each. A device is named by a hash of its parameters, the export script, the KLayout version and the files of the kit's SG13_dev PCell library, so that a new KLayout or a change to the kit's PCells exports every device again. Later builds reuse a device only when its file matches its digest, and export any other again in the same KLayout run, with a line that names the file.
 
 A LEF view has a pin for each labelled port. Every other metal shape becomes an obstruction, written as the rectangles that make up the shape, so that the inside of a ring stays free for routing.
@@ -147,11 +149,11 @@ A LEF view has a pin for each labelled port. Every other metal shape becomes an 
 | `s` | Metal1 | Common source (tail), the source joins on both sides |
 | `b` | Metal1 | Bulk, the guard ring |
 
-The wiring of B is the mirror image of the wiring of A about the row. Each finger of A has its gate contact above the row, and its source, drain and gate lines run up to three Metal2 tracks, `s`, `da` and `ga`, in that order from the row outwards. Each finger of B has its gate contact below the row and runs down to `s`, `db` and `gb`. Both drains therefore lie beside a source track, their vias sit at the same distance from the devices, and A and B have the same wiring length and number of vias. A bulk track `b`, which ties the dummies to the guard ring, runs above the first row, between the rows and below the last. The two source tracks of each row are joined by Metal1 bars on both sides of the array, and both bars are labelled as the port `s`. Their middles lie as far from the tracks of A as from those of B, so that the tail current enters the cell as near to A as to B. In a cell of two rows, the drain and gate tracks of the rows are joined by Metal1 bars beside the array, A on the left and B on the right at the same distance.
+The wiring of B is the mirror image of the wiring of A about the row. Each finger of A has its gate contact above the row, and its drain and gate lines run up to the Metal2 tracks `da` and `ga`, beyond a source track `s` next to the row. Each finger of B has its gate contact below the row and runs down to `db` and `gb`, beyond a second source track. Both drains therefore lie beside a source track, their vias sit at the same distance from the devices, and A and B have the same wiring length and number of vias. The source line of every finger runs to both source tracks, so that A and B see one source network. At commit 13d2c31, where each source line ran to its own side only, the extracted `mirror_n_l` read a ratio error of 1.38 % at tt, because the output current returned to the port through the joins. A bulk track `b`, which ties the dummies to the guard ring, runs above the first row, between the rows and below the last. The two source tracks of each row are joined by Metal1 bars on both sides of the array, and both bars are labelled as the port `s`. Their middles lie as far from the tracks of A as from those of B, so that the tail current enters the cell as near to A as to B. In a cell of two rows, the drain and gate tracks of the rows are joined by Metal1 bars beside the array, A on the left and B on the right at the same distance.
 
 ### Current mirror
 
-`mirror_n_s`, `mirror_n_m` and `mirror_n_l` are NMOS current mirrors of sg13_hv_nmos units, 6 um wide and 2 um long, one device a unit. The reference (R) and output (O) units share one row, placed symmetrically about its middle so that both groups have one centroid, with a dummy unit at each end and a p+ guard ring at 1 um. The reference units are diode-connected inside the cell, so the port `in` is both their drains and every gate. As in the pair, the reference units are wired above the row (`s`, `in` and a gate track) and the output units below it (`s`, `out` and a gate track), and the source and gate tracks are joined on both sides.
+`mirror_n_s`, `mirror_n_m` and `mirror_n_l` are NMOS current mirrors of sg13_hv_nmos units, 6 um wide and 2 um long, one device a unit. The reference (R) and output (O) units share one row, placed symmetrically about its middle so that both groups have one centroid, with a dummy unit at each end and a p+ guard ring at 1 um. The reference units are diode-connected inside the cell, so the port `in` is both their drains and every gate. As in the pair, the reference units are wired above the row (`in` and a gate track) and the output units below it (`out` and a gate track), every unit's source runs to the source tracks on both sides of the row, and the source and gate tracks are joined on both sides.
 
 The unit is meant for 5 to 80 uA. Its gate voltage and its gm / ID at 20 uA are characterisation rows of the `mirror` bench, given under Results. The 2 um length keeps the output resistance high and the gm / ID low, which sets the random error.
 
@@ -185,7 +187,7 @@ The unit is meant for 5 to 80 uA. Its gate voltage and its gm / ID at 20 uA are 
 | `da`, `db`, `dc`, `dd` | Metal2 | Drain of each group (`da` and `db` only in `mosarray_p_s`) |
 | `b` | Metal1 | The n-well, through its ring |
 
-Groups A and C are wired above each row and groups B and D below it, each beside a source track. The two drain tracks on a side change places from one row to the next, so that over the rows every group's vias lie as near the devices as every other group's. Every drain is joined on both sides of the array, in opposite slot orders on the left and the right, so that the two joins of each group lie at the same summed distance from the units, and every drain join has one length. The source and gate tracks are joined on both sides, nearer the array.
+Groups A and C are wired above each row and groups B and D below it, each beside a source track, and every unit's source runs to both source tracks. The two drain tracks on a side change places from one row to the next, so that over the rows every group's vias lie as near the devices as every other group's. Every drain is joined on both sides of the array, in opposite slot orders on the left and the right, so that the two joins of each group lie at the same summed distance from the units, and every drain join has one length. The source and gate tracks are joined on both sides, nearer the array.
 
 The n-well ring is drawn as Activ without pSD inside the NWell, 240 nm inside the well's edge (rule NW.e). It carries no nBuLay, and is made 1 um wide all the same so that a buried layer added later meets rule NBL.a.
 
@@ -239,7 +241,7 @@ Use the top plates for the signal nodes and the bottom plate for ground or the l
 
 ## Geometric check
 
-`make check-geometry` builds the views and runs `python3 -m grismo.check.geometry` on the GDS of every cell of the catalogue. You can also name GDS files after the module. The check reads only the GDS and its labels. KLayout's netlist extractor finds each finger where GatPoly crosses Activ, and traces its gate and its two diffusions through Cont, Metal1, Via1 and Metal2 to the labelled nets. The check then judges three things. A cell without a finger but with MIM shapes is judged as a capacitor array, which is described after the table below.
+`make check-geometry` builds the views and runs `.venv/bin/python -m grismo.check.geometry` on the GDS of every cell of the catalogue. You can also name GDS files after the module. The check reads only the GDS and its labels. KLayout's netlist extractor finds each finger where GatPoly crosses Activ, and traces its gate and its two diffusions through Cont, Metal1, Via1 and Metal2 to the labelled nets. The check then judges three things. A cell without a finger but with MIM shapes is judged as a capacitor array, which is described after the table below.
 
 | Item | Rule |
 |---|---|
@@ -251,7 +253,7 @@ A diode-connected finger, with its gate on one of its diffusions only, is an act
 
 In a capacitor array, each MIM shape is a unit. Its top plate is traced through Vmim, TopMetal1, TopVia2 and TopMetal2, and its bottom plate is the Metal5 under it, which TopVia1 joins to TopMetal1. A unit whose top plate is on its bottom plate's net is a dummy, and the others fall into groups by their top plate net, written as `top:bottom` (for example `top_a:bottom`). The area-weighted centroids of the MIM areas of the two groups lie within 5 nm. The units are sorted into rows by their vertical extent and into columns by their horizontal extent, and the unit at each end of every row and every column must be a dummy, which asks for a closed ring of dummies. Each plate must reach one label, and a label that names two separate nets fails, so that two groups can't pass as one. There is no guard ring to find.
 
-The geometric check in `.ci/run` on a clean clone at commit ccd2198 gave this table. Every cell passes, and the centroids of every cell coincide exactly. The column Devices counts the fingers or, in a capacitor array, the MIM units.
+The geometric check in `.ci/run` on a clean clone at commit ccd2198 gave this table, and `make check-geometry` at commit ee1a54b gave the same. Every cell passes, and the centroids of every cell coincide exactly. The column Devices counts the fingers or, in a capacitor array, the MIM units.
 
 | Cell | Ring | Devices | Dummies | Rows | Groups | Worst centroid distance (nm) |
 |---|---|---|---|---|---|---|
@@ -274,7 +276,7 @@ The tests in `tests/test_geometry.py` run the check on layouts that `tests/cases
 
 ## Rule check
 
-`make check-rules` builds the views and runs `python3 -m grismo.check.rules` on the GDS of every cell of the catalogue. It measures two of the kit's rules on its own, with `klayout.db`, beside the kit's DRC deck that `signoff` runs.
+`make check-rules` builds the views and runs `.venv/bin/python -m grismo.check.rules` on the GDS of every cell of the catalogue. It measures two of the kit's rules on its own, with `klayout.db`, beside the kit's DRC deck that `signoff` runs.
 
 | Rule | What is measured | Limit |
 |---|---|---|
@@ -286,13 +288,13 @@ The tests in `tests/test_geometry.py` run the check on layouts that `tests/cases
 
 The wide part of a layer is what survives shrinking it by half the width and growing it back, so a line exactly as wide as the width is not wide. A space counts where an edge of the wide part faces a metal edge of the same layer, another shape or the same shape across a notch, and the run is the length over which the two edges overlap. Spaces are searched up to twice the limit. For LU.b the ties are grown by a polygon of 512 sides drawn inside a 20 um circle, and any N+ left over fails. The polygon falls short of the circle by at most 1.2 nm, so the check is strict by that much. The greatest distance is found to 1 nm by halving the radius. A cell with no N+ outside a well says that there was nothing to measure.
 
-The check exits non-zero after a line `rules: FAIL CELL: ...` that names the rule and the place in um. A missing GDS, a file without a GDS header, one that KLayout can't read, one with two top cells or a database unit other than 1 nm fails too. The rule check in `.ci/run` on a clean clone at commit ccd2198 gave this table; a dash means that nothing was measured.
+The check exits non-zero after a line `rules: FAIL CELL: ...` that names the rule and the place in um. A missing GDS, a file without a GDS header, one that KLayout can't read, one with two top cells or a database unit other than 1 nm fails too. `make check-rules` at commit ee1a54b gave this table; a dash means that nothing was measured.
 
 | Cell | LU.b, greatest distance (um) | Mn.e, least space (um) | Other rules | Result |
 |---|---|---|---|---|
-| `diffpair_n_s` | 4.355 | 0.300 | none measured | pass |
-| `diffpair_n_m`, `diffpair_n_l` | 5.800 | 0.300 | none measured | pass |
-| `mirror_n_s`, `_m`, `_l` | 6.005 | 0.300 | none measured | pass |
+| `diffpair_n_s` | 5.310 | 0.300 | none measured | pass |
+| `diffpair_n_m`, `diffpair_n_l` | 6.310 | 0.300 | none measured | pass |
+| `mirror_n_s`, `_m`, `_l` | 7.310 | 0.300 | none measured | pass |
 | `mosarray_p_s`, `_m`, `_l` | no N+ outside a well | 0.300 | none measured | pass |
 | `ring_p_*`, `ring_n_*` | no N+ outside a well | none measured | none measured | pass |
 | `capmim_s`, `_m`, `_l` | no N+ outside a well | none measured | none measured | pass |
@@ -310,7 +312,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | `pair_spacing` | Cuts the Activ space between fingers to 205 nm, under the 210 nm of rule Act.b. The spacing lives in `rows.py`, so the mirror and the array get it as well as the pair | The kit's DRC deck, on Act.b |
 | `dummy_tie_open` | Leaves out the tie of the first dummy unit of every capacitor array, so that its top plate floats | `make check-geometry`, which prints "plate reaches no label" |
 
-All four were caught in `signoff run signoff/primitives.toml`, as `.ci/run` ran it on a clean clone at commit ccd2198.
+All four were caught in `signoff run signoff/primitives.toml`, as `.ci/run` ran it on a clean clone at commit ccd2198, and again in the run at commit ee1a54b on the mirrored layouts.
 
 ## Benches
 
@@ -328,23 +330,27 @@ The cap bench holds the top plates at vdd / 2 because the biquad's common mode p
 
 ## Results
 
-These figures come from `signoff run signoff/primitives.toml` at commit 8d9b6be, as run by `.ci/run` on a clean clone, on the netlists that Magic extracted with wiring resistance. The same run at commit 2637660 gave the same worst figures for the three locked rows. The locked rows hold at every corner, and the worst corner is given. `make crossings` runs the same rows once at the crossings of process, temperature, supply and passives, and *Crossings of the primitives* (`doc/crossings.rst`) gives its figures and the commit that they come from. The random rows are a characterisation with no limit, from 40 mismatch samples with fixed seeds at tt, given as mean and 3 sigma about it. With 40 samples a 3-sigma figure is known to about 11 %.
+These figures come from `signoff run signoff/primitives.toml -j 8` at commit ee1a54b, on the netlists that Magic extracted with wiring resistance. The locked rows hold at every corner, and the worst corner is given. `make crossings` runs the same rows once at the crossings of process, temperature, supply and passives, and *Crossings of the primitives* (`doc/crossings.rst`) gives its figures and the commit that they come from. The random rows are a characterisation with no limit, from 120 mismatch samples with fixed seeds at tt, given as mean and 3 sigma about it. With 120 samples a 3-sigma figure has a standard error of about 6.5 %.
 
 ### Locked rows
 
-| Cell | Row | Limit | Worst | Corner |
-|---|---|---|---|---|
-| `diffpair_n_s` | pair_offset | 100 uV | 2.04 uV | ss_hot |
-| `diffpair_n_m` | pair_offset | 100 uV | 2.05 uV | ss_hot |
-| `diffpair_n_l` | pair_offset | 100 uV | 0.011 uV | ff_cold |
-| `mirror_n_s` | mirror_error | 1 % | 0.011 % | ff_cold |
-| `mirror_n_m` | mirror_error | 1 % | 0.0052 % | ff_cold |
-| `mirror_n_l` | mirror_error | 1 % | 0.013 % | ff_cold |
-| `mosarray_p_s` | array_spread | 1 % | 0.0051 % | ff_cold |
-| `mosarray_p_m` | array_spread | 1 % | 0.024 % | ff_cold |
-| `mosarray_p_l` | array_spread | 1 % | 0.031 % | ff_cold |
+The layouts of the pair, the mirror and the array were changed at commit 48ce388 so that the wiring of each group mirrors that of the other about the row. The column Before gives the worst figure of the earlier layouts, from the same run at commit 8d9b6be.
 
-The capacitor arrays were added at commit ccd2198, and their row comes from `signoff run signoff/primitives.toml` as `.ci/run` ran it on a clean clone at that commit. The same run at commit dd1ae61 gave the same figures.
+| Cell | Row | Limit | Worst | Corner | Before |
+|---|---|---|---|---|---|
+| `diffpair_n_s` | pair_offset | 100 uV | 0.974 uV | ss_hot | 2.04 uV |
+| `diffpair_n_m` | pair_offset | 100 uV | 0.040 uV | ff_cold | 2.05 uV |
+| `diffpair_n_l` | pair_offset | 100 uV | 0.00004 uV | ff_cold | 0.011 uV |
+| `mirror_n_s` | mirror_error | 1 % | 0.0053 % | ff_cold | 0.011 % |
+| `mirror_n_m` | mirror_error | 1 % | 0.0026 % | ff_cold | 0.0052 % |
+| `mirror_n_l` | mirror_error | 1 % | 0.0064 % | ff_cold | 0.013 % |
+| `mosarray_p_s` | array_spread | 1 % | 0.0000025 % | ff_cold | 0.0051 % |
+| `mosarray_p_m` | array_spread | 1 % | 0.0044 % | ff_cold | 0.024 % |
+| `mosarray_p_l` | array_spread | 1 % | 0.000023 % | ff_cold | 0.031 % |
+
+The pair bench sweeps the input in steps of 10 uV and finds the crossing by interpolation, so figures far below a step are rounding of the wiring's resistance rather than resolved offsets. `diffpair_n_s` keeps about 1 uV because its one row puts both A fingers at the row ends and both B fingers in the middle, so the source tracks reach them through different lengths from the joins at the sides.
+
+The capacitor arrays were added at commit ccd2198, and their row comes from `signoff run signoff/primitives.toml` as `.ci/run` ran it on a clean clone at that commit. The runs at commits dd1ae61 and ee1a54b gave the same figures.
 
 | Cell | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -354,7 +360,7 @@ The capacitor arrays were added at commit ccd2198, and their row comes from `sig
 
 The ratio error comes from the wiring alone. In the extracted `capmim_s`, group A's top plates couple to the bottom plate by 7.179 fF of wiring and group B's by 7.213 fF, and (149.24 + 7.179) / (149.24 + 7.213) - 1 = -0.0217 %, which is the bench's figure at tt. The 149.24 fF of a group on the schematic is two units of 1.5 fF/um^2 x 49 um^2 plus 0.04 fF/um x 28 um of edge, from the kit's cmim model. The worst-case and best-case passives scale the units' capacitance by 1.1 and 0.9, which gives 171.2 and 141.7 fF for a group of `capmim_s`. The wiring stays, so the ratio error moves only with the wiring's share.
 
-The systematic figures come from the resistance of the wiring alone, because the groups of a cell are the same device. On the schematics, `make summary` at the same commit gives at most 8e-11 % for the mirrors and 2e-10 % for the arrays at tt, which also shows that each bench divides by the right nominal current.
+The systematic figures come from the resistance of the wiring alone, because the groups of a cell are the same device. On the schematics, `make summary` at commit 8d9b6be gave at most 8e-11 % for the mirrors and 2e-10 % for the arrays at tt, which also shows that each bench divides by the right nominal current.
 
 ### Units
 
@@ -365,28 +371,30 @@ The gm / ID is taken from a 2 % step of the reference current.
 | mirror_unit_vgs_low, gate voltage at 5 uA | 0.772 V | 0.755 V | 0.759 V |
 | mirror_unit_vgs_high, gate voltage at 80 uA | 1.326 V | 1.454 V | 1.231 V |
 | mirror_unit_gm_id, at 20 uA | 5.32 / V | 4.26 / V | 6.17 / V |
-| array_unit_vsg, source-gate voltage at 20 uA | 1.217 V | 1.272 V | 1.151 V |
-| array_unit_gm_id, at 20 uA | 3.37 / V | 2.75 / V | 3.94 / V |
+| array_unit_vsg, source-gate voltage at 20 uA | 1.216 V | 1.271 V | 1.150 V |
+| array_unit_gm_id, at 20 uA | 3.38 / V | 2.75 / V | 3.96 / V |
 
 ### Random rows
 
 | Cell | Figure | Mean | 3 sigma | 3 sigma from Pelgrom's law |
 |---|---|---|---|---|
-| `diffpair_n_s` | Input offset | 1.50 mV | 19.5 mV | 21.0 mV |
-| `diffpair_n_m` | Input offset | -0.02 mV | 14.3 mV | 14.8 mV |
-| `diffpair_n_l` | Input offset | -0.37 mV | 8.6 mV | 10.5 mV |
-| `mirror_n_s` | Output error | 0.09 % | 3.24 % | 3.22 % |
-| `mirror_n_m` | Output error | 0.00 % | 2.90 % | 2.79 % |
-| `mirror_n_l` | Output error | -0.28 % | 2.52 % | 2.55 % |
-| `mosarray_p_s` | Group B deviation | -0.11 % | 1.03 % | 0.80 % |
-| `mosarray_p_m` | Group B deviation | 0.00 % | 1.20 % | 0.99 % |
-| `mosarray_p_l` | Group B deviation | -0.06 % | 0.83 % | 0.70 % |
+| `diffpair_n_s` | Input offset | 1.48 mV | 27.1 mV | 21.0 mV |
+| `diffpair_n_m` | Input offset | 0.44 mV | 13.9 mV | 14.8 mV |
+| `diffpair_n_l` | Input offset | -0.58 mV | 11.3 mV | 10.5 mV |
+| `mirror_n_s` | Output error | -0.17 % | 3.96 % | 3.22 % |
+| `mirror_n_m` | Output error | 0.03 % | 2.66 % | 2.79 % |
+| `mirror_n_l` | Output error | -0.05 % | 2.44 % | 2.55 % |
+| `mosarray_p_s` | Group B deviation | 0.03 % | 0.98 % | 0.80 % |
+| `mosarray_p_m` | Group B deviation | 0.04 % | 1.27 % | 0.99 % |
+| `mosarray_p_l` | Group B deviation | 0.02 % | 0.80 % | 0.70 % |
 
-The last column uses the plan's threshold mismatch of 7 mV um for one sg13_hv_nmos and 4.5 mV um for one sg13_hv_pmos. For the pair, 3 sigma = 3 x sqrt(2) x 7 mV um / sqrt(W L), with W the total width of one side. For the mirror, sigma = (gm / ID) x 7 mV um / sqrt(W L) x sqrt(1 / NR + 1 / NO), with gm / ID of one unit at 20 uA from the row mirror_unit_gm_id and NR and NO the unit counts. For the array, sigma = (gm / ID) x 4.5 mV um / sqrt(W L) / sqrt(N) x k, with gm / ID from the row array_unit_gm_id, N units a group, and k = 0.71 for two groups and 0.87 for four, because group A sets the gate voltage and is part of the mean. The mirror agrees within the sampling error. The array reads about 20 % above the estimate, so the PMOS units match somewhat worse than the plan's 4.5 mV um predicts. The current factor's mismatch, which the estimate leaves out, may account for part of it.
+The last column uses the plan's threshold mismatch of 7 mV um for one sg13_hv_nmos and 4.5 mV um for one sg13_hv_pmos. For the pair, 3 sigma = 3 x sqrt(2) x 7 mV um / sqrt(W L), with W the total width of one side. For the mirror, sigma = (gm / ID) x 7 mV um / sqrt(W L) x sqrt(1 / NR + 1 / NO), with gm / ID of one unit at 20 uA from the row mirror_unit_gm_id and NR and NO the unit counts. For the array, sigma = (gm / ID) x 4.5 mV um / sqrt(W L) / sqrt(N) x k, with gm / ID from the row array_unit_gm_id, N units a group, and k = 0.71 for two groups and 0.87 for four, because group A sets the gate voltage and is part of the mean.
+
+The medium and large pairs and mirrors agree with the estimate within the sampling error. `diffpair_n_s` and `mirror_n_s` read 29 % and 23 % above it, and the arrays 14 to 28 %, more than twice the standard error. The estimate counts the threshold mismatch alone. The kit also draws a width and a length offset once for each instance, which weighs most in cells of few or short devices, and the current factor's mismatch is left out too. Which of these accounts for the difference was not tested. An earlier run of 40 samples, on the layouts before commit 48ce388, gave 19.5, 14.3 and 8.6 mV for the three pairs. The first 40 of the present samples give 26.7, 13.8 and 11.6 mV, so the difference for `diffpair_n_s` does not come from the sample count. Its cause was not traced.
 
 The locked row mirror_error is judged at the corners without mismatch. The random mirror error is well above 1 %, and a bias current that must be within 1 % at 3 sigma needs about ten times the gate area of these units, or a trim.
 
-The bench `pair_gm` reads the gm of `diffpair_n_s` at a 20 uA tail as the slope di/dvd over -50 to +50 mV. Its largest deviation from the value at balance is 6.06 % at tt, 3.47 % at ss_hot and 9.95 % at ff_cold. The study *Slope and ratio gm of the small pair* compares it with the ratio i / vd.
+The bench `pair_gm` reads the gm of `diffpair_n_s` at a 20 uA tail as the slope di/dvd over -50 to +50 mV. Its largest deviation from the value at balance is 6.07 % at tt, 3.47 % at ss_hot and 9.97 % at ff_cold, in the run at commit ee1a54b. The study *Slope and ratio gm of the small pair* compares it with the ratio i / vd.
 
 ## Sizing of the DDGA
 
