@@ -117,8 +117,8 @@ def test_unknown_kit_is_named(tmp_path):
 def test_unknown_kit_is_named_for_cached_device(tmp_path):
     pcell, params = devices.mos_request(DEVICE)
 
-    # Place an empty file under the device's cache name. The export only looks for the file, so it
-    # takes the device as cached and starts no KLayout.
+    # Place an empty file under the device's cache name, so that the kit must be named even for a
+    # device that looks cached
     (tmp_path / f"{devices.device_key(pcell, params)}.gds").write_bytes(b"")
 
     with pytest.raises(RuntimeError, match="nokit"):
