@@ -29,28 +29,8 @@ class Wiring:
 
 def measure_nets(path, names):
     """Return the Wiring of each labelled net of a GDS, from Metal1, Via1 and Metal2 only."""
-    if not path.is_file():
-        raise FileNotFoundError(f"measure: no GDS at {path}")
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    top.flatten(True)
-
-    # Connectivity of the two metals
-    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    metal1 = extractor.make_layer(layout.layer(8, 0), "metal1")
-    via1 = extractor.make_layer(layout.layer(19, 0), "via1")
-    metal2 = extractor.make_layer(layout.layer(10, 0), "metal2")
-    metal1_text = extractor.make_text_layer(layout.layer(8, 25), "metal1_text")
-    metal2_text = extractor.make_text_layer(layout.layer(10, 25), "metal2_text")
-    for layer in (metal1, via1, metal2):
-        extractor.connect(layer)
-    extractor.connect(metal1, via1)
-    extractor.connect(via1, metal2)
-    extractor.connect(metal1, metal1_text)
-    extractor.connect(metal2, metal2_text)
-    extractor.extract_netlist()
-    circuit = extractor.netlist().circuit_by_name(top.name)
+    layout, _, extractor, circuit, layers = labelled_nets(path)
+    metal1, via1, metal2 = layers["metal1"], layers["via1"], layers["metal2"]
 
     # Shapes of each named net
     scale = layout.dbu ** 2

@@ -238,18 +238,6 @@ def test_device_size_that_is_not_a_length_names_size(key, value):
     refused(key, lambda: Mos("sg13_hv_nmos", **sizes))
 
 
-@pytest.mark.parametrize("value", NOT_LENGTHS, ids=LENGTH_IDS)
-@pytest.mark.parametrize("kind", ["pair", "mirror", "array"])
-def test_ring_space_that_is_not_a_length_names_ring_space(kind, value):
-    print(f"params: {kind} ring_space = {shown(value)}")
-    build = {
-        "pair": lambda: DiffPair("pair", DEVICE, ("ABBA",), ring_space=value),
-        "mirror": lambda: Mirror("mirror_check", MIRROR_DEVICE, reference_units=2, ratio=1, ring_space=value),
-        "array": lambda: MosArray("array_check", ARRAY_DEVICE, rows=2, columns=4, groups=2, ring_space=value),
-    }[kind]
-    refused("ring_space", build)
-
-
 def ring_space_cell(kind, value):
     """Return the parameter object of one kind of cell with the given ring space."""
     return {
@@ -257,6 +245,13 @@ def ring_space_cell(kind, value):
         "mirror": lambda: Mirror("mirror_check", MIRROR_DEVICE, reference_units=2, ratio=1, ring_space=value),
         "array": lambda: MosArray("array_check", ARRAY_DEVICE, rows=2, columns=4, groups=2, ring_space=value),
     }[kind]()
+
+
+@pytest.mark.parametrize("value", NOT_LENGTHS, ids=LENGTH_IDS)
+@pytest.mark.parametrize("kind", ["pair", "mirror", "array"])
+def test_ring_space_that_is_not_a_length_names_ring_space(kind, value):
+    print(f"params: {kind} ring_space = {shown(value)}")
+    refused("ring_space", lambda: ring_space_cell(kind, value))
 
 
 @pytest.mark.parametrize("value", [-1.0, 0, 0.215], ids=["negative", "zero", "one_step_under"])

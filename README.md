@@ -348,7 +348,7 @@ The layouts of the pair, the mirror and the array were changed at commit 48ce388
 | `mosarray_p_m` | array_spread | 1 % | 0.0044 % | ff_cold | 0.024 % |
 | `mosarray_p_l` | array_spread | 1 % | 0.000023 % | ff_cold | 0.031 % |
 
-The pair bench sweeps the input in steps of 10 uV and finds the crossing by interpolation, so figures far below a step are rounding of the wiring's resistance rather than resolved offsets. `diffpair_n_s` keeps about 1 uV because its one row puts both A fingers at the row ends and both B fingers in the middle, so the source tracks reach them through different lengths from the joins at the sides.
+`diffpair_n_s` keeps about 1 uV. Its one row puts both A fingers at the row ends and both B fingers in the middle, and the source joins at the sides lie nearer to A than to B. That share of the offset was not measured apart.
 
 The capacitor arrays were added at commit ccd2198, and their row comes from `signoff run signoff/primitives.toml` as `.ci/run` ran it on a clean clone at that commit. The runs at commits dd1ae61 and ee1a54b gave the same figures.
 
