@@ -25,8 +25,7 @@ def diffpair(params):
                      side_slots=3 if joined else 1)
 
     # Join the source tracks on both sides, and the tracks of A on the left and of B on the right.
-    # Both source joins are the port s, whose middles lie as far from the source track of A as from
-    # that of B. A port on the upper source track alone put the tail current nearer to A.
+    # Label both source joins as the port s, so that the tail can be wired to either side alike
     plan.join(cell, "left", 0, ["s"], port="s")
     plan.join(cell, "right", 0, ["s"], port="s")
     if joined:

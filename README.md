@@ -149,7 +149,7 @@ A LEF view has a pin for each labelled port. Every other metal shape becomes an 
 | `s` | Metal1 | Common source (tail), the source joins on both sides |
 | `b` | Metal1 | Bulk, the guard ring |
 
-The wiring of B is the mirror image of the wiring of A about the row. Each finger of A has its gate contact above the row, and its drain and gate lines run up to the Metal2 tracks `da` and `ga`, beyond a source track `s` next to the row. Each finger of B has its gate contact below the row and runs down to `db` and `gb`, beyond a second source track. Both drains therefore lie beside a source track, their vias sit at the same distance from the devices, and A and B have the same wiring length and number of vias. The source line of every finger runs to both source tracks, so that A and B see one source network. At commit 13d2c31, where each source line ran to its own side only, the extracted `mirror_n_l` read a ratio error of 1.38 % at tt, because the output current returned to the port through the joins. A bulk track `b`, which ties the dummies to the guard ring, runs above the first row, between the rows and below the last. The two source tracks of each row are joined by Metal1 bars on both sides of the array, and both bars are labelled as the port `s`. Their middles lie as far from the tracks of A as from those of B, so that the tail current enters the cell as near to A as to B. In a cell of two rows, the drain and gate tracks of the rows are joined by Metal1 bars beside the array, A on the left and B on the right at the same distance.
+The wiring of B is the mirror image of the wiring of A about the row. Each finger of A has its gate contact above the row, and its drain and gate lines run up to the Metal2 tracks `da` and `ga`, beyond a source track `s` next to the row. Each finger of B has its gate contact below the row and runs down to `db` and `gb`, beyond a second source track. Both drains therefore lie beside a source track, their vias sit at the same distance from the devices, and A and B have the same wiring length and number of vias. The source line of every finger runs to both source tracks, so that A and B see one source network. At commit 13d2c31, where each source line ran to its own side only, the extracted `mirror_n_l` read a ratio error of 1.38 % at tt, because the output current returned to the port through the joins. A bulk track `b`, which ties the dummies to the guard ring, runs above the first row, between the rows and below the last. The two source tracks of each row are joined by Metal1 bars on both sides of the array, and both bars are labelled as the port `s`, so that the tail can be wired to either side alike. Magic's extraction takes one of the two labels as the port's point. In a cell of two rows, the drain and gate tracks of the rows are joined by Metal1 bars beside the array, A on the left and B on the right at the same distance.
 
 ### Current mirror
 
