@@ -63,10 +63,13 @@ signoff: views
 	$(SIGNOFF) run -j $(JOBS) signoff/primitives.toml
 
 # Typical-corner benches of the specification on the schematics
+# Keep each bench's output in build/ and print its rows alone, or all of it when the bench fails
 summary: views
 	@for bench in pair mirror array cap; do \
 		echo "summary: $$bench bench at tt on the schematics, $(JOBS) cores"; \
-		$(SIGNOFF) sim -j $(JOBS) signoff/primitives.toml $$bench --corner tt --schematic | grep -E "^row [a-z_]+,|rror" || exit 1; \
+		$(SIGNOFF) sim -j $(JOBS) signoff/primitives.toml $$bench --corner tt --schematic > build/summary_$$bench.txt 2>&1 \
+			|| { cat build/summary_$$bench.txt; exit 1; }; \
+		grep -E "^row [a-z_]+," build/summary_$$bench.txt || { cat build/summary_$$bench.txt; exit 1; }; \
 	done
 
 # Benches of the locked rows once at each crossing, on the extracted netlists, outside CI

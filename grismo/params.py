@@ -4,6 +4,8 @@ import math
 from dataclasses import dataclass
 from numbers import Integral, Real
 
+from grismo.layout.rules import PSD_OVER_ACTIV
+
 GRID_NM = 5
 
 # Smallest drawn sizes of the kit's 3.3 V models, in nm
@@ -324,6 +326,42 @@ class MosArray:
 
 RING_KINDS = ("p", "n")
 
+# Least inside of a ring, in nm, with the rule behind each bound. The n ring's Metal1 is wider than
+# 0.3 um, so rule M1.e asks 0.22 um across its inside, and rule Act.e asks 0.15 um2 inside its Activ.
+# The p ring's pSD reaches 0.03 um (pSD.c1) into the inside, and rules pSD.b and pSD.l ask 0.31 um and
+# 0.25 um2 of the pSD opening that is left.
+RING_SIDE_MIN = {
+    "n": (220, "that rule M1.e asks across the inside of an n ring's Metal1"),
+    "p": (310 + 2 * PSD_OVER_ACTIV, "that a p ring needs inside, for the 0.31 um across its pSD opening that rule pSD.b asks"),
+}
+RING_AREA_MIN = {
+    "n": (0, 150000, "inside the ring's Activ", "Act.e"),
+    "p": (2 * PSD_OVER_ACTIV, 250000, "in the ring's pSD opening", "pSD.l"),
+}
+
+# Largest inside of a ring, in nm; a project bound, beyond any block of the project's dies
+RING_INSIDE_MAX = 1000000
+
+
+def check_ring_inside(params):
+    """Reject a ring inside that the kit's rules can't hold, or one over the largest ring."""
+    least, reason = RING_SIDE_MIN[params.kind]
+    sides = {}
+    for key in ("width", "height"):
+        value = getattr(params, key)
+        nm = sides[key] = to_grid(value, key)
+        if nm < least:
+            raise ValueError(f"{key}: {value} um is under the {least / 1000:g} um {reason}")
+        if nm > RING_INSIDE_MAX:
+            raise ValueError(f"{key}: {value} um is over the {RING_INSIDE_MAX / 1000:g} um inside that a ring may have")
+
+    # Area inside the n ring's Activ, or in the p ring's pSD opening
+    opening, area_min, where, rule = RING_AREA_MIN[params.kind]
+    area = (sides["width"] - opening) * (sides["height"] - opening)
+    if area < area_min:
+        raise ValueError(f"width, height: {params.width} x {params.height} um leaves {area / 1e6:g} um2 {where},"
+                         f" under the {area_min / 1e6:g} um2 of rule {rule}")
+
 
 @dataclass(frozen=True)
 class GuardRing:
@@ -338,10 +376,12 @@ class GuardRing:
         check_name(self.name)
         if not isinstance(self.kind, str) or self.kind not in RING_KINDS:
             raise ValueError(f"kind: {self.kind!r} is not a ring kind (known: {', '.join(RING_KINDS)})")
-        for key in ("width", "height"):
-            if to_grid(getattr(self, key), key) <= 0:
-                raise ValueError(f"{key}: {getattr(self, key)} um leaves no inner space")
+        check_ring_inside(self)
 
+
+# Units a side of a capacitor array, its ring of dummy units included, as the rows of a MOS cell.
+# With 75 um units such an array is about 1.2 mm wide.
+CAP_SIDE_UNITS_MAX = ROWS_MAX
 
 # Side of a square cap_cmim unit, in nm: from the plan's 7 um unit up to the 75 um that MIM.g allows
 CAP_UNIT_LIMITS = (7000, 75000)
@@ -353,8 +393,12 @@ def split_column_pattern(rows, columns):
     Odd columns (counted from 1) hold A above B, even columns B above A, so that every column holds
     both groups equally and the pattern is symmetric through its centre.
     """
-    if rows % 2 or columns % 2:
-        raise ValueError(f"rows, columns: {rows} x {columns} units can't be split into halves of whole columns")
+    if rows % 2:
+        raise ValueError(f"rows: an odd count ({rows}) can't split each column into a lower and an upper half of one group"
+                         " each; the groups' centroid needs an even number of rows")
+    if columns % 2:
+        raise ValueError(f"columns: an odd count ({columns}) puts A in the lower half of one column more than B, so the"
+                         " groups' centroids differ in height; the centroid needs an even number of columns")
     lower = "".join("B" if column % 2 == 0 else "A" for column in range(columns))
     upper = "".join("A" if column % 2 == 0 else "B" for column in range(columns))
     return tuple([lower] * (rows // 2) + [upper] * (rows // 2))
@@ -372,6 +416,11 @@ class CapArray:
     def __post_init__(self):
         check_name(self.name)
         check_counts(self, ("rows", "columns"))
+        for key in ("rows", "columns"):
+            count = getattr(self, key)
+            if count + 2 > CAP_SIDE_UNITS_MAX:
+                raise ValueError(f"{key}: {count} {key} and the dummy units on both sides make {count + 2}, over the"
+                                 f" {CAP_SIDE_UNITS_MAX} units a side that an array holds")
         low, high = CAP_UNIT_LIMITS
         if not low <= to_grid(self.unit, "unit") <= high:
             raise ValueError(f"unit: {self.unit} um is outside {low / 1000:g} to {high / 1000:g} um")

@@ -35,10 +35,20 @@ def test_pattern_shares_columns_and_centroid(rows, columns):
     assert centroid(pattern, "A") == centroid(pattern, "B")
 
 
-@pytest.mark.parametrize("rows, columns", [(3, 4), (4, 3), (1, 2)])
-def test_pattern_needs_even_rows_and_columns(rows, columns):
-    with pytest.raises(ValueError, match="halves"):
+@pytest.mark.parametrize("rows, columns, key", [(3, 4, "rows"), (1, 2, "rows"), (4, 3, "columns"),
+                                                (2, 3, "columns")])
+def test_pattern_needs_even_rows_and_columns(rows, columns, key):
+    with pytest.raises(ValueError, match=rf"^{key}: an odd count .* centroid needs an even number of {key}") as caught:
         CapArray("capmim_x", rows, columns)
+    print(f"capacitor test: {rows} x {columns} refused: {caught.value}")
+
+
+def test_odd_columns_move_the_centroids_apart():
+    # Show what the error of an odd column count says: lower ABA and upper BAB put A below B
+    lower = "ABA"
+    upper = "BAB"
+    assert centroid((lower, upper), "A")[1] == pytest.approx(1 / 3)
+    assert centroid((lower, upper), "B")[1] == pytest.approx(2 / 3)
 
 
 @pytest.mark.parametrize("unit, message", [(6.995, "outside"), (75.005, "outside"), (7.002, "grid"),

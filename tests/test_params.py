@@ -459,6 +459,66 @@ def test_array_over_its_bounds_names_count(key, rows, columns):
     assert "16 rows" in message or "64 a row" in message
 
 
+# Ring inside bounds, one grid step either side of each, in both orders of width and height
+
+RING_SIZES_REFUSED = [
+    ("n", 0.215, 2.0, "width", "M1.e"), ("n", 2.0, 0.215, "height", "M1.e"),
+    ("n", 0.22, 0.68, "width, height", "Act.e"), ("n", 0.68, 0.22, "width, height", "Act.e"),
+    ("n", 0.385, 0.385, "width, height", "Act.e"), ("n", 0.005, 0.005, "width", "M1.e"),
+    ("p", 0.365, 2.0, "width", "pSD.b"), ("p", 2.0, 0.365, "height", "pSD.b"),
+    ("p", 0.37, 0.865, "width, height", "pSD.l"), ("p", 0.865, 0.37, "width, height", "pSD.l"),
+    ("p", 0.555, 0.555, "width, height", "pSD.l"), ("p", 0.5, 0.5, "width, height", "pSD.l"),
+    ("p", 10.0, 0.3, "height", "pSD.b"), ("p", 0.3, 0.3, "width", "pSD.b"),
+    ("p", 0.005, 0.055, "width", "pSD.b"), ("p", 0.055, 0.005, "width", "pSD.b"),
+]
+RING_SIZES_ACCEPTED = [("n", 0.22, 0.685), ("n", 0.685, 0.22), ("n", 0.39, 0.39),
+                       ("p", 0.37, 0.87), ("p", 0.87, 0.37), ("p", 0.56, 0.56),
+                       ("n", 1000.0, 1000.0), ("p", 1000.0, 1000.0)]
+
+
+@pytest.mark.parametrize("kind, width, height, key, rule", RING_SIZES_REFUSED)
+def test_ring_inside_under_the_rules_names_parameter_and_rule(kind, width, height, key, rule):
+    print(f"params: {kind} ring inside {width} x {height} um, under rule {rule}")
+    message = refused(key, lambda: GuardRing("ring_check", kind, width, height))
+    assert f"rule {rule}" in message
+
+
+@pytest.mark.parametrize("kind, width, height", RING_SIZES_ACCEPTED)
+def test_ring_inside_at_the_bounds_is_accepted(kind, width, height):
+    print(f"params: {kind} ring inside {width} x {height} um accepted")
+    assert GuardRing("ring_check", kind, width, height).width == width
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+@pytest.mark.parametrize("key", ["width", "height"])
+def test_ring_inside_over_the_largest_names_parameter(kind, key):
+    sides = {"width": 10.0, "height": 10.0}
+    sides[key] = 1000.005
+    print(f"params: {kind} ring {key} = 1000.005 um, over 1000 um")
+    message = refused(key, lambda: GuardRing("ring_check", kind, **sides))
+    assert "1000 um" in message
+
+    print(f"params: {kind} ring {key} = 1e5 um")
+    sides[key] = 1e5
+    refused(key, lambda: GuardRing("ring_check", kind, **sides))
+
+
+# Capacitor array bounds
+
+@pytest.mark.parametrize("rows, columns, key", [(16, 2, "rows"), (2, 16, "columns"), (1000, 1000, "rows"),
+                                                (np.int64(16), np.int64(2), "rows")],
+                         ids=["16_rows", "16_columns", "1000_square", "int64_rows"])
+def test_capacitor_array_over_its_bounds_names_count(rows, columns, key):
+    print(f"params: CapArray of {rows!r} x {columns!r} units and the dummy ring")
+    message = refused(key, lambda: CapArray("capmim_check", rows, columns))
+    assert "16 units a side" in message
+
+
+def test_capacitor_array_at_its_bounds_is_accepted():
+    print("params: CapArray of 14 x 14 units, 16 a side with its dummy ring")
+    assert len(CapArray("capmim_check", 14, 14).pattern) == 14
+
+
 # Numpy numbers
 
 def test_numpy_counts_are_accepted_and_stored_as_int():

@@ -119,9 +119,15 @@ A parameter object refuses each of these with a `ValueError` that names the para
 | An array of more than 14 rows or 62 columns of units, which its ring of dummy units makes 16 rows of 64 devices | `rows` or `columns` |
 | Array groups that can't share the units equally, or groups of an odd number of units | `groups` |
 | A ring kind other than `p` or `n` | `kind` |
-| A ring inside of zero or less | `width` or `height` |
+| An n ring inside narrower than 0.22 um, the space that rule M1.e asks across the ring's Metal1 | `width` or `height` |
+| An n ring inside of less than 0.15 um2, the area that rule Act.e asks inside the ring's Activ | `width, height` |
+| A p ring inside narrower than 0.37 um, which leaves less than the 0.31 um of rule pSD.b across the pSD opening, since the pSD reaches 0.03 um (pSD.c1) inside the ring | `width` or `height` |
+| A p ring whose pSD opening is less than 0.25 um2 (rule pSD.l), which is (width - 0.06 um) x (height - 0.06 um) | `width, height` |
+| A ring inside wider than 1 mm, a bound of the project's | `width` or `height` |
 | A pair, mirror or array whose guard ring lies less than 0.22 um from its drawing, the space that rule M1.e asks beside the ring's Metal1 | `ring_space` |
-| A capacitor array with an odd number of rows or columns, which can't be split into halves | `rows, columns` |
+| A capacitor array with an odd number of rows, which can't split each column into a lower and an upper half | `rows` |
+| A capacitor array with an odd number of columns, which puts A in the lower half of one column more than B, so that the groups' centroids differ in height | `columns` |
+| A capacitor array of more than 14 rows or 14 columns of units, which its ring of dummy units makes 16 units a side, about 1.2 mm at 75 um units | `rows` or `columns` |
 | A capacitor unit under 7 um or over 75 um (rule MIM.g) | `unit` |
 
 The least ring space, 0.22 um, passed the kit's DRC and LVS on all nine MOS primitives in `signoff run --only drc,lvs` on a trial configuration kept under `build/`, at commit 48ce388. At 0.12 um the same cells failed rule M1.b between the ring and the dummies' via pads, at commit 13d2c31.
