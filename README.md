@@ -132,7 +132,7 @@ A parameter object refuses each of these with a `ValueError` that names the para
 
 The least ring space, 0.22 um, passed the kit's DRC and LVS on all nine MOS primitives in `signoff run --only drc,lvs` on a trial configuration kept under `build/`, at commit 48ce388. At 0.12 um the same cells failed rule M1.b between the ring and the dummies' via pads, at commit 13d2c31.
 
-The least ring insides, an n ring of 0.22 x 0.685 um and of 0.39 x 0.39 um and a p ring of 0.87 x 0.37 um and of 0.56 x 0.56 um, passed the kit's DRC in `signoff run --only drc,lvs` on a trial configuration kept under `build/`, at commit debfedc, and so did a 1 mm n ring, a 1000 x 0.56 um p ring and a capacitor array of 14 x 14 units. Their LVS is refused as for the catalogue rings, and the array's passed. The project's rule check passed all seven. One grid step under each bound, drawn with the ring code of commit 9ed4c3d, the n ring failed Act.e and the p ring failed pSD.b or pSD.l in the kit's DRC. An n ring 0.215 um wide and 2 um high passed the kit's DRC, and the project's rule check found 0.215 um across its Metal1 under rule M1.e.
+The least ring insides, an n ring of 0.22 x 0.685 um and of 0.39 x 0.39 um and a p ring of 0.87 x 0.37 um and of 0.56 x 0.56 um, passed the kit's DRC in `signoff run --only drc,lvs` on a trial configuration kept under `build/`, at commit debfedc, and so did a 1 mm n ring, a 1000 x 0.56 um p ring and a capacitor array of 14 x 14 units. The rings' LVS is refused, as for the catalogue rings, and the array's LVS passed. The project's rule check passed all seven. One grid step under each bound, drawn with the ring code of commit 9ed4c3d, the n ring failed Act.e and the p ring failed pSD.b or pSD.l in the kit's DRC. An n ring 0.215 um wide and 2 um high passed the kit's DRC, and the project's rule check found 0.215 um across its Metal1 under rule M1.e.
 
 The kit's MOS and cap_cmim devices come from its PCells in KLayout. The first build collects every distinct device that the requested cells need, exports them all in one KLayout process into `build/devices/`, and keeps a SHA-256 digest beside each. A device is named by a hash of its parameters, the export script, the KLayout version and the files of the kit's SG13_dev PCell library, so that a new KLayout or a change to the kit's PCells exports every device again. Later builds reuse a device only when its file matches its digest, and export any other again in the same KLayout run, with a line that names the file.
 
