@@ -5,17 +5,24 @@ import math
 import klayout.db as kdb
 import pytest
 
-from cases.geometry_cases import write_case, write_empty_ring
+from cases.geometry_cases import SIDES, write_case, write_empty_ring
 from grismo.cells import catalogue
 from grismo.check import geometry
-from grismo.check.geometry import GeometryError, check, distance_nm, innermost, worst_pair
+from grismo.check.geometry import (RING_CONTACT_GAP_LIMIT_NM, GeometryError, check, distance_nm, innermost,
+                                   longest_stretch, table, worst_pair)
 
 
 def run(tmp_path, **case):
     """Write a hand-made case, check it and print what was found."""
     report = check(write_case(tmp_path / "case.gds", **case))
-    print(f"geometry test: {case}: worst {distance_nm(report):.3f} nm, faults {report.faults}")
+    print(f"geometry test: {case}: worst {distance_nm(report):.3f} nm, contact gap {gap_nm(report)} nm,"
+          f" faults {report.faults}")
     return report
+
+
+def gap_nm(report):
+    """Return the longest ring stretch without a contact in nm, or None without a ring."""
+    return None if report.contact_gap is None else report.nm(report.contact_gap)
 
 
 # Built cells; the capacitor arrays have no guard ring and are checked in test_capacitor
@@ -25,9 +32,10 @@ def test_catalogue_cell_passes(built, name):
     _, _, _, path = built[name]
     report = check(path)
     print(f"geometry test: {name}: {len(report.fingers)} fingers, {len(report.groups)} groups,"
-          f" worst {distance_nm(report):.3f} nm, ring {report.ring}")
+          f" worst {distance_nm(report):.3f} nm, ring {report.ring}, contact gap {gap_nm(report)} nm")
     assert report.passed, report.faults
     assert report.ring and report.bulk == "b"
+    assert gap_nm(report) <= RING_CONTACT_GAP_LIMIT_NM
 
 
 # Centroids
@@ -142,6 +150,84 @@ def test_empty_ring(tmp_path):
     assert check(write_empty_ring(tmp_path / "ring.gds")).passed
     report = check(write_empty_ring(tmp_path / "open.gds", gaps={"Activ": 5}))
     assert report.faults == ["guard ring: Activ is not one closed loop round every device"]
+
+
+# Guard ring contacts
+
+LIMIT_TEXT = f"limit {RING_CONTACT_GAP_LIMIT_NM / 1000:.3f} um"
+
+
+def test_regular_contacts_pass(tmp_path):
+    report = run(tmp_path, rows=[".ABBA."])
+    assert report.passed
+    assert gap_nm(report) <= RING_CONTACT_GAP_LIMIT_NM
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_side_without_contacts_fails(tmp_path, side):
+    report = run(tmp_path, rows=[".ABBA."], bare=(side,))
+    assert len(report.faults) == 1
+    assert report.faults[0].startswith(f"guard ring: the {side} side has ")
+    assert report.faults[0].endswith(LIMIT_TEXT)
+
+
+def test_ring_without_contacts_fails_on_every_side(tmp_path):
+    report = run(tmp_path, rows=[".ABBA."], contacts=False)
+    assert [fault.split(" side ")[0] for fault in report.faults] == [f"guard ring: the {side}" for side in SIDES]
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("stretch, passes", [(800, True), (805, False)], ids=["at the limit", "past the limit"])
+def test_stretch_at_and_past_the_limit(tmp_path, side, stretch, passes):
+    report = run(tmp_path, rows=[".ABBA."], stretch={side: stretch})
+    assert gap_nm(report) == pytest.approx(stretch)
+    if passes:
+        assert report.passed
+    else:
+        assert len(report.faults) == 1
+        assert report.faults[0].startswith(f"guard ring: the {side} side has 0.805 um without a contact joining"
+                                           " Activ and Metal1, at ")
+        assert report.faults[0].endswith(LIMIT_TEXT)
+
+
+@pytest.mark.parametrize("stretch", [{"left": 1000, "right": 1200}, {"left": 1200, "right": 1000}],
+                         ids=["larger right", "larger left"])
+def test_larger_of_two_stretches_is_kept(tmp_path, stretch):
+    report = run(tmp_path, rows=[".ABBA."], stretch=stretch)
+    assert gap_nm(report) == pytest.approx(1200)
+    assert [fault.split(" um without")[0] for fault in report.faults] == [
+        f"guard ring: the left side has {stretch['left'] / 1000:.3f}",
+        f"guard ring: the right side has {stretch['right'] / 1000:.3f}"]
+
+
+@pytest.mark.parametrize("layer", ["Activ", "Metal1"])
+@pytest.mark.parametrize("notch, part", [("outside", "outline"), ("inside", "hole")])
+def test_notched_ring_is_not_read(tmp_path, layer, notch, part):
+    report = run(tmp_path, rows=[".ABBA."], notch={layer: notch})
+    assert report.faults == [f"guard ring: the {part} of the {layer} loop is not a rectangle, and the contact check"
+                             " reads rectangular rings only"]
+    assert report.contact_gap is None
+
+
+@pytest.mark.parametrize("covered, expected", [
+    ([(100, 200), (500, 600)], (400, 600, 1000)),
+    ([(500, 600), (100, 200)], (400, 600, 1000)),
+    ([(300, 400), (700, 800)], (300, 0, 300)),
+    ([(0, 400), (200, 900)], (100, 900, 1000)),
+    ([], (1000, 0, 1000)),
+])
+def test_longest_stretch_counts_both_ends(covered, expected):
+    print(f"geometry test: stretch of 0 to 1000 beside {covered}: {longest_stretch(0, 1000, covered)}")
+    assert longest_stretch(0, 1000, covered) == expected
+
+
+def test_table_marks_what_was_not_measured(tmp_path):
+    ring = check(write_empty_ring(tmp_path / "ring.gds"))
+    bare = check(write_case(tmp_path / "bare.gds", rows=[".ABBA."], ring=None, name="bare"))
+    lines = table([ring, bare]).splitlines()
+    print("\n".join(lines))
+    assert lines[1].split()[-3:] == ["none", "0.540", "pass"]
+    assert lines[2].split()[-3:] == ["0.000", "-", "FAIL"]
 
 
 # Dummies

@@ -1,14 +1,50 @@
 """Guard ring cells"""
 
+import klayout.db as kdb
 import pytest
 
+from cases.geometry_cases import SIDES
 from grismo.cells import catalogue
-from grismo.check.geometry import check
+from grismo.check.geometry import RING_CONTACT_GAP_LIMIT_NM, check, innermost, loops
 from grismo.layout import rules
 from grismo.params import GuardRing
 from nets import device_lines
 
 CELLS = [name for name in catalogue() if name.startswith("ring")]
+
+
+def beside(centre, hole, side):
+    """Tell whether a point lies in a ring side beside the hole, outside the corners."""
+    within_x = hole.left < centre.x < hole.right
+    within_y = hole.bottom < centre.y < hole.top
+    return {"bottom": centre.y < hole.bottom and within_x, "top": centre.y > hole.top and within_x,
+            "left": centre.x < hole.left and within_y, "right": centre.x > hole.right and within_y}[side]
+
+
+def edited_ring(path, copy, pick, move=None):
+    """Copy a built ring without the contacts that pick(contacts, hole) returns, and return the copy's path.
+
+    contacts are the boxes of the ring's Cont shapes, and hole is the box inside its Activ. move: (dx, dy)
+    in nm by which the picked contacts are moved instead.
+    """
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    top.flatten(True)
+    hole = innermost(loops(kdb.Region(top.begin_shapes_rec(layout.layer(*rules.ACTIV)))))[1].bbox()
+    shapes = top.shapes(layout.layer(*rules.CONT))
+    contacts = list(shapes.each())
+    removed = pick([shape.bbox() for shape in contacts], hole)
+
+    # Erase or move the picked contacts
+    for shape in contacts:
+        if shape.bbox() in removed and move:
+            shapes.transform(shape, kdb.Trans(*move))
+        elif shape.bbox() in removed:
+            shapes.erase(shape)
+    print(f"ring: {top.name} copied with {len(removed)} of {len(contacts)} contacts {'moved' if move else 'removed'}")
+    layout.write(str(copy))
+    return copy
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -33,6 +69,53 @@ def test_ring_kind(built, name):
     _, params, _, path = built[name]
     report = check(path)
     assert report.ring == {"p": "p+", "n": "n-well"}[params.kind]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_ring_contacts_join_activ_and_metal1(built, name):
+    _, _, _, path = built[name]
+    report = check(path)
+    print(f"ring: {name} has at most {report.nm(report.contact_gap):.0f} nm of a side without a contact,"
+          f" limit {RING_CONTACT_GAP_LIMIT_NM} nm")
+    assert report.passed, report.faults
+    assert report.nm(report.contact_gap) <= RING_CONTACT_GAP_LIMIT_NM
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_built_ring_side_without_contacts_fails(built, tmp_path, side):
+    path = edited_ring(built["ring_p_s"][3], tmp_path / "ring.gds",
+                       lambda contacts, hole: [box for box in contacts if beside(box.center(), hole, side)])
+    report = check(path)
+    print(f"ring: ring_p_s without its {side} contacts: {report.faults}")
+    assert len(report.faults) == 1
+    assert report.faults[0].startswith(f"guard ring: the {side} side has ")
+    assert report.faults[0].endswith(f"limit {RING_CONTACT_GAP_LIMIT_NM / 1000:.3f} um")
+
+
+def test_built_ring_contacts_off_the_ring_fail(built, tmp_path):
+    # Move the left side's contacts out by half the ring width, so that each sticks out of Activ and Metal1
+    path = edited_ring(built["ring_p_s"][3], tmp_path / "ring.gds",
+                       lambda contacts, hole: [box for box in contacts if beside(box.center(), hole, "left")],
+                       move=(-rules.RING_WIDTH // 2, 0))
+    report = check(path)
+    print(f"ring: ring_p_s with its left contacts off the ring: {report.faults}")
+    assert len(report.faults) == 1
+    assert report.faults[0].startswith("guard ring: the left side has ")
+
+
+@pytest.mark.parametrize("count, stretch", [(1, 640), (2, 1040)])
+def test_built_ring_with_neighbouring_contacts_removed(built, tmp_path, count, stretch):
+    # Remove the contacts nearest the middle of the left side, which are neighbours in its run
+    def middle(contacts, hole):
+        left = [box for box in contacts if beside(box.center(), hole, "left")]
+        return sorted(left, key=lambda box: (abs(box.center().y - hole.center().y), box.bottom))[:count]
+
+    report = check(edited_ring(built["ring_p_s"][3], tmp_path / "ring.gds", middle))
+    print(f"ring: ring_p_s without {count} left contacts: {report.nm(report.contact_gap):.0f} nm, {report.faults}")
+    assert report.nm(report.contact_gap) == pytest.approx(stretch)
+    assert report.passed == (stretch <= RING_CONTACT_GAP_LIMIT_NM)
+    if not report.passed:
+        assert report.faults[0].startswith(f"guard ring: the left side has {stretch / 1000:.3f} um without")
 
 
 @pytest.mark.parametrize("kwargs, parameter", [

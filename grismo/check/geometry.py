@@ -9,8 +9,8 @@ import klayout.db as kdb
 
 from grismo.check import read_gds, run_checks
 from grismo.layout.rules import (ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, METAL5,
-                                 METAL5_TEXT, MIM, NWELL, PSD, TOPMETAL1, TOPMETAL1_TEXT, TOPMETAL2, TOPMETAL2_TEXT,
-                                 TOPVIA1, TOPVIA2, VIA1, VMIM)
+                                 METAL5_TEXT, MIM, NWELL, PSD, RING_CONT_PITCH, TOPMETAL1, TOPMETAL1_TEXT, TOPMETAL2,
+                                 TOPMETAL2_TEXT, TOPVIA1, TOPVIA2, VIA1, VMIM)
 
 # Label layers that name nets
 TEXT_LAYERS = (METAL1_TEXT, METAL2_TEXT, METAL5_TEXT, TOPMETAL1_TEXT, TOPMETAL2_TEXT)
@@ -18,6 +18,11 @@ TEXT_LAYERS = (METAL1_TEXT, METAL2_TEXT, METAL5_TEXT, TOPMETAL1_TEXT, TOPMETAL2_
 
 # Largest distance between the gate centroids of two groups that must coincide: one grid step
 CENTROID_LIMIT_NM = 5
+
+# Longest stretch of a ring side without a contact joining its Activ and Metal1: two contact pitches.
+# A regular run leaves 240 nm between contacts and the corners of the built rings up to 580 nm,
+# while two missing neighbouring contacts leave 1040 nm.
+RING_CONTACT_GAP_LIMIT_NM = 2 * RING_CONT_PITCH
 
 
 class GeometryError(Exception):
@@ -49,7 +54,10 @@ class Finger:
 
 @dataclass
 class Report:
-    """What the check found in one cell."""
+    """What the check found in one cell.
+
+    contact_gap is the longest stretch of a guard ring side without a contact (dbu), None without a ring.
+    """
 
     cell: str
     dbu: float
@@ -60,6 +68,7 @@ class Report:
     groups: dict = field(default_factory=dict)
     worst: tuple = ()
     rows: int = 0
+    contact_gap: int = None
     faults: list = field(default_factory=list)
 
     @property
@@ -196,7 +205,10 @@ def gate_region(extractor, device):
 
 
 def check_ring(report, layout, top, extractor, layers, gates):
-    """Find the guard ring: one closed loop in Activ and in Metal1 whose inside holds every gate."""
+    """Find the guard ring: one closed loop in Activ and in Metal1 whose inside holds every gate.
+
+    Where both loops are found, the contacts that join them are measured along each side.
+    """
     every_gate = kdb.Region()
     for region in gates:
         every_gate += region
@@ -230,6 +242,89 @@ def check_ring(report, layout, top, extractor, layers, gates):
             report.faults.append("guard ring: the Metal1 loop carries no label")
         elif "," in report.bulk:
             report.faults.append(f"guard ring: the Metal1 loop carries the labels {report.bulk}")
+
+    # Contacts between the two loops
+    if len(found) == 2:
+        contact = kdb.Region(top.begin_shapes_rec(layout.layer(*CONT)))
+        check_ring_contacts(report, found, contact)
+
+
+def rectangle(report, name, loop):
+    """Return (outer box, hole box) of a loop, or None with a fault where its outline or its hole is not a box."""
+    outer, hole = loop
+    for part, polygon in (("outline", kdb.Polygon(list(outer.each_point_hull()))), ("hole", hole)):
+        if not polygon.is_box():
+            report.faults.append(f"guard ring: the {part} of the {name} loop is not a rectangle, and the contact"
+                                 " check reads rectangular rings only")
+            return None
+    return outer.bbox(), hole.bbox()
+
+
+def side_strips(outer, hole):
+    """Return {side: (strip box, along)} of a rectangular ring; along is "x" or "y".
+
+    Each strip runs the whole length of its side, corners included.
+    """
+    return {"bottom": (kdb.Box(outer.left, outer.bottom, outer.right, hole.bottom), "x"),
+            "top": (kdb.Box(outer.left, hole.top, outer.right, outer.top), "x"),
+            "left": (kdb.Box(outer.left, outer.bottom, hole.left, outer.top), "y"),
+            "right": (kdb.Box(hole.right, outer.bottom, outer.right, outer.top), "y")}
+
+
+def longest_stretch(start, stop, covered):
+    """Return (length, low, high) of the longest stretch from start to stop that no interval covers.
+
+    covered: (low, high) intervals. Both ends count, and ties go to the stretch nearest start.
+    """
+    best = (0, start, start)
+    reached = start
+
+    # Walk the intervals from start, with the far end as the last one
+    for low, high in sorted(covered) + [(stop, stop)]:
+        if low - reached > best[0]:
+            best = (low - reached, reached, low)
+        reached = max(reached, high)
+    return best
+
+
+def check_ring_contacts(report, found, contact):
+    """Measure the longest stretch of each ring side without a contact that joins the Activ and Metal1 loops.
+
+    The sides are read on the ring that both loops cover, the inner of their outlines and the outer of
+    their holes.
+    """
+    boxes = [rectangle(report, name, found[name]) for name in ("Activ", "Metal1")]
+    if None in boxes:
+        return
+
+    # Common ring of both loops
+    (activ_outer, activ_hole), (metal1_outer, metal1_hole) = boxes
+    outer = activ_outer & metal1_outer
+    hole = activ_hole + metal1_hole
+    if outer.empty() or not hole.inside(outer):
+        report.faults.append("guard ring: the Activ and Metal1 loops do not overlap all round")
+        return
+
+    # Contacts wholly inside both loops
+    joining = contact.inside(kdb.Region(found["Activ"][0])).inside(kdb.Region(found["Metal1"][0]))
+
+    # Longest stretch of each side
+    limit = Fraction(RING_CONTACT_GAP_LIMIT_NM) / Fraction(report.dbu * 1000).limit_denominator(1000)
+    report.contact_gap = 0
+    for side, (strip, along) in side_strips(outer, hole).items():
+        pieces = (joining & kdb.Region(strip)).each()
+        if along == "x":
+            start, stop = strip.left, strip.right
+            covered = [(piece.bbox().left, piece.bbox().right) for piece in pieces]
+        else:
+            start, stop = strip.bottom, strip.top
+            covered = [(piece.bbox().bottom, piece.bbox().top) for piece in pieces]
+        length, low, high = longest_stretch(start, stop, covered)
+        report.contact_gap = max(report.contact_gap, length)
+        if length > limit:
+            report.faults.append(f"guard ring: the {side} side has {report.nm(length) / 1000:.3f} um without a"
+                                 f" contact joining Activ and Metal1, at {along} = {report.nm(low) / 1000:.3f} to"
+                                 f" {report.nm(high) / 1000:.3f} um, limit {RING_CONTACT_GAP_LIMIT_NM / 1000:.3f} um")
 
 
 def check_ends(report, across):
@@ -381,12 +476,14 @@ def check_capacitors(report, extractor, layers):
 def table(reports):
     """Return the figures of every report as a text table."""
     lines = [f"{'cell':<16} {'ring':<7} {'bulk':<5} {'devices':>7} {'dummies':>7} {'rows':>4} {'groups':>6}"
-             f" {'worst centroid distance (nm)':>28}  result"]
+             f" {'worst centroid distance (nm)':>28} {'contact gap (um)':>16}  result"]
     for report in reports:
         dummies = sum(1 for finger in report.fingers if finger.dummy)
+        distance = f"{distance_nm(report):.3f}" if report.worst else "none"
+        gap = "-" if report.contact_gap is None else f"{report.nm(report.contact_gap) / 1000:.3f}"
         result = "pass" if report.passed else "FAIL"
         lines.append(f"{report.cell:<16} {report.ring or '-':<7} {report.bulk or '-':<5} {len(report.fingers):>7}"
-                     f" {dummies:>7} {report.rows:>4} {len(report.groups):>6} {distance_nm(report):>28.3f}  {result}")
+                     f" {dummies:>7} {report.rows:>4} {len(report.groups):>6} {distance:>28} {gap:>16}  {result}")
     return "\n".join(lines)
 
 

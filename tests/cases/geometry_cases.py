@@ -2,7 +2,8 @@
 
 import gdstk
 
-from grismo.layout.rules import ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, NWELL, PSD, VIA1
+from grismo.layout.rules import (ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, NWELL, PSD,
+                                 RING_CONT_PITCH, VIA1)
 
 # Finger drawing, in nm
 GATE_LENGTH = 500
@@ -17,6 +18,13 @@ RING_WIDTH = 600
 RING_SPACE = 1000
 ROW_PITCH = 14000
 DUMMY = "."
+
+# Ring contacts and notches
+SIDES = ("bottom", "top", "left", "right")
+CONT_SIZE = 2 * CONT_HALF
+REGULAR_STRETCH = RING_CONT_PITCH - CONT_SIZE     # between two contacts of a regular run
+NOTCH_DEPTH = 300
+NOTCH_LENGTH = 1000
 
 
 class Drawing:
@@ -100,10 +108,65 @@ def draw_row(drawing, letters, y, pitch, shifts, widths, row, unlabelled, start=
     return min(below_y.values()) - BUS_HALF, max(gate_y.values()) + BUS_HALF, left, right
 
 
-def draw_ring(drawing, box, kind, gaps, overlap, label):
+def contact_run(start, stop, stretch):
+    """Return the (low, high) spans of a run of contacts at the ring pitch from start to stop (nm).
+
+    The run leaves stretch nm without a contact at its middle, and contacts as far out as fit on both sides.
+    """
+    low = (start + stop) // 2 - stretch // 2
+    high = low + stretch
+    spans = []
+    while low - CONT_SIZE >= start:
+        spans.append((low - CONT_SIZE, low))
+        low -= RING_CONT_PITCH
+    while high + CONT_SIZE <= stop:
+        spans.append((high, high + CONT_SIZE))
+        high += RING_CONT_PITCH
+    return sorted(spans)
+
+
+def draw_ring_contacts(drawing, box, bare, stretch):
+    """Draw one line of contacts along the middle of each ring side, with one contact in each corner.
+
+    Each side's run lies beside the inside only, between the corner contacts. bare: sides drawn without
+    their run. stretch: {side: nm without a contact at the middle of that side's run}.
+    """
+    x0, y0, x1, y1 = box
+    middle = RING_WIDTH // 2
+
+    # Corners
+    for x in (x0 - middle, x1 + middle):
+        for y in (y0 - middle, y1 + middle):
+            drawing.rect(CONT, x - CONT_HALF, y - CONT_HALF, x + CONT_HALF, y + CONT_HALF)
+
+    # Runs beside the inside
+    lines = {"bottom": (y0 - middle, x0, x1, False), "top": (y1 + middle, x0, x1, False),
+             "left": (x0 - middle, y0, y1, True), "right": (x1 + middle, y0, y1, True)}
+    for side, (fixed, start, stop, vertical) in lines.items():
+        if side in bare:
+            continue
+        for low, high in contact_run(start, stop, (stretch or {}).get(side, REGULAR_STRETCH)):
+            if vertical:
+                drawing.rect(CONT, fixed - CONT_HALF, low, fixed + CONT_HALF, high)
+            else:
+                drawing.rect(CONT, low, fixed - CONT_HALF, high, fixed + CONT_HALF)
+
+
+def notch_box(box, notch):
+    """Return the box of a notch at the middle of the ring's left side, outside the ring or into its inside."""
+    x0, y0, x1, y1 = box
+    middle = (y0 + y1) // 2
+    if notch == "outside":
+        return (x0 - RING_WIDTH - NOTCH_DEPTH, middle - NOTCH_LENGTH // 2, x0 - RING_WIDTH, middle + NOTCH_LENGTH // 2)
+    return (x0, middle - NOTCH_LENGTH // 2, x0 + NOTCH_DEPTH, middle + NOTCH_LENGTH // 2)
+
+
+def draw_ring(drawing, box, kind, gaps, overlap, label, contacts=True, bare=(), stretch=None, notch=None):
     """Draw a ring of Activ and Metal1 round box, with a label for each name of label (comma separated).
 
-    gaps is {layer name: gap in nm} cut in the right side.
+    gaps is {layer name: gap in nm} cut in the right side. contacts: False draws no Cont. bare and stretch
+    shape the contacts as draw_ring_contacts says. notch: {layer name: "outside" or "inside"}, a notch in
+    the left side of that layer's loop.
     """
     x0, y0, x1, y1 = box
     width = RING_WIDTH
@@ -122,6 +185,10 @@ def draw_ring(drawing, box, kind, gaps, overlap, label):
         else:
             drawing.rect(layer, x1, y0, x1 + width, middle)
             drawing.rect(layer, x1, middle + gap, x1 + width, y1)
+        if name in (notch or {}):
+            drawing.rect(layer, *notch_box(box, notch[name]))
+    if contacts:
+        draw_ring_contacts(drawing, box, bare, stretch)
     if kind == "p":
         # Implant as a ring, 30 nm past the Activ on both edges
         grow = 30
@@ -131,6 +198,11 @@ def draw_ring(drawing, box, kind, gaps, overlap, label):
         drawing.rect(PSD, outer[0], inner[3], outer[2], outer[3])
         drawing.rect(PSD, outer[0], inner[1], inner[0], inner[3])
         drawing.rect(PSD, inner[2], inner[1], outer[2], inner[3])
+
+        # Cover an Activ notch too, so that the ring stays p+
+        if "Activ" in (notch or {}):
+            nx0, ny0, nx1, ny1 = notch_box(box, notch["Activ"])
+            drawing.rect(PSD, nx0 - grow, ny0 - grow, nx1 + grow, ny1 + grow)
     else:
         drawing.rect(NWELL, x0 - width - 240, y0 - width - 240, x1 + width + 240, y1 + width + 240)
     for index, text in enumerate(label.split(",") if label else ()):
@@ -138,7 +210,8 @@ def draw_ring(drawing, box, kind, gaps, overlap, label):
 
 
 def write_case(path, rows, pitch=1500, shifts=None, widths=None, ring="p", gaps=None, overlap=False,
-               labels=True, missing=(), extra=None, outside=None, second_ring=None, name="case"):
+               labels=True, missing=(), extra=None, outside=None, second_ring=None, name="case", contacts=True,
+               bare=(), stretch=None, notch=None):
     """Write a hand-made cell of finger rows inside a guard ring, and return its path.
 
     rows: strings of group letters, DUMMY for a dummy. shifts: {(row, column): dx in nm}.
@@ -146,7 +219,8 @@ def write_case(path, rows, pitch=1500, shifts=None, widths=None, ring="p", gaps=
     labels: False leaves every label out. missing: bus names left without a label.
     extra: {bus name: text} of a second label on a bus, or {"ring": text} on the ring.
     outside: a row of letters drawn beside the ring, outside it. second_ring: the kind of a ring
-    labelled w, drawn 3 um outside the first.
+    labelled w, drawn 3 um outside the first. contacts, bare, stretch and notch shape the guard ring
+    as draw_ring says.
     """
     drawing = Drawing(name)
     unlabelled = tuple(missing) if labels else None
@@ -163,7 +237,8 @@ def write_case(path, rows, pitch=1500, shifts=None, widths=None, ring="p", gaps=
         ring_label = "b"
         if "ring" in (extra or {}):
             ring_label += "," + extra["ring"]
-        draw_ring(drawing, box, ring, gaps or {}, overlap, ring_label if labels else "")
+        draw_ring(drawing, box, ring, gaps or {}, overlap, ring_label if labels else "", contacts, bare, stretch,
+                  notch)
     if second_ring:
         space = RING_WIDTH + 3000
         wider = (box[0] - space, box[1] - space, box[2] + space, box[3] + space)
