@@ -7,6 +7,7 @@ from cases.geometry_cases import SIDES
 from grismo.cells import catalogue
 from grismo.check.geometry import RING_CONTACT_GAP_LIMIT_NM, check, innermost, loops
 from grismo.layout import rules
+from grismo.layout.ring import ring_cell
 from grismo.params import GuardRing
 from nets import device_lines
 
@@ -131,3 +132,14 @@ def test_bad_ring_names_parameter(kwargs, parameter):
     values.update(kwargs)
     with pytest.raises(ValueError, match=rf"^{parameter}: "):
         GuardRing(**values)
+
+
+@pytest.mark.parametrize("kind, width, height", [("n", 0.22, 0.685), ("n", 0.685, 0.22), ("n", 0.39, 0.39),
+                                                 ("p", 0.37, 0.87), ("p", 0.87, 0.37), ("p", 0.56, 0.56)])
+def test_ring_at_the_least_inside_passes_the_check(tmp_path, kind, width, height):
+    path = tmp_path / "ring.gds"
+    ring_cell(GuardRing("ring_least", kind, width, height)).write_gds(path)
+    report = check(path)
+    print(f"ring: {kind} ring of {width} x {height} um inside: contact gap {report.nm(report.contact_gap):.0f} nm,"
+          f" faults {report.faults}")
+    assert report.passed, report.faults

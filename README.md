@@ -225,7 +225,9 @@ from grismo.params import GuardRing
 ring = ring_cell(GuardRing("my_ring", "n", width=15.0, height=8.0))
 ```
 
-A ring has no device, so its schematic is an empty subcircuit with the one port `b`. `signoff`'s LVS refuses a cell whose schematic holds no device, so the LVS of the six rings stands open as a `tool:` row of `signoff/pending`. The geometric check stands in for it: it finds each ring closed in Activ and in Metal1, with the label `b` on its Metal1.
+The inside may be as small as the kit's rules allow and up to 1 mm a side. An n ring needs 0.22 um across and 0.15 um2 inside, and a p ring 0.37 um across and 0.25 um2 in its pSD opening. The table of refused inputs under Using a generator gives the rule behind each bound.
+
+A ring has no device, so its schematic is an empty subcircuit with the one port `b`. `signoff`'s LVS refuses a cell whose schematic holds no device, so the LVS of the six rings stands open as a `tool:` row of `signoff/pending`. The geometric check stands in for it: it finds each ring closed in Activ and in Metal1, with the label `b` on its Metal1, and contacts joining the two loops along every side.
 
 ### Capacitor array
 
@@ -255,32 +257,32 @@ Use the top plates for the signal nodes and the bottom plate for ground or the l
 |---|---|
 | Centroids | The active fingers fall into groups by their gate net and diffusion nets, written as `gate:diffusions` (for example `ga:da,s`). The area-weighted centroids of the gate areas of every two groups lie within 5 nm, one grid step. The worst pair is reported. |
 | Dummies | A finger whose gate is on the ring's net, or on the one net of both its diffusions, is a dummy. The fingers are sorted into rows by the vertical extent of their gates, counted from the bottom, and the finger at each end of a row must be a dummy. |
-| Guard ring | Activ and Metal1 each hold a closed loop whose inside holds the gate of every finger. The Activ loop is p+ (under pSD) or an n-well tie (in NWell and outside pSD), and the Metal1 loop carries a label. |
+| Guard ring | Activ and Metal1 each hold a closed loop whose inside holds the gate of every finger. The Activ loop is p+ (under pSD) or an n-well tie (in NWell and outside pSD), and the Metal1 loop carries a label. Both loops are rectangles, and along each side, corners and ends included, no stretch longer than 0.8 um (two contact pitches of the ring) lacks a contact that lies wholly inside both loops. The longest stretch is reported. |
 
-A diode-connected finger, with its gate on one of its diffusions only, is an active finger, as the mirror's reference units are. Every terminal of a finger must reach exactly one label, and so must the ring's Metal1. Two labels on one net are taken as a short, because the groups can't be told apart then. Where two rings both surround the fingers, the inner one is the guard ring. The check prints each group's centroid and a table of the figures, and exits non-zero after a line `geometry: FAIL CELL: ...` that names the groups, the row or the ring's layer. A missing GDS, one that can't be read, or one without a label on Metal1 or Metal2 fails too.
+A diode-connected finger, with its gate on one of its diffusions only, is an active finger, as the mirror's reference units are. Every terminal of a finger must reach exactly one label, and so must the ring's Metal1. Two labels on one net are taken as a short, because the groups can't be told apart then. Where two rings both surround the fingers, the inner one is the guard ring. The check prints each group's centroid and a table of the figures, and exits non-zero after a line `geometry: FAIL CELL: ...` that names the groups, the row or the ring's layer. A ring that is not a rectangle in Activ or in Metal1 fails, because the contact search reads rectangular rings only. A missing GDS, one that can't be read, or one without a label on Metal1, Metal2, Metal5, TopMetal1 or TopMetal2 fails too.
 
 In a capacitor array, each MIM shape is a unit. Its top plate is traced through Vmim, TopMetal1, TopVia2 and TopMetal2, and its bottom plate is the Metal5 under it, which TopVia1 joins to TopMetal1. A unit whose top plate is on its bottom plate's net is a dummy, and the others fall into groups by their top plate net, written as `top:bottom` (for example `top_a:bottom`). The area-weighted centroids of the MIM areas of the two groups lie within 5 nm. The units are sorted into rows by their vertical extent and into columns by their horizontal extent, and the unit at each end of every row and every column must be a dummy, which asks for a closed ring of dummies. Each plate must reach one label, and a label that names two separate nets fails, so that two groups can't pass as one. There is no guard ring to find.
 
-The geometric check in `.ci/run` on a clean clone at commit ccd2198 gave this table, and `make check-geometry` at commit ee1a54b gave the same. Every cell passes, and the centroids of every cell coincide exactly. The column Devices counts the fingers or, in a capacitor array, the MIM units.
+The geometric check in `.ci/run` on a clean clone at commit ccd2198 gave this table without its last column, and `make check-geometry` at commit ee1a54b gave the same. `python -m grismo.check.geometry` at commit 12c889d gave the same figures and the last column. Every cell passes, and the centroids of every cell coincide exactly. The column Devices counts the fingers or, in a capacitor array, the MIM units.
 
-| Cell | Ring | Devices | Dummies | Rows | Groups | Worst centroid distance (nm) |
-|---|---|---|---|---|---|---|
-| `diffpair_n_s` | p+ | 6 | 2 | 1 | 2 | 0 |
-| `diffpair_n_m` | p+ | 12 | 4 | 2 | 2 | 0 |
-| `diffpair_n_l` | p+ | 20 | 4 | 2 | 2 | 0 |
-| `mirror_n_s` | p+ | 6 | 2 | 1 | 2 | 0 |
-| `mirror_n_m` | p+ | 8 | 2 | 1 | 2 | 0 |
-| `mirror_n_l` | p+ | 12 | 2 | 1 | 2 | 0 |
-| `mosarray_p_s` | n-well | 24 | 16 | 4 | 2 | 0 |
-| `mosarray_p_m` | n-well | 36 | 20 | 6 | 4 | 0 |
-| `mosarray_p_l` | n-well | 60 | 28 | 6 | 4 | 0 |
-| `ring_p_s`, `_m`, `_l` | p+ | 0 | 0 | 0 | 0 | none |
-| `ring_n_s`, `_m`, `_l` | n-well | 0 | 0 | 0 | 0 | none |
-| `capmim_s` | none | 16 | 12 | 4 | 2 | 0 |
-| `capmim_m` | none | 36 | 20 | 6 | 2 | 0 |
-| `capmim_l` | none | 64 | 28 | 8 | 2 | 0 |
+| Cell | Ring | Devices | Dummies | Rows | Groups | Worst centroid distance (nm) | Longest side stretch without a contact (um) |
+|---|---|---|---|---|---|---|---|
+| `diffpair_n_s` | p+ | 6 | 2 | 1 | 2 | 0 | 0.450 |
+| `diffpair_n_m` | p+ | 12 | 4 | 2 | 2 | 0 | 0.560 |
+| `diffpair_n_l` | p+ | 20 | 4 | 2 | 2 | 0 | 0.560 |
+| `mirror_n_s` | p+ | 6 | 2 | 1 | 2 | 0 | 0.450 |
+| `mirror_n_m` | p+ | 8 | 2 | 1 | 2 | 0 | 0.450 |
+| `mirror_n_l` | p+ | 12 | 2 | 1 | 2 | 0 | 0.450 |
+| `mosarray_p_s` | n-well | 24 | 16 | 4 | 2 | 0 | 0.580 |
+| `mosarray_p_m` | n-well | 36 | 20 | 6 | 4 | 0 | 0.400 |
+| `mosarray_p_l` | n-well | 60 | 28 | 6 | 4 | 0 | 0.400 |
+| `ring_p_s`, `_m`, `_l` | p+ | 0 | 0 | 0 | 0 | none | 0.540 |
+| `ring_n_s`, `_m`, `_l` | n-well | 0 | 0 | 0 | 0 | none | 0.540 |
+| `capmim_s` | none | 16 | 12 | 4 | 2 | 0 | none |
+| `capmim_m` | none | 36 | 20 | 6 | 2 | 0 | none |
+| `capmim_l` | none | 64 | 28 | 8 | 2 | 0 | none |
 
-The tests in `tests/test_geometry.py` run the check on layouts that `tests/cases/geometry_cases.py` draws: centroids 5 nm apart (pass) and 5.5 and 10 nm apart (fail), the worst of three groups with either group moved farther, a hand-calculated centroid of fingers of unequal width, ring gaps of 5 nm in Activ and in Metal1 (fail), rings of abutting and of overlapping pieces (pass), a p+ ring inside an n-well ring and the reverse, a finger outside the ring, a row end without a dummy at either end, an unlabelled gate, two labels on a drain net or on the ring, and a missing, a garbled and an unlabelled GDS. The tests in `tests/test_capacitor.py` do the same for capacitor arrays that `tests/cases/capacitor_cases.py` draws: one unit moved by 10 nm (5 nm, pass) and either group's unit moved by 11 nm (5.5 nm, fail), a hand-calculated centroid of units of unequal width, an active unit at a corner and at an edge of the ring, an unlabelled group and bottom plate, two labels on one group, and one label on both groups. They also measure each built array's routing from its GDS and find equal TopMetal1 and TopMetal2 areas and TopVia2 counts for both groups, and no TopMetal2 of one group over a unit of the other.
+The tests in `tests/test_geometry.py` run the check on layouts that `tests/cases/geometry_cases.py` draws: centroids 5 nm apart (pass) and 5.5 and 10 nm apart (fail), the worst of three groups with either group moved farther, a hand-calculated centroid of fingers of unequal width, ring gaps of 5 nm in Activ and in Metal1 (fail), rings of abutting and of overlapping pieces (pass), a p+ ring inside an n-well ring and the reverse, a finger outside the ring, the contacts of each side removed in turn (fail), a side with a stretch of 0.8 um without a contact (pass) and of 0.805 um (fail), unequal stretches on the left and right in both orders, a notched ring in Activ and in Metal1 (fail), a row end without a dummy at either end, an unlabelled gate, two labels on a drain net or on the ring, and a missing, a garbled and an unlabelled GDS. The tests in `tests/test_capacitor.py` do the same for capacitor arrays that `tests/cases/capacitor_cases.py` draws: one unit moved by 10 nm (5 nm, pass) and either group's unit moved by 11 nm (5.5 nm, fail), a hand-calculated centroid of units of unequal width, an active unit at a corner and at an edge of the ring, an unlabelled group and bottom plate, two labels on one group, and one label on both groups. They also measure each built array's routing from its GDS and find equal TopMetal1 and TopMetal2 areas and TopVia2 counts for both groups, and no TopMetal2 of one group over a unit of the other.
 
 ## Rule check
 
