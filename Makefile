@@ -13,9 +13,9 @@ SIGNOFF ?= signoff
 # Cores of each signoff call, half the machine's by default
 JOBS ?= $(shell cores=$$(nproc 2>/dev/null || echo 2); echo $$(( cores > 1 ? cores / 2 : 1 )))
 
-.PHONY: all setup views netlists check-geometry check-rules tables sizing sizing-search test signoff summary crossings clean FORCE
+.PHONY: all setup views netlists check-geometry check-rules tables sizing sizing-search operating-point test signoff summary crossings clean FORCE
 
-all: views check-geometry check-rules sizing summary
+all: views check-geometry check-rules sizing operating-point summary
 
 # Make the environment and install the packages and the project into it
 setup: $(STAMP)
@@ -27,13 +27,15 @@ $(STAMP): pyproject.toml scripts/setup-environment $(if $(PYTHON),FORCE)
 
 FORCE:
 
-# Every GDS, SPICE schematic and LEF under build/
+# Every GDS, SPICE schematic and LEF under build/, the DDGA netlists among them
 views: setup
 	$(ENV_PYTHON) -m grismo.build
+	$(ENV_PYTHON) -m grismo.ddga.netlist --folder build/cells
 
-# The committed schematics and LEF views, after a generator change
+# The committed schematics and LEF views, and the DDGA netlists from the sizing, after a generator or sizing change
 netlists: setup
 	$(ENV_PYTHON) -m grismo.build --commit
+	$(ENV_PYTHON) -m grismo.ddga.netlist
 
 # Centroids, dummies and guard rings of every built cell
 check-geometry: views
@@ -55,6 +57,10 @@ sizing: setup
 # Grid of mirror units and sense amplifiers that the sizes in the code were picked from
 sizing-search: setup
 	$(ENV_PYTHON) -m grismo.sizing.search
+
+# Operating point of the DDGA at tt from its committed schematic, every IB at 20 uA
+operating-point: setup
+	$(ENV_PYTHON) -m grismo.ddga.operating
 
 test: setup
 	$(ENV_PYTHON) -m pytest -q tests

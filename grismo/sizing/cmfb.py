@@ -21,13 +21,17 @@ CMFB_WIRING = 0.05e-12
 
 @dataclass(frozen=True)
 class SenseSizes:
-    """Devices of the CMFB sense amplifier."""
+    """Devices of the CMFB sense amplifier.
+
+    The tails are 10 units of 10/2 um against 8 on ibcm, rather than 5 of 20/2 um against 4, so that
+    the tail array can be placed in common centroid with only the ibcm group's count even or odd.
+    """
 
     input: Size = Size(14.0, 1.0)
     load: Size = Size(12.0, 0.8)
-    tail_unit: Size = Size(20.0, 2.0)
-    tail_units: int = 5
-    bias_units: int = 4
+    tail_unit: Size = Size(10.0, 2.0)
+    tail_units: int = 10
+    bias_units: int = 8
     current: float = 40e-6
 
     def __post_init__(self):

@@ -16,7 +16,7 @@ PMOS_UNITS = (Size(20.0, 2.0), Size(40.0, 2.0))
 STEERING = (Size(10.0, 0.5), Size(11.0, 0.5), Size(12.0, 0.5))
 SENSE_INPUTS = (Size(14.0, 1.0), Size(20.0, 1.0), Size(28.0, 1.0))
 SENSE_LOADS = (Size(8.0, 0.8), Size(10.0, 0.8), Size(12.0, 0.8), Size(12.0, 1.0), Size(16.0, 1.0))
-SENSE_TAILS = ((2, 2), (5, 4))
+SENSE_TAILS = ((4, 4), (10, 8))
 
 
 def candidates(sizes=None, sense=None):
