@@ -17,13 +17,15 @@ passes and a width study of a schematic prototype simulated with the kit's
 models. Their findings are numbered 16 to 30, as in *Design review of the
 architecture*.
 
-Release 0.1, the primitives, is built. Release 0.2 has its first step, the
-sizing code of the FCS cell and the common-mode loop (*Sizing of the FCS cell
-and the common-mode loop*). Its tests in ``tests/test_sizing.py`` cover the
-parts of findings 16 to 30 that can be judged on single-device tables. The
-DDGA's netlists, benches and layout do not exist yet, so every finding whose
-test or run needs them stays open in ``signoff/pending`` under the rows named
-in its last column.
+Release 0.1, the primitives, is built. Release 0.2 has its first two steps,
+the sizing code of the FCS cell and the common-mode loop (*Sizing of the FCS
+cell and the common-mode loop*) and the generated netlists of the DDGA. The
+sizing's tests in ``tests/test_sizing.py`` cover the parts of findings 16 to
+30 that can be judged on single-device tables. The netlist's tests in
+``tests/test_ddga_netlist.py`` and ``tests/test_ddga_operating.py`` read its
+structure and run its DC operating points in ngspice. The DDGA's benches and
+layout do not exist yet, so every finding whose test or run needs them stays
+open in ``signoff/pending`` under the rows named in its last column.
 
 Findings of the first review
 ----------------------------
@@ -225,9 +227,12 @@ shortest block that shows it (see *Slope and ratio gm of the small pair*).
      - The trim current of each cell is mirrored from that cell's own IB and
        steered by the CMFB error through a small differential pair. The
        current of the steering pairs is counted in the supply budget.
-     - Not built yet. The beta bench measures beta and the DC level of w at
-       unequal IBs, such as IBA = IBB = 80 uA with IBC = IBD = 5 uA. Open as
-       ``grismo:cell:fcs``, ``ddga:spec:beta`` and ``grismo:step:benches``.
+     - ``test_trim_source_mirrors_its_own_cells_bias`` traces each trim
+       source's gate to its own cell's bias pin in the generated netlist, and
+       the schematic tests run IBA = IBB = 80 uA with IBC = IBD = 5 uA and the
+       reverse at every corner. The beta bench, which measures beta and the DC
+       level of w at those settings, is open as ``ddga:spec:beta``,
+       ``ddga:spec:w_offset`` and ``grismo:step:benches``.
    * - 13
      - The cm error is signed off without mismatch
      - At IB = 20 uA each tail carries 40 uA and its trim 5 uA. If mismatch
@@ -335,8 +340,9 @@ printed by ``make sizing``.
        ring.
      - The sizing solves the pair with its well on its tail node, and
        ``test_well_on_vdd_loses_pmos_headroom`` finds more than 100 mV lost
-       at ss_cold with the well on VDD. The netlist test that the pair's bulk
-       is its tail node is open as ``grismo:step:netlists``.
+       at ss_cold with the well on VDD. ``test_wells_and_cascode_gates`` finds
+       the bulk of each PMOS pair device on its tail node in the generated
+       netlist.
    * - 18
      - The trim range does not cover the tail mismatch at 5 uA
      - 10 / 2 um and 40 / 2 um mirror units give about 12.8 % at 3 sigma
@@ -357,9 +363,11 @@ printed by ``make sizing``.
      - A flip cascode with its gate on ``vcm``, 20 / 2 um units, and the
        imbalance printed term by term.
      - ``test_uncascoded_flip_at_two_and_a_half_volts_fails_trim`` (the drain
-       at 2.47 V asks 13.4 % of the range) and the term-by-term table. The cm
-       bench without mismatch at ff_cold and 5 uA is open as
-       ``ddga:spec:cm_error`` and ``grismo:step:benches``.
+       at 2.47 V asks 13.4 % of the range) and the term-by-term table. On the
+       generated schematic at ff_cold and 5 uA, without mismatch, the z common
+       mode is +3.2 mV and f is 0.479 (``tests/test_ddga_operating.py``). The
+       cm bench is open as ``ddga:spec:cm_error`` and
+       ``grismo:step:benches``.
    * - 20
      - A plain diode replica for ``cmref`` does not track ``cmfb``
      - With ``ibcm`` = 20 uA, ``cmref`` carries 6.8 to 7.8 % of the probe
@@ -369,8 +377,9 @@ printed by ``make sizing``.
        ``vcm``, and ``ibcm`` of about 40 uA.
      - The sizing builds ``cmref`` from the copy, and
        ``test_pmos_half_against_ngspice`` finds its level within 5 mV of
-       ngspice at the cold crossing. The cm bench at every corner and the
-       cmloop bench's ``cmref`` check are open as ``ddga:spec:cm_error``,
+       ngspice at the cold crossing. ``test_cmref_comes_from_the_copy_pair``
+       finds the copy in the generated netlist. The cm bench at every corner
+       and the cmloop bench's ``cmref`` check are open as ``ddga:spec:cm_error``,
        ``ddga:spec:cmfb_phase_margin`` and ``grismo:step:benches``.
    * - 21
      - A small steering pair drops the trim source out of saturation
@@ -380,8 +389,10 @@ printed by ``make sizing``.
        margin printed and failed below 50 mV.
      - ``test_small_steering_pair_drops_trim_source`` at ss_hot and ss_cold
        (-102 and -68 mV with 4 / 0.5 um, 97 and 84 mV with 11 / 0.5 um) and
-       the saturation table. The bench measure of the trim source's margin is
-       open as ``grismo:step:benches``.
+       the saturation table. On the generated schematic every device keeps at
+       least 83.5 mV over VDsat at every corner, crossing and bias point of
+       ``test_every_device_in_saturation``, the trim source of cell C at
+       ss_cold and 80 uA being the least.
    * - 22
      - The loop figures of the plan were far from the circuit
      - The plan expected 170 to 280 MHz and a sense gain of 5; the prototype
@@ -391,9 +402,14 @@ printed by ``make sizing``.
      - The sizing takes the sense gain and the steering gm from operating
        points (``cmfb.loop`` and ``cmfb.budget``), and *Sizing of the FCS
        cell and the common-mode loop* compares them with the prototype on
-       its sizes. The test of the budget against a DC run with mismatch needs
-       the netlist and is open as ``grismo:step:benches`` and
-       ``grismo:step:monte_carlo``.
+       its sizes. ``test_mismatch_against_the_error_budget`` runs 40 fixed-seed
+       samples of the generated schematic at tt and 20 uA and finds 34.9 mV
+       as the mean plus 3 sigma of the z common mode, against the budget's
+       28.2 mV (within the factor of 1.5 that the test allows).
+       ``test_z_common_mode_against_the_sizing`` compares the systematic part
+       at every corner and bias point, and 15 of its 35 cases are listed
+       misses: the schematic reads -0.8 to +2.2 mV from the sizing's figure,
+       which lies between -4.5 and +3.5 mV. Open as ``grismo:cell:ddga``.
    * - 23
      - The ``cmfb`` line's capacitance costs phase fast
      - 0.05, 0.1 and 0.2 pF leave 68, 64 and 56 degrees at 80 uA.
@@ -417,7 +433,9 @@ printed by ``make sizing``.
      - The bench's source returns up to 4.9 uA of other currents.
      - Medium
      - The current is metered at the block's ``vcm`` pin.
-     - The beta bench with a meter at the pin is not built. Open as
+     - ``test_vcm_pin_carries_no_current`` meters the current at the pin
+       in the schematic tests, which is under 1 nA at every point. The beta
+       bench with a meter at the pin is not built. Open as
        ``ddga:spec:beta`` and ``grismo:step:benches``.
    * - 26
      - beta_ab_bias could not see the bias of cells A and B
@@ -439,8 +457,11 @@ printed by ``make sizing``.
        ``test_pmos_half_against_ngspice``, which agrees with ngspice within
        1 mV. On the prototype's sizes the tables and ngspice give 86 to
        92 mV, and the cause of the prototype's lower figure was not found.
-       The netlist's saturation table is open as ``grismo:step:netlists``
-       and ``grismo:step:benches``.
+       On the generated schematic without mismatch, the trim source keeps
+       83.5 mV at ss_cold and 80 uA with the steering gates forced equal,
+       against the sizing's 84.4 mV (``test_trim_source_margin_against_the_sizing``).
+       The margin with mismatch in the benches is open as
+       ``grismo:step:benches``.
    * - 28
      - The trim source's headroom is set by the ``cmfb`` level
      - Pairs 8 times wider gave only 1.4 mV more.

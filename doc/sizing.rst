@@ -10,7 +10,12 @@ benches of the specification have not confirmed any of them.
 
 Every figure below comes from ``make sizing`` at commit e6a6f28, which prints
 them from the committed tables. The grid search was run with
-``make sizing-search`` at the same commit.
+``make sizing-search`` at the same commit. At commit d342ab2 the sense tails
+became 10 units of 10 / 2 um a tail against 8 on ``ibcm``, in place of 5 of
+20 / 2 um against 4, so that the tail array can be placed in common centroid
+(*Design review of the architecture*, finding 36). The area and the current
+density are the same, and ``make sizing`` printed the same figures apart from
+the line that names the tails. The grid search was not run again.
 
 Running the sizing
 ------------------
@@ -89,9 +94,9 @@ n units is n devices of the unit size.
      - 12 / 0.8
      - 1 each
      - 50 uA
-   * - Sense tails, NMOS units of 20 / 2
-     - 20 / 2
-     - 5 a tail, 4 on ``ibcm``
+   * - Sense tails, NMOS units of 10 / 2
+     - 10 / 2
+     - 10 a tail, 8 on ``ibcm``
      - 50 uA a tail, ``ibcm`` = 40 uA
 
 The supply current at IB = 20 uA is 530 uA: 340 uA for the four cells with
