@@ -7,7 +7,7 @@ import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from grismo.ddga import netlist
@@ -75,7 +75,7 @@ class Setting:
         return CORNERS[self.corner][1] if self.temp is None else self.temp
 
 
-# Devices of the DDGA: (path below the DDGA, model) of every instance
+# Devices and probes
 def devices(ddga):
     """Return [(cell letter or "CM", instance name, model)] of every device of the DDGA."""
     found = []
@@ -148,10 +148,14 @@ def probes(ddga, prefix, setting):
         printed += ["i(vmzp)", "i(vmzn)"]
     printed += [f"v({prefix}cmfb)", f"v({prefix}cmref)"]
     for letter, name, model in devices(ddga):
-        path = f"{prefix}x{letter.lower()}.{name.lower()}" if letter != "CM" else f"{prefix}xcm.{name.lower()}"
         for quantity in ("vds", "vdss", "ids"):
-            printed.append(f"@n.{path}.n{model}[{quantity}]")
+            printed.append(f"@n.{device_path(prefix, letter, name)}.n{model}[{quantity}]")
     return printed
+
+
+def device_path(prefix, letter, name):
+    """Return the ngspice path of a device of cell A to D, or of the CMFB amplifier (letter CM)."""
+    return f"{prefix}x{letter.lower()}.{name.lower()}"
 
 
 NUMBER = re.compile(r"^(\S+) = (\S+)$")
@@ -205,22 +209,16 @@ class Point:
     values: dict
     prefix: str
     ddga: object
-    margins: dict = field(default_factory=dict)
 
     def v(self, node):
         return self.values[f"v({node})"]
 
     def device(self, letter, name, quantity):
-        model = {"x": None}
-        for cell, instance, device_model in devices(self.ddga):
-            if cell == letter and instance == name:
-                model = device_model
-                break
-        else:
+        """Return one printed figure (vds, vdss or ids) of one device of one cell."""
+        models = {(cell, instance): model for cell, instance, model in devices(self.ddga)}
+        if (letter, name) not in models:
             raise KeyError(f"no device {name} in cell {letter}")
-        path = f"{self.prefix}x{letter.lower()}.{name.lower()}" if letter != "CM" else \
-            f"{self.prefix}xcm.{name.lower()}"
-        return self.values[f"@n.{path}.n{model}[{quantity}]"]
+        return self.values[f"@n.{device_path(self.prefix, letter, name)}.n{models[(letter, name)]}[{quantity}]"]
 
     @property
     def vcm(self):
