@@ -15,7 +15,7 @@ became 10 units of 10 / 2 um a tail against 8 on ``ibcm``, in place of 5 of
 20 / 2 um against 4, so that the tail array can be placed in common centroid
 (*Design review of the architecture*, finding 36). The area and the current
 density are the same, and ``make sizing`` printed the same figures apart from
-the line that names the tails. The grid search was not run again.
+the line that names the tails. ``make sizing-search`` at commit 50f7283, with its grid of sense tails in the new units, still picked the sizes in the code.
 
 Running the sizing
 ------------------
