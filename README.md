@@ -2,7 +2,7 @@
 
 Grismo is a Python library of matched analog layout cells for the 3.3 V thick-oxide devices of the IHP SG13G2 kit (sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rppd). Several chips share one set of cells, so every cell is generated from a parameter object, and its GDS, SPICE schematic and LEF abstract are all written from that one object. The library exists for one block, the fully balanced differential difference gain amplifier (DDGA) of the paper "Differential Difference Gain Amplifier (DDGA) and Its Applications", which is built from these cells in a later release.
 
-Release 0.1 is the set of primitives. This version holds five of them, each at three sizes: the common-centroid differential pair, the interdigitated current mirror, the matched MOS array, the guard ring and the cap_cmim capacitor array. Two checks of the project's own read every built cell. The geometric check finds its centroids, dummies and guard ring, and the rule check measures two of the kit's rules, LU.b and the space beside wide metal. Release 0.2 has begun with the sizing of the DDGA as code, described under Sizing of the DDGA.
+Release 0.1 is the set of primitives. This version holds five of them, each at three sizes: the common-centroid differential pair, the interdigitated current mirror, the matched MOS array, the guard ring and the cap_cmim capacitor array. Two checks of the project's own read every built cell. The geometric check finds its centroids, dummies and guard ring, and the rule check measures two of the kit's rules, LU.b and the space beside wide metal. Release 0.2 has begun with the sizing of the DDGA as code and the DDGA's generated netlists, described under Sizing of the DDGA and Netlists of the DDGA.
 
 ## Set-up
 
