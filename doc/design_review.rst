@@ -15,7 +15,8 @@ found by reading only, and nothing was simulated for them. Three more rounds
 followed: a review of the revised DDGA design with single-device runs, and two
 passes and a width study of a schematic prototype simulated with the kit's
 models. Their findings are numbered 16 to 30, as in *Design review of the
-architecture*.
+architecture*. Two more rounds read this project's sizing and the changed
+plan, and their findings are numbered 31 to 38.
 
 Release 0.1, the primitives, is built. Release 0.2 has its first two steps,
 the sizing code of the FCS cell and the common-mode loop (*Sizing of the FCS
@@ -493,17 +494,122 @@ printed by ``make sizing``.
        flatness is open as ``grismo:stretch:gm_flatness`` and
        ``grismo:step:benches``.
 
-The sizing also found a case that the rounds above did not name. The
-steering pair's device to ``vss`` works at about five times the VDS of the
-device to the tail node, so at equal gates it carries more, and the loop
-needs a step between ``cmfb`` and ``cmref`` to restore f. On the prototype's
-sizes that step gives -2.0 to -9.3 mV of common-mode error without mismatch,
-and on the chosen sizes without a cascode it gives -15.2 mV at the cold
-crossing and 80 uA. A PMOS cascode with its gate on ``vcm`` at the PMOS pair's
-current density brings the drain of that device to the tail node's voltage,
-and the error to -4.5 mV. ``test_dump_cascode_cancels_steering_step`` and
-``test_pmos_half_against_ngspice`` cover it. *Grismo architecture* still
-draws the dump branch straight to ``vss``.
+The sizing also found a case that the rounds above did not name: the
+steering pair's device to ``vss`` needed a cascode.
+*Design review of the architecture* took it up as finding 31, and the plan
+now carries the cascode.
+
+Findings of the last two rounds
+-------------------------------
+
+Findings 31 to 33 come from a reading of this project's sizing against the
+plan, and findings 34 to 38 from a reading of the changed plan with a
+prototype at the project's sizes. Neither run was repeated here. The
+severities are those of *Design review of the architecture*. The netlist tests
+named below are in ``tests/test_ddga_netlist.py`` and
+``tests/test_ddga_operating.py``, and run in ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 13 26 7 24 27
+
+   * - No.
+     - Title
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run, and open rows
+   * - 31
+     - The steering pair's dumping device needs a cascode
+     - Without it, the device to ``vss`` carries more at equal gates
+       (f = 0.472), and the loop's step is worth -15.2 mV of common-mode
+       error at the cold crossing and 80 uA.
+     - Medium
+     - A PMOS cascode with its gate on ``vcm`` at the PMOS pair's current
+       density, in its own well on its source.
+     - ``test_dump_cascode_cancels_steering_step`` in the sizing.
+       ``test_wells_and_cascode_gates`` finds the cascode in the generated
+       netlist, and ``test_equal_gates_split_the_trim_in_half`` finds f of
+       0.4997 to 0.4999 in every cell at the cold crossing and at tt, at
+       80 uA with the steering gates forced equal. The cm bench is open as
+       ``ddga:spec:cm_error`` and ``grismo:step:benches``.
+   * - 32
+     - The trim source's margin differed by 35 mV between the sizing and the
+       prototype
+     - The sizing gave 84 to 92 mV at the cold crossing and 80 uA, and the
+       prototype 53.6 mV.
+     - Medium
+     - The prototype's 20 / 2 um PMOS unit runs the trim source at twice the
+       current density of the project's 40 / 2 um unit.
+     - ``test_trim_source_margin_against_the_sizing`` finds 83.5 mV on the
+       generated schematic with the steering gates equal, against the
+       sizing's 84.4 mV on the project's sizes.
+   * - 33
+     - Two expectations of the plan were wrong
+     - Two equal poles at 3.2 f_u leave 57.8 degrees, not 55, and a flip
+       cascode at a quarter of the pair's density uses 6.7 % of the 12.5 %
+       trim range, not all of it.
+     - Low
+     - The plan states both figures as the sizing computes them.
+     - The sizing's two listed misses,
+       ``test_two_equal_poles_need_three_point_two_unity_for_55_degrees`` and
+       ``test_quarter_density_cascode_fails_trim``, keep their reasons.
+   * - 34
+     - A matched group written as one instance with m= overstates its
+       mismatch
+     - The kit draws its 3 nm length and width offsets once an instance.
+       The prototype read a signed 3-sigma common-mode error of 35.5 mV with
+       each group as one instance and 24.1 mV with each unit its own.
+     - High
+     - Every netlist writes each unit of a matched group as its own
+       instance.
+     - ``test_each_unit_is_its_own_instance`` counts the instances of every
+       group against its units, and ``test_only_kit_devices_and_no_multiplier``
+       finds no m= in the generated netlists.
+       ``test_mismatch_against_the_error_budget`` runs 40 samples of the
+       schematic. The cm_error_mismatch row is open as
+       ``ddga:spec:cm_error_mismatch``.
+   * - 35
+     - The ``cmfb`` budget counted no coupling
+     - Beside ``cmref`` at 0.21 um, 200 um each way come to about 0.11 pF,
+       twice the budget, and about 13 % of the line's voltage on ``cmref``.
+     - Medium
+     - ``cmfb`` keeps 1.6 um from every other line and never runs beside
+       ``cmref``, and the own check counts coupling.
+     - Needs the layout and its extraction. Open as
+       ``grismo:step:ddga_layout``, ``grismo:step:extraction`` and
+       ``ddga:spec:cmfb_phase_margin``.
+   * - 36
+     - The sense tails as planned can't be placed in common centroid
+     - Groups of 4, 5, 5 and 5 units would put three odd groups on the one
+       centre unit.
+     - Medium
+     - 10 / 2 um units, 8 against 10, 10 and 10.
+     - ``SenseSizes`` and the generated netlist use 10 / 2 um units, 8 and
+       10 a tail (``test_each_unit_is_its_own_instance``). The parameter
+       objects refuse odd sense tails and two odd groups in one mirror array
+       (``test_odd_sense_tails_are_refused``,
+       ``test_two_odd_groups_in_one_array_are_refused``). The ratioed mirror
+       array and its geometric check are open as
+       ``grismo:step:ddga_layout``.
+   * - 37
+     - An open bias line of cell A can't break the gm tuning ratio
+     - With cell A dead, the gm bench reads cell B alone, whose gm scales
+       with IBB as gm does.
+     - Medium
+     - A project row ``gm_floor``, and bias sources with compliance to
+       ``vdd`` in the benches.
+     - The bench and the fault are not built. Open as
+       ``ddga:spec:gm_floor`` and ``grismo:fault:bias_line_open``.
+   * - 38
+     - The mean plus 3 sigma of an absolute error understates its 3-sigma
+       bound
+     - For one set of 40 samples the absolute figure gave 21.6 mV and the
+       signed one 24.1 mV.
+     - Medium
+     - The cm bench also prints the signed error of largest magnitude, held
+       within plus and minus 50 mV at 3 sigma about its mean.
+     - The cm bench is not built. Open as ``ddga:spec:cm_error_signed``.
 
 Found while building the primitives
 -----------------------------------
