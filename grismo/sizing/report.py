@@ -11,6 +11,54 @@ from grismo.sizing.fcs import IB_POINTS, INPUT_SWING
 # Inputs of the saturation survey: differential input and the output swing that goes with it
 INPUT_CASES = ((0.0, 0.0), (INPUT_SWING, INPUT_SWING / 2), (-INPUT_SWING, INPUT_SWING / 2))
 
+# Rows of the specification (signoff/ddga.limits.toml) and the check of this report that estimates each
+SPEC_CHECKS = {
+    "gm_tuning_ratio": "gm_tuning_ratio",
+    "beta": "beta, deviation from 1.5",
+    "cmfb_phase_margin": "cmfb_phase_margin",
+    "cm_error": "cm_error, no mismatch",
+    "cm_error_mismatch": "cm_error_mismatch, 3 sigma",
+    "a_offset": "a_offset, 3 sigma",
+    "supply_current": "supply_current at IB = 20 uA",
+    "gm_flatness": "gm_flatness (stretch)",
+}
+
+# Rows of the specification that the sizing does not estimate, and why
+NOT_ESTIMATED = {
+    "beta_mismatch": "beta at 3 sigma of mismatch; the sizing has no mismatch term for beta",
+    "vw_bandwidth": "(stretch) the vz-to-vw -3 dB bandwidth; the sizing has no model of the w node's poles",
+    "biquad_fn": "(stretch) the biquad's fn against gm / (2 pi C); the sizing has no biquad",
+}
+
+
+def limit_margin(value, limit):
+    """Return (margin, share) of a value against a limit written as '>= x', '<= x' or '= x'.
+
+    The margin is in the value's unit and negative past the limit; share is the margin in % of
+    abs(x), or None for a limit of 0.
+    """
+    sign, _, number = limit.partition(" ")
+    try:
+        bound = float(number)
+    except ValueError:
+        bound = None
+    if sign not in (">=", "<=", "=") or bound is None:
+        raise ValueError(f"sizing: the limit {limit!r} is not '>= x', '<= x' or '= x'")
+    if sign == ">=":
+        margin = value - bound
+    elif sign == "<=":
+        margin = bound - value
+    else:
+        margin = 0.0 - abs(value - bound)
+    return margin, (100 * margin / abs(bound) if bound else None)
+
+
+def signed(number):
+    """Return a number with its sign and three significant digits, without an exponent."""
+    if number == 0:
+        return "0"
+    return f"{number:+.0f}" if abs(number) >= 999.5 else f"{number:+.3g}"
+
 
 @dataclass
 class Check:
@@ -24,6 +72,23 @@ class Check:
     goal: str = ""
     goal_met: bool = True
     where: str = ""
+
+    def __post_init__(self):
+        # Refuse a limit that no margin can be read from
+        limit_margin(self.value, self.limit)
+
+    @property
+    def margin(self):
+        """Return (margin, share): how far the value is inside its limit, negative past it."""
+        return limit_margin(self.value, self.limit)
+
+    def margin_text(self):
+        """Return the margin as printed, in the row's unit and in % of the limit: '+13.4 mV, 27 %'."""
+        margin, share = self.margin
+        text = f"{signed(margin)} {self.unit}".rstrip()
+        if share is not None:
+            text += f", {share:.0f} %" if abs(share) >= 9.5 else f", {share:.2g} %"
+        return text
 
 
 @dataclass
@@ -105,7 +170,8 @@ def fcs_report(tables, sizes, sense, constants, report):
     say()
 
     # Gm ratio, flatness, gm per supply current and offset
-    say("gm and gm flatness (one cell, gm = (gN + gP) / 2)")
+    say("gm and gm flatness (one cell, gm = (gN + gP) / 2); gm/I is one cell's gm over the whole block's "
+        "supply current")
     say(f"  {'corner':8} {'gm 5uA':>8} {'gm 20uA':>8} {'gm 80uA':>8} {'ratio':>6} {'flat %':>7} "
         f"{'gm/I 20':>8} {'gm/I 80':>8} {'offset':>8}")
     ratios, flats, offsets = {}, {}, {}
@@ -118,7 +184,7 @@ def fcs_report(tables, sizes, sense, constants, report):
         say(f"  {corner.name:8} {gm[5e-6] * 1e6:8.1f} {gm[20e-6] * 1e6:8.1f} {gm[80e-6] * 1e6:8.1f} "
             f"{ratios[corner.name]:6.2f} {flats[corner.name]:7.2f} {efficiency[20e-6]:8.3f} "
             f"{efficiency[80e-6]:8.3f} {offsets[corner.name] * 1e3:8.2f}")
-    say("  gm in uS, gm/I in mS/mA of the whole block's supply current, offset at 3 sigma in mV")
+    say("  gm in uS, gm/I in mS/mA (four cells and the CMFB amplifier at that IB), offset at 3 sigma in mV")
     corner, value = fcs.worst(ratios, min)
     report.check("gm_tuning_ratio", value, "", f">= {fcs.GM_RATIO_LIMIT}", value >= fcs.GM_RATIO_LIMIT,
                  f">= {fcs.GM_RATIO_GOAL}", value >= fcs.GM_RATIO_GOAL, corner)
@@ -140,7 +206,8 @@ def fcs_report(tables, sizes, sense, constants, report):
         say(f"  {scaled.nmos_pair.w:5g}/{scaled.nmos_pair.l:<3g} {scaled.pmos_pair.w:5g}/{scaled.pmos_pair.l:<3g} "
             f"{flat:7.2f} {offset * 1e3:7.2f} {efficiency:8.3f}")
     chosen = fcs.pick_pair_width(table)
-    say(f"  Flatness and offset are the worst over the corners, gm/I is at tt. The widest pair within "
+    say(f"  Flatness and offset are the worst over the corners, gm/I (one cell's gm over the whole block's "
+        f"supply current) is at tt. The widest pair within "
         f"{fcs.FLATNESS_LIMIT / fcs.FLATNESS_BENCH_RATIO:.1f} % of flatness (the stretch limit over the ratio of "
         f"the prototype's bench to these tables)")
     say(f"  and within the offset goal has an NMOS width of {chosen:g} um.")
@@ -206,8 +273,8 @@ def fcs_report(tables, sizes, sense, constants, report):
     total = supply_current(sizes, sense, 20e-6)
     say(f"Supply current at IB = 20 uA: four cells {4 * fcs.cell_supply(sizes, 20e-6) * 1e6:.0f} uA, "
         f"CMFB amplifier {sense.supply() * 1e6:.0f} uA, bias inputs included: {total * 1e6:.0f} uA")
-    report.check("supply_current", total * 1e6, "uA", f"<= {fcs.SUPPLY_LIMIT * 1e6:g}", total <= fcs.SUPPLY_LIMIT,
-                 f"<= {fcs.SUPPLY_GOAL * 1e6:g}", total <= fcs.SUPPLY_GOAL, "all corners")
+    report.check("supply_current at IB = 20 uA", total * 1e6, "uA", f"<= {fcs.SUPPLY_LIMIT * 1e6:g}",
+                 total <= fcs.SUPPLY_LIMIT, f"<= {fcs.SUPPLY_GOAL * 1e6:g}", total <= fcs.SUPPLY_GOAL, "all corners")
     say()
 
     # Beta
@@ -251,7 +318,8 @@ def cmfb_report(tables, sizes, sense, constants, report, wiring=cmfb.CMFB_WIRING
         say(f"  {corner.name:8} {sensed.cmref:8.3f} {sensed.gain:6.2f}")
     say()
 
-    say("Common-mode error budget (mV): systematic parts, then one sigma of each random part")
+    say("Common-mode error budget: f, the share of the trim current sent to the tail node (a fraction), then "
+        "the systematic parts and one sigma of each random part in mV")
     budgets = {}
     header = None
     for corner in corners:
@@ -315,19 +383,29 @@ def summary(report):
     """Print every check against its limit and goal; return the exit status."""
     say = report.say
     say("Checks: each figure at its worst corner and IB")
-    say(f"  {'figure':30} {'value':>10} {'limit':>10} {'':6} {'goal':>9} {'':5} where")
+    say(f"  {'figure':30} {'value':>8} {'':3} {'limit':>8} {'':6} {'margin, % of limit':>19} "
+        f"{'goal':>9} {'':5} where")
     for check in report.checks:
         verdict = "pass" if check.passed else "FAIL"
         goal = ("met" if check.goal_met else "short") if check.goal else ""
         say(f"  {check.name:30} {check.value:8.3g} {check.unit:>3} {check.limit:>8} {verdict:6} "
-            f"{check.goal:>9} {goal:5} {check.where}")
+            f"{check.margin_text():>19} {check.goal:>9} {goal:5} {check.where}")
     short = [check.name for check in report.checks if check.goal and not check.goal_met]
     if short:
         say(f"  short of the 30 % goal: {', '.join(short)}")
+    say()
+
+    # The rows of the specification that these checks do not cover
+    names = {check.name for check in report.checks}
+    say("Rows of the specification (signoff/ddga.limits.toml) that the sizing does not estimate")
+    for row, reason in NOT_ESTIMATED.items():
+        say(f"  {row:18} {reason}")
+    for row, name in SPEC_CHECKS.items():
+        if name not in names:
+            say(f"  {row:18} not in this run, which left out the part of the sizing that estimates it")
     if report.failed:
         say(f"sizing: FAILED, {len(report.failed)} check(s) miss their limit")
         return 1
-    say("sizing: every check meets its limit")
     return 0
 
 
@@ -349,7 +427,8 @@ def main(argv=None):
         if "cmfb" in parts:
             cmfb_report(tables, sizes, sense, constants, report)
     except (TableError, ValueError, OSError) as error:
-        print(f"sizing: FAILED, {error}")
+        # The sizing's own messages begin with "sizing: " already
+        print(f"sizing: FAILED, {str(error).removeprefix('sizing: ')}")
         return 1
     return summary(report)
 
