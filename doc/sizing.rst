@@ -392,7 +392,12 @@ Comparison with the prototype
 review of the architecture*, findings 19 to 30. The sizing was also run on
 the prototype's sizes (40 / 1 um sense inputs, 12 / 1 um loads, 40 uA sense
 tails, a 10 / 0.5 um steering pair and no dump cascode) to see how far the
-estimate is from a simulated circuit.
+estimate is from a simulated circuit. That run kept the project's 40 / 2 um
+PMOS mirror unit, where the prototype has 20 / 2 um, and so does the column
+below except in the trim source's row. Runs on the committed tables at commits
+e6a6f28 and 71e0741 gave phase margins on these sizes about 1 degree lower than the
+column (69.5 to 70.5 degrees with no wiring, 63.8 to 64.8 with 0.05 pF). The
+run that gave the column's figures is not known.
 
 .. list-table::
    :header-rows: 1
@@ -462,37 +467,6 @@ These figures differ from the prototype's by more than 10 %:
   is from 40 samples. The estimate of the error may be low by as much on the
   chosen sizes, which would take the worst corner to about 41 mV, past the
   goal of 35 mV and within the limit of 50 mV.
-* The trim source's margin at the cold crossing and 80 uA agrees with the
-  prototype's once the sizing runs on the prototype's PMOS mirror unit too.
-  The first run of this comparison gave 92 mV at f = 1/2, and ngspice 86 mV
-  at equal gates, against the prototype's 53.6 mV, but it kept the project's
-  40 / 2 um PMOS unit. The prototype's unit is 20 / 2 um (*Design review of
-  the architecture*, finding 32), which runs the trim source at twice the
-  current density. With the prototype's whole set of sizes, the 20 / 2 um
-  PMOS unit included, the sizing gives 55.7 mV at f = 1/2, 2.1 mV above the
-  prototype. An ngspice operating point of the PMOS half of the cell on
-  those sizes gives 50.2 mV at equal gates (f = 0.473), against 49.1 mV
-  from the tables at that f. The steering source stays where it was, and
-  the trim source's VDsat rises by 36.5 mV, which is the whole difference.
-  The review's run of the prototype with 40 / 2 um PMOS units kept 89 mV
-  (cells C and D) and 99 mV (cells A and B) there. On the prototype's sizes
-  the saturation check, with the 3-sigma range of f and 3 sigma of the
-  steering source level, leaves 29.7 mV and fails, as the prototype did
-  with 44.1 mV in the worst of 40 samples (finding 27). On the chosen sizes
-  the DDGA's generated netlist keeps 83.5 mV at the cold crossing and 80 uA
-  with the steering gates equal, against the sizing's 84.4 mV
-  (``test_trim_source_margin_against_the_sizing`` in
-  ``tests/test_ddga_operating.py``, run at commit d342ab2). The margin with
-  mismatch, 58.6 mV in the saturation check, stays to be measured by the
-  netlist benches.
-
-  These figures on the prototype's sizes are printed by
-  ``python -m pytest -s tests/test_sizing_report.py -k prototype`` at commit
-  71e0741 (branch sizing-report), which holds the 55.7 mV within 10 mV of
-  the prototype's figure. The other rows of the column come from the first
-  run, with the 40 / 2 um unit. The 20 / 2 um unit moves the common-mode
-  error by at most 1.0 mV at any corner and IB (20.8 to 26.9 mV at 3 sigma,
-  -2.3 to -9.7 mV without mismatch).
 * The systematic common-mode error on the prototype's sizes reaches -9.3 mV,
   of which the steering pair's drain voltages give most. The cell tails' term
   is 5.2 to 5.3 mV a sigma against the prototype's 6.6 to 7.1 mV, which
@@ -506,6 +480,39 @@ These figures differ from the prototype's by more than 10 %:
   the bias diode's mismatch, which is common to the NMOS tail and the flip
   branch and cancels between them. The review's method is not described, so
   whether this accounts for the difference is not known.
+
+The trim source on the prototype's sizes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim source's margin at the cold crossing and 80 uA agrees with the
+prototype's once the sizing runs on the prototype's PMOS mirror unit too. The
+first run of this comparison gave 92 mV at f = 1/2, and ngspice 86 mV at equal
+gates, against the prototype's 53.6 mV, but it kept the project's 40 / 2 um
+PMOS unit. The prototype's unit is 20 / 2 um (*Design review of the
+architecture*, finding 32), which runs the trim source at twice the current
+density. With the prototype's whole set of sizes, the 20 / 2 um PMOS unit
+included, the sizing gives 55.7 mV at f = 1/2, 2.1 mV above the prototype. An
+ngspice operating point of the PMOS half of the cell on those sizes gives 50.2
+mV at equal gates (f = 0.473), against 49.1 mV from the tables at that f. The
+steering source stays where it was, and the trim source's VDsat rises by 36.5
+mV, which is the whole difference. The review's run of the prototype with 40 /
+2 um PMOS units kept 89 mV (cells C and D) and 99 mV (cells A and B) there. On
+the prototype's sizes the saturation check, with the 3-sigma range of f and 3
+sigma of the steering source level, leaves 29.7 mV and fails, as the prototype
+did with 44.1 mV in the worst of 40 samples (finding 27). On the chosen sizes
+the DDGA's generated netlist keeps 83.5 mV at the cold crossing and 80 uA with
+the steering gates equal, against the sizing's 84.4 mV
+(``test_trim_source_margin_against_the_sizing`` in
+``tests/test_ddga_operating.py``, run at commit d342ab2). The margin with
+mismatch, 58.6 mV in the saturation check, stays to be measured by the netlist
+benches.
+
+These figures on the prototype's sizes are printed by ``python -m pytest -s
+tests/test_sizing_report.py -k prototype`` at commit 71e0741, which holds the
+55.7 mV within 10 mV of the prototype's figure. The other rows of the column
+come from the first run, with the 40 / 2 um unit. The 20 / 2 um unit moves the
+common-mode error by at most 1.0 mV at any corner and IB (20.8 to 26.9 mV at 3
+sigma, -2.3 to -9.7 mV without mismatch).
 
 Second simulations and hand calculations
 ----------------------------------------
