@@ -541,7 +541,13 @@ named below are in ``tests/test_ddga_netlist.py`` and
      - Medium
      - The prototype's 20 / 2 um PMOS unit runs the trim source at twice the
        current density of the project's 40 / 2 um unit.
-     - ``test_trim_source_margin_against_the_sizing`` finds 83.5 mV on the
+     - ``test_trim_source_on_the_prototype_sizes_against_the_prototype`` in
+       ``tests/test_sizing_report.py`` runs the sizing on the prototype's
+       whole set of sizes, its 20 / 2 um PMOS unit included, and finds
+       55.7 mV against the prototype's 53.6 mV (within 10 mV).
+       ``test_pmos_unit_accounts_for_the_prototype_difference`` and
+       ``test_prototype_pmos_half_against_ngspice`` cover the cause.
+       ``test_trim_source_margin_against_the_sizing`` finds 83.5 mV on the
        generated schematic with the steering gates equal, against the
        sizing's 84.4 mV on the project's sizes.
    * - 33
