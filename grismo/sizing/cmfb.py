@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from scipy.optimize import brentq
 
 from grismo.sizing import fcs
+from grismo.sizing.device import check_corner, check_size
 from grismo.sizing.fcs import Size
 
 # Limits of the specification and the project's 30 % goal before layout
@@ -35,6 +36,8 @@ class SenseSizes:
     current: float = 40e-6
 
     def __post_init__(self):
+        for name, kind in (("input", "nmos"), ("load", "pmos"), ("tail_unit", "nmos")):
+            check_size(name, kind, getattr(self, name))
         for name in ("tail_units", "bias_units"):
             value = getattr(self, name)
             if not isinstance(value, int) or isinstance(value, bool) or value < 1:
@@ -70,6 +73,7 @@ def sense_point(tables, sense, corner, vdd):
 
     cmref is the copy pair's diode and equals cmfb here, since both diodes carry one tail current.
     """
+    check_corner(corner)
     vcm = vdd / 2
     current = sense.tail_current
     load = tables.point("pmos", corner, sense.load.w, sense.load.l, current, 0.0)
@@ -98,6 +102,7 @@ def level_sigma(tables, sizes, sense, corner, vdd, constants):
     of the copy's diode load, the current of the copy's tail and the threshold of that device.
     """
     avt_n, avt_p = constants
+    check_corner(corner)
     sensed = sense_point(tables, sense, corner, vdd)
     load = avt_p / math.sqrt(sense.load.w * sense.load.l)
     tail_group = avt_n / math.sqrt(sense.tail_unit.w * sense.tail_unit.l * sense.tail_units)
@@ -166,6 +171,7 @@ class Loop:
 
 def loop(tables, sizes, sense, corner, vdd, ib, fraction=0.5, wiring=CMFB_WIRING, z_load=Z_LOAD):
     """Return the loop at one corner and IB, with each non-dominant pole."""
+    check_corner(corner)
     sensed = sense_point(tables, sense, corner, vdd)
     cell = fcs.cell_point(tables, sizes, corner, vdd, ib, sensed.cmref, fraction)
     steer_tail = cell.devices["steer to tail"]
@@ -241,6 +247,7 @@ def budget(tables, sizes, sense, corner, vdd, ib, constants):
     sense gain. Each random part is referred to the z common mode through the same gain.
     """
     avt_n, avt_p = constants
+    check_corner(corner)
     t = sizes.trim_fraction
     sensed = sense_point(tables, sense, corner, vdd)
 

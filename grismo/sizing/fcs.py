@@ -6,7 +6,7 @@ from dataclasses import dataclass, field, replace
 
 from scipy.optimize import brentq
 
-from grismo.sizing.device import TableError, Tables
+from grismo.sizing.device import TableError, Tables, check_corner, check_size, positive_number
 from grismo.sizing.mismatch import read_constants
 from grismo.sizing.tables import CORNERS, DRAIN_V
 
@@ -69,6 +69,13 @@ class FcsSizes:
     dump_cascode: Size | None = Size(10.0, 0.5)
 
     def __post_init__(self):
+        for name, kind in (("nmos_pair", "nmos"), ("pmos_pair", "pmos"), ("nmos_unit", "nmos"),
+                           ("pmos_unit", "pmos"), ("cascode", "nmos"), ("steering", "pmos"),
+                           ("dump_cascode", "pmos")):
+            size = getattr(self, name)
+            if size is None and name in ("cascode", "dump_cascode"):
+                continue
+            check_size(name, kind, size)
         for name in ("bias_diode_units", "nmos_tail_units", "flip_units", "pmos_diode_units",
                      "pmos_tail_units", "trim_units"):
             value = getattr(self, name)
@@ -94,6 +101,10 @@ class Corner:
     name: str
     vdd: float
 
+    def __post_init__(self):
+        check_corner(self.name)
+        positive_number("vdd", "supply", self.vdd, "V")
+
     @property
     def vcm(self):
         return self.vdd / 2
@@ -112,6 +123,7 @@ def pair_currents(tables, kind, corner, size, inputs, tail, first_width=None, we
     An NMOS pair has its bulk on vss. A PMOS pair has its well on its own source, or on the
     voltage `well` when one is given.
     """
+    check_corner(corner)
     first = size.w if first_width is None else first_width
     high, low = max(inputs), min(inputs)
 
@@ -130,10 +142,11 @@ def pair_currents(tables, kind, corner, size, inputs, tail, first_width=None, we
     def error(source):
         return sum(currents(source)) - tail
 
-    try:
-        source = brentq(error, start, stop, xtol=1e-9)
-    except ValueError:
-        raise TableError(f"sizing: the {kind} pair cannot carry {tail * 1e6:.3g} uA within the tables") from None
+    # The one failure of the solve is a tail current that no source voltage within the tables gives. An error of
+    # the tables themselves (a garbled or missing file) goes up with its own message.
+    if not error(start) * error(stop) <= 0:
+        raise TableError(f"sizing: the {kind} pair cannot carry {tail * 1e6:.3g} uA within the tables")
+    source = brentq(error, start, stop, xtol=1e-9)
     return source, currents(source)
 
 
@@ -151,7 +164,7 @@ def cell_gm(tables, sizes, corner, ib, vd=0.0, nmos_first_width=None):
 
     The PMOS pair's drains are crossed onto the outputs, so its falling difference current adds.
     """
-    vcm = CORNERS[corner][2] / 2
+    vcm = CORNERS[check_corner(corner)][2] / 2
     slope_n = pair_slope(tables, "nmos", corner, sizes.nmos_pair, vcm, 2 * ib, vd, nmos_first_width)
     slope_p = pair_slope(tables, "pmos", corner, sizes.pmos_pair, vcm, 2 * ib, vd)
     return (slope_n - slope_p) / 2
@@ -179,6 +192,7 @@ def cell_point(tables, sizes, corner, vdd, ib, cmref, fraction=0.5, vd=0.0, outp
     cmref is the level of the reference line, fraction the share f of the trim current that the
     steering pair sends into the PMOS tail node. The outputs sit at vcm plus or minus output_swing.
     """
+    check_corner(corner)
     vcm = vdd / 2
     t = sizes.trim_fraction
     trim = 2 * ib * t
@@ -345,6 +359,7 @@ def headroom(tables, sizes, corner, vdd=HEADROOM_VDD, ib=HEADROOM_IB, vd=INPUT_S
     with VGS that of the device at the lower input (NMOS) or the higher one (PMOS). well_on_vdd
     puts the PMOS pair's well on vdd instead of its tail node.
     """
+    check_corner(corner)
     vcm = vdd / 2
     inputs = (vcm + vd / 2, vcm - vd / 2)
     t = sizes.trim_fraction
@@ -368,7 +383,7 @@ def headroom_check(left):
 def offset_three_sigma(tables, sizes, corner, ib, constants):
     """Return the A-cell input offset at 3 sigma, (gN dVn + gP dVp) / (gN + gP)."""
     avt_n, avt_p = constants
-    vcm = CORNERS[corner][2] / 2
+    vcm = CORNERS[check_corner(corner)][2] / 2
     _, (current_n, _) = pair_currents(tables, "nmos", corner, sizes.nmos_pair, (vcm, vcm), 2 * ib)
     source_n, _ = pair_currents(tables, "nmos", corner, sizes.nmos_pair, (vcm, vcm), 2 * ib)
     gn = tables.point("nmos", corner, sizes.nmos_pair.w, sizes.nmos_pair.l, current_n, source_n).gm
@@ -390,7 +405,7 @@ def flatness(tables, sizes, corner, ib=FLATNESS_IB, swing=FLATNESS_SWING, points
 
 def output_conductance(tables, sizes, corner, ib):
     """Return the conductance of one cell output: half the gds of one device of each pair."""
-    vcm = CORNERS[corner][2] / 2
+    vcm = CORNERS[check_corner(corner)][2] / 2
     source_n, _ = pair_currents(tables, "nmos", corner, sizes.nmos_pair, (vcm, vcm), 2 * ib)
     gds_n = tables.point("nmos", corner, sizes.nmos_pair.w, sizes.nmos_pair.l, ib, source_n).gds
     gds_p = tables.point("pmos", corner, sizes.pmos_pair.w, sizes.pmos_pair.l, ib, 0.0).gds

@@ -180,26 +180,37 @@ def write_summary(results, folder=FOLDER):
 
 
 def read_constants(path=None):
-    """Return {"nmos": (avt, error), "pmos": (avt, error)} in mV um from the summary table."""
+    """Return {"nmos": (avt, error), "pmos": (avt, error)} in mV um from the summary table.
+
+    A_VT must be a positive finite number and its sampling error a finite one of at least zero.
+    """
     path = Path(path) if path is not None else SUMMARY
     if not path.exists():
         raise ValueError(f"{path} does not exist. Run python -m grismo.sizing.mismatch to write it.")
 
-    # Rows below the header
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if not lines or tuple(lines[0].split(",")) != COLUMNS:
+    # Rows below the header, each with its line number in the file
+    lines = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1)
+             if line.strip() and not line.startswith("#")]
+    if not lines or tuple(lines[0][1].split(",")) != COLUMNS:
         raise ValueError(f"{path} does not have the header {','.join(COLUMNS)}")
     names = {model: device for device, model in DEVICES.items()}
     constants = {}
-    for line in lines[1:]:
+    for number, line in lines[1:]:
         fields = line.split(",")
         if len(fields) != len(COLUMNS) or fields[0] not in names:
-            raise ValueError(f"{path} has a line that cannot be read: {line!r}")
+            raise ValueError(f"{path} has a line that cannot be read: line {number}, {line!r}")
         try:
             row = dict(zip(COLUMNS[1:], (float(field) for field in fields[1:])))
         except ValueError:
-            raise ValueError(f"{path} has a line that cannot be read: {line!r}") from None
-        constants[names[fields[0]]] = (row["avt_mv_um"], row["avt_error_mv_um"])
+            raise ValueError(f"{path} has a line that cannot be read: line {number}, {line!r}") from None
+        avt, error = row["avt_mv_um"], row["avt_error_mv_um"]
+        if not (math.isfinite(avt) and avt > 0):
+            raise ValueError(f"{path} line {number}: avt_mv_um of {fields[0]} is {avt:g}, not a positive finite "
+                             f"A_VT in mV um")
+        if not (math.isfinite(error) and error >= 0):
+            raise ValueError(f"{path} line {number}: avt_error_mv_um of {fields[0]} is {error:g}, not a finite "
+                             f"sampling error of at least 0 mV um")
+        constants[names[fields[0]]] = (avt, error)
 
     # Both device types
     for device, model in DEVICES.items():
