@@ -206,13 +206,22 @@ def test_fingers_of_at_most_five_um_on_the_grid(width, fingers):
     (None, "SenseSizes()", "sense_sizes"),
     (replace(FcsSizes(), cascode=None), None, "cascode"),
     (replace(FcsSizes(), dump_cascode=None), None, "dump_cascode"),
-    (replace(FcsSizes(), steering=Size("11", 0.5)), None, "steering"),
-    (replace(FcsSizes(), nmos_pair=(8.0, 0.5)), None, "nmos_pair"),
-    (None, replace(SenseSizes(), load=Size(12.0, 0.0)), "load"),
-], ids=["dict", "string", "no_cascode", "no_dump_cascode", "string_width", "tuple_size", "zero_length"])
-def test_missing_or_garbled_sizing_input_fails(fcs_sizes, sense_sizes, key):
+], ids=["dict", "string", "no_cascode", "no_dump_cascode"])
+def test_missing_sizing_input_fails(fcs_sizes, sense_sizes, key):
     with pytest.raises(ValueError, match=rf"^{key}: ") as caught:
         from_sizing(fcs_sizes, sense_sizes)
+    print(f"ddga params: refused: {caught.value}")
+
+
+# Make the garbled sizes inside the check, since the sizing refuses them when they are made
+@pytest.mark.parametrize("build, key", [
+    (lambda: from_sizing(replace(FcsSizes(), steering=Size("11", 0.5))), "steering"),
+    (lambda: from_sizing(replace(FcsSizes(), nmos_pair=(8.0, 0.5))), "nmos_pair"),
+    (lambda: from_sizing(None, replace(SenseSizes(), load=Size(12.0, 0.0))), "load"),
+], ids=["string_width", "tuple_size", "zero_length"])
+def test_garbled_sizing_input_fails(build, key):
+    with pytest.raises(ValueError, match=rf"^{key}: ") as caught:
+        build()
     print(f"ddga params: refused: {caught.value}")
 
 
