@@ -91,18 +91,25 @@ def sense_point(tables, sense, corner, vdd):
                       load=load, tail=tail, margins=margins)
 
 
-def level_sigma(tables, sizes, sense, corner, vdd, constants):
+def level_sigma(tables, sizes, sense, corner, vdd, constants, kit=None, ib=fcs.IB_POINTS[-1]):
     """Return one sigma of the steering source level, which sets the trim source's drain voltage.
 
-    The level is cmref plus abs(VGS) of the steering device on cmref. It moves with the threshold
-    of the copy's diode load, the current of the copy's tail and the threshold of that device.
+    The level is cmref plus abs(VGS) of the steering device on cmref. It moves with the gate voltage
+    of the copy's diode load, the current of the copy's tail and the gate voltage of that device, each
+    with the kit's terms of fcs.current_sigma. The steering device is taken at f = 1/2 and, by default,
+    at the largest IB, where its gm / ID is least and its current-factor and length terms weigh most.
     """
     avt_n, avt_p = constants
     sensed = sense_point(tables, sense, corner, vdd)
-    load = avt_p / math.sqrt(sense.load.w * sense.load.l)
-    tail_group = avt_n / math.sqrt(sense.tail_unit.w * sense.tail_unit.l * sense.tail_units)
-    tail = sensed.tail.gm_id * tail_group / sensed.load.gm_id
-    steering = avt_p / math.sqrt(sizes.steering.w * sizes.steering.l)
+    current = sense.tail_current
+    load = fcs.current_sigma(tables, "pmos", corner, sense.load, current, avt_p, kit) / sensed.load.gm_id
+    tail = fcs.current_sigma(tables, "nmos", corner, sense.tail_unit, current, avt_n, kit,
+                             units=sense.tail_units) / sensed.load.gm_id
+
+    # Steering device on cmref at f = 1/2
+    share = ib * sizes.trim_fraction
+    device = tables.point("pmos", corner, sizes.steering.w, sizes.steering.l, share)
+    steering = fcs.current_sigma(tables, "pmos", corner, sizes.steering, share, avt_p, kit) / device.gm_id
     return math.sqrt(load ** 2 + tail ** 2 + steering ** 2)
 
 
@@ -234,11 +241,12 @@ class Budget:
         return abs(self.systematic) + 3 * self.random_sigma
 
 
-def budget(tables, sizes, sense, corner, vdd, ib, constants):
+def budget(tables, sizes, sense, corner, vdd, ib, constants, kit=None):
     """Return the 3-sigma common-mode error budget of cells A and B at one corner and IB.
 
     The systematic part is the cmfb - cmref step that steers the systematic imbalance, over the
-    sense gain. Each random part is referred to the z common mode through the same gain.
+    sense gain. Each random part is referred to the z common mode through the same gain, and takes
+    the kit's terms of fcs.current_sigma (kit is a KitMismatch, the kit's library when None).
     """
     avt_n, avt_p = constants
     t = sizes.trim_fraction
@@ -263,17 +271,25 @@ def budget(tables, sizes, sense, corner, vdd, ib, constants):
     steer_vss = cell.devices["steer to vss"]
     steering = steer_tail.gm * steer_vss.gm / (steer_tail.gm + steer_vss.gm)
     transconductance = sensed.gain * steering
-    sigma_tail = fcs.random_imbalance(tables, sizes, corner, ib, constants)
+    sigma_tail = fcs.random_imbalance(tables, sizes, corner, ib, constants, kit)
     terms = {"cell tails": math.sqrt(2) * sigma_tail * ib / transconductance}
-    steering_pair = math.sqrt(2) * avt_p / math.sqrt(sizes.steering.w * sizes.steering.l)
+
+    # Steering pairs at f = 1/2, each device's gate voltage sigma from its current sigma
+    share = ib * t
+    device = tables.point("pmos", corner, sizes.steering.w, sizes.steering.l, share)
+    steering_pair = math.sqrt(2) * fcs.current_sigma(tables, "pmos", corner, sizes.steering, share, avt_p,
+                                                     kit) / device.gm_id
     terms["steering pairs"] = steering_pair / math.sqrt(2) / sensed.gain
 
-    sigma_input = avt_n / math.sqrt(sense.input.w * sense.input.l)
-    sigma_tail_group = avt_n / math.sqrt(sense.tail_unit.w * sense.tail_unit.l * sense.tail_units)
-    sigma_load = avt_p / math.sqrt(sense.load.w * sense.load.l)
+    # Sense amplifier: current sigmas of the inputs and the tail groups, gate voltage sigma of the loads
     current = sense.tail_current
-    inputs = (sensed.input.gm / 2) ** 2 * 4 * sigma_input ** 2
-    tails = (current * tail.gm_id) ** 2 * 1.5 * sigma_tail_group ** 2
+    sigma_input = fcs.current_sigma(tables, "nmos", corner, sense.input, sensed.input.current, avt_n, kit,
+                                    vsb=sensed.tail_node)
+    sigma_tail_group = fcs.current_sigma(tables, "nmos", corner, sense.tail_unit, current, avt_n, kit,
+                                         units=sense.tail_units)
+    sigma_load = fcs.current_sigma(tables, "pmos", corner, sense.load, current, avt_p, kit) / sensed.load.gm_id
+    inputs = (sensed.input.current / 2) ** 2 * 4 * sigma_input ** 2
+    tails = current ** 2 * 1.5 * sigma_tail_group ** 2
     sense_sigma = math.sqrt((inputs + tails) / sensed.load.gm ** 2 + 2 * sigma_load ** 2)
     terms["sense amplifier"] = sense_sigma / sensed.gain
     return Budget(systematic=systematic, fraction=fraction, terms=terms, parts=parts)

@@ -7,8 +7,8 @@ from dataclasses import dataclass, field, replace
 from scipy.optimize import brentq
 
 from grismo.sizing.device import TableError, Tables
-from grismo.sizing.mismatch import read_constants
-from grismo.sizing.tables import CORNERS, DRAIN_V
+from grismo.sizing.mismatch import read_constants, read_kit_constants
+from grismo.sizing.tables import CORNERS, DRAIN_V, LENGTHS
 
 # Bias currents of the specification
 IB_POINTS = (5e-6, 20e-6, 80e-6)
@@ -296,22 +296,57 @@ def imbalance(point):
     return sum(point.terms.values())
 
 
-def random_imbalance(tables, sizes, corner, ib, constants):
+def current_sigma(tables, kind, corner, size, current, avt, kit=None, units=1, vsb=0.0):
+    """Return one sigma of the relative current error of a group of units at a fixed gate voltage.
+
+    Each unit is its own instance and draws its threshold, current factor, width and length once
+    (design review, finding 34), so a group of n units has 1 / sqrt(n) of a unit's error. avt is the
+    threshold constant in V um, taken through gm / ID, and current is the group's. The current factor
+    is taken to carry one to one into the current, and the width as W alone, since the tables hold one
+    width. The length is taken through the tables' currents at the neighbouring lengths and the same
+    gate voltage, because the threshold of these devices moves with L. Over gm / ID the figure is the
+    sigma of the gate voltage at a fixed current. kit is a KitMismatch, the kit's library when None.
+    """
+    constants = (read_kit_constants() if kit is None else kit).device(kind)
+    lengths = sorted(LENGTHS[kind])
+    if size.l not in lengths:
+        raise ValueError(f"sizing: {kind} length {size.l:g} um is not a length of the tables "
+                         f"({', '.join(f'{length:g}' for length in lengths)} um)")
+    point = tables.point(kind, corner, size.w, size.l, current / units, vsb)
+    area = size.w * size.l
+
+    # Length sensitivity at a fixed gate voltage, from the table's neighbouring lengths
+    index = lengths.index(size.l)
+    short, long = lengths[max(index - 1, 0)], lengths[min(index + 1, len(lengths) - 1)]
+
+    def log_current(length):
+        return tables.log_current(kind, corner, length, vsb, point.vgs) + math.log(size.w / length)
+
+    sensitivity = (log_current(long) - log_current(short)) / math.log(long / short)
+
+    # Threshold, current factor, width and length of one unit
+    threshold = point.gm_id * avt / math.sqrt(area)
+    factor = constants.current_factor / math.sqrt(area)
+    width = constants.width / (size.w * 1e-6)
+    length = sensitivity * constants.length / (size.l * 1e-6)
+    return math.sqrt((threshold ** 2 + factor ** 2 + width ** 2 + length ** 2) / units)
+
+
+def random_imbalance(tables, sizes, corner, ib, constants, kit=None):
     """Return one sigma of the random tail imbalance, as a fraction of 2 IB.
 
-    The bias diode is common to the NMOS tail and the flip branch, so it cancels; the PMOS diode
-    sets both the main tail and the trim source.
+    constants holds the threshold constants (NMOS, PMOS) in V um, and kit the kit's other terms (see
+    current_sigma). The bias diode is common to the NMOS tail and the flip branch, so it cancels; the
+    PMOS diode sets both the main tail and the trim source.
     """
     avt_n, avt_p = constants
-    unit_n = device_point(tables, "nmos", corner, sizes.nmos_unit, 1, ib / sizes.bias_diode_units)
-    unit_p = device_point(tables, "pmos", corner, sizes.pmos_unit, 1, ib / sizes.pmos_diode_units)
-    sigma_n = avt_n / math.sqrt(sizes.nmos_unit.w * sizes.nmos_unit.l)
-    sigma_p = avt_p / math.sqrt(sizes.pmos_unit.w * sizes.pmos_unit.l)
+    unit_n = current_sigma(tables, "nmos", corner, sizes.nmos_unit, ib / sizes.bias_diode_units, avt_n, kit)
+    unit_p = current_sigma(tables, "pmos", corner, sizes.pmos_unit, ib / sizes.pmos_diode_units, avt_p, kit)
     t = sizes.trim_fraction
-    nmos = unit_n.gm_id ** 2 * sigma_n ** 2 * (1 / sizes.nmos_tail_units + 1 / sizes.flip_units)
-    pmos = unit_p.gm_id ** 2 * sigma_p ** 2 * (1 / sizes.pmos_diode_units
-                                               + (1 - t / 2) ** 2 / sizes.pmos_tail_units
-                                               + (t / 2) ** 2 / sizes.trim_units)
+    nmos = unit_n ** 2 * (1 / sizes.nmos_tail_units + 1 / sizes.flip_units)
+    pmos = unit_p ** 2 * (1 / sizes.pmos_diode_units
+                          + (1 - t / 2) ** 2 / sizes.pmos_tail_units
+                          + (t / 2) ** 2 / sizes.trim_units)
     return math.sqrt(nmos + pmos)
 
 

@@ -1,11 +1,14 @@
-"""Threshold mismatch constants"""
+"""Mismatch constants"""
 
 import math
+import re
 import shutil
 import sys
 import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -206,6 +209,100 @@ def read_constants(path=None):
         if device not in constants:
             raise ValueError(f"{path} has no row for {model}")
     return constants
+
+
+# Kit's mismatch library
+
+# sg13g2_moshv_mod_mismatch.lib draws each instance's delvto and factuo with agauss(nominal, constant /
+# sqrt(m l w 1e12), 1), and its w and l with agauss(w, dw_mm, 1) and agauss(l, dl_mm, 1), whatever m and ng.
+# ngspice's agauss divides the deviation by its third argument, so each constant is one sigma.
+KIT_LIBRARY = KIT_MODELS / "models" / "sg13g2_moshv_mismatch.lib"
+KIT_TERMS = {"threshold": "delvto_mm", "current_factor": "factuo_mm", "width": "dw_mm", "length": "dl_mm"}
+PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)$", re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class KitConstants:
+    """One sigma of each mismatch term of one device type, as the kit draws it for one instance.
+
+    threshold is in V um and current_factor in um, each over sqrt(W L) with W and L in um; width and
+    length are the absolute offsets of W and L, in m.
+    """
+
+    threshold: float
+    current_factor: float
+    width: float
+    length: float
+
+
+@dataclass(frozen=True)
+class KitMismatch:
+    """The kit's mismatch constants of both device types and the file that they were read from."""
+
+    path: Path
+    nmos: KitConstants
+    pmos: KitConstants
+
+    def device(self, kind):
+        """Return the constants of "nmos" or "pmos"."""
+        if kind not in DEVICES:
+            raise ValueError(f"mismatch: {kind!r} is not nmos or pmos")
+        return getattr(self, kind)
+
+    def text(self):
+        """Return the constants as the sizing report prints them, NMOS then PMOS."""
+        nmos, pmos = self.nmos, self.pmos
+        return (f"delvto {nmos.threshold * 1e3:g} and {pmos.threshold * 1e3:g} mV um, "
+                f"factuo {nmos.current_factor * 1e2:g} and {pmos.current_factor * 1e2:g} % um, "
+                f"dW {nmos.width * 1e9:g} and {pmos.width * 1e9:g} nm, "
+                f"dL {nmos.length * 1e9:g} and {pmos.length * 1e9:g} nm, drawn once an instance ({self.path.name})")
+
+
+def kit_parameter(kind, term):
+    """Return the name of one parameter of the kit's library, such as sg13g2_hv_nmos_delvto_mm."""
+    return f"sg13g2_hv_{kind}_{KIT_TERMS[term]}"
+
+
+def read_kit_constants(path=None):
+    """Return the KitMismatch of the kit's library; fail, naming the file, on a missing or garbled parameter."""
+    return _read_kit(str(KIT_LIBRARY if path is None else path))
+
+
+@lru_cache(maxsize=None)
+def _read_kit(name):
+    path = Path(name)
+    if not path.is_file():
+        raise ValueError(f"mismatch: the kit's mismatch library {path} does not exist (check PDK_ROOT)")
+    wanted = {kit_parameter(kind, term) for kind in DEVICES for term in KIT_TERMS}
+
+    # Parameters of both device types, each set once to a positive number
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.strip()
+        if text.startswith("*") or not any(re.search(rf"\b{name}\b", text, re.IGNORECASE) for name in wanted):
+            continue
+        match = PARAMETER.match(text)
+        name = match.group(1).lower() if match else None
+        if name not in wanted:
+            raise ValueError(f"mismatch: {path} line {number} cannot be read: {text!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            value = math.nan
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"mismatch: {path} line {number} gives {name} the value {match.group(2)!r}, "
+                             "not a positive number")
+        if name in values:
+            raise ValueError(f"mismatch: {path} line {number} sets {name} a second time")
+        values[name] = value
+
+    # All eight
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise ValueError(f"mismatch: {path} has no .param {', '.join(missing)}")
+    constants = {kind: KitConstants(**{term: values[kit_parameter(kind, term)] for term in KIT_TERMS})
+                 for kind in DEVICES}
+    return KitMismatch(path=path, **constants)
 
 
 def run(device):

@@ -101,7 +101,8 @@ def fcs_report(tables, sizes, sense, constants, report):
     dump = "none" if sizes.dump_cascode is None else f"{sizes.dump_cascode.w:g}/{sizes.dump_cascode.l:g}"
     say(f"  flip cascode {cascode}, steering pair {sizes.steering.w:g}/{sizes.steering.l:g}, "
         f"dump cascode {dump}")
-    say(f"  mismatch constants used: NMOS {constants[0] * 1e3:.2f} mV um, PMOS {constants[1] * 1e3:.2f} mV um")
+    say(f"  mismatch constants used: A_VT NMOS {constants[0] * 1e3:.2f} mV um, PMOS {constants[1] * 1e3:.2f} mV um "
+        f"(measured plus one sampling error), and from the kit {fcs.read_kit_constants().text()}")
     say()
 
     # Gm ratio, flatness, gm per supply current and offset
