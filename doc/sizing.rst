@@ -8,14 +8,21 @@ DDGA specification can be met. Its figures are estimates from single-device
 tables. No netlist of the DDGA, no layout and no extraction exists yet, so the
 benches of the specification have not confirmed any of them.
 
-Every figure below comes from ``make sizing`` at commit e6a6f28, which prints
-them from the committed tables. The grid search was run with
-``make sizing-search`` at the same commit. At commit d342ab2 the sense tails
-became 10 units of 10 / 2 um a tail against 8 on ``ibcm``, in place of 5 of
-20 / 2 um against 4, so that the tail array can be placed in common centroid
-(*Design review of the architecture*, finding 36). The area and the current
-density are the same, and ``make sizing`` printed the same figures apart from
-the line that names the tails. ``make sizing-search`` at commit 50f7283, with its grid of sense tails in the new units, still picked the sizes in the code.
+Every figure below comes from ``make sizing`` at commit 1f7d3fa, which prints
+them from the committed tables, unless a figure names another run. The column
+of the sizing on the prototype's sizes is from commit e6a6f28, before the
+kit's current-factor, width and length terms were counted. The grid search was
+run with ``make sizing-search`` at commit e6a6f28. At commit d342ab2 the sense
+tails became 10 units of 10 / 2 um a tail against 8 on ``ibcm``, in place of 5
+of 20 / 2 um against 4, so that the tail array can be placed in common
+centroid (*Design review of the architecture*, finding 36). The area and the
+current density are the same, and ``make sizing`` printed the same figures
+apart from the line that names the tails. ``make sizing-search`` at commit
+50f7283, with its grid of sense tails in the new units, still picked the sizes
+in the code. At commit 1f7d3fa, with the kit's terms counted, it picks a
+12 / 0.5 um steering pair instead of 11 / 0.5 um, with 4.4 % of least margin
+to the goals against 3.7 %, and exits non-zero. The sizes in the code have not
+been changed to its pick.
 
 Running the sizing
 ------------------
@@ -138,30 +145,78 @@ this agreed with an ngspice operating point within 0.3 % of the split f.
 Mismatch constants
 ~~~~~~~~~~~~~~~~~~
 
-``grismo/sizing/mismatch.py`` draws 120 pairs of 10 / 1 um devices of each
-type at tt with fixed seeds (1 for NMOS, 2 for PMOS), and reads the VGS
-difference at 10 nA per square. The threshold constant is the sample sigma
-times sqrt(W L / 2), and its sampling error is that over sqrt(2 (n - 1)).
+The kit draws four mismatch terms for each instance of sg13_hv_nmos and
+sg13_hv_pmos in ``sg13g2_moshv_mod_mismatch.lib``. The threshold shift
+``delvto`` and the current factor ``factuo`` have a sigma of their constant
+over sqrt(m l w) in um, and W and L each get an offset of ``dw_mm`` and
+``dl_mm`` once per instance, whatever its m and ng. A matched group is
+therefore drawn as one unit per instance, as the netlist writes it and the
+layout draws it (*Design review of the architecture*, finding 34). The
+constants are read from ``sg13g2_moshv_mismatch.lib`` under ``PDK_ROOT`` by
+``grismo/sizing/mismatch.py``, which fails, naming the file, when the file or
+a parameter is missing or a value is not a positive number.
+
+The third argument of each ``agauss`` call is ``(mm_ok != 1 ? 0 : 1)``, and
+``mm_ok`` defaults to 1. The model file notes that its values are one-sigma
+deviations. A test run of ngspice 45 drew a sigma of 98.3 Ohm with
+``agauss(1000, 100, 1)`` and 35.0 Ohm with ``agauss(1000, 100, 3)`` over 300
+instances each, so the third argument divides the deviation, and each constant
+is one sigma.
+
+The threshold constant is also measured. ``grismo/sizing/mismatch.py`` draws
+120 pairs of 10 / 1 um devices of each type at tt with fixed seeds (1 for
+NMOS, 2 for PMOS), and reads the VGS difference at 10 nA per square. The
+threshold constant is the sample sigma times sqrt(W L / 2), and its sampling
+error is that over sqrt(2 (n - 1)).
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 14 14
+   :widths: 14 14 12 10 10 10
 
    * - Device
      - A_VT measured
-     - Used by the sizing
-     - Plan's figure
+     - Threshold used by the sizing
+     - Kit delvto_mm
+     - Kit factuo_mm
+     - Kit dW and dL
    * - sg13_hv_nmos
      - 6.36 ± 0.41 mV um
      - 6.77 mV um
      - 7 mV um
+     - 0.5 % um
+     - 3 nm each
    * - sg13_hv_pmos
      - 4.48 ± 0.29 mV um
      - 4.77 mV um
      - 4.5 mV um
+     - 0.4 % um
+     - 3 nm each
 
-The sizing uses the measured value plus one sampling error, so that the
-random rows keep their margin if the draw was low.
+The sizing keeps the measured threshold constant plus one sampling error, so
+that the random rows keep their margin if the draw was low. It is 3 % below
+the kit's figure for NMOS and 6 % above it for PMOS. The other three terms are
+the kit's.
+
+Each unit's relative current error at a fixed gate voltage is the root sum of
+squares of four parts. The threshold part is gm / ID times A_VT / sqrt(W L),
+with gm / ID from the tables. The current factor is taken to carry one to one
+into the current, and the width as dW / W, since the tables hold one width.
+The length part is dL / L times the sensitivity d ln ID / d ln L at a fixed
+gate voltage, which the tables give from the currents at the neighbouring
+lengths. The threshold of these devices moves with L, so the magnitude of
+this sensitivity is 0.37 for the 20 / 2 um NMOS unit, 1.39 for the 40 / 2 um
+PMOS unit, 1.26 for the 12 / 0.8 um sense load and 1.56 for the 11 / 0.5 um
+steering device at 20 uA, rather than the 1 of a 1 / L law. A group of n units has 1 / sqrt(n) of a
+unit's error. Over gm / ID, the same figure is the sigma of a device's gate
+voltage at a fixed current.
+
+For the 2 um mirror units the threshold dominates. The kit's other terms
+raise the tail imbalance at tt by 0.3 % at 5 uA and by 3 % at 80 uA. For the
+short devices of the common-mode loop they weigh more. The sense load's gate
+voltage sigma rises from 1.45 to 1.87 mV and the steering device's at 20 uA
+from 1.92 to 2.28 mV (kit's delvto). The steering source level therefore
+rises from 2.84 to 2.87 mV a sigma to 3.19 to 3.51 mV. The level takes the
+steering device at the largest IB, where its gm / ID is least.
 
 Cell operating point
 ~~~~~~~~~~~~~~~~~~~~
@@ -174,16 +229,16 @@ the tail needs for its share f. The saturation margin VDS - VDsat of every
 device is taken at IB = 5, 20 and 80 uA, at both ends of the range of f that
 the tail imbalance asks, and with 0 V and plus or minus 100 mV of input, the
 outputs then 50 mV apart. The trim source and the steering devices also lose
-3 sigma of the steering source level, which moves with the thresholds of the
-``cmref`` diode and the steering device and with the copy tail's current
-(2.84 to 2.87 mV a sigma with the constants used).
+3 sigma of the steering source level, which moves with the gate voltages of
+the ``cmref`` diode and the steering device and with the copy tail's current
+(3.19 to 3.51 mV a sigma with the constants used).
 
 The systematic tail imbalance is the sum of the mirrors' errors from their
 drain voltages, each against its own diode: the NMOS tail and the flip branch
 against the bias diode, and the main tail and the trim source against the
-PMOS diode. The random imbalance takes the units' threshold mismatch through
-their gm / ID. The bias diode is common to the NMOS tail and the flip branch,
-so it cancels, and the PMOS diode sets both the main tail and the trim.
+PMOS diode. The random imbalance takes each unit's current error from the four
+mismatch terms above. The bias diode is common to the NMOS tail and the flip
+branch, so it cancels, and the PMOS diode sets both the main tail and the trim.
 
 Common-mode loop
 ~~~~~~~~~~~~~~~~
@@ -203,7 +258,8 @@ from the kit's isolation-box diode (70 aF/um² and 0.47 fF/um), which stands in
 for the n-well to substrate diode. The layout step replaces every capacitance
 with an extracted one.
 
-The common-mode error is abs(systematic) plus 3 sigma of the random parts.
+The common-mode error is abs(systematic) plus 3 sigma of the random parts,
+each of which takes the four mismatch terms.
 The systematic part is the step between ``cmfb`` and ``cmref`` that steers the
 systematic imbalance, over the sense gain. The random parts are the residual
 of the two cells' tail mismatch over the loop transconductance, the steering
@@ -246,12 +302,12 @@ IBs, at the corner and IB named.
      -
      - NMOS pair, ss_hot
    * - Trim range used
-     - 6.33 %
+     - 6.34 %
      - ≤ 12.5 %
      -
      - ff_cold, 5 uA
    * - Saturation margin
-     - 58.6 mV
+     - 57.1 mV
      - ≥ 50 mV
      -
      - trim source, ss_cold, 80 uA
@@ -271,10 +327,10 @@ IBs, at the corner and IB named.
      -
      - all corners
    * - cm_error_mismatch, 3 sigma
-     - 32.6 mV
+     - 33.7 mV
      - ≤ 50 mV
      - ≤ 35 mV
-     - ff_hot, 5 uA
+     - ss_cold, 80 uA
    * - cm_error, no mismatch
      - 4.46 mV
      - ≤ 50 mV
@@ -292,7 +348,7 @@ IBs, at the corner and IB named.
      - fs, 80 uA
 
 Every row meets its limit and the project's goal in this estimate. The
-tightest goals are the common-mode error (7 % inside 35 mV) and the phase
+tightest goals are the common-mode error (4 % inside 35 mV) and the phase
 margin (6 % above 71.5 degrees). The flatness goal of 8.3 % is the stretch
 limit over 1.2, the ratio of the prototype's bench figure (8.7 %) to what these
 tables give for the same pairs (7.2 %).
@@ -312,58 +368,58 @@ tables give for the same pairs (7.2 %).
    * - tt
      - 6.07
      - 246 / 488 mV
-     - 5.31 %
-     - 64.0 mV
+     - 5.33 %
+     - 62.0 mV
      - 1.500
-     - 30.1 / 28.2 / 27.8 mV
+     - 30.6 / 28.8 / 29.1 mV
      - 87.8 / 83.7 / 75.8
    * - ss_hot
      - 6.28
      - 137 / 463 mV
-     - 4.23 %
-     - 70.2 mV
+     - 4.24 %
+     - 67.7 mV
      - 1.512
-     - 31.4 / 28.6 / 28.5 mV
+     - 32.0 / 29.4 / 30.2 mV
      - 88.1 / 84.0 / 76.0
    * - ff_cold
      - 5.81
      - 337 / 541 mV
-     - 6.33 %
-     - 64.2 mV
+     - 6.34 %
+     - 62.4 mV
      - 1.487
-     - 29.9 / 28.7 / 27.8 mV
+     - 30.3 / 29.3 / 28.9 mV
      - 87.4 / 83.5 / 75.8
    * - sf
      - 6.07
      - 215 / 522 mV
-     - 5.31 %
-     - 65.7 mV
+     - 5.32 %
+     - 63.6 mV
      - 1.500
-     - 30.8 / 28.8 / 27.4 mV
+     - 31.3 / 29.5 / 28.7 mV
      - 87.8 / 83.8 / 75.9
    * - fs
      - 6.07
      - 277 / 454 mV
-     - 5.31 %
-     - 62.6 mV
+     - 5.33 %
+     - 60.7 mV
      - 1.500
-     - 29.5 / 27.6 / 28.2 mV
+     - 29.9 / 28.2 / 29.4 mV
      - 87.8 / 83.6 / 75.6
    * - ss_cold
      - 5.69
      - 211 / 404 mV
-     - 5.82 %
-     - 58.6 mV
+     - 5.84 %
+     - 57.1 mV
      - 1.484
-     - 29.1 / 29.1 / 32.6 mV
+     - 29.5 / 29.7 / 33.7 mV
      - 87.8 / 84.0 / 76.6
    * - ff_hot
      - 6.43
      - 263 / 597 mV
-     - 4.49 %
-     - 73.0 mV
+     - 4.50 %
+     - 70.3 mV
      - 1.520
-     - 32.6 / 30.2 / 27.4 mV
+     - 33.3 / 31.2 / 29.1 mV
      - 88.0 / 83.9 / 75.7
 
 beta is read at IBD = 20 uA and IBC = 2.035 IBD, the ratio that gives 1.5 at
@@ -425,7 +481,7 @@ estimate is from a simulated circuit.
    * - cm error, 3 sigma
      - 24.2 to 34.1 mV
      - 20.4 to 26.4 mV
-     - 27.4 to 32.6 mV
+     - 28.2 to 33.7 mV
    * - Trim source margin at the cold crossing, 80 uA, no mismatch
      - 53.6 mV
      - 92 mV at f = 1/2, 86 mV in ngspice at equal gates
@@ -457,7 +513,7 @@ These figures differ from the prototype's by more than 10 %:
 * The 3-sigma common-mode error on the prototype's sizes is 4 to 8 mV below
   the prototype's. Part of that is sampling, because the prototype's figure
   is from 40 samples. The estimate of the error may be low by as much on the
-  chosen sizes, which would take the worst corner to about 41 mV, past the
+  chosen sizes, which would take the worst corner to about 42 mV, past the
   goal of 35 mV and within the limit of 50 mV.
 * The trim source's margin on the prototype's sizes is 92 mV at f = 1/2,
   and an ngspice operating point of the PMOS half of the cell with those
@@ -515,16 +571,71 @@ the estimate with other sources at one point each.
    * - Phase margin with two poles at 2.5 f_u
      - 50.9 degrees
      - 50.9 degrees, as in *Design review of the architecture*, finding 16
-   * - Steering source level, one sigma
-     - 2.74 mV
+   * - Steering source level, one sigma, with 7 and 4.5 mV um
+     - 3.23 mV
      - 2.41 mV as the root sum of squares of the load's and the steering
-       device's threshold sigma, without the tail's part
+       device's threshold sigma alone. The kit's other terms of both devices
+       are held against the Monte Carlo runs below
+
+Monte Carlo of the mismatch terms
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_sizing_mismatch.py`` holds the sizing's mismatch terms against
+ngspice runs with the kit's ``mos_tt_mismatch`` library, each unit its own
+instance. The tail imbalance deck takes the mirror lines of one cell from the
+generated netlist (the bias diode, the NMOS tail, the flip branch and its
+cascode, the PMOS diode, the main tail and the trim source), fed with
+IB = 5 uA at tt. The drains of the NMOS tail, the PMOS tail and the trim
+source are held at 0.8210, 2.2685 and 2.8175 V, the voltages of cell A in an
+operating point of the whole DDGA at tt and 5 uA. Seeds 1 to 40 are run, one
+ngspice run a seed and four at a time. The imbalance of each seed is the
+PMOS tail current plus half the trim current, less the NMOS tail current,
+over 2 IB. The unit rows pool each unit's deviation from the mean of its group
+over the 40 seeds. The diode rows draw 200 diode-connected devices, each with
+its own current source, in one run with seed 1.
+
+The sizing's figures in the table use the kit's delvto, except for the tail
+imbalance, which is given with the constants that the sizing uses too. All
+figures are from
+``PYTHONPATH=$PWD .venv/bin/python -m pytest -q -s tests/test_sizing_mismatch.py``
+at commit 1f7d3fa.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 20
+
+   * - Figure, one sigma
+     - Sizing
+     - ngspice Monte Carlo
+   * - Tail imbalance at tt and 5 uA, in % of 2 IB
+     - 1.697 % with the constants used, 1.742 % with the kit's delvto
+     - 1.836 % over 40 seeds (mean +0.50 %)
+   * - Current of one 20 / 2 um NMOS unit at 2.5 uA
+     - 1.942 %
+     - 1.949 %, 200 degrees of freedom
+   * - Current of one 40 / 2 um PMOS unit at 0.625 uA
+     - 1.064 %
+     - 1.042 %, 920 degrees of freedom
+   * - VGS of the 12 / 0.8 um sense load at 50 uA
+     - 1.865 mV (1.452 mV from the threshold alone)
+     - 1.867 mV, 200 diodes
+   * - VGS of the 11 / 0.5 um steering device at 20 uA
+     - 2.284 mV (1.919 mV from the threshold alone)
+     - 2.324 mV, 200 diodes
+
+The Monte Carlo's tail imbalance sigma is 8 % above the sizing's figure with
+the constants used, and 5 % above it with the kit's delvto. The test holds the
+first within 15 %. A sigma from 40 samples has a sampling error of about 11 %,
+so the test can catch an error of a factor of 2, but not one of 10 %. The
+unit and diode rows have 2 to 5 % of sampling error and agree within 3 %. The
+mean of +0.50 % is within its sampling error of 0.29 % of the sizing's
+systematic imbalance of +0.23 % at tt and 5 uA.
 
 What the estimate leaves out
 ----------------------------
 
-* The current-factor mismatch of the mirror units is not counted. The
-  Monte Carlo reads only the threshold part, at 10 nA per square.
+* The A-cell offset counts the pairs' threshold mismatch only, not the kit's
+  current-factor, width and length terms.
 * Every capacitance is a table estimate. The wiring, apart from the 0.05 pF
   budget on ``cmfb``, the well of each device other than the PMOS pair and the
   steering pair, and the coupling of ``cmref`` are not counted.
