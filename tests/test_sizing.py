@@ -9,6 +9,7 @@ import pytest
 from grismo.sizing import cmfb, fcs, report, search
 from grismo.sizing.device import TableError, Tables
 from grismo.sizing.fcs import FcsSizes, Size
+from grismo.sizing.mismatch import read_kit_constants
 from grismo.sizing.tables import KIT_MODELS, SPICEINIT, table_path
 
 CONSTANTS = (7e-3, 4.5e-3)
@@ -244,10 +245,17 @@ def test_level_sigma_against_hand_calculation(tables, sizes, sense):
     # Hand figures: 4.5 mV um over sqrt(12 x 0.8) for the load and over sqrt(11 x 0.5) for the steering device
     load, steering = 4.5 / (12 * 0.8) ** 0.5, 4.5 / (11 * 0.5) ** 0.5
     assert (sense.load, sizes.steering) == (Size(12.0, 0.8), Size(11.0, 0.5))
-    sigma = 1e3 * cmfb.level_sigma(tables, sizes, sense, "tt", 3.3, CONSTANTS)
-    print(f"sizing: steering source level {sigma:.3f} mV a sigma, {(load ** 2 + steering ** 2) ** 0.5:.3f} mV "
-          "from the load and the steering device alone")
+
+    # Compare the threshold terms alone, with the kit's other terms set to zero
+    kit = read_kit_constants()
+    threshold_only = replace(kit, nmos=replace(kit.nmos, current_factor=0.0, width=0.0, length=0.0),
+                             pmos=replace(kit.pmos, current_factor=0.0, width=0.0, length=0.0))
+    sigma = 1e3 * cmfb.level_sigma(tables, sizes, sense, "tt", 3.3, CONSTANTS, threshold_only)
+    full = 1e3 * cmfb.level_sigma(tables, sizes, sense, "tt", 3.3, CONSTANTS)
+    print(f"sizing: steering source level {sigma:.3f} mV a sigma from the thresholds, {full:.3f} mV with the kit's"
+          f" other terms, {(load ** 2 + steering ** 2) ** 0.5:.3f} mV from the load and the steering device alone")
     assert (load ** 2 + steering ** 2) ** 0.5 < sigma < (load ** 2 + steering ** 2) ** 0.5 + 0.5
+    assert full > sigma
 
 
 def test_survey_lowers_trim_margin_by_level(tables, sizes, sense):
