@@ -67,6 +67,7 @@ test: setup
 
 signoff: views
 	$(SIGNOFF) run -j $(JOBS) signoff/primitives.toml
+	$(SIGNOFF) run -j $(JOBS) signoff/ddga.toml
 
 # Typical-corner benches of the specification on the schematics
 # Keep each bench's output in build/ and print its rows alone, or all of it when the bench fails

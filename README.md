@@ -42,7 +42,7 @@ The other targets are listed below.
 | `make check-geometry` | Builds the views and runs the geometric check on every cell of the catalogue |
 | `make check-rules` | Builds the views and runs the rule check on every cell of the catalogue |
 | `make summary` | Builds the views and runs the `pair`, `mirror`, `array` and `cap` benches at tt on the schematics with `signoff sim`, as the last step of `make` |
-| `make signoff` | Builds the views and runs `signoff run signoff/primitives.toml` |
+| `make signoff` | Builds the views and runs `signoff run signoff/primitives.toml` and `signoff run signoff/ddga.toml` |
 | `make crossings` | Builds the views, runs the benches of the locked rows once at each crossing outside CI, and fails when a figure misses its limit or a run fails |
 | `make tables` | Sweeps the kit's devices and runs the mismatch Monte Carlo in ngspice, and writes the sizing tables in `grismo/sizing/tables/` |
 | `make sizing` | Prints the sizing of the FCS cell and the common-mode loop from the committed tables, and fails when a figure misses its limit |
@@ -55,7 +55,7 @@ The other targets are listed below.
 
 Sign-off is the machine's `signoff` command, a tool that this project needs and does not ship. It runs the kit's DRC deck, LVS with Magic and netgen, extraction, the LEF check, the comparison of committed and rebuilt views, and the benches of the specification at every corner on the extracted netlists. The specification is the locked file `signoff/primitives.limits.toml`.
 
-Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything which failed is an open item in `signoff/pending`, the one list of what is not built or not met. `.ci/run` runs the tests, builds the views, runs the geometric check, the rule check, the sizing and `signoff run signoff/primitives.toml`, and prints that list on every run.
+Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything which failed is an open item in `signoff/pending`, the one list of what is not built or not met. `.ci/run` runs the tests, builds the views, runs the geometric check, the rule check, the sizing, `signoff run signoff/primitives.toml` and `signoff run signoff/ddga.toml`, and prints that list on every run.
 
 ## Using a generator
 
@@ -445,6 +445,38 @@ Every device is a kit device, sg13_hv_nmos or sg13_hv_pmos, in fingers of at mos
 The tests in `tests/test_ddga_operating.py` run the schematic at the five locked corners and both crossings, at IB = 5, 20 and 80 uA and at IBA = IBB = 80 uA with IBC = IBD = 5 uA and the reverse. In the run at commit d342ab2 every device kept at least 83.5 mV over VDsat, at ss_cold and 80 uA in the trim source of cell C. The current into `vcm` stayed under 1 nA, and f of cells A and B lay between 0.476 and 0.512. A step on each input alone moved i(zp) with the sign of iz+ = gmA (vp1 - vn1) - gmB (vp2 - vn2) and within 1 % of the sizing's gm. v(w) followed +1.489 times v(zp) at the sizing's setting for beta = 1.5. With the steering gates of cells A and B forced onto `cmref`, every cell split its trim at f = 0.4997 to 0.4999, and the trim source kept 83.5 mV at the cold crossing against the sizing's 84.4 mV. 40 fixed-seed mismatch samples at tt and 20 uA gave a z common mode of +2.54 mV mean and 10.77 mV sigma, 34.85 mV as the mean plus 3 sigma, against the sizing's budget of 28.19 mV.
 
 The z common mode without mismatch reads -0.8 to +2.2 mV from the sizing's systematic error. At 15 of the 35 corner and bias points the two differ in sign or by a factor of 2 or more. At each of these the sizing's figure lies within 2 mV of zero, so that a difference of 1 to 2 mV makes a large ratio. These cases are kept as expected failures under the pending row `grismo:cell:ddga`. The cause of the difference is not traced yet.
+
+## Benches of the DDGA
+
+`signoff/ddga.toml` judges the DDGA against the locked specification `signoff/ddga.limits.toml` and three rows of the project's own. The DDGA has no layout yet, so its configuration gives `layout = ""`. Each row then fails as a whole and stands in `signoff/pending`, while its item `ROW/schematic` holds the committed schematic to the row at every corner. Each bench is a plain ngspice deck in `benches/`, with `{vdd}` on its supply, the bias currents as ideal sources from `vdd`, `vcm` as a source at `{vdd}/2` metered at the pin, `vret` through 1 kOhm to a second mid-supply source, and the loads of the plan: 0.2 pF on each z pin, 1 pF on `w` and 1 pF on `o` to `vcm` beside its DC return.
+
+| Bench | Rows | Method |
+|---|---|---|
+| `gm` | gm_tuning_ratio, gm_floor, gm_flatness | zp and zn joined by a 0 V meter, so that the CMFB still sets their common mode. gm = i(meter) / (vp1 - vn1) of cell A from plus and minus 1 mV at IBA = IBB = 5 and 80 uA, and the slope over -50 to +50 mV at 20 uA against its value at balance |
+| `beta` | beta, beta_mismatch, vw_bandwidth, beta_ab_bias, w_offset | Five instances of the DDGA in one deck. beta is vw / vz at 100 kHz from one AC run with zp driven and `o` returned to `vcm` through a 0 V meter, at IBC / IBD = 2.035, the sizing's setting for 1.5. beta_ab_bias drives `p1` with a 4 kOhm resistor between zp and zn at IBA = IBB of 5 and 80 uA, and reads vw over the measured vz. w_offset is the larger of abs(v(w) - v(vcm)) at vz = 0 with IBA = IBB = 80 uA and IBC = IBD = 5 uA, and the reverse |
+| `offset` | a_offset | `fcs_a` alone at IB = 20 uA, both outputs held at `vcm` by 0 V meters, both steering gates on a 12/0.8 um PMOS diode at 50 uA as in the CMFB amplifier. The offset is the input at which both output currents are equal |
+| `supply` | supply_current | i(vdd) alone, with the five bias sources fed from `vdd`, every IB at 20 uA and a 4 kOhm resistor between zp and zn |
+
+The project's rows are beta_ab_bias (1.35 to 1.65), w_offset (at most 50 mV as the mean plus 3 sigma of 40 samples) and gm_floor (at least 50 uS, so that an open bias line of cell A fails the gm bench). A fourth, cm_error_signed, waits for the cm bench. The cm and cmloop benches, and with them cm_error, cm_error_mismatch, cm_error_signed and cmfb_phase_margin, are not built yet.
+
+`signoff run signoff/ddga.toml` at commit {commit} ended in SIGNOFF OPEN. Every item on the schematic passed.
+
+| Row | Limit | Worst on the schematic | At |
+|---|---|---|---|
+| gm_tuning_ratio | at least 3 | 5.627 | ff_cold |
+| beta | 1.35 to 1.65 | 1.475 | ff_cold |
+| beta_mismatch, mean plus and minus 3 sigma of 40 samples | 1.35 to 1.65 | 1.450 to 1.524 | tt |
+| a_offset, mean plus and minus 3 sigma of 40 samples | -15 to 15 mV | -9.39 to +8.20 mV | tt |
+| supply_current | at most 800 uA | 536.1 uA | ff_cold |
+| gm_flatness (stretch) | at most 10 % | 7.24 % | ff_cold |
+| vw_bandwidth (stretch) | at least 20 MHz | 28.6 MHz | ss_hot |
+| beta_ab_bias (project) | 1.35 to 1.65 | 1.475 | ff_cold |
+| w_offset (project), mean plus 3 sigma of 40 samples | at most 50 mV | 13.0 mV | tt |
+| gm_floor (project) | at least 50 uS | 75.1 uS | ss_hot |
+
+The planted fault `m1c_half_width` (`tests/faults/m1c_half_width.patch`) halves M1 of cell C, and `make netlists` writes the schematic again from the patch. Under it beta falls to 1.409 to 1.425 over the five corners, inside the window, as *Design review of the architecture*, finding 9, expects. It is therefore a listed miss under `ddga:faults:*`. signoff can't judge it either while spec:beta is open for the missing layout. The figures under the patch come from the beta bench run on the patched schematic at commit {commit}.
+
+The tests in `tests/test_ddga_benches.py` run the decks in ngspice with the committed cells. They compare the gm bench's figure with (gN + gP) / 2 of cell A's pair devices in the same run, and the current into `o` with +gmC vz. They check that vw / vz is flat from 1 kHz to 100 kHz and far from flat with `o` left open, that its phase is near 0, that the `vcm` pin carries under 1 uA, and that beta_ab_bias reads a vz that moves with IBA while the beta row's vz is forced. They also hold the supply figure against the sum of the branch currents, and show that the gm bench's `cmfb` level follows IBA, while with zp and zn held it does not move.
 
 ## Repository
 
