@@ -459,7 +459,7 @@ The z common mode without mismatch reads -0.8 to +2.2 mV from the sizing's syste
 
 The project's rows are beta_ab_bias (1.35 to 1.65), w_offset (at most 50 mV as the mean plus 3 sigma of 40 samples) and gm_floor (at least 50 uS, so that an open bias line of cell A fails the gm bench). A fourth, cm_error_signed, waits for the cm bench. The cm and cmloop benches, and with them cm_error, cm_error_mismatch, cm_error_signed and cmfb_phase_margin, are not built yet.
 
-`signoff run signoff/ddga.toml` at commit {commit} ended in SIGNOFF OPEN. Every item on the schematic passed.
+`signoff run signoff/ddga.toml` at commit 384a2bb ended in SIGNOFF OPEN. Every item on the schematic passed.
 
 | Row | Limit | Worst on the schematic | At |
 |---|---|---|---|
@@ -474,7 +474,7 @@ The project's rows are beta_ab_bias (1.35 to 1.65), w_offset (at most 50 mV as t
 | w_offset (project), mean plus 3 sigma of 40 samples | at most 50 mV | 13.0 mV | tt |
 | gm_floor (project) | at least 50 uS | 75.1 uS | ss_hot |
 
-The planted fault `m1c_half_width` (`tests/faults/m1c_half_width.patch`) halves M1 of cell C, and `make netlists` writes the schematic again from the patch. Under it beta falls to 1.409 to 1.425 over the five corners, inside the window, as *Design review of the architecture*, finding 9, expects. It is therefore a listed miss under `ddga:faults:*`. signoff can't judge it either while spec:beta is open for the missing layout. The figures under the patch come from the beta bench run on the patched schematic at commit {commit}.
+The planted fault `m1c_half_width` (`tests/faults/m1c_half_width.patch`) halves M1 of cell C, and `make netlists` writes the schematic again from the patch. Under it beta falls to 1.409 to 1.425 over the five corners, inside the window, as *Design review of the architecture*, finding 9, expects. It is therefore a listed miss under `ddga:faults:*`. signoff can't judge it either while spec:beta is open for the missing layout. The figures under the patch come from the beta bench run on the patched schematic at commit 384a2bb.
 
 The tests in `tests/test_ddga_benches.py` run the decks in ngspice with the committed cells. They compare the gm bench's figure with (gN + gP) / 2 of cell A's pair devices in the same run, and the current into `o` with +gmC vz. They check that vw / vz is flat from 1 kHz to 100 kHz and far from flat with `o` left open, that its phase is near 0, that the `vcm` pin carries under 1 uA, and that beta_ab_bias reads a vz that moves with IBA while the beta row's vz is forced. They also hold the supply figure against the sum of the branch currents, and show that the gm bench's `cmfb` level follows IBA, while with zp and zn held it does not move.
 
