@@ -21,13 +21,15 @@ class BenchError(RuntimeError):
     """A bench deck that ngspice could not run or whose figures could not be read."""
 
 
-def run_deck(name, corner="tt", params=None, seed=0, extra=(), edits=(), cells=CELLS):
+def run_deck(name, corner="tt", params=None, seed=0, extra=(), edits=(), cells=CELLS, folder=None):
     """Run benches/NAME.sp at one corner with the committed cells; return {figure: [values]}.
 
     The kit's models, the temperature, the parameters (vdd from the corner unless given) and the cells
     come first, as signoff supplies them. extra holds control lines that go in before the deck's .endc,
     and edits (old line, new text) pairs that change the deck's lines; each must match one line.
+    folder holds the cells, the committed cells/ by default.
     """
+    folder = ROOT / "cells" if folder is None else Path(folder)
     process, temp, vdd = CORNERS[corner]
     values = {"vdd": vdd, **(params or {})}
     library = f"mos_{process}_mismatch" if seed else f"mos_{process}"
@@ -35,7 +37,7 @@ def run_deck(name, corner="tt", params=None, seed=0, extra=(), edits=(), cells=C
     header += [f".param {key}={value}" for key, value in values.items()]
     if seed:
         header.append(f".option seed={seed}")
-    header += [f".include {ROOT / 'cells' / cell}" for cell in cells]
+    header += [f".include {folder / cell}" for cell in cells]
     text = (ROOT / "benches" / f"{name}.sp").read_text()
     for old, new in edits:
         lines = text.split("\n")
@@ -49,12 +51,12 @@ def run_deck(name, corner="tt", params=None, seed=0, extra=(), edits=(), cells=C
         body = body.replace(".endc", "\n".join(extra) + "\n.endc", 1)
     deck = "\n".join([title] + header + [body])
 
-    with tempfile.TemporaryDirectory(prefix=f"bench_{name}_") as folder:
-        folder = Path(folder)
-        (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT_MODELS / "osdi"))
-        (folder / "deck.sp").write_text(deck)
+    with tempfile.TemporaryDirectory(prefix=f"bench_{name}_") as work:
+        work = Path(work)
+        (work / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT_MODELS / "osdi"))
+        (work / "deck.sp").write_text(deck)
         try:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True,
                                     timeout=TIMEOUT_S)
         except subprocess.TimeoutExpired:
             raise BenchError(f"{name}.sp at {corner}: ngspice took over {TIMEOUT_S} s") from None
@@ -68,7 +70,8 @@ def run_deck(name, corner="tt", params=None, seed=0, extra=(), edits=(), cells=C
                 raise BenchError(f"{name}.sp at {corner}: ngspice printed {line.strip()!r}") from None
     errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lower().startswith("error")]
     if result.returncode != 0 or errors or not figures:
-        tail = (result.stdout + result.stderr)[-2000:]
-        raise BenchError(f"{name}.sp at {corner}: exit {result.returncode}, {len(errors)} errors:\n{tail}")
+        printed = "\n".join(result.stdout.splitlines()[-20:])
+        raise BenchError(f"{name}.sp at {corner}: exit {result.returncode}, errors {errors}; the last lines"
+                         f" printed:\n{printed}")
     print(f"bench: {name} at {corner}: " + ", ".join(f"{key} {value}" for key, value in figures.items()))
     return figures

@@ -148,7 +148,7 @@ def probes(ddga, prefix, setting):
         printed += ["i(vmzp)", "i(vmzn)"]
     printed += [f"v({prefix}cmfb)", f"v({prefix}cmref)"]
     for letter, name, model in devices(ddga):
-        for quantity in ("vds", "vdss", "ids"):
+        for quantity in ("vds", "vdss", "ids", "gm"):
             printed.append(f"@n.{device_path(prefix, letter, name)}.n{model}[{quantity}]")
     return printed
 
@@ -214,7 +214,7 @@ class Point:
         return self.values[f"v({node})"]
 
     def device(self, letter, name, quantity):
-        """Return one printed figure (vds, vdss or ids) of one device of one cell."""
+        """Return one printed figure (vds, vdss, ids or gm) of one device of one cell."""
         models = {(cell, instance): model for cell, instance, model in devices(self.ddga)}
         if (letter, name) not in models:
             raise KeyError(f"no device {name} in cell {letter}")
