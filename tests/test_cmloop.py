@@ -1,0 +1,581 @@
+"""cmloop bench tests"""
+
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from cases import cmloop_cases as cases
+from grismo.ddga.operating import SPICEINIT, deck, device_path, loop_resistor, point_setting
+from grismo.ddga.params import from_sizing
+from grismo.sizing import cmfb
+from grismo.sizing.cmfb import SenseSizes
+from grismo.sizing.device import Tables
+from grismo.sizing.fcs import FcsSizes
+from grismo.sizing.tables import CORNERS, KIT_MODELS
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "cmloop.py"
+JOBS = min(4, max(1, int(os.environ.get("JOBS", os.cpu_count() or 2))))
+TIMEOUT_S = 300
+
+# Limits of the comparisons
+HAND_MARGIN_DEG = 5.0
+HAND_CROSSOVER_RATIO = 1.3
+SECOND_COUPLING_RATIO = 1.1
+SECOND_MARGIN_DEG = 5.0
+
+
+def load_bench():
+    """Import benches/cmloop.py, which is a script outside the package."""
+    spec = importlib.util.spec_from_file_location("cmloop", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules["cmloop"] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+cmloop = load_bench()
+BenchError = cmloop.BenchError
+
+
+# The command as signoff runs it
+
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
+
+
+def run_command(text, corner, ib, folder):
+    """Run `python3 benches/cmloop.py` from the project's root as signoff does; return (exit, figures, output)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist, header = folder / "cells.spice", folder / "header.spice"
+    netlist.write_text(text)
+    header.write_text(cmloop.corner_header(corner, ib))
+    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+    environment.update(SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(folder),
+                       SIGNOFF_CORNER=corner, SIGNOFF_IB=f"{ib * 1e6:g}u")
+    try:
+        result = subprocess.run([shutil.which("python3") or sys.executable, "benches/cmloop.py"], cwd=ROOT,
+                                env=environment, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"cmloop took over {TIMEOUT_S} s in {folder}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result.returncode, figures, result.stdout + result.stderr
+
+
+# Device figures of the schematic's operating point, for the hand loop
+
+QUANTITIES = ("gm", "cgg", "cgs", "cgd", "cgsol", "cgdol", "cjd")
+HAND_DEVICES = {
+    ("A", "XSTEERTAIL"): "sg13_hv_pmos", ("A", "XSTEERDUMP"): "sg13_hv_pmos",
+    ("A", "XM2"): "sg13_hv_nmos", ("A", "XM4"): "sg13_hv_pmos", ("A", "XM3"): "sg13_hv_pmos",
+    ("A", "XPTAIL1"): "sg13_hv_pmos", ("A", "XPTRIM1"): "sg13_hv_pmos",
+    ("C", "XM1"): "sg13_hv_nmos", ("C", "XM3"): "sg13_hv_pmos",
+    ("CM", "XSENSEZP"): "sg13_hv_nmos", ("CM", "XSENSEVCMP"): "sg13_hv_nmos",
+    ("CM", "XLOADCMFB"): "sg13_hv_pmos", ("CM", "XTAILP1"): "sg13_hv_nmos",
+}
+PRINTED = re.compile(r"^(\S+) = (\S+)$")
+
+
+def operating_figures(corner, point):
+    """Return {(cell, device, quantity): value} at one operating point of the schematic, with the loop closed."""
+    lines, prefix = deck(point_setting(corner, point))
+    probes = {(cell, name, quantity): f"@n.{device_path(prefix, cell, name)}.n{model}[{quantity}]"
+              for (cell, name), model in HAND_DEVICES.items() for quantity in QUANTITIES}
+    lines += [".control", "op"] + [f"print {probe}" for probe in probes.values()] + [".endc", ".end"]
+    with tempfile.TemporaryDirectory(prefix="cmloop_op_") as folder:
+        folder = Path(folder)
+        (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT_MODELS / "osdi"))
+        (folder / "op.sp").write_text("\n".join(lines) + "\n")
+        result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=TIMEOUT_S)
+    printed = {}
+    for line in result.stdout.splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            printed[match.group(1).lower()] = float(match.group(2))
+    missing = [probe for probe in probes.values() if probe.lower() not in printed]
+    assert result.returncode == 0 and not missing, f"operating point at {corner}, {point}: missing {missing[:2]}"
+    return {key: printed[probe.lower()] for key, probe in probes.items()}
+
+
+def hand_loop(figures, wiring=0.0):
+    """Return (crossover, phase margin) of the z integrator and the named poles, from device figures.
+
+    The poles and zeros are those of grismo.sizing.cmfb.loop(), with the schematic's operating point in
+    place of the tables. The well capacitances of the sizing are left out, since the schematic has none.
+    """
+    ddga = from_sizing()
+
+    def value(cell, name, quantity):
+        return abs(figures[(cell, name, quantity)])
+
+    def gate_source(cell, name):
+        return figures[(cell, name, "cgs")] + figures[(cell, name, "cgsol")]
+
+    def gate_drain(cell, name):
+        return figures[(cell, name, "cgd")] + figures[(cell, name, "cgdol")]
+
+    def gate(cell, name):
+        return figures[(cell, name, "cgg")] + figures[(cell, name, "cgsol")] + figures[(cell, name, "cgdol")]
+
+    def drain(cell, name):
+        return value(cell, name, "cjd") + gate_drain(cell, name)
+
+    # Transconductance of the loop: sense gain times the steering pair's
+    gain = value("CM", "XSENSEZP", "gm") / value("CM", "XLOADCMFB", "gm")
+    tail, dump = value("A", "XSTEERTAIL", "gm"), value("A", "XSTEERDUMP", "gm")
+    transconductance = gain * tail * dump / (tail + dump)
+
+    # z node: the load, the drains of cells A and B, one sense gate, half of cell C's input
+    z = cmfb.Z_LOAD + 2 * (drain("A", "XM2") + drain("A", "XM4"))
+    z += gate_source("CM", "XSENSEZP") / 2 + gate_drain("CM", "XSENSEZP")
+    z += ((gate_source("C", "XM1") + gate_source("C", "XM3")) / 2 + gate_drain("C", "XM1") + gate_drain("C", "XM3")) / 2
+    unity = transconductance / (2 * math.pi * z)
+
+    # cmfb line, PMOS tail node, steering source and sense tail node
+    line = gate("CM", "XLOADCMFB") + value("CM", "XLOADCMFB", "cjd") + 2 * drain("CM", "XSENSEVCMP")
+    line += 2 * gate("A", "XSTEERTAIL") + wiring
+    poles = {"cmfb line": value("CM", "XLOADCMFB", "gm") / (2 * math.pi * line)}
+    node = 2 * gate_source("A", "XM3") + ddga.fcs.pmos_tail_units * drain("A", "XPTAIL1") + drain("A", "XSTEERTAIL")
+    poles["pmos tail node"] = 2 * value("A", "XM3", "gm") / (2 * math.pi * node)
+    other = ddga.fcs.trim_units * drain("A", "XPTRIM1")
+    source = gate_source("A", "XSTEERTAIL") + gate_source("A", "XSTEERDUMP") + other
+    poles["steering source"] = (tail + dump) / (2 * math.pi * source)
+    zeros = {"steering source": dump / (2 * math.pi * (gate_source("A", "XSTEERDUMP") + other))}
+    sense = 2 * gate_source("CM", "XSENSEZP") + ddga.amplifier.tail_units * drain("CM", "XTAILP1")
+    poles["sense tail node"] = 2 * value("CM", "XSENSEZP", "gm") / (2 * math.pi * sense)
+    zeros["sense tail node"] = value("CM", "XSENSEZP", "gm") / (2 * math.pi * gate_source("CM", "XSENSEZP"))
+    crossover, _, margin = cmfb.phase_sum(unity, poles.values(), zeros.values())
+    print(f"cmloop hand: gm loop {transconductance * 1e6:.1f} uS, C_z {z * 1e15:.1f} fF, f_u {unity / 1e6:.1f} MHz; "
+          + ", ".join(f"{name} pole {pole / 1e6:.0f} MHz" for name, pole in poles.items()) + "; "
+          + ", ".join(f"{name} zero {zero / 1e6:.0f} MHz" for name, zero in zeros.items()))
+    return crossover, margin
+
+
+# Second simulation: the loop broken by an inductor, and driven through a capacitor on the line
+
+PROBE_LINES = "Vprobe cmfb_line cmfb_drive dc 0 ac 1\nIprobe 0 cmfb_drive dc 0 ac 0\n"
+BREAK_LINES = "Lbreak cmfb_drive cmfb_line 1g\nCdrive cmfb_line source 1\nVsource source 0 dc 0 ac 1\n"
+
+
+def broken_loop(text, corner, ib, crossover, folder):
+    """Return (coupling at crossover, peak coupling to 1 GHz, crossover, phase margin) of the line driven
+    through a capacitor, with the driver side fed back only at DC through an inductor."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(cmloop.corner_header(corner, ib))
+    (folder / "probed.spice").write_text(cmloop.cut(text).text())
+    (folder / ".spiceinit").write_text("\n".join(cmloop.spiceinit_lines()) + "\n")
+    bench = cmloop.deck("header.spice", "probed.spice", cmloop.loop_resistor(ib))
+    assert PROBE_LINES in bench, "the bench's probe lines have changed"
+    bench = bench.replace(PROBE_LINES, BREAK_LINES)
+    bench = bench[:bench.index(".control")] + f""".control
+ac dec 40 10 10g
+let loop = -v(cmfb_drive) / v(cmfb_line)
+let loop_mag = mag(loop)
+let loop_margin = 180 + cph(loop) * 180 / pi
+let coupling = mag(v(xdut.cmref) / v(cmfb_line))
+meas ac crossover when loop_mag=1 fall=1
+meas ac margin find loop_margin when loop_mag=1 fall=1
+meas ac coupling_at find coupling at={crossover:.6g}
+meas ac coupling_peak max coupling from=10 to=1e9
+.endc
+.end
+"""
+    (folder / "broken.sp").write_text(bench)
+    result = subprocess.run(["ngspice", "-b", "broken.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=TIMEOUT_S)
+    values = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^(crossover|margin|coupling_at|coupling_peak)\s+=\s+(\S+)", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    assert result.returncode == 0 and len(values) == 4, f"broken loop in {folder}: {result.stdout[-800:]}"
+    return values["coupling_at"], values["coupling_peak"], values["crossover"], values["margin"]
+
+
+# Runs with ngspice, four at a time
+
+SCHEMATIC_POINTS = [("tt", "80u"), ("tt", "20u"), ("tt", "5u"), ("ss_hot", "80u"), ("ff_cold", "80u")]
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Run every ngspice case of this file; return {case: result}."""
+    folder = tmp_path_factory.mktemp("cmloop")
+    schematic = cases.schematic()
+    jobs = {
+        "pieces tt 80u": lambda: run_command(cases.pieces(), "tt", 80e-6, folder / "pieces_tt_80u"),
+        "no line": lambda: run_command(cases.no_line(), "tt", 80e-6, folder / "no_line"),
+        "garbled": lambda: run_command(cases.garbled()["a line cut short"], "tt", 80e-6, folder / "garbled"),
+        "function tt 80u": lambda: cmloop.loop_at_corner(schematic, "tt", 80e-6, folder / "function_tt_80u"),
+    }
+    for corner, ib in SCHEMATIC_POINTS:
+        jobs[f"schematic {corner} {ib}"] = (lambda corner=corner, ib=ib: run_command(
+            schematic, corner, cmloop.spice_number(ib), folder / f"schematic_{corner}_{ib}"))
+        jobs[f"operating {corner} {ib}"] = (lambda corner=corner, ib=ib: operating_figures(
+            corner, f"{ib[:-1]} uA"))
+    for name, capacitance in cases.COUPLING_CASES.items():
+        jobs[f"coupling {name}"] = (lambda capacitance=capacitance, name=name: run_command(
+            cases.coupled(capacitance), "tt", 80e-6, folder / f"coupling_{name[0]}"))
+    print(f"cmloop tests: {len(jobs)} ngspice cases, {JOBS} at a time")
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    results["folder"] = folder
+    return results
+
+
+def show(name, result):
+    code, figures, output = result
+    print(f"cmloop {name}: exit {code}, " + ", ".join(f"{key} {value:g}" for key, value in figures.items()))
+    return code, figures, output
+
+
+# The cut: the schematic's count, the line in pieces, and netlists that must fail
+
+def schematic_count_by_hand():
+    """Count the driver terminals of the schematic's amplifier in gate fingers, from its lines."""
+    tally = {}
+    for line in cases.block(cases.schematic(), "cmfb_amplifier"):
+        tokens = line.split()
+        if not tokens[0].startswith("X"):
+            continue
+        drain, gate, model = tokens[1], tokens[2], tokens[5]
+        fingers = float(re.search(r"ng=(\d+)", line).group(1))
+        if drain == "cmfb":
+            tally[(model, "d")] = tally.get((model, "d"), 0) + fingers
+            if gate == "cmfb":
+                tally[(model, "g")] = tally.get((model, "g"), 0) + fingers
+    return tally
+
+
+def test_schematic_count_against_its_lines():
+    found = cmloop.schematic_tally()
+    expected = schematic_count_by_hand()
+    print(f"cmloop cut: schematic {cmloop.describe_tally(found)}; by hand {cmloop.describe_tally(expected)}")
+    assert found == expected
+    assert sum(found.values()) > 0
+
+
+def test_line_in_pieces_moves_every_driver():
+    result = cmloop.cut(cases.pieces())
+    print(f"cmloop cut: pieces {', '.join(result.pieces)}; moved {', '.join(result.moved)}; loads"
+          f" {', '.join(result.loads)}; {cmloop.describe_tally(result.tally)}")
+    assert set(result.pieces) == set(cases.PIECE_CAPACITORS)
+    assert len(result.moved) == 5
+    cmloop.check_count(result.tally, cmloop.schematic_tally())
+
+    # Check that no channel terminal is left on the line and that both steering gates stay on it
+    for item in result.elements:
+        if cmloop.is_mos(item):
+            assert item.nodes[0] not in result.pieces and item.nodes[2] not in result.pieces, item.name
+    assert sorted(result.loads) == ["xa.xsteertail g", "xb.xsteertail g"]
+    assert result.others == 16
+    assert result.probe_piece in result.pieces
+
+
+def test_schematic_line_is_one_piece():
+    result = cmloop.cut(cases.schematic())
+    print(f"cmloop cut: schematic pieces {result.pieces}, moved {result.moved}")
+    assert result.pieces == ["cmfb"]
+    assert sorted(result.moved) == ["xcm.xloadcmfb d", "xcm.xloadcmfb g", "xcm.xsensevcmn d", "xcm.xsensevcmp d"]
+
+
+def test_driver_off_the_line_fails_the_count():
+    result = cmloop.cut(cases.pieces("open"))
+    print(f"cmloop cut: open via, moved {cmloop.describe_tally(result.tally)}")
+    with pytest.raises(BenchError, match="the schematic gives"):
+        cmloop.check_count(result.tally, cmloop.schematic_tally())
+
+
+def test_loose_piece_fails():
+    with pytest.raises(BenchError, match="not joined") as error:
+        cmloop.cut(cases.pieces("loose"))
+    print(f"cmloop cut: loose piece: {error.value}")
+
+
+def test_no_line_fails():
+    with pytest.raises(BenchError, match="no net cmfb") as error:
+        cmloop.cut(cases.no_line())
+    print(f"cmloop cut: no line: {error.value}")
+
+
+def test_nothing_moved_fails():
+    result = cmloop.cut(cases.no_driver())
+    print(f"cmloop cut: amplifier off the line, loads {result.loads}, moved {result.moved}")
+    with pytest.raises(BenchError, match="no terminal was moved"):
+        cmloop.check_count(result.tally, cmloop.schematic_tally())
+
+
+@pytest.mark.parametrize("case", sorted(cases.garbled()))
+def test_garbled_netlist_fails(case):
+    with pytest.raises(BenchError) as error:
+        cmloop.cut(cases.garbled()[case])
+    print(f"cmloop cut: {case}: {error.value}")
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(BenchError, match="no schematic"):
+        cmloop.schematic_tally(tmp_path / "ddga.spice")
+
+
+# Tian's formula on a two-port whose loop gain is known
+
+def probe_readings(y11, y12, y21, y22):
+    """Return (v(drive), v(line)) of the voltage run and i(vprobe) of the current run on a two-port.
+
+    The two-port takes i_drive = y11 v_drive + y12 v_line and i_line = y21 v_drive + y22 v_line.
+    """
+    total = y11 + y12 + y21 + y22
+    drive = -(y12 + y22) / total
+    return drive, drive + 1, -(y21 + y22) / total
+
+
+@pytest.mark.parametrize("frequency", [1e3, 1e6, 5e7, 3e8])
+def test_tian_gives_the_loop_of_a_loaded_driver(frequency):
+    # Driver of output admittance Yo driven from the line through gm, and a load YL on the line
+    s = 2j * math.pi * frequency
+    gm, output, load = 1e-4 / (1 + s / 2e9), 2e-4 + s * 30e-15, 1e-7 + s * 60e-15
+    expected = gm / (output + load)
+    found = cmloop.tian(*probe_readings(output, gm, 0, load))
+    print(f"cmloop tian: {frequency:g} Hz, loop gain {found:.5g}, expected {expected:.5g}")
+    assert abs(found - expected) <= 1e-9 * abs(expected)
+
+
+def test_tian_is_exact_where_voltage_injection_is_not():
+    # A load comparable with the driver's output makes -v(drive) / v(line) read high
+    s = 2j * math.pi * 5e7
+    gm, output, load = 1e-4, 2e-4, 1e-4 + s * 100e-15
+    drive, line, current = probe_readings(output, gm, 0, load)
+    voltage_only = -drive / line
+    found = cmloop.tian(drive, line, current)
+    print(f"cmloop tian: voltage injection {abs(voltage_only):.4f}, Tian {abs(found):.4f},"
+          f" expected {abs(gm / (output + load)):.4f}")
+    assert abs(found - gm / (output + load)) < 1e-12
+    assert abs(voltage_only) > 1.2 * abs(found)
+
+
+def test_tian_with_no_reading_fails():
+    with pytest.raises(BenchError):
+        cmloop.tian(0.5, 0.0, 1e-3)
+
+
+# Margins of a loop gain
+
+FREQUENCIES = [10 * 10 ** (index / 40) for index in range(361)]
+
+
+def two_pole(frequencies, dc_gain, dominant, second):
+    return [dc_gain / ((1 + 1j * f / dominant) * (1 + 1j * f / second)) for f in frequencies]
+
+
+def test_margin_of_a_two_pole_loop():
+    unity, second = 50e6, 150e6
+    gain = two_pole(FREQUENCIES, 1e4, unity / 1e4, second)
+    margin, crossover, crossings = cmloop.margins(FREQUENCIES, gain)
+    expected_crossover, _, expected = cmfb.phase_sum(unity, [second])
+    print(f"cmloop margins: {margin:.3f} degrees at {crossover / 1e6:.3f} MHz; sizing's phase sum"
+          f" {expected:.3f} at {expected_crossover / 1e6:.3f} MHz")
+    assert crossings == 1
+    assert margin == pytest.approx(expected, abs=0.05)
+    assert crossover == pytest.approx(expected_crossover, rel=0.005)
+
+
+def test_least_margin_of_two_crossings():
+    gain = [value * (1 + 30 * math.exp(-((math.log10(f) - 8.6) / 0.08) ** 2))
+            for f, value in zip(FREQUENCIES, two_pole(FREQUENCIES, 1e4, 5e3, 150e6))]
+    margin, _, crossings = cmloop.margins(FREQUENCIES, gain)
+    first, _, _ = cmloop.margins(FREQUENCIES[:300], gain[:300])
+    print(f"cmloop margins: {crossings} crossings, least margin {margin:.2f}, first {first:.2f} degrees")
+    assert crossings == 3
+    assert margin < first
+
+
+@pytest.mark.parametrize("case", ["below 1", "positive feedback", "no crossing"])
+def test_loop_that_gives_no_margin_fails(case):
+    gain = {"below 1": two_pole(FREQUENCIES, 0.9, 1e3, 1e8),
+            "positive feedback": [-value for value in two_pole(FREQUENCIES, 1e4, 5e3, 150e6)],
+            "no crossing": two_pole(FREQUENCIES, 1e9, 1e3, 1e12)}[case]
+    with pytest.raises(BenchError) as error:
+        cmloop.margins(FREQUENCIES, gain)
+    print(f"cmloop margins: {case}: {error.value}")
+
+
+# Limits just inside and just past
+
+@pytest.mark.parametrize("coupling, passes", [(0.0499, True), (0.0501, False)])
+def test_coupling_limit(coupling, passes):
+    print(f"cmloop limits: cmref coupling {coupling * 100:.2f} %, {'passes' if passes else 'fails'}")
+    if passes:
+        cmloop.check_coupling(coupling)
+    else:
+        with pytest.raises(BenchError, match="past 5 %"):
+            cmloop.check_coupling(coupling)
+
+
+@pytest.mark.parametrize("differential, passes", [(0.299, True), (-0.301, False)])
+def test_differential_limit(differential, passes):
+    print(f"cmloop limits: v(zp) - v(zn) {differential:+.3f} V, {'passes' if passes else 'fails'}")
+    if passes:
+        cmloop.check_differential(differential)
+    else:
+        with pytest.raises(BenchError, match="past 0.3 V"):
+            cmloop.check_differential(differential)
+
+
+# Bench inputs
+
+@pytest.mark.parametrize("ib", [5e-6, 20e-6, 80e-6])
+def test_resistor_table_is_the_operating_point_resistor(ib):
+    found, expected = cmloop.loop_resistor(ib), loop_resistor(ib)
+    print(f"cmloop inputs: {ib * 1e6:g} uA, {found:.0f} Ohm, grismo.ddga.operating {expected:.0f} Ohm")
+    assert found == pytest.approx(expected, rel=0.005)
+
+
+def test_resistor_between_points_and_outside():
+    between = cmloop.loop_resistor(40e-6)
+    print(f"cmloop inputs: 40 uA, {between:.0f} Ohm")
+    assert cmloop.loop_resistor(80e-6) < between < cmloop.loop_resistor(20e-6)
+    with pytest.raises(BenchError, match="outside"):
+        cmloop.loop_resistor(100e-6)
+
+
+def test_header_without_ib_fails():
+    header = cmloop.corner_header("tt", 80e-6)
+    assert ".param ib=8e-05" in header
+    with pytest.raises(BenchError, match="no .param ib") as error:
+        cmloop.header_ib(header.replace(".param ib=8e-05", ""))
+    print(f"cmloop inputs: header without ib: {error.value}")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_corner_header_follows_the_limits(corner):
+    header = cmloop.corner_header(corner, 20e-6)
+    process, temp, vdd = CORNERS[corner]
+    print(f"cmloop inputs: {corner}: " + "; ".join(header.splitlines()[1:]))
+    assert f"mos_{process}" in header and f".temp {temp}" in header and f".param vdd={vdd:g}" in header
+    assert cmloop.header_ib(header) == pytest.approx(20e-6)
+
+
+def test_command_without_signoff_fails():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run(["python3", "benches/cmloop.py"], cwd=ROOT, env=environment, capture_output=True,
+                            text=True, timeout=60)
+    print(f"cmloop command: exit {result.returncode}, {result.stderr.strip()}")
+    assert result.returncode != 0
+
+
+def test_command_with_missing_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(cmloop.corner_header("tt", 80e-6))
+    environment = {**os.environ, "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_HEADER": str(header),
+                   "SIGNOFF_DIR": str(tmp_path)}
+    result = subprocess.run(["python3", "benches/cmloop.py"], cwd=ROOT, env=environment, capture_output=True,
+                            text=True, timeout=60)
+    print(f"cmloop command: exit {result.returncode}, {result.stderr.strip()}")
+    assert result.returncode != 0 and "no file" in result.stderr
+
+
+# The command on the schematic and on the RC netlist
+
+@pytest.mark.parametrize("corner, ib", SCHEMATIC_POINTS, ids=[f"{corner}-{ib}" for corner, ib in SCHEMATIC_POINTS])
+def test_command_on_the_schematic(runs, corner, ib):
+    code, figures, output = show(f"schematic {corner} {ib}", runs[f"schematic {corner} {ib}"])
+    assert code == 0, output[-1500:]
+    assert set(figures) == {"phase_margin_deg", "crossover_mhz", "cmref_coupling_pct", "cmref_peak_pct",
+                            "cmref_peak_mhz"}
+    assert "moved 4 terminals" in output
+
+
+def test_function_gives_the_command_loop(runs):
+    loop = runs["function tt 80u"]
+    _, figures, _ = runs["schematic tt 80u"]
+    at_crossover = min(range(len(loop.frequencies)), key=lambda index: abs(loop.frequencies[index] - loop.crossover))
+    print(f"cmloop function: {loop.phase_margin:.3f} degrees at {loop.crossover / 1e6:.3f} MHz, loop gain"
+          f" {abs(loop.gain[at_crossover]):.3f} at {loop.frequencies[at_crossover] / 1e6:.3f} MHz,"
+          f" {len(loop.frequencies)} frequencies")
+    assert loop.phase_margin == pytest.approx(figures["phase_margin_deg"], abs=1e-3)
+    assert loop.crossover / 1e6 == pytest.approx(figures["crossover_mhz"], abs=1e-3)
+    assert len(loop.gain) == len(loop.frequencies) == 361
+    assert abs(loop.gain[at_crossover]) == pytest.approx(1, abs=0.05)
+
+
+def test_command_on_the_line_in_pieces(runs):
+    code, figures, output = show("pieces tt 80u", runs["pieces tt 80u"])
+    _, schematic, _ = runs["schematic tt 80u"]
+    assert code == 0, output[-1500:]
+    assert "moved 5 terminals" in output
+    print(f"cmloop pieces: {cases.WIRING * 1e15:g} fF on the line takes"
+          f" {schematic['phase_margin_deg'] - figures['phase_margin_deg']:.2f} degrees")
+    assert figures["phase_margin_deg"] < schematic["phase_margin_deg"]
+
+
+@pytest.mark.parametrize("case", ["no line", "garbled"])
+def test_command_fails_on_a_bad_netlist(runs, case):
+    code, figures, output = runs[case]
+    print(f"cmloop {case}: exit {code}, {output.strip().splitlines()[-1]}")
+    assert code != 0
+    assert "phase_margin_deg" not in figures
+
+
+def test_coupling_of_4_percent_passes(runs):
+    code, figures, output = show("coupling 4 %", runs["coupling 4 %"])
+    assert code == 0, output[-1500:]
+    assert 3.5 < figures["cmref_coupling_pct"] < 5.0
+
+
+def test_coupling_of_6_percent_fails(runs):
+    code, figures, output = show("coupling 6 %", runs["coupling 6 %"])
+    assert code != 0
+    assert 5.0 < figures["cmref_coupling_pct"] < 6.5
+    assert "past 5 %" in output
+
+
+# The probed loop against the hand loop and against a second simulation
+
+HAND_CASES = [("schematic", corner, ib, 0.0) for corner, ib in SCHEMATIC_POINTS]
+HAND_CASES.insert(1, ("pieces", "tt", "80u", cases.WIRING))
+
+
+@pytest.mark.parametrize("netlist, corner, ib, wiring", HAND_CASES,
+                         ids=[f"{netlist}-{corner}-{ib}" for netlist, corner, ib, _ in HAND_CASES])
+def test_phase_margin_against_the_hand_loop(runs, netlist, corner, ib, wiring):
+    case = f"{netlist} {corner} {ib}"
+    code, figures, output = runs[case]
+    assert code == 0, output[-1500:]
+    crossover, margin = hand_loop(runs[f"operating {corner} {ib}"], wiring)
+    sizing = cmfb.loop(Tables(), FcsSizes(), SenseSizes(), corner, CORNERS[corner][2], cmloop.spice_number(ib),
+                       wiring=wiring)
+    print(f"cmloop {case}: probe {figures['phase_margin_deg']:.2f} degrees at {figures['crossover_mhz']:.2f} MHz;"
+          f" hand {margin:.2f} degrees at {crossover / 1e6:.2f} MHz; sizing {sizing.phase_margin:.2f} degrees at"
+          f" {sizing.crossover / 1e6:.2f} MHz, {wiring * 1e15:g} fF on the line")
+    assert abs(figures["phase_margin_deg"] - margin) <= HAND_MARGIN_DEG
+    ratio = figures["crossover_mhz"] * 1e6 / crossover
+    assert 1 / HAND_CROSSOVER_RATIO < ratio < HAND_CROSSOVER_RATIO
+
+
+def test_coupling_against_the_broken_loop(runs):
+    code, figures, output = runs["schematic tt 80u"]
+    assert code == 0, output[-1500:]
+    coupling, peak, crossover, margin = broken_loop(cases.schematic(), "tt", 80e-6, figures["crossover_mhz"] * 1e6,
+                                                    runs["folder"] / "broken_80u")
+    print(f"cmloop second simulation: cmref {coupling * 100:.3f} % at the probe's crossover, peak {peak * 100:.2f} %,"
+          f" loop -v(drive) / v(line) {margin:.2f} degrees at {crossover / 1e6:.2f} MHz; probe"
+          f" {figures['cmref_coupling_pct']:.3f} %, peak {figures['cmref_peak_pct']:.2f} %,"
+          f" {figures['phase_margin_deg']:.2f} degrees at {figures['crossover_mhz']:.2f} MHz")
+    assert 1 / SECOND_COUPLING_RATIO < figures["cmref_coupling_pct"] / (coupling * 100) < SECOND_COUPLING_RATIO
+    assert 1 / SECOND_COUPLING_RATIO < figures["cmref_peak_pct"] / (peak * 100) < SECOND_COUPLING_RATIO
+    assert abs(figures["phase_margin_deg"] - margin) <= SECOND_MARGIN_DEG
