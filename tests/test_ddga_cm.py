@@ -1,8 +1,11 @@
 """DDGA common-mode benches against operating points"""
 
+import importlib.util
 import math
 import os
+import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
@@ -10,6 +13,11 @@ from benches import BenchError, run_deck
 from grismo.ddga.operating import Setting, loop_resistor, run
 
 JOBS = max(1, int(os.environ.get("JOBS", os.cpu_count() or 2)))
+ROOT = Path(__file__).resolve().parents[1]
+OVERSHOOT_TOLERANCE = 0.25
+
+# Wiring on cmfb that lowers the margin until the step shows overshoot (design review, finding 23)
+EXTRA_LINE_CAPACITANCE = "0.2p"
 POINTS = [(corner, ib) for corner in ("tt", "ff_cold", "ss_hot") for ib in (5e-6, 20e-6, 80e-6)]
 IDS = [f"{corner}-{ib * 1e6:g}uA" for corner, ib in POINTS]
 
@@ -103,3 +111,28 @@ def test_step_overshoot_is_near_zero_at_the_design_margin():
     bench = run_deck("cmstep", params={"ib": 80e-6})
     print(f"ddga cm: step of {bench['cm_step_mv'][0]:.3f} mV at 80 uA, overshoot {bench['cm_overshoot_pct'][0]:.3f} %")
     assert bench["cm_overshoot_pct"][0] < 1.0
+
+
+def load_cmloop():
+    """Import benches/cmloop.py, which is a script outside the package."""
+    spec = importlib.util.spec_from_file_location("cmloop", ROOT / "benches" / "cmloop.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules["cmloop"] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_step_overshoot_against_the_probed_loop(tmp_path):
+    # Add the wiring on cmfb inside the DDGA, then probe the loop and step the common mode
+    text = (ROOT / "cells" / "ddga.spice").read_text()
+    assert text.count(".ends ddga") == 1
+    loaded = text.replace(".ends ddga", f"Cwire cmfb 0 {EXTRA_LINE_CAPACITANCE}\n.ends ddga")
+    (tmp_path / "ddga.spice").write_text(loaded)
+    (tmp_path / "fcs_a.spice").write_text((ROOT / "cells" / "fcs_a.spice").read_text())
+    loop = load_cmloop().loop_at_corner(loaded, "tt", 80e-6)
+    step = run_deck("cmstep", params={"ib": 80e-6}, folder=tmp_path)
+    predicted = two_pole_overshoot(loop.phase_margin)
+    measured = step["cm_overshoot_pct"][0]
+    print(f"ddga cm: {EXTRA_LINE_CAPACITANCE}F on cmfb at tt, 80 uA: probed margin {loop.phase_margin:.2f} degrees,"
+          f" two-pole overshoot {predicted:.2f} %, step overshoot {measured:.2f} %")
+    assert measured == pytest.approx(predicted, rel=OVERSHOOT_TOLERANCE)
