@@ -93,9 +93,11 @@ The severities are those given by the first review.
      - High
      - A floating resistor between zp and zn is sized for gm R of about 1 at
        each IB. The run fails when abs(v(zp) - v(zn)) exceeds 0.3 V.
-     - The cm bench of the DDGA, with that guard as a measure that fails the
-       run. The bench is not built yet. Open as ``ddga:spec:cm_error`` and
-       ``grismo:step:benches``.
+     - The cm bench of the DDGA has the resistor (10.57, 4.0 and 1.74 kOhm at
+       5, 20 and 80 uA) and voids its run past 0.3 V
+       (``test_cm_bench_fails_past_the_swing_guard``). On the schematic the
+       z pins stay 67 to 110 mV apart at ±100 mV of input. The row is open
+       for the missing layout as ``ddga:spec:cm_error``.
    * - 5
      - CMFB phase margin at IB = 80 uA
      - An 80/0.5 um PMOS tail on ``cmfb`` puts 0.33 pF on the line. A
@@ -109,8 +111,9 @@ The severities are those given by the first review.
      - The plan later replaced this bound with the phase sum of finding 16,
        which ``make sizing`` checks at IB = 5, 20 and 80 uA with the trim
        split as the plan says (14.4 degrees at worst, 75.6 degrees of margin
-       with 0.05 pF on ``cmfb``). The cmloop run at IB = 80 uA on the
-       extracted netlist is not built yet. Open as
+       with 0.05 pF on ``cmfb``). The cmloop bench probes the schematic at
+       79.46 to 80.47 degrees at 80 uA over the five corners, with no wiring.
+       The run on the extracted netlist is open as
        ``ddga:spec:cmfb_phase_margin`` and ``grismo:step:extraction``.
    * - 6
      - The gm bench reports twice the cell's gm
@@ -169,9 +172,11 @@ The severities are those given by the first review.
        the moved terminals against the schematic. It exits non-zero on a
        mismatch or when nothing was moved.
      - cmloop tests on an RC netlist with the line split into several pieces,
-       and on a netlist without a ``cmfb`` net, which must fail. cmloop is
-       not built yet. Open as ``ddga:spec:cmfb_phase_margin``,
-       ``grismo:step:benches`` and ``grismo:step:extraction``.
+       and on a netlist without a ``cmfb`` net, which must fail, are in
+       ``tests/test_cmloop.py``. The RC case splits the line in six pieces
+       and moves 5 terminals, whose gate fingers match the schematic's. The
+       run on an extracted netlist is open as ``ddga:spec:cmfb_phase_margin``
+       and ``grismo:step:extraction``.
    * - 11
      - Layout faults need a rebuild
      - A patch on a generator changes no built GDS unless the fault's
@@ -252,10 +257,13 @@ shortest block that shows it (see *Slope and ratio gm of the small pair*).
      - The sizing prints the 3-sigma budget term by term at IB = 5, 20 and
        80 uA at every corner (32.6 mV at worst), and
        ``test_budget_within_goal_at_each_ib`` holds it within 35 mV at tt.
-       The cm bench with mismatch samples at IB = 5, 20 and 80 uA is not
-       built yet. Open as ``ddga:spec:cm_error``,
-       ``ddga:spec:cm_error_mismatch``, ``grismo:step:monte_carlo`` and
-       ``grismo:step:benches``.
+       The cm bench runs 40 fixed-seed samples at IB = 5, 20 and 80 uA at tt
+       in every sign-off run. On the schematic the mean plus 3 sigma of the
+       error is 31.7, 29.3 and 27.7 mV, and the signed error lies within -34.5
+       and +38.1 mV at 3 sigma about its mean. The rows are open for the
+       missing layout as ``ddga:spec:cm_error_mismatch`` and
+       ``ddga:spec:cm_error_signed``, and the 500-sample run as
+       ``grismo:step:monte_carlo``.
    * - 14
      - Cell D's second output has no stated destination
      - Only the output of D into w is described. The other output needs a
@@ -417,7 +425,11 @@ printed by ``make sizing``.
      - High
      - A 0.05 pF budget for the wiring, in the phase sum.
      - ``test_cmfb_wiring_of_0_2_pf_fails_goal`` (65.4 degrees at tt). The
-       sizing loses about 4 degrees for each 0.05 pF. The cmloop run on the
+       sizing loses about 4 degrees for each 0.05 pF. With 0.2 pF added on
+       ``cmfb``, cmloop probes 65.85 degrees at tt and 80 uA, and the
+       common-mode step overshoots by 4.28 % against the 4.09 % that a
+       two-pole loop of that margin gives
+       (``test_step_overshoot_against_the_probed_loop``). The cmloop run on the
        extracted netlist is open as ``ddga:spec:cmfb_phase_margin`` and
        ``grismo:step:extraction``.
    * - 24
@@ -426,9 +438,11 @@ printed by ``make sizing``.
        13.5 % near 300 MHz.
      - Medium
      - 5 % of the line's voltage at the crossover; cmloop prints both.
-     - The cmloop tests at 4 % and 6 % coupling need the cmloop bench, which
-       is not built. Open as ``ddga:spec:cmfb_phase_margin`` and
-       ``grismo:step:benches``.
+     - cmloop judges 5 % of the line's voltage at the crossover and prints
+       the peak up to 1 GHz. The schematic with 24 fF from ``cmfb`` to
+       ``cmref`` reads 4.03 % and passes, and with 39 fF 6.00 % and fails
+       (``tests/test_cmloop.py``). The schematic itself reads 1.0 to 1.2 %
+       at the crossover, and 15 % at its peak near 400 MHz at 80 uA.
    * - 25
      - The i(vcm) test of the beta bench measures the bench
      - The bench's source returns up to 4.9 uA of other currents.
