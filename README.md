@@ -442,7 +442,7 @@ Every device is a kit device, sg13_hv_nmos or sg13_hv_pmos, in fingers of at mos
 | Steering fraction f, cells C and D | 0.500 |
 | Least VDS - VDsat | 272.1 mV, the trim source of cell A |
 
-The tests in `tests/test_ddga_operating.py` run the schematic at the five locked corners and both crossings, at IB = 5, 20 and 80 uA and at IBA = IBB = 80 uA with IBC = IBD = 5 uA and the reverse. In the run at commit d342ab2 every device kept at least 83.5 mV over VDsat, at ss_cold and 80 uA in the trim source of cell C. The current into `vcm` stayed under 1 nA, and f of cells A and B lay between 0.476 and 0.512. A step on each input alone moved i(zp) with the sign of iz+ = gmA (vp1 - vn1) - gmB (vp2 - vn2) and within 1 % of the sizing's gm. v(w) followed +1.489 times v(zp) at the sizing's setting for beta = 1.5. With the steering gates of cells A and B forced onto `cmref`, every cell split its trim at f = 0.4997 to 0.4999, and the trim source kept 83.5 mV at the cold crossing against the sizing's 84.4 mV. 40 fixed-seed mismatch samples at tt and 20 uA gave a z common mode of +2.54 mV mean and 10.77 mV sigma, 34.85 mV as the mean plus 3 sigma, against the sizing's budget of 28.19 mV.
+The tests in `tests/test_ddga_operating.py` run the schematic at the five locked corners and both crossings, at IB = 5, 20 and 80 uA and at IBA = IBB = 80 uA with IBC = IBD = 5 uA and the reverse. In the run at commit d342ab2 every device kept at least 83.5 mV over VDsat, at ss_cold and 80 uA in the trim source of cell C. The current into `vcm` stayed under 1 nA, and f of cells A and B lay between 0.476 and 0.512. A step on each input alone moved i(zp) with the sign of iz+ = gmA (vp1 - vn1) - gmB (vp2 - vn2) and within 1 % of the sizing's gm. v(w) followed +1.489 times v(zp) at the sizing's setting for beta = 1.5. With the steering gates of cells A and B forced onto `cmref`, every cell split its trim at f = 0.4997 to 0.4999, and the trim source kept 83.5 mV at the cold crossing against the sizing's 84.4 mV. 40 fixed-seed mismatch samples at tt and 20 uA gave a z common mode of +2.54 mV mean and 10.77 mV sigma, 34.85 mV as the mean plus 3 sigma, against the sizing's budget of 28.19 mV. With the kit's current-factor, width and length terms in the sizing, from commit 1f7d3fa on, the budget reads 28.84 mV.
 
 The z common mode without mismatch reads -0.8 to +2.2 mV from the sizing's systematic error. At 15 of the 35 corner and bias points the two differ in sign or by a factor of 2 or more. At each of these the sizing's figure lies within 2 mV of zero, so that a difference of 1 to 2 mV makes a large ratio. These cases are kept as expected failures under the pending row `grismo:cell:ddga`. The cause of the difference is not traced yet.
 
