@@ -3,6 +3,9 @@
 import pytest
 
 from grismo.cells import catalogue
+from grismo.sizing.cmfb import SenseSizes
+from grismo.sizing.device import Tables
+from grismo.sizing.fcs import FcsSizes
 
 
 @pytest.fixture(scope="session")
@@ -17,3 +20,19 @@ def built(tmp_path_factory):
         cell.write_gds(path)
         cells[name] = (cell, entry.params, entry.ports, path)
     return cells
+
+
+# Sizing inputs: the committed tables and the sizes in the code
+@pytest.fixture(scope="session")
+def tables():
+    return Tables()
+
+
+@pytest.fixture(scope="session")
+def sizes():
+    return FcsSizes()
+
+
+@pytest.fixture(scope="session")
+def sense():
+    return SenseSizes()

@@ -15,21 +15,6 @@ from grismo.sizing.tables import KIT_MODELS, SPICEINIT, table_path
 CONSTANTS = (7e-3, 4.5e-3)
 
 
-@pytest.fixture(scope="module")
-def tables():
-    return Tables()
-
-
-@pytest.fixture(scope="module")
-def sizes():
-    return FcsSizes()
-
-
-@pytest.fixture(scope="module")
-def sense():
-    return cmfb.SenseSizes()
-
-
 # Phase sum
 
 def test_two_poles_at_two_and_a_half_unity_fail():

@@ -18,21 +18,6 @@ CONSTANTS = (7e-3, 4.5e-3)
 NOKIT = f"corner: 'nokit' is not a corner of the tables, which hold {', '.join(CORNERS)}"
 
 
-@pytest.fixture(scope="module")
-def tables():
-    return Tables()
-
-
-@pytest.fixture(scope="module")
-def sizes():
-    return FcsSizes()
-
-
-@pytest.fixture(scope="module")
-def sense():
-    return cmfb.SenseSizes()
-
-
 # Broken tables: each is a copy of the committed folder with one file damaged
 
 def lines_of(folder, name):

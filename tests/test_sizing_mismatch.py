@@ -13,7 +13,6 @@ from grismo.ddga.netlist import fcs_lines
 from grismo.ddga.operating import point_setting, run
 from grismo.ddga.params import from_sizing
 from grismo.sizing import cmfb, fcs, mismatch, report
-from grismo.sizing.device import Tables
 from grismo.sizing.fcs import FcsSizes, Size
 from grismo.sizing.mismatch import KIT_TERMS, KitConstants, KitMismatch, read_kit_constants
 from grismo.sizing.tables import KIT_MODELS, SPICEINIT
@@ -34,11 +33,6 @@ UNIT_GROUPS = {"nmos": ("XNDIODE", "XNTAIL", "XNFLIP"), "pmos": ("XPDIODE", "XPT
 DIODE_SAMPLES = 200
 
 NUMBER = re.compile(r"^(\S+) = (\S+)$")
-
-
-@pytest.fixture(scope="module")
-def tables():
-    return Tables()
 
 
 @pytest.fixture(scope="module")

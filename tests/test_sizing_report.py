@@ -229,11 +229,6 @@ def cold_trim_point(tables, sizes, sense, fraction=0.5):
     return fcs.cell_point(tables, sizes, "ss_cold", 3.0, 80e-6, sensed.cmref, fraction)
 
 
-@pytest.fixture(scope="module")
-def tables():
-    return Tables()
-
-
 def test_prototype_sizes_are_the_prototypes():
     sizes, sense = prototype_sizes()
     assert sense.tail_current == pytest.approx(40e-6)
