@@ -236,3 +236,105 @@ def test_ddga_refuses_other_parts():
 def test_cell_nets_of_an_unknown_cell_are_refused():
     with pytest.raises(ValueError, match=r"^cell_nets: no cell E"):
         netlist.ddga_lines(from_sizing(), cell_nets={"E": {"cmfb": "cmref"}})
+
+
+# Bounds on a device
+
+@pytest.mark.parametrize("args, key, words", [
+    (("sg13_hv_nmos", 5000.0, 0.5, 1000), "fingers", "1000 fingers are over the 64"),
+    (("sg13_hv_nmos", 320.0, 0.5, 65), "fingers", "65 fingers are over the 64"),
+    (("sg13_hv_nmos", 560.005, 0.5, 64), "w", "total width 560.005 um is over the 560 um"),
+    (("sg13_hv_nmos", 30.0, 0.5, 2), "w", "30.0 um in 2 fingers gives fingers of 15 um"),
+    (("sg13_hv_nmos", 10.005, 0.5, 1), "w", "10.005 um in 1 fingers gives fingers of 10.005 um"),
+    (("sg13_hv_nmos", 0.58, 0.5, 2), "w", "0.58 um in 2 fingers gives fingers of 0.29 um"),
+    (("sg13_hv_nmos", -8.0, 0.5, 2), "w", "-8.0 um is not a positive total width"),
+    (("sg13_hv_pmos", 8.0, 0.395, 2), "l", "0.395 um is outside the sg13_hv_pmos range"),
+    (("sg13_hv_pmos", 8.0, 10.005, 2), "l", "10.005 um is outside the sg13_hv_pmos range"),
+], ids=["1000_fingers", "65_fingers", "past_widest_group", "wide_fingers", "finger_past_10_um",
+        "narrow_fingers", "negative", "short", "long"])
+def test_device_bound_names_width_and_fingers(args, key, words):
+    with pytest.raises(ValueError, match=rf"^{key}: ") as caught:
+        Device(*args)
+    print(f"ddga params: refused: {caught.value}")
+    assert words in str(caught.value)
+
+
+@pytest.mark.parametrize("args", [("sg13_hv_nmos", 560.0, 0.5, 64), ("sg13_hv_nmos", 0.6, 0.5, 2),
+                                  ("sg13_hv_pmos", 10.0, 0.4, 1)])
+def test_device_at_its_bounds_is_taken(args):
+    device = Device(*args)
+    print(f"ddga params: taken: {device}")
+
+
+@pytest.mark.parametrize("width, words", [
+    (1e6, "total width 1000000.0 um is over the 560 um"),
+    (560.005, "total width 560.005 um is over the 560 um"),
+    (5.015, "5.015 um splits into no 64 fingers or fewer of 0.3 to 5 um"),
+])
+def test_sized_device_past_its_bounds_is_refused(width, words):
+    with pytest.raises(ValueError, match=r"^w: ") as caught:
+        Device.of("nmos", Size(width, 0.5))
+    print(f"ddga params: refused: {caught.value}")
+    assert words in str(caught.value)
+
+
+@pytest.mark.parametrize("change, key", [
+    (lambda ddga: {"name": ddga.fcs.name}, "name"),
+    (lambda ddga: {"name": ddga.amplifier.name}, "name"),
+    (lambda ddga: {"amplifier": replace(ddga.amplifier, name=ddga.fcs.name)}, "amplifier"),
+], ids=["ddga_as_fcs", "ddga_as_amplifier", "amplifier_as_fcs"])
+def test_subcircuit_names_must_differ(change, key):
+    good = from_sizing()
+    with pytest.raises(ValueError, match=rf"^{key}: ") as caught:
+        replace(good, **change(good))
+    print(f"ddga params: refused: {caught.value}")
+
+
+# Netlist writer folders
+
+def test_writer_writes_all_four(tmp_path):
+    paths = netlist.write(tmp_path / "new")
+    assert sorted(path.name for path in paths) == sorted(netlist.texts())
+    assert not [path for path in (tmp_path / "new").iterdir() if path.name.startswith(".")]
+
+
+def test_writer_refuses_a_folder_in_place_of_a_file(tmp_path, capsys):
+    (tmp_path / "ddga.spice").mkdir()
+    assert netlist.main(["--folder", str(tmp_path)]) == 1
+    error = capsys.readouterr().err.strip()
+    print(f"ddga netlist: {error}")
+    assert len(error.splitlines()) == 1 and str(tmp_path / "ddga.spice") in error
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["ddga.spice"]
+
+
+@pytest.mark.parametrize("folder, words", [("", "is not a folder name"), ("file", "is a file, not a folder"),
+                                           ("file/below", "nothing was written")])
+def test_writer_refuses_a_bad_folder(tmp_path, capsys, folder, words):
+    (tmp_path / "file").write_text("a file\n")
+    name = str(tmp_path / folder) if folder else ""
+    assert netlist.main(["--folder", name]) == 1
+    error = capsys.readouterr().err.strip()
+    print(f"ddga netlist: {error}")
+    assert len(error.splitlines()) == 1 and words in error
+
+
+def test_writer_failing_at_the_third_file_writes_none(tmp_path, monkeypatch, capsys):
+    # Root ignores a read-only folder, so refuse the third write instead
+    write_text = Path.write_text
+    calls = []
+
+    def refuse_third(path, text, *args, **kwargs):
+        calls.append(path)
+        if len(calls) == 3:
+            raise PermissionError(13, "Permission denied", str(path))
+        return write_text(path, text, *args, **kwargs)
+
+    (tmp_path / "fcs.spice").write_text("* committed\n")
+    monkeypatch.setattr(Path, "write_text", refuse_third)
+    assert netlist.main(["--folder", str(tmp_path)]) == 1
+    monkeypatch.undo()
+    error = capsys.readouterr().err.strip()
+    print(f"ddga netlist: {error}")
+    assert "Permission denied" in error and "nothing was written" in error
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["fcs.spice"]
+    assert (tmp_path / "fcs.spice").read_text() == "* committed\n"

@@ -6,7 +6,7 @@ import statistics
 
 import pytest
 
-from grismo.ddga.operating import (POINTS, OperatingError, Setting, deck, loop_resistor, point_setting, run,
+from grismo.ddga.operating import (POINTS, OperatingError, Setting, deck, loop_resistor, main, point_setting, run,
                                    run_all)
 from grismo.sizing import cmfb, fcs, report
 from grismo.sizing.cmfb import SenseSizes
@@ -235,3 +235,35 @@ def test_loop_resistor_makes_gm_r_about_one(sizing):
         product = fcs.cell_gm(tables, sizes, "tt", ib) * loop_resistor(ib)
         print(f"ddga operating: gm R at {ib * 1e6:g} uA: {product:.3f}")
         assert math.isclose(product, 1.0, rel_tol=0.01)
+
+
+def test_inputs_not_named_stay_on_vcm():
+    setting = Setting(inputs=(("p1", 0.001),))
+    print(f"ddga operating: inputs {setting.inputs}")
+    assert setting.inputs == (("p1", 0.001), ("n1", 0.0), ("p2", 0.0), ("n2", 0.0))
+    lines, _ = deck(setting)
+    sources = [line for line in lines if line.split()[0] in ("Vp1", "Vn1", "Vp2", "Vn2")]
+    assert sources == ["Vp1 p1 0 1.651", "Vn1 n1 0 1.65", "Vp2 p2 0 1.65", "Vn2 n2 0 1.65"]
+
+
+@pytest.mark.parametrize("change, key", [
+    ({"iba": -20e-6}, "iba"), ({"ibb": 0.0}, "ibb"), ({"ibc": math.nan}, "ibc"), ({"ibd": math.inf}, "ibd"),
+    ({"ibcm": True}, "ibcm"), ({"vdd": 0}, "vdd"), ({"vdd": -3.3}, "vdd"), ({"vdd": math.nan}, "vdd"),
+    ({"vdd": math.inf}, "vdd"), ({"resistor": 0}, "resistor"), ({"resistor": -4e3}, "resistor"),
+    ({"temp": math.nan}, "temp"), ({"temp": -274.0}, "temp"), ({"vz": 1.65}, "vz"), ({"seed": -1}, "seed"),
+    ({"seed": 1.5}, "seed"), ({"inputs": (("p1", 0.0), ("p1", 0.001))}, "inputs"),
+    ({"inputs": (("x1", 0.0),)}, "inputs"), ({"inputs": (("n2", math.nan),)}, "inputs"),
+    ({"inputs": (("n2", -1.65),)}, "inputs"), ({"inputs": 5}, "inputs"), ({"inputs": (("p1",),)}, "inputs"),
+])
+def test_bad_setting_names_its_field(change, key):
+    with pytest.raises(ValueError, match=rf"^{key}: ") as caught:
+        Setting(**change)
+    print(f"ddga operating: refused: {caught.value}")
+
+
+@pytest.mark.parametrize("ib", ["0", "-20", "nan", "inf", "4.99", "80.01"])
+def test_command_refuses_an_ib_outside_the_range(ib, capsys):
+    assert main([f"--ib={ib}"]) == 2
+    error = capsys.readouterr().err.strip()
+    print(f"ddga operating: {error}")
+    assert len(error.splitlines()) == 1 and "--ib" in error

@@ -147,24 +147,57 @@ def texts(ddga=None):
     }
 
 
+class NetlistError(RuntimeError):
+    """A folder that can't take the netlists."""
+
+
 def write(folder, ddga=None):
-    """Write every DDGA netlist into folder and return the paths."""
+    """Write every DDGA netlist into folder and return the paths, all four files or none.
+
+    Each text goes to a hidden file beside its target first and is renamed onto it once all are
+    written, so that a failure leaves the committed schematics as they were.
+    """
+    if not isinstance(folder, (str, Path)) or str(folder) == "":
+        raise NetlistError(f"folder: {folder!r} is not a folder name")
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    paths = []
-    for name, text in texts(ddga).items():
+    if folder.exists() and not folder.is_dir():
+        raise NetlistError(f"folder: {folder} is a file, not a folder")
+    written = texts(ddga)
+
+    # Refuse a target that is a folder or a link before anything is written
+    for name in written:
         path = folder / name
-        path.write_text(text)
+        if path.is_symlink() or (path.exists() and not path.is_file()):
+            raise NetlistError(f"{path} is not a plain file; nothing was written")
+
+    # Write each text beside its target, then rename all
+    staged = []
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        for name, text in written.items():
+            temporary = folder / f".{name}.writing"
+            temporary.write_text(text)
+            staged.append((temporary, folder / name, text))
+        for temporary, path, _ in staged:
+            temporary.replace(path)
+    except OSError as error:
+        for temporary, _, _ in staged:
+            temporary.unlink(missing_ok=True)
+        raise NetlistError(f"{error.filename or folder}: {error.strerror or error}; nothing was written") from None
+    for _, path, text in staged:
         print(f"netlist: wrote {path} ({text.count(chr(10))} lines)")
-        paths.append(path)
-    return paths
+    return [path for _, path, _ in staged]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the DDGA netlists from the sizing's parameter objects")
     parser.add_argument("--folder", default=str(ROOT / "cells"), help="output folder (default: cells/)")
     args = parser.parse_args(argv)
-    write(args.folder)
+    try:
+        write(args.folder)
+    except NetlistError as error:
+        print(f"netlist: failed: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

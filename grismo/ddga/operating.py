@@ -1,6 +1,7 @@
 """DDGA operating point"""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -12,6 +13,7 @@ from pathlib import Path
 
 from grismo.ddga import netlist
 from grismo.ddga.params import from_sizing
+from grismo.sizing.fcs import IB_POINTS
 from grismo.sizing.tables import CORNERS, KIT_MODELS
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -31,6 +33,13 @@ VRET_RESISTOR = 1e3
 MODES = ("loop", "held", "driven")
 
 TIMEOUT_S = 120
+
+# Input pins of the DDGA, each on vcm plus its offset in V
+INPUTS = ("p1", "n1", "p2", "n2")
+BIAS_PINS = ("iba", "ibb", "ibc", "ibd", "ibcm")
+
+# IB range of the command, in uA: the sizing's bias points at both ends
+IB_RANGE_UA = (min(IB_POINTS) * 1e6, max(IB_POINTS) * 1e6)
 
 
 class OperatingError(RuntimeError):
@@ -61,6 +70,22 @@ class Setting:
             raise ValueError(f"corner: {self.corner!r} is not one of {', '.join(CORNERS)}")
         if self.mode not in MODES:
             raise ValueError(f"mode: {self.mode!r} is not one of {', '.join(MODES)}")
+
+        # Bias currents, resistor and supply positive and finite
+        for key in BIAS_PINS + ("resistor",) + (("vdd",) if self.vdd is not None else ()):
+            value = getattr(self, key)
+            if not is_number(value) or not math.isfinite(value) or value <= 0:
+                raise ValueError(f"{key}: {value!r} is not a positive finite number")
+        if self.temp is not None and (not is_number(self.temp) or not math.isfinite(self.temp)
+                                      or self.temp < -273.15):
+            raise ValueError(f"temp: {self.temp!r} is not a temperature in C")
+        if not is_number(self.vz) or not math.isfinite(self.vz) or abs(self.vz) >= self.supply / 2:
+            raise ValueError(f"vz: {self.vz!r} is not a finite voltage within half the supply")
+        if not isinstance(self.seed, int) or isinstance(self.seed, bool) or self.seed < 0:
+            raise ValueError(f"seed: {self.seed!r} is not a whole number from 0")
+
+        # Keep every input not named at vcm
+        object.__setattr__(self, "inputs", full_inputs(self.inputs, self.supply))
         if self.seed and CORNERS[self.corner][0] != "tt":
             raise ValueError("seed: the kit's mismatch library holds the typical corner only")
         if self.equal_gates and self.mode == "loop":
@@ -73,6 +98,31 @@ class Setting:
     @property
     def temperature(self):
         return CORNERS[self.corner][1] if self.temp is None else self.temp
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def full_inputs(inputs, supply):
+    """Return ((pin, offset) of all four inputs in order), the ones not named at 0 V from vcm."""
+    try:
+        pairs = [tuple(pair) for pair in inputs]
+    except TypeError:
+        raise ValueError(f"inputs: {inputs!r} is not a list of (pin, offset) pairs") from None
+    offsets = {}
+    for pair in pairs:
+        if len(pair) != 2:
+            raise ValueError(f"inputs: {pair!r} is not a (pin, offset) pair")
+        pin, offset = pair
+        if pin not in INPUTS:
+            raise ValueError(f"inputs: {pin!r} is not one of {', '.join(INPUTS)}")
+        if pin in offsets:
+            raise ValueError(f"inputs: {pin} is given twice")
+        if not is_number(offset) or not math.isfinite(offset) or abs(offset) >= supply / 2:
+            raise ValueError(f"inputs: the offset {offset!r} of {pin} is not a finite voltage within half the supply")
+        offsets[pin] = offset
+    return tuple((pin, offsets.get(pin, 0.0)) for pin in INPUTS)
 
 
 # Devices and probes
@@ -333,10 +383,18 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--ib", type=float, default=20.0, help="every IB, in uA")
     args = parser.parse_args(argv)
+    if not math.isfinite(args.ib) or not IB_RANGE_UA[0] <= args.ib <= IB_RANGE_UA[1]:
+        print(f"operating point: failed: --ib: {args.ib:g} uA is outside the IB range of {IB_RANGE_UA[0]:g} to"
+              f" {IB_RANGE_UA[1]:g} uA", file=sys.stderr)
+        return 2
     ib = args.ib * 1e-6
     setting = Setting(corner=args.corner, iba=ib, ibb=ib, ibc=ib, ibd=ib, resistor=loop_resistor(ib))
     print(f"operating point: running ngspice on {CELLS / 'ddga.spice'}")
-    point = run(setting)
+    try:
+        point = run(setting)
+    except OperatingError as error:
+        print(f"operating point: failed: {error}", file=sys.stderr)
+        return 1
     print("\n".join(summary(point)))
     worst, margin = point.least_margin()
     print(f"operating point: least saturation margin {margin * 1e3:.1f} mV in cell {worst[0]}, {worst[1]}")

@@ -3,10 +3,14 @@
 import math
 from dataclasses import dataclass, fields
 
-from grismo.params import GRID_NM, ROW_DEVICES_MAX, Mos, check_name, check_whole, to_grid
+from grismo.params import GRID_NM, MODEL_LIMITS, MODEL_MAXIMA, ROW_DEVICES_MAX, check_name, check_whole, to_grid
+from grismo.sizing.device import WIDTH_MAX_UM
 
 # Widest finger that the netlist draws, in nm, as the sizing's tables and well estimates assume
 FINGER_MAX_NM = 5000
+
+# Fingers of one device: a device with more than a row holds can't be drawn as one row
+FINGERS_MAX = ROW_DEVICES_MAX
 
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
@@ -26,12 +30,25 @@ class Device:
         check_whole(self, "fingers")
         if self.fingers < 1:
             raise ValueError(f"fingers: {self.fingers} is not a positive whole number")
+        if self.fingers > FINGERS_MAX:
+            raise ValueError(f"fingers: {self.fingers} fingers are over the {FINGERS_MAX} that a row holds")
+
+        # Total width within the widest group of the sizing
+        width = total_width(self.w)
 
         # Each finger within the model's range and on the grid
-        width = to_grid(self.w, "w")
         if width % self.fingers or (width // self.fingers) % GRID_NM:
             raise ValueError(f"fingers: {self.w} um in {self.fingers} fingers puts a finger off the {GRID_NM} nm grid")
-        Mos(self.model, (width // self.fingers) / 1000, self.l)
+        finger = width // self.fingers
+        least, most = MODEL_LIMITS[self.model]["w"], MODEL_MAXIMA[self.model]["w"]
+        if not least <= finger <= most:
+            raise ValueError(f"w: {self.w} um in {self.fingers} fingers gives fingers of {finger / 1000:g} um,"
+                             f" outside the {self.model} range of {least / 1000:g} to {most / 1000:g} um")
+        length = to_grid(self.l, "l")
+        least, most = MODEL_LIMITS[self.model]["l"], MODEL_MAXIMA[self.model]["l"]
+        if not least <= length <= most:
+            raise ValueError(f"l: {self.l} um is outside the {self.model} range of {least / 1000:g} to"
+                             f" {most / 1000:g} um")
 
     @classmethod
     def of(cls, kind, size):
@@ -41,13 +58,15 @@ class Device:
         for name in ("w", "l"):
             if not hasattr(size, name):
                 raise ValueError(f"size: {size!r} has no {name}")
-        width = to_grid(size.w, "w")
-        if width <= 0:
-            raise ValueError(f"w: {size.w} um is not a positive width")
-        fingers = max(1, math.ceil(width / FINGER_MAX_NM))
-        while width % fingers or (width // fingers) % GRID_NM:
-            fingers += 1
-        return cls(MODELS[kind], size.w, size.l, fingers)
+        width = total_width(size.w)
+
+        # Take the fewest fingers that stay on the grid and within the model's least width
+        least = MODEL_LIMITS[MODELS[kind]]["w"]
+        for fingers in range(max(1, math.ceil(width / FINGER_MAX_NM)), FINGERS_MAX + 1):
+            if width % fingers == 0 and (width // fingers) % GRID_NM == 0 and width // fingers >= least:
+                return cls(MODELS[kind], size.w, size.l, fingers)
+        raise ValueError(f"w: {size.w} um splits into no {FINGERS_MAX} fingers or fewer of {least / 1000:g} to"
+                         f" {FINGER_MAX_NM / 1000:g} um on the {GRID_NM} nm grid")
 
     @property
     def kind(self):
@@ -56,6 +75,16 @@ class Device:
     def line(self, name, drain, gate, source, bulk):
         """Return the SPICE instance line of this device."""
         return f"X{name} {drain} {gate} {source} {bulk} {self.model} w={self.w:g}u l={self.l:g}u ng={self.fingers}"
+
+
+def total_width(w):
+    """Return a device's total width in nm, or refuse one that is not positive or is over the widest group."""
+    width = to_grid(w, "w")
+    if width <= 0:
+        raise ValueError(f"w: {w} um is not a positive total width")
+    if width > WIDTH_MAX_UM * 1000:
+        raise ValueError(f"w: the total width {w} um is over the {WIDTH_MAX_UM:g} um of the sizing's widest group")
+    return width
 
 
 def check_devices(params, kinds):
@@ -176,6 +205,14 @@ class Ddga:
             raise ValueError(f"fcs: {self.fcs!r} is not an Fcs")
         if not isinstance(self.amplifier, CmfbAmplifier):
             raise ValueError(f"amplifier: {self.amplifier!r} is not a CmfbAmplifier")
+
+        # One file holds all three subcircuits, so their names must differ
+        names = {"fcs": self.fcs.name, "amplifier": self.amplifier.name}
+        for key, name in names.items():
+            if name == self.name:
+                raise ValueError(f"name: {self.name!r} is the name of the {key} subcircuit too")
+        if self.fcs.name == self.amplifier.name:
+            raise ValueError(f"amplifier: its name {self.amplifier.name!r} is the FCS cell's too")
 
 
 def from_sizing(fcs_sizes=None, sense_sizes=None, name="ddga"):
