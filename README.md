@@ -426,9 +426,11 @@ The second step of release 0.2 turns the sizing into netlists. `grismo/ddga/para
 | `cells/cmfb_amplifier.spice` | `cmfb_amplifier`, the sense amplifier with the `cmref` copy pair | `zp zn vcm cmfb cmref ibcm vdd vss` |
 | `cells/ddga.spice` | `fcs`, `cmfb_amplifier` and `ddga` | `vdd vss vcm vret p1 n1 p2 n2 zp zn o w iba ibb ibc ibd ibcm` |
 
+The writer puts all four files in place or none, so that a folder that can't take one of them leaves the committed schematics as they were. A `Device` is refused when it has more than the 64 fingers of a row, a total width over the 560 um of the sizing's widest group, or a finger outside the model's range, and the message gives the total width, the fingers and the finger width. A `Ddga` is refused when two of its three subcircuits share a name.
+
 Every device is a kit device, sg13_hv_nmos or sg13_hv_pmos, in fingers of at most 5 um. Each unit of a matched group is its own instance and no instance carries m=, because the kit draws its length and width offsets once an instance. Each bias pin is the NMOS diode of its own cell's mirror, and `ibcm` is the diode of the sense tails, 8 units of 10/2 um against 10 a tail. The PMOS pair of each cell sits on its tail node, the steering pair on its common source, and the dump cascode on its own source. The flip and dump cascodes have their gates on `vcm`. Cells C and D steer with both gates on `cmref`. In `fcs`, `outp` is the output whose current out of the cell rises with v(inp) - v(inn). Cell B's outputs are crossed, so that iz+ = gmA (vp1 - vn1) - gmB (vp2 - vn2), and cell D returns its second output to `vret`.
 
-`make operating-point` runs `cells/ddga.spice` at tt with every IB at 20 uA, `ibcm` at 40 uA, all four inputs and `o` on `vcm`, `vret` through 1 kOhm to a second mid-supply source, and a floating resistor between zp and zn with gm R of 1. At commit d342ab2 it printed these figures.
+`make operating-point` runs `cells/ddga.spice` at tt with every IB at 20 uA, `ibcm` at 40 uA, all four inputs and `o` on `vcm`, `vret` through 1 kOhm to a second mid-supply source, and a floating resistor between zp and zn with gm R of 1. For another bias, run `.venv/bin/python -m grismo.ddga.operating --ib 5` with any IB from 5 to 80 uA. A setting that names only some inputs keeps the others on `vcm`, and a current, resistor or supply that is not a positive finite number is refused with the field's name. At commit d342ab2 it printed these figures.
 
 | Figure | Value |
 |---|---|
