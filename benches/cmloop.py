@@ -276,6 +276,7 @@ class Cut:
     elements: list
     ports: list
     passed: list
+    strays: dict
 
     def text(self):
         """Return the probed subcircuit: the cell's ports, then the driver side and the load side."""
@@ -286,29 +287,82 @@ class Cut:
         return "\n".join(lines) + "\n"
 
 
-def line_pieces(elements):
+def line_pieces(elements, ports=()):
     """Return the pieces of the line: cmfb and every net joined to it by resistors.
 
-    A net named cmfb__N that no resistor joins to cmfb fails, since it would stay outside the probe.
+    A resistor from a piece to a port of the cell or to ground 0 is not followed, and fails: the port
+    would become a piece, and a bleed resistor to a supply or a short in the extraction would then read
+    as a line that is itself a port. A net named cmfb__N that no resistor joins to cmfb fails, since it
+    would stay outside the probe.
     """
     nets = {node for item in elements for node in item.nodes}
     if LINE not in nets:
         raise BenchError(f"the netlist has no net {LINE}")
-    pieces, frontier = {LINE}, [LINE]
+    ends = set(ports) | {"0"}
+    if LINE in ends:
+        raise BenchError(f"{LINE} is a port of the cell; the bench probes an inner line")
+
+    # Follow the resistors, stopping at the ports
+    pieces, frontier, joins = {LINE}, [LINE], []
     resistors = [item for item in elements if item.kind == "r"]
     while frontier:
         piece = frontier.pop()
         for item in resistors:
-            if piece in item.nodes:
-                for node in item.nodes:
-                    if node not in pieces and node != "0":
-                        pieces.add(node)
-                        frontier.append(node)
+            if piece not in item.nodes:
+                continue
+            for node in item.nodes:
+                if node in ends:
+                    joins.append(f"{item.name} joins {LINE}" + (f" at {piece}" if piece != LINE else "")
+                                 + (" to ground 0" if node == "0" else f" to the port {node}"))
+                elif node not in pieces:
+                    pieces.add(node)
+                    frontier.append(node)
+    if joins:
+        raise BenchError(f"{'; '.join(sorted(set(joins)))}: a resistor from the line to a port or to ground is"
+                         " not a piece of the line, and the bench can't probe it")
+
+    # Check the pieces named as such
     named = {net for net in nets if re.fullmatch(rf"{LINE}__\d+", net)}
     loose = sorted(named - pieces)
     if loose:
         raise BenchError(f"{', '.join(loose)} named as pieces of {LINE} but not joined to it by resistors")
     return sorted(pieces, key=lambda net: (net != LINE, len(net), net))
+
+
+def strays(elements, pieces, drivers):
+    """Return {net: tally} of the nets off the line that may hold driver fingers, with their fingers.
+
+    A net off the line is taken when a MOS device has its drain or source on it and either the net's
+    name begins with the line's (cmfb_6, cmfb_open), or the device would match a driver if that drain or
+    source were on the line: the same model, gate, other channel terminal and bulk, drain and source in
+    either order. The second rule finds a finger of a split driver behind an open via under any net
+    name, but not a diode finger whose gate left the line with its drain, which only the name rule
+    finds. The tally counts the terminals on that net as cut() would move them. It names nets for a
+    failed count and decides nothing.
+    """
+    def signature(item, channel=None):
+        def side(node):
+            return "line" if node in pieces or node == channel else node
+
+        gate = "line" if item.nodes[1] in pieces else item.nodes[1]
+        return item.model, gate, tuple(sorted((side(item.nodes[0]), side(item.nodes[2])))), item.nodes[3]
+
+    known = {signature(item) for item in drivers}
+    driver_ids = {id(item) for item in drivers}
+    found = {}
+    for item in elements:
+        if not is_mos(item) or id(item) in driver_ids:
+            continue
+        fingers = item.parameter("ng") * item.parameter("m")
+        for net in sorted({item.nodes[0], item.nodes[2]} - set(pieces)):
+            if not net.startswith(LINE) and signature(item, net) not in known:
+                continue
+            tally = found.setdefault(net, {})
+            for index, node in enumerate(item.nodes):
+                if node == net:
+                    key = (item.model, TERMINALS[index])
+                    tally[key] = tally.get(key, 0) + fingers
+    return found
 
 
 def cut(text, cell=CELL):
@@ -325,14 +379,18 @@ def cut(text, cell=CELL):
     ports, elements = flatten(subcircuits, cell)
     if sorted(ports) != sorted(PORTS):
         raise BenchError(f"{cell} has the ports {' '.join(ports)}, not {' '.join(PORTS)}")
-    pieces = line_pieces(elements)
-    if any(piece in ports for piece in pieces):
+    if LINE in ports:
         raise BenchError(f"{LINE} is a port of {cell}; the bench probes an inner line")
+    pieces = line_pieces(elements, ports)
     nets = {node for item in elements for node in item.nodes}
     if DRIVE in nets:
         raise BenchError(f"the netlist already has a net {DRIVE}")
     if REFERENCE not in nets:
         raise BenchError(f"the netlist has no net {REFERENCE}")
+
+    # Find the nets off the line that may hold driver fingers, before the move
+    drivers = [item for item in elements if is_mos(item) and (item.nodes[0] in pieces or item.nodes[2] in pieces)]
+    off_line = strays(elements, pieces, drivers)
 
     # Move the drivers' terminals
     moved, tally, loads, others, held = [], {}, [], 0, {}
@@ -356,7 +414,7 @@ def cut(text, cell=CELL):
     # Join the probe to the piece that held most of the drivers
     probe_piece = max(held, key=lambda piece: (held[piece], piece == LINE)) if held else LINE
     return Cut(pieces=pieces, probe_piece=probe_piece, moved=moved, tally=tally, loads=loads, others=others,
-               elements=elements, ports=ports, passed=passed)
+               elements=elements, ports=ports, passed=passed, strays=off_line)
 
 
 def schematic_tally(path=SCHEMATIC):
@@ -364,24 +422,51 @@ def schematic_tally(path=SCHEMATIC):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no schematic at {path}")
-    return cut(path.read_text()).tally
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError:
+        raise BenchError(f"the schematic {path} is not UTF-8 text") from None
+    return cut(text).tally
 
 
 def describe_tally(tally):
     return ", ".join(f"{model} {terminal} {fingers:g}" for (model, terminal), fingers in sorted(tally.items()))
 
 
-def check_count(found, schematic):
+def check_count(found, schematic, off_line=None):
     """Raise BenchError unless the moved terminals match the schematic's, counted in gate fingers.
 
     Fingers rather than instances are counted, so that an extraction that writes a device of four fingers
-    as four devices counts the same, while a driver finger left on the line does not.
+    as four devices counts the same, while a driver finger left on the line does not. When fingers are
+    missing, the message names the nets of off_line ({net: tally}, from strays()) that hold fingers of
+    the short models and terminals.
     """
     if not found:
-        raise BenchError("no terminal was moved: nothing drives the line")
+        raise BenchError("no terminal was moved: nothing drives the line" + holders(found, schematic, off_line))
     if found != schematic:
         raise BenchError(f"moved {describe_tally(found)} (gate fingers), but the schematic gives"
-                         f" {describe_tally(schematic)}")
+                         f" {describe_tally(schematic)}" + holders(found, schematic, off_line))
+
+
+def holders(found, schematic, off_line):
+    """Return the part of a count message that names the nets holding the missing fingers, or nothing.
+
+    Drain and source count as one kind here, since an extraction may write either on the line.
+    """
+    def kind(key):
+        model, terminal = key
+        return model, "channel" if terminal in "ds" else terminal
+
+    short = {kind(key) for key, fingers in schematic.items() if found.get(key, 0) < fingers}
+    if not short or off_line is None:
+        return ""
+    named = {net: {key: fingers for key, fingers in tally.items() if kind(key) in short}
+             for net, tally in off_line.items()}
+    named = {net: tally for net, tally in named.items() if tally}
+    if not named:
+        return "; no net off the line holds fingers of the missing kind"
+    listed = ", ".join(f"{net} ({describe_tally(tally)})" for net, tally in sorted(named.items()))
+    return f"; fingers of the missing kind sit off the line on {listed}, which no resistor joins to {LINE}"
 
 
 # The bench around the probed cell
@@ -478,7 +563,7 @@ def read_columns(path, vectors):
     if not path.is_file():
         raise BenchError(f"ngspice wrote no {path.name}")
     rows = []
-    for number, line in enumerate(path.read_text().splitlines()):
+    for number, line in enumerate(path.read_text(encoding="utf-8", errors="replace").splitlines()):
         fields = line.split()
         if number == 0:
             if not fields or fields[0] != "frequency":
@@ -508,7 +593,7 @@ def run_ngspice(folder, text):
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     try:
         result = subprocess.run(["ngspice", "-b", "cmloop.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT_S, env=environment)
+                                encoding="utf-8", errors="replace", timeout=TIMEOUT_S, env=environment)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice took over {TIMEOUT_S} s") from None
     except FileNotFoundError:
@@ -643,7 +728,7 @@ def measure(netlist, header, folder=None, schematic=SCHEMATIC):
     progress(f"moved {len(found.moved)} terminals to {DRIVE}: {', '.join(found.moved)}")
     progress(f"load side: {', '.join(found.loads) or 'no gate'}, and {found.others} terminals of other elements")
     progress(f"moved {describe_tally(found.tally)} gate fingers; the schematic gives {describe_tally(reference)}")
-    check_count(found.tally, reference)
+    check_count(found.tally, reference, found.strays)
 
     ib = header_ib(header)
     resistor = loop_resistor(ib)
@@ -704,25 +789,63 @@ def report(loop):
     print(f"cmref_peak_mhz = {loop.coupling_peak_frequency / 1e6:.3f}")
 
 
+def read_named(name):
+    """Return the text of the UTF-8 file that the environment variable name gives."""
+    path = Path(os.environ[name])
+    if path.is_dir():
+        raise BenchError(f"{name} {path} is a folder, not a file")
+    if not path.is_file():
+        raise BenchError(f"{name}: no file {path}")
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise BenchError(f"{name} {path} can't be read: {error.strerror}") from None
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise BenchError(f"{name} {path} is not UTF-8 text: byte 0x{data[error.start]:02x} on line {line}") from None
+
+
+def work_folder(name):
+    """Return the folder that the environment variable name gives, made when it is missing."""
+    path = Path(os.environ[name])
+    if path.exists() and not path.is_dir():
+        raise BenchError(f"{name} {path} is a file, not a folder")
+    try:
+        path.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise BenchError(f"{name} {path} can't be made: {error.strerror}") from None
+    return path
+
+
 def main():
     try:
         names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR")
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
-        netlist, header = Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"])
-        for path in (netlist, header):
-            if not path.is_file():
-                raise BenchError(f"no file {path}")
-        progress(f"netlist {netlist} ({len(netlist.read_text().splitlines())} lines), header {header}")
-        header_text = header.read_text()
-        ib = os.environ.get("SIGNOFF_IB")
-        if ib and not math.isclose(spice_number(ib), header_ib(header_text), rel_tol=1e-9):
-            raise BenchError(f"SIGNOFF_IB {os.environ['SIGNOFF_IB']} differs from the header's ib")
-        loop = measure(netlist.read_text(), header_text, folder=os.environ["SIGNOFF_DIR"])
+
+        # Read the inputs and check IB against the header
+        netlist, header = read_named("SIGNOFF_NETLIST"), read_named("SIGNOFF_HEADER")
+        progress(f"netlist {os.environ['SIGNOFF_NETLIST']} ({len(netlist.splitlines())} lines),"
+                 f" header {os.environ['SIGNOFF_HEADER']}")
+        if "SIGNOFF_IB" in os.environ:
+            value = os.environ["SIGNOFF_IB"]
+            try:
+                ib = spice_number(value)
+            except BenchError:
+                raise BenchError(f"SIGNOFF_IB {value!r} is not a SPICE number") from None
+            if not math.isclose(ib, header_ib(header), rel_tol=1e-9):
+                raise BenchError(f"SIGNOFF_IB {value} differs from the header's ib")
+        folder = work_folder("SIGNOFF_DIR")
+
+        # Probe the loop
+        loop = measure(netlist, header, folder=folder)
         report(loop)
         check_coupling(loop.coupling_at_crossover)
-    except BenchError as error:
+    except (BenchError, OSError) as error:
+        # Report a file that the run can't write, such as on a full disk, in one line as well
         print(f"cmloop: failed: {error}", file=sys.stderr, flush=True)
         return 1
     return 0

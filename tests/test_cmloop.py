@@ -289,22 +289,79 @@ def test_line_in_pieces_moves_every_driver():
 
 def test_schematic_line_is_one_piece():
     result = cmloop.cut(cases.schematic())
-    print(f"cmloop cut: schematic pieces {result.pieces}, moved {result.moved}")
+    print(f"cmloop cut: schematic pieces {result.pieces}, moved {result.moved}, off the line {result.strays}")
     assert result.pieces == ["cmfb"]
     assert sorted(result.moved) == ["xcm.xloadcmfb d", "xcm.xloadcmfb g", "xcm.xsensevcmn d", "xcm.xsensevcmp d"]
+    assert result.strays == {}
+
+
+def test_line_in_pieces_has_no_net_off_the_line():
+    result = cmloop.cut(cases.pieces())
+    print(f"cmloop cut: pieces, off the line {result.strays}")
+    assert result.strays == {}
 
 
 def test_driver_off_the_line_fails_the_count():
     result = cmloop.cut(cases.pieces("open"))
     print(f"cmloop cut: open via, moved {cmloop.describe_tally(result.tally)}")
-    with pytest.raises(BenchError, match="the schematic gives"):
-        cmloop.check_count(result.tally, cmloop.schematic_tally())
+    with pytest.raises(BenchError, match="the schematic gives") as error:
+        cmloop.check_count(result.tally, cmloop.schematic_tally(), result.strays)
+    print(f"cmloop cut: open via: {error.value}")
+    assert "cmfb_open (sg13_hv_nmos d 2)" in str(error.value)
+
+
+@pytest.mark.parametrize("variant, net", [("one underscore", "cmfb_6"), ("renamed", "net6")])
+def test_count_names_the_net_of_the_missing_fingers(variant, net):
+    result = cmloop.cut(cases.pieces(variant))
+    with pytest.raises(BenchError, match="the schematic gives") as error:
+        cmloop.check_count(result.tally, cmloop.schematic_tally(), result.strays)
+    print(f"cmloop cut: {variant}: {error.value}")
+    assert f"off the line on {net} (sg13_hv_nmos d 2), which no resistor joins to cmfb" in str(error.value)
+
+
+def test_count_names_a_finger_with_drain_and_source_swapped():
+    text = cases.pieces().replace("X5 cmfb__1 vcm tailn", "X5 tailn vcm net6")
+    result = cmloop.cut(text)
+    with pytest.raises(BenchError, match="the schematic gives") as error:
+        cmloop.check_count(result.tally, cmloop.schematic_tally(), result.strays)
+    print(f"cmloop cut: drain and source swapped: {error.value}")
+    assert "net6 (sg13_hv_nmos s 2)" in str(error.value)
+
+
+def test_count_says_when_no_net_holds_the_missing_fingers():
+    text = cases.pieces().replace("X5 cmfb__1 vcm tailn", "X5 net6 zp tailn")
+    result = cmloop.cut(text)
+    with pytest.raises(BenchError, match="the schematic gives") as error:
+        cmloop.check_count(result.tally, cmloop.schematic_tally(), result.strays)
+    print(f"cmloop cut: a finger with another gate: {error.value}")
+    assert "no net off the line holds fingers of the missing kind" in str(error.value)
+
+
+@pytest.mark.parametrize("node, netlist, expected", [
+    ("vss", "schematic", "rbleed joins cmfb to the port vss"),
+    ("0", "schematic", "rbleed joins cmfb to ground 0"),
+    ("vdd", "pieces", "rbleed joins cmfb at cmfb__3 to the port vdd"),
+])
+def test_resistor_from_the_line_to_a_port_fails(node, netlist, expected):
+    with pytest.raises(BenchError) as error:
+        cmloop.cut(cases.bled(node, netlist))
+    print(f"cmloop cut: Rbleed to {node} on the {netlist}: {error.value}")
+    assert expected in str(error.value)
+    assert "is a port of" not in str(error.value)
 
 
 def test_loose_piece_fails():
     with pytest.raises(BenchError, match="not joined") as error:
         cmloop.cut(cases.pieces("loose"))
     print(f"cmloop cut: loose piece: {error.value}")
+
+
+def test_nothing_moved_names_the_net_off_the_line():
+    result = cmloop.cut(cases.no_driver())
+    with pytest.raises(BenchError, match="no terminal was moved") as error:
+        cmloop.check_count(result.tally, cmloop.schematic_tally(), result.strays)
+    print(f"cmloop cut: amplifier off the line: {error.value}")
+    assert "off the line on cmfb_amplifier_out" in str(error.value)
 
 
 def test_no_line_fails():
@@ -487,6 +544,54 @@ def test_command_with_missing_netlist_fails(tmp_path):
                             text=True, timeout=60)
     print(f"cmloop command: exit {result.returncode}, {result.stderr.strip()}")
     assert result.returncode != 0 and "no file" in result.stderr
+
+
+def bad_input(folder, case):
+    """Return the environment of one bad input to the command, and the words its message must hold."""
+    netlist, header, run = folder / "cells.spice", folder / "header.spice", folder / "run"
+    netlist.write_text(cases.schematic())
+    header.write_text(cmloop.corner_header("tt", 80e-6))
+    environment = {**os.environ, "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": str(header),
+                   "SIGNOFF_DIR": str(run), "SIGNOFF_IB": "80u"}
+    if case == "netlist not UTF-8":
+        netlist.write_bytes(cases.latin1())
+        return environment, f"SIGNOFF_NETLIST {netlist} is not UTF-8 text: byte 0xb5 on line 2"
+    if case == "header not UTF-8":
+        header.write_bytes(cmloop.corner_header("tt", 80e-6).replace("* tt", "* tt at 80 \u00b5A").encode("latin-1"))
+        return environment, f"SIGNOFF_HEADER {header} is not UTF-8 text: byte 0xb5 on line 1"
+    if case == "netlist a folder":
+        environment["SIGNOFF_NETLIST"] = str(folder)
+        return environment, f"SIGNOFF_NETLIST {folder} is a folder, not a file"
+    if case == "IB not a number":
+        environment["SIGNOFF_IB"] = "abc"
+        return environment, "SIGNOFF_IB 'abc' is not a SPICE number"
+    if case == "IB empty":
+        environment["SIGNOFF_IB"] = ""
+        return environment, "SIGNOFF_IB '' is not a SPICE number"
+    if case == "IB not the header's":
+        environment["SIGNOFF_IB"] = "20u"
+        return environment, "SIGNOFF_IB 20u differs from the header's ib"
+    if case == "folder a file":
+        run.write_text("")
+        return environment, f"SIGNOFF_DIR {run} is a file, not a folder"
+    if case == "folder under a file":
+        run.write_text("")
+        environment["SIGNOFF_DIR"] = str(run / "inner")
+        return environment, f"SIGNOFF_DIR {run / 'inner'} can't be made"
+    raise ValueError(case)
+
+
+@pytest.mark.parametrize("case", ["netlist not UTF-8", "header not UTF-8", "netlist a folder", "IB not a number",
+                                  "IB empty", "IB not the header's", "folder a file", "folder under a file"])
+def test_command_names_a_bad_input_in_one_line(tmp_path, case):
+    environment, expected = bad_input(tmp_path, case)
+    result = subprocess.run(["python3", "benches/cmloop.py"], cwd=ROOT, env=environment, capture_output=True,
+                            text=True, timeout=60)
+    print(f"cmloop command: {case}: exit {result.returncode}, {result.stderr.strip()}")
+    assert result.returncode == 1
+    assert "Traceback" not in result.stdout + result.stderr
+    assert len(result.stderr.splitlines()) == 1
+    assert result.stderr.startswith(f"cmloop: failed: {expected}")
 
 
 # The command on the schematic and on the RC netlist

@@ -35,11 +35,13 @@ def pieces(variant="joined"):
     The CMFB amplifier is flat in the ddga cell under new device names, with XSENSEVCMN written as two
     devices of two fingers each on two pieces. Resistors join the pieces and capacitors load them.
     Variants: "joined" as described, "open" with the second half of XSENSEVCMN on a net that no
-    resistor joins to the line, as an open via leaves it, and "loose" with it on a piece cmfb__6 that
-    no resistor joins.
+    resistor joins to the line, as an open via leaves it, "loose" with it on a piece cmfb__6 that no
+    resistor joins, "one underscore" with it on cmfb_6, which is not named as a piece, and "renamed"
+    with it on net6, whose name says nothing of the line.
     """
     text = schematic()
-    second_drain = {"joined": "cmfb__1", "open": "cmfb_open", "loose": "cmfb__6"}[variant]
+    second_drain = {"joined": "cmfb__1", "open": "cmfb_open", "loose": "cmfb__6", "one underscore": "cmfb_6",
+                    "renamed": "net6"}[variant]
     tails = [line for line in block(text, "cmfb_amplifier") if line.startswith(("XTBIAS", "XTAIL"))]
     lines = ["* ddga: hand-made RC netlist for the cmloop tests, cmfb in six pieces"]
     lines += block(text, "fcs")
@@ -69,6 +71,22 @@ def pieces(variant="joined"):
 def coupled(capacitance):
     """Return the schematic with a capacitor between cmfb and cmref in the ddga cell."""
     return schematic().replace(".ends ddga", f"Ccouple cmfb cmref {capacitance}\n.ends ddga")
+
+
+def bled(node, netlist="schematic"):
+    """Return a netlist with a 10 Mohm resistor Rbleed from the line to node.
+
+    On the schematic it starts at cmfb. On the line in pieces it starts at cmfb__3, two resistors away.
+    """
+    if netlist == "schematic":
+        return schematic().replace(".ends ddga", f"Rbleed cmfb {node} 10meg\n.ends ddga")
+    return pieces().replace(".ends ddga", f"Rbleed cmfb__3 {node} 10meg\n.ends ddga")
+
+
+def latin1():
+    """Return the schematic as bytes with a comment in Latin-1 on its second line, which is not UTF-8."""
+    lines = schematic().encode("utf-8").split(b"\n")
+    return b"\n".join([lines[0], "* CMFB bias of 40 \u00b5A".encode("latin-1"), *lines[1:]])
 
 
 def no_line():
