@@ -13,6 +13,14 @@ SIGNOFF ?= signoff
 # Cores of each signoff call, half the machine's by default
 JOBS ?= $(shell cores=$$(nproc 2>/dev/null || echo 2); echo $$(( cores > 1 ? cores / 2 : 1 )))
 
+# Refuse a JOBS other than a positive whole number before any target runs, for every target.
+# A summary run that passed -j 0 to signoff had not ended after 10 minutes.
+JOBS_OTHER = $(subst 9,,$(subst 8,,$(subst 7,,$(subst 6,,$(subst 5,,$(subst 4,,$(subst 3,,$(subst 2,,$(subst 1,,$(subst 0,,$(JOBS)))))))))))
+JOBS_FORM = $(words $(JOBS)) word, $(if $(JOBS_OTHER),other characters,digits only), $(if $(subst 0,,$(JOBS)),not zero,zero)
+ifneq ($(JOBS_FORM),1 word, digits only, not zero)
+$(error JOBS=$(JOBS) is not a positive whole number of cores, such as JOBS=2)
+endif
+
 .PHONY: all setup views netlists check-geometry check-rules tables sizing sizing-search operating-point test signoff summary crossings clean FORCE
 
 all: views check-geometry check-rules sizing operating-point summary

@@ -49,7 +49,7 @@ The other targets are listed below.
 | `make sizing-search` | Ranks a grid of mirror units, steering pairs and sense amplifiers, and fails when its pick is not the sizes in the code |
 | `make setup` | Makes the project's Python environment and installs the packages into it, which every other target does first |
 | `make clean` | Removes `build/` and keeps `.venv` |
-| `make TARGET JOBS=N` | Gives each `signoff` call of the target N cores (`signoff -j N`). The default is half of the cores that `nproc` counts, at least 1, so that `make` leaves cores free |
+| `make TARGET JOBS=N` | Gives each `signoff` call of the target N cores (`signoff -j N`). The default is half of the cores that `nproc` counts, at least 1, so that `make` leaves cores free. A JOBS that is not a positive whole number is refused before any target runs. `make tables` and `make sizing-search` take no JOBS, and their device sweeps and grid use every core |
 
 ## Sign-off
 
@@ -491,7 +491,7 @@ The phase margin reads 86.3 to 86.8 degrees at 5 uA, 83.7 to 84.3 at 20 uA and 7
 
 The planted fault `m1c_half_width` (`tests/faults/m1c_half_width.patch`) halves M1 of cell C, and `make netlists` writes the schematic again from the patch. Under it beta falls to 1.409 to 1.425 over the five corners, inside the window, as *Design review of the architecture*, finding 9, expects. It is therefore a listed miss under `ddga:faults:*`. signoff can't judge it either while spec:beta is open for the missing layout. The figures under the patch come from the beta bench run on the patched schematic at commit 384a2bb.
 
-The tests in `tests/test_ddga_benches.py` run the decks in ngspice with the committed cells. They compare the gm bench's figure with (gN + gP) / 2 of cell A's pair devices in the same run, and the current into `o` with +gmC vz. They check that vw / vz is flat from 1 kHz to 100 kHz and far from flat with `o` left open, that its phase is near 0, that the `vcm` pin carries under 1 uA, and that beta_ab_bias reads a vz that moves with IBA while the beta row's vz is forced. They also hold the supply figure against the sum of the branch currents, and show that the gm bench's `cmfb` level follows IBA, while with zp and zn held it does not move. `tests/test_ddga_cm.py` holds the cm bench's error without mismatch against a hand figure from operating points, the systematic current with the z pins held and the steering gates equal over the sense gain times the steering gm. They agree within 2.4 to 4.1 % at tt, ff_cold and ss_hot at each IB, ff_cold at 5 uA among them. With 0.2 pF added on `cmfb`, cmloop gives 65.85 degrees at tt and 80 uA, and the step's overshoot is 4.28 % against the 4.09 % of a two-pole loop with that margin. `tests/test_cmloop.py` tries cmloop on hand-made netlists: the line in six RC pieces, a driver finger off the line, a resistor from the line to a supply, no `cmfb` net, garbled netlists, and `cmref` at 4 % and 6 % of the line's voltage at the crossover. It also runs the command on files that are not UTF-8, with an IB that is not a number and with a run folder that is a file, and expects one line that names the file or the variable.
+The tests in `tests/test_ddga_benches.py` run the decks in ngspice with the committed cells. They compare the gm bench's figure with (gN + gP) / 2 of cell A's pair devices in the same run, and the current into `o` with +gmC vz. They check that vw / vz is flat from 1 kHz to 100 kHz and far from flat with `o` left open, that its phase is near 0, that the `vcm` pin carries under 1 uA, and that beta_ab_bias reads a vz that moves with IBA while the beta row's vz is forced. They also hold the supply figure against the sum of the branch currents, and show that the gm bench's `cmfb` level follows IBA, while with zp and zn held it does not move. `tests/test_ddga_cm.py` holds the cm bench's error without mismatch against a hand figure from operating points, the systematic current with the z pins held and the steering gates equal over the sense gain times the steering gm. They agree within 2.4 to 4.1 % at tt, ff_cold and ss_hot at each IB, ff_cold at 5 uA among them. With 0.2 pF added on `cmfb`, cmloop gives 65.85 degrees at tt and 80 uA, and the step's overshoot is 4.28 % against the 4.09 % of a two-pole loop with that margin. `tests/test_cmloop.py` tries cmloop on hand-made netlists: the line in six RC pieces, a driver finger off the line, a resistor from the line to a supply, no `cmfb` net, garbled netlists, and `cmref` at 4 % and 6 % of the line's voltage at the crossover. It also runs the command on files that are not UTF-8, with an IB that is not a number and with a run folder that is a file, and expects one line that names the file or the variable. `tests/test_make_jobs.py` runs `make -n` with bad values of JOBS, which the Makefile must refuse for every target.
 
 ## Repository
 
