@@ -55,7 +55,7 @@ check-rules: views
 
 # Device tables and mismatch constants for the sizing, from ngspice runs
 tables: setup
-	$(ENV_PYTHON) -m grismo.sizing.tables
+	$(ENV_PYTHON) -m grismo.sizing.tables -j $(JOBS)
 	$(ENV_PYTHON) -m grismo.sizing.mismatch
 
 # gm/ID sizing of the FCS cell and the common-mode loop, from the committed tables
@@ -64,7 +64,7 @@ sizing: setup
 
 # Grid of mirror units and sense amplifiers that the sizes in the code were picked from
 sizing-search: setup
-	$(ENV_PYTHON) -m grismo.sizing.search
+	$(ENV_PYTHON) -m grismo.sizing.search -j $(JOBS)
 
 # Operating point of the DDGA at tt from its committed schematic, every IB at 20 uA
 operating-point: setup

@@ -1,5 +1,6 @@
 """Makefile JOBS tests"""
 
+import argparse
 import os
 import re
 import shutil
@@ -7,6 +8,8 @@ import subprocess
 from pathlib import Path
 
 import pytest
+
+from grismo.sizing.tables import cores
 
 ROOT = Path(__file__).resolve().parents[1]
 MAKEFILE = ROOT / "Makefile"
@@ -78,3 +81,17 @@ def test_default_jobs_is_half_the_cores():
     print(f"make jobs: default with nproc {cores}: exit {code}, expected -j {expected}")
     assert code == 0, output
     assert f"signoff sim -j {expected} " in output
+
+
+@pytest.mark.parametrize("target, module", [("tables", "grismo.sizing.tables"), ("sizing-search", "grismo.sizing.search")])
+def test_jobs_reaches_the_sweeps(target, module):
+    code, output = dry_run(target, "JOBS=3")
+    print(f"make jobs: {target} with JOBS=3: exit {code}")
+    assert code == 0, output
+    assert f"-m {module} -j 3" in output
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "1.5", "abc", ""])
+def test_sweep_cores_are_refused(text):
+    with pytest.raises(argparse.ArgumentTypeError, match="is not a positive whole number of cores"):
+        cores(text)

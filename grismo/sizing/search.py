@@ -1,5 +1,6 @@
 """Search of mirror units and sense amplifier"""
 
+import argparse
 import itertools
 import os
 import sys
@@ -8,6 +9,7 @@ from dataclasses import replace
 
 from grismo.sizing import cmfb, fcs, report
 from grismo.sizing.device import TableError, Tables
+from grismo.sizing.tables import cores
 from grismo.sizing.fcs import IB_POINTS, Size
 
 # Candidates: mirror units, steering pair, sense inputs and loads, and the sense tails against ibcm
@@ -79,9 +81,12 @@ def describe(candidate):
 
 def main(argv=None):
     """Rank the grid and say whether the sizes in the code are its pick."""
+    parser = argparse.ArgumentParser(description="Rank a grid of sizes and compare its pick with the code's")
+    parser.add_argument("-j", "--jobs", type=cores, default=os.cpu_count() or 1, help="candidates at a time")
+    args = parser.parse_args(argv)
     grid = candidates()
-    print(f"search: {len(grid)} candidates on {os.cpu_count()} cores")
-    with ProcessPoolExecutor(max_workers=os.cpu_count()) as pool:
+    print(f"search: {len(grid)} candidates on {args.jobs} cores")
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(figures, grid))
     failed = [entry for entry in results if entry[1] is None]
     for candidate, _, error in failed:

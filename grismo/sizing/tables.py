@@ -1,5 +1,6 @@
 """Device tables"""
 
+import argparse
 import os
 import shutil
 import subprocess
@@ -174,17 +175,27 @@ def sweep(job):
     return f"tables: wrote {path.name}"
 
 
+def cores(text):
+    """Return a core count from the command line, or refuse one that is not a positive whole number."""
+    if not text.isdigit() or int(text) < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive whole number of cores")
+    return int(text)
+
+
 def main(argv=None):
     """Sweep every device type at every corner, one ngspice thread a run."""
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else FOLDER
+    parser = argparse.ArgumentParser(description="Sweep the kit's devices into the sizing's tables")
+    parser.add_argument("folder", nargs="?", default=str(FOLDER), help="output folder (default: the tables')")
+    parser.add_argument("-j", "--jobs", type=cores, default=os.cpu_count() or 1, help="ngspice runs at a time")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
     if shutil.which("ngspice") is None:
         print("tables: ngspice is not on PATH")
         return 1
     jobs = [(device, corner, folder) for device in DEVICES for corner in CORNERS]
-    print(f"tables: {len(jobs)} sweeps on {os.cpu_count()} cores")
-    with ProcessPoolExecutor(max_workers=os.cpu_count()) as pool:
+    print(f"tables: {len(jobs)} sweeps on {args.jobs} cores")
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
         for line in pool.map(sweep, jobs):
             print(line)
     return 0

@@ -49,7 +49,7 @@ The other targets are listed below.
 | `make sizing-search` | Ranks a grid of mirror units, steering pairs and sense amplifiers, and fails when its pick is not the sizes in the code |
 | `make setup` | Makes the project's Python environment and installs the packages into it, which every other target does first |
 | `make clean` | Removes `build/` and keeps `.venv` |
-| `make TARGET JOBS=N` | Gives each `signoff` call of the target N cores (`signoff -j N`). The default is half of the cores that `nproc` counts, at least 1, so that `make` leaves cores free. A JOBS that is not a positive whole number is refused before any target runs. `make tables` and `make sizing-search` take no JOBS, and their device sweeps and grid use every core |
+| `make TARGET JOBS=N` | Gives each `signoff` call of the target N cores (`signoff -j N`). The default is half of the cores that `nproc` counts, at least 1, so that `make` leaves cores free. A JOBS that is not a positive whole number is refused before any target runs. `make tables` and `make sizing-search` run JOBS ngspice sweeps or candidates at a time |
 
 ## Sign-off
 
