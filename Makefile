@@ -21,7 +21,7 @@ ifneq ($(JOBS_FORM),1 word, digits only, not zero)
 $(error JOBS=$(JOBS) is not a positive whole number of cores, such as JOBS=2)
 endif
 
-.PHONY: all setup views netlists check-geometry check-rules tables sizing sizing-search operating-point test signoff summary crossings clean FORCE
+.PHONY: all setup views netlists fingers check-geometry check-rules tables sizing sizing-search operating-point test signoff summary crossings clean FORCE
 
 all: views check-geometry check-rules sizing operating-point summary
 
@@ -44,6 +44,10 @@ views: setup
 netlists: setup
 	$(ENV_PYTHON) -m grismo.build --commit
 	$(ENV_PYTHON) -m grismo.ddga.netlist
+
+# Flat copy of the DDGA and of cell A with one device a finger, as an extraction of the layout will hold them
+fingers: setup
+	$(ENV_PYTHON) -m grismo.ddga.fingers --folder build/fingers
 
 # Centroids, dummies and guard rings of every built cell
 check-geometry: views
