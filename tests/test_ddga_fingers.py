@@ -291,14 +291,19 @@ def test_plan_with_a_dummy_moved_inward_fails(ddga, monkeypatch):
 
 
 def test_dummy_with_its_gate_on_the_shared_diffusion_fails(ddga, texts):
-    # Put the first dummy's gate and bulk on its shared diffusion, xa/ptail's row drain
+    # Put the first dummy's gate, or its gate and bulk, on the drain that it shares with M1 of cell A
     lines = texts["ddga.spice"].splitlines()
-    index = cases.row_lines(texts["ddga.spice"], "xa/steering")[0]
+    index = cases.row_lines(texts["ddga.spice"], "xa/nmos_pair")[0]
     shared = lines[index].split()[3]
-    text = cases.replace_field(cases.replace_field(texts["ddga.spice"], "xa/steering", 0, 2, shared),
-                               "xa/steering", 0, 4, shared)
-    with pytest.raises(fingers.FingersError) as error:
-        fingers.check_text(text, ddga, "ddga")
+    assert shared == "zn"
+    gate = cases.replace_field(texts["ddga.spice"], "xa/nmos_pair", 0, 2, shared)
+    # Count it as an active finger then, so that the drain width on zn grows
+    with pytest.raises(fingers.FingersError, match="on 2 nets: vss sg13_hv_nmos .*; zn sg13_hv_nmos") as error:
+        fingers.check_text(gate, ddga, "ddga")
+    print(f"fingers test: {error.value}")
+    both = cases.replace_field(gate, "xa/nmos_pair", 0, 4, shared)
+    with pytest.raises(fingers.FingersError, match="row xa/nmos_pair mixes") as error:
+        fingers.check_text(both, ddga, "ddga")
     print(f"fingers test: {error.value}")
 
 

@@ -136,7 +136,7 @@ def array_rows(groups, unit_fingers):
 
 
 def pair_order(fingers):
-    """Return the finger order of a pair of two devices of the given fingers each: ABBA repeated.
+    """Return the order of a pair of two devices of the given fingers or units each: ABBA repeated.
 
     ABBA keeps both devices on one centroid. An odd count ends in AB, which moves A's centroid left
     of B's, by a third of a pitch for the three fingers of each of the cmfb and cmref loads.
@@ -225,15 +225,22 @@ def array(name, groups, unit_fingers=2):
 
 
 def pair(name, first, second):
-    """Return the row of a pair: two members, fingers in ABBA order."""
-    if first.device.fingers != second.device.fingers:
+    """Return the row of a pair: two members in ABBA order.
+
+    A device of a multiple of four fingers goes in pairs of fingers that share a drain, so that the
+    row ends on the source and each drain diffusion serves two fingers, as in a drawn device of ng
+    fingers. Other devices go finger by finger, which puts A's drains at the row ends.
+    """
+    fingers = first.device.fingers
+    if second.device.fingers != fingers:
         raise FingersError(f"row {name}: {first.instance} and {second.instance} differ in fingers")
+    unit = 2 if fingers % 4 == 0 else 1
     members = {"A": expand(first), "B": expand(second)}
     taken = {"A": 0, "B": 0}
     order = []
-    for key in pair_order(first.device.fingers):
-        order.append(members[key][taken[key]])
-        taken[key] += 1
+    for key in pair_order(fingers // unit):
+        order += members[key][taken[key]:taken[key] + unit]
+        taken[key] += unit
     return row(name, order)
 
 
