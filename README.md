@@ -460,7 +460,7 @@ Magic extracts every finger as its own device, so the extracted DDGA will hold a
 
 Every matched group of the layout plan is one row, or several where it holds more than the 62 fingers that a row of 64 devices leaves beside its dummies. The devices are numbered X1, X2 and so on along the rows, cell by cell (A to D, then the CMFB amplifier) and, within a cell, from the top of the floorplan down. The nets inside a cell take the instance's path, as Magic's flat extraction names them (`xa/ntail`, `xcm/tailp`), and the DDGA's own nets, `cmfb` and `cmref` among them, keep their names.
 
-Neighbouring fingers share a diffusion, so that each line gives the left diffusion as the drain terminal and source and drain change places on every other finger. The mirror arrays are cut into pairs of fingers that share a drain, with their source on both sides. One row, or an odd number of rows, reads the same both ways, and an even number alternates an order with its reverse, so that every group of an array centres on the array. The pairs go in ABBA order, by pairs of fingers that share a drain where each device has a multiple of four fingers, so that the row ends on the source. The NMOS pair, of two fingers a device, goes finger by finger, which puts the drains of M1 at the row ends. The `cmfb` and `cmref` loads have three fingers each and take the order ABBAAB, whose centroids lie a third of a pitch apart. Each row ends in one dummy at each side, of the row's finger size. It shares the outer diffusion of its neighbour and has its gate and its own other diffusion on the row's bulk net: `vss` or `vdd`, or the net that the row's well sits on (the PMOS pair's tail node, the steering pair's common source, the dump cascode's source). The left dummy of the loads row shares the drain on `cmfb`.
+Neighbouring fingers share a diffusion, so that each line gives the left diffusion as the drain terminal and source and drain change places on every other finger. The mirror arrays are cut into pairs of fingers that share a drain, with their source on both sides, so that the two halves of a unit of four fingers may sit apart. One row, or an odd number of rows, reads the same both ways, and an even number alternates an order with its reverse, so that every group of an array centres on the array. The pairs go in ABBA order, by pairs of fingers that share a drain where each device has a multiple of four fingers, so that the row ends on the source. The NMOS pair, of two fingers a device, goes finger by finger, which puts the drains of M1 at the row ends. The `cmfb` and `cmref` loads have three fingers each and take the order ABBAAB, whose centroids lie a third of a pitch apart. Each row ends in one dummy at each side, of the row's finger size. It shares the outer diffusion of its neighbour and has its gate and its own other diffusion on the row's bulk net: `vss` or `vdd`, or the net that the row's well sits on (the PMOS pair's tail node, the steering pair's common source, the dump cascode's source). The left dummy of the loads row shares the drain on `cmfb`.
 
 Each finger carries the junction area and perimeter of the diffusions that it draws, as the kit's MOS subcircuits count them for a device of ng fingers. A diffusion between two fingers is 0.38 um long and each finger takes half of it, and the outer diffusion of a dummy is 0.34 um long and all its own. A finger written with ng=1 alone would take two outer diffusions and so carry more junction capacitance than a drawn device of several fingers. On `zp`, for example, the copy's fingers and dummies carry 19.76 um2 of diffusion, the kit gives the schematic's devices 18.24 um2, and the same fingers written with ng=1 alone would carry 32.64 um2. Most of the difference from the schematic comes from the NMOS pairs, whose drains sit at the row ends beside a dummy.
 
