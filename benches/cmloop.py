@@ -45,6 +45,9 @@ KIT_DEVICES = MOS_MODELS + ("rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim", "
                             "dpantenna", "sg13_hv_svaricap")
 TERMINALS = "dgsb"
 
+# The drivers' summed width of each model is held within this share of the schematic's
+WIDTH_TOLERANCE = 0.01
+
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
             "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$")
@@ -265,12 +268,20 @@ def is_mos(item):
 
 @dataclass
 class Cut:
-    """The line broken at its drivers: pieces, moved terminals and the probed subcircuit."""
+    """The line broken at its drivers: pieces, moved terminals, the drivers' widths and the probed subcircuit.
+
+    widths gives the drivers' summed width in um by model. dummies and bridges describe the MOS devices on
+    the line that were not taken as drivers, and strays gives {net: {model: width}} of the nets off the
+    line that may hold driver fingers.
+    """
 
     pieces: list
     probe_piece: str
     moved: list
-    tally: dict
+    widths: dict
+    drivers: list
+    dummies: list
+    bridges: list
     loads: list
     others: int
     elements: list
@@ -329,16 +340,50 @@ def line_pieces(elements, ports=()):
     return sorted(pieces, key=lambda net: (net != LINE, len(net), net))
 
 
-def strays(elements, pieces, drivers):
-    """Return {net: tally} of the nets off the line that may hold driver fingers, with their fingers.
+def width(item):
+    """Return the channel width of a MOS device in um: w times m.
 
-    A net off the line is taken when a MOS device has its drain or source on it and either the net's
-    name begins with the line's (cmfb_6, cmfb_open), or the device would match a driver if that drain or
-    source were on the line: the same model, gate, other channel terminal and bulk, drain and source in
-    either order. The second rule finds a finger of a split driver behind an open via under any net
-    name, but not a diode finger whose gate left the line with its drain, which only the name rule
-    finds. The tally counts the terminals on that net as cut() would move them. It names nets for a
-    failed count and decides nothing.
+    The kit reads w as the width of all ng fingers together, so w / ng a finger times ng fingers is w,
+    and a device of four fingers counts as much as four devices of one finger at a quarter of its w.
+    """
+    if not any(token.partition("=")[0] == "w" for token in item.params):
+        raise BenchError(f"line {item.number}: {item.name} gives no w")
+    value = item.parameter("w") * item.parameter("m") * 1e6
+    if value <= 0:
+        raise BenchError(f"line {item.number}: {item.name} has a width of {value:g} um")
+    return value
+
+
+def is_dummy(item, pieces):
+    """Return whether a MOS device is held off by its own wiring, as the row-end dummies are drawn.
+
+    Its gate is off the line and on its own drain, source or bulk. A diode load has its gate on the
+    line, so it is never a dummy.
+    """
+    drain, gate, source, bulk = item.nodes
+    return gate not in pieces and gate in (drain, source, bulk)
+
+
+def describe_dummy(item):
+    drain, gate, source, bulk = item.nodes
+    ties = [name for name, node in (("drain", drain), ("source", source), ("bulk", bulk)) if node == gate]
+    return f"{item.name} ({item.model}, gate on its {' and '.join(ties)})"
+
+
+def describe_bridge(item):
+    return f"{item.name} ({item.model}, between {item.nodes[0]} and {item.nodes[2]})"
+
+
+def strays(elements, pieces, drivers):
+    """Return {net: {model: width}} of the nets off the line that may hold driver fingers.
+
+    A net off the line is taken when a MOS device that would not be a dummy with that net on the line
+    has its drain or source on it, and either the net's name past any instance path begins with the
+    line's (cmfb_6, xcm/cmfb_open), or the device would match a driver if that drain or source were on
+    the line: the same model, gate, other channel terminal and bulk, drain and source in either order.
+    The second rule finds a finger of a split driver behind an open via under any net name, but not a
+    diode finger whose gate left the line with its drain, which only the name rule finds. The widths
+    are summed once a device and net. They name nets for a failed count and decide nothing.
     """
     def signature(item, channel=None):
         def side(node):
@@ -353,27 +398,32 @@ def strays(elements, pieces, drivers):
     for item in elements:
         if not is_mos(item) or id(item) in driver_ids:
             continue
-        fingers = item.parameter("ng") * item.parameter("m")
         for net in sorted({item.nodes[0], item.nodes[2]} - set(pieces)):
-            if not net.startswith(LINE) and signature(item, net) not in known:
+            # Judge a dummy with the net on the line, so that a diode finger that left with its gate counts
+            if is_dummy(item, {*pieces, net}):
                 continue
-            tally = found.setdefault(net, {})
-            for index, node in enumerate(item.nodes):
-                if node == net:
-                    key = (item.model, TERMINALS[index])
-                    tally[key] = tally.get(key, 0) + fingers
+            if not re.split(r"[./]", net)[-1].startswith(LINE) and signature(item, net) not in known:
+                continue
+            widths = found.setdefault(net, {})
+            widths[item.model] = widths.get(item.model, 0) + width(item)
     return found
 
 
 def cut(text, cell=CELL):
     """Return the Cut of a netlist: every terminal of each device that drives the line moved to cmfb_drive.
 
-    A driver is a MOS device with its drain or source on a piece of the line. Every terminal of a
-    driver that is on the line moves, the diode load's gate with its drain: the diode is the driver's
-    own local loop, and with its gate left on the load side that loop (gain gm / gds, tens) would pass
-    through the probe beside the common-mode loop. The gates of the steering pairs, the line's
-    resistors and its capacitors stay on the load side. All drivers join at one node, so the line
-    resistance between them, inside the amplifier, is left out.
+    A driver is a MOS device with its drain or source on a piece of the line, whichever of the two an
+    extraction names the drain. Every terminal of a driver that is on the line moves, the diode load's
+    gate with its drain: the diode is the driver's own local loop, and with its gate left on the load
+    side that loop (gain gm / gds, tens) would pass through the probe beside the common-mode loop. The
+    gates of the steering pairs, the line's resistors and its capacitors stay on the load side. All
+    drivers join at one node, so the line resistance between them, inside the amplifier, is left out.
+
+    Two kinds of MOS device on the line are not drivers and stay whole on the load side. A dummy (see
+    is_dummy) is off and only loads the line with its junction. A device with both its drain and its
+    source on the line carries no current from outside the line into it: it is a resistor or a
+    capacitor between pieces, and moving both ends to the probe would short it out. Neither counts in
+    the width, so a real driver that lands in either kind leaves the count short.
     """
     subcircuits, passed = parse(text)
     ports, elements = flatten(subcircuits, cell)
@@ -388,37 +438,49 @@ def cut(text, cell=CELL):
     if REFERENCE not in nets:
         raise BenchError(f"the netlist has no net {REFERENCE}")
 
+    # Sort the MOS devices on the line into dummies, bridges and drivers
+    drivers, dummies, bridges = [], [], []
+    for item in elements:
+        if not is_mos(item) or not (item.nodes[0] in pieces or item.nodes[2] in pieces):
+            continue
+        if is_dummy(item, pieces):
+            dummies.append(describe_dummy(item))
+        elif item.nodes[0] in pieces and item.nodes[2] in pieces:
+            bridges.append(describe_bridge(item))
+        else:
+            drivers.append(item)
+
     # Find the nets off the line that may hold driver fingers, before the move
-    drivers = [item for item in elements if is_mos(item) and (item.nodes[0] in pieces or item.nodes[2] in pieces)]
     off_line = strays(elements, pieces, drivers)
 
-    # Move the drivers' terminals
-    moved, tally, loads, others, held = [], {}, [], 0, {}
+    # Move the drivers' terminals and sum their widths
+    driver_ids = {id(item) for item in drivers}
+    moved, widths, loads, others, held = [], {}, [], 0, {}
     for item in elements:
         on_line = [index for index, node in enumerate(item.nodes) if node in pieces]
         if not on_line:
             continue
-        if is_mos(item) and (0 in on_line or 2 in on_line):
-            fingers = item.parameter("ng") * item.parameter("m")
+        if id(item) in driver_ids:
+            size = width(item)
+            widths[item.model] = widths.get(item.model, 0) + size
             for index in on_line:
-                held[item.nodes[index]] = held.get(item.nodes[index], 0) + fingers
+                held[item.nodes[index]] = held.get(item.nodes[index], 0) + size
                 item.nodes[index] = DRIVE
-                key = (item.model, TERMINALS[index])
-                tally[key] = tally.get(key, 0) + fingers
                 moved.append(f"{item.name} {TERMINALS[index]}")
         elif is_mos(item):
             loads += [f"{item.name} {TERMINALS[index]}" for index in on_line]
         else:
             others += len(on_line)
 
-    # Join the probe to the piece that held most of the drivers
+    # Join the probe to the piece that held most of the drivers' width
     probe_piece = max(held, key=lambda piece: (held[piece], piece == LINE)) if held else LINE
-    return Cut(pieces=pieces, probe_piece=probe_piece, moved=moved, tally=tally, loads=loads, others=others,
-               elements=elements, ports=ports, passed=passed, strays=off_line)
+    return Cut(pieces=pieces, probe_piece=probe_piece, moved=moved, widths=widths,
+               drivers=[item.name for item in drivers], dummies=dummies, bridges=bridges, loads=loads,
+               others=others, elements=elements, ports=ports, passed=passed, strays=off_line)
 
 
-def schematic_tally(path=SCHEMATIC):
-    """Return the tally of driver terminals that the committed schematic gives."""
+def schematic_widths(path=SCHEMATIC):
+    """Return the drivers' widths by model that the committed schematic gives."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no schematic at {path}")
@@ -426,47 +488,60 @@ def schematic_tally(path=SCHEMATIC):
         text = path.read_text(encoding="utf-8")
     except UnicodeDecodeError:
         raise BenchError(f"the schematic {path} is not UTF-8 text") from None
-    return cut(text).tally
+    return cut(text).widths
 
 
-def describe_tally(tally):
-    return ", ".join(f"{model} {terminal} {fingers:g}" for (model, terminal), fingers in sorted(tally.items()))
+def describe_widths(widths):
+    return ", ".join(f"{model} {size:.4g} um" for model, size in sorted(widths.items())) or "none"
 
 
-def check_count(found, schematic, off_line=None):
-    """Raise BenchError unless the moved terminals match the schematic's, counted in gate fingers.
+def check_count(found, schematic, off_line=None, bridges=()):
+    """Raise BenchError unless the drivers' width of each model is within 1 % of the schematic's.
 
-    Fingers rather than instances are counted, so that an extraction that writes a device of four fingers
-    as four devices counts the same, while a driver finger left on the line does not. When fingers are
-    missing, the message names the nets of off_line ({net: tally}, from strays()) that hold fingers of
-    the short models and terminals.
+    Width rather than devices or terminals is counted, so that an extraction that writes a device of
+    four fingers as four devices, and names either diffusion the drain, counts the same, while a driver
+    finger left on the line does not. A model on one side only fails. When width is missing, the
+    message names the nets of off_line ({net: {model: width}}, from strays()) that hold width of the
+    short models, and the devices of bridges that sit with both channel terminals on the line.
     """
+    where = holders(found, schematic, off_line, bridges)
     if not found:
-        raise BenchError("no terminal was moved: nothing drives the line" + holders(found, schematic, off_line))
-    if found != schematic:
-        raise BenchError(f"moved {describe_tally(found)} (gate fingers), but the schematic gives"
-                         f" {describe_tally(schematic)}" + holders(found, schematic, off_line))
+        raise BenchError("no terminal was moved: nothing drives the line" + where)
+    faults = []
+    for model in sorted(set(found) | set(schematic)):
+        if model not in schematic:
+            faults.append(f"{model} drives the line, but not in the schematic")
+        elif model not in found:
+            faults.append(f"no {model} drives the line")
+        elif abs(found[model] - schematic[model]) > WIDTH_TOLERANCE * schematic[model]:
+            faults.append(f"{model} is {(found[model] / schematic[model] - 1) * 100:+.2f} % off,"
+                          f" past {WIDTH_TOLERANCE * 100:g} %")
+    if faults:
+        raise BenchError(f"the drivers' width is {describe_widths(found)}, but the schematic gives"
+                         f" {describe_widths(schematic)}: {'; '.join(faults)}" + where)
 
 
-def holders(found, schematic, off_line):
-    """Return the part of a count message that names the nets holding the missing fingers, or nothing.
-
-    Drain and source count as one kind here, since an extraction may write either on the line.
-    """
-    def kind(key):
-        model, terminal = key
-        return model, "channel" if terminal in "ds" else terminal
-
-    short = {kind(key) for key, fingers in schematic.items() if found.get(key, 0) < fingers}
+def holders(found, schematic, off_line, bridges=()):
+    """Return the part of a count message that names where the missing width sits, or nothing."""
+    short = {model for model, size in schematic.items()
+             if found.get(model, 0) < (1 - WIDTH_TOLERANCE) * size}
     if not short or off_line is None:
         return ""
-    named = {net: {key: fingers for key, fingers in tally.items() if kind(key) in short}
-             for net, tally in off_line.items()}
-    named = {net: tally for net, tally in named.items() if tally}
-    if not named:
-        return "; no net off the line holds fingers of the missing kind"
-    listed = ", ".join(f"{net} ({describe_tally(tally)})" for net, tally in sorted(named.items()))
-    return f"; fingers of the missing kind sit off the line on {listed}, which no resistor joins to {LINE}"
+
+    # Name the nets off the line
+    named = {net: {model: size for model, size in widths.items() if model in short}
+             for net, widths in off_line.items()}
+    named = {net: widths for net, widths in named.items() if widths}
+    if named:
+        listed = ", ".join(f"{net} ({describe_widths(widths)})" for net, widths in sorted(named.items()))
+        text = f"; width of the short models sits off the line on {listed}, which no resistor joins to {LINE}"
+    else:
+        text = "; no net off the line holds width of the short models"
+
+    # Name the devices between pieces of the line
+    if bridges:
+        text += f"; not counted, with both channel terminals on the line: {', '.join(bridges)}"
+    return text
 
 
 # The bench around the probed cell
@@ -722,13 +797,18 @@ def measure(netlist, header, folder=None, schematic=SCHEMATIC):
     The netlist is the text of the cells with the subcircuit ddga. The run's files stay in folder, or
     in a temporary folder when it is None.
     """
-    reference = schematic_tally(schematic)
+    reference = schematic_widths(schematic)
     found = cut(netlist)
     progress(f"line {LINE} in {len(found.pieces)} piece(s): {', '.join(found.pieces)}; probe on {found.probe_piece}")
-    progress(f"moved {len(found.moved)} terminals to {DRIVE}: {', '.join(found.moved)}")
+    progress(f"{len(found.drivers)} drivers; moved {len(found.moved)} terminals to {DRIVE}: {', '.join(found.moved)}")
+    if found.dummies:
+        progress(f"took {len(found.dummies)} dummies apart, left on the line as loads: {', '.join(found.dummies)}")
+    if found.bridges:
+        progress(f"left {len(found.bridges)} devices with both channel terminals on the line as loads:"
+                 f" {', '.join(found.bridges)}")
     progress(f"load side: {', '.join(found.loads) or 'no gate'}, and {found.others} terminals of other elements")
-    progress(f"moved {describe_tally(found.tally)} gate fingers; the schematic gives {describe_tally(reference)}")
-    check_count(found.tally, reference, found.strays)
+    progress(f"drivers' width {describe_widths(found.widths)}; the schematic gives {describe_widths(reference)}")
+    check_count(found.widths, reference, found.strays, found.bridges)
 
     ib = header_ib(header)
     resistor = loop_resistor(ib)

@@ -1,5 +1,6 @@
 """cmloop bench tests"""
 
+import importlib
 import importlib.util
 import math
 import os
@@ -221,6 +222,11 @@ def runs(tmp_path_factory):
         "no line": lambda: run_command(cases.no_line(), "tt", 80e-6, folder / "no_line"),
         "garbled": lambda: run_command(cases.garbled()["a line cut short"], "tt", 80e-6, folder / "garbled"),
         "function tt 80u": lambda: cmloop.loop_at_corner(schematic, "tt", 80e-6, folder / "function_tt_80u"),
+        "swapped tt 80u": lambda: run_command(cases.swapped(), "tt", 80e-6, folder / "swapped_tt_80u"),
+        "dummies tt 80u": lambda: run_command(cases.dummies(), "tt", 80e-6, folder / "dummies_tt_80u"),
+        "fingered tt 80u": lambda: run_command(cases.fingered(), "tt", 80e-6, folder / "fingered_tt_80u"),
+        "finger left": lambda: run_command(cases.fingered(("XSENSEVCMN", 1, "net7")), "tt", 80e-6,
+                                           folder / "finger_left"),
     }
     for corner, ib in SCHEMATIC_POINTS:
         jobs[f"schematic {corner} {ib}"] = (lambda corner=corner, ib=ib: run_command(
@@ -247,36 +253,32 @@ def show(name, result):
 # The cut: the schematic's count, the line in pieces, and netlists that must fail
 
 def schematic_count_by_hand():
-    """Count the driver terminals of the schematic's amplifier in gate fingers, from its lines."""
-    tally = {}
+    """Sum the widths of the schematic amplifier's devices with a drain on cmfb, from its lines, by model."""
+    widths = {}
     for line in cases.block(cases.schematic(), "cmfb_amplifier"):
         tokens = line.split()
-        if not tokens[0].startswith("X"):
+        if not tokens[0].startswith("X") or tokens[1] != "cmfb":
             continue
-        drain, gate, model = tokens[1], tokens[2], tokens[5]
-        fingers = float(re.search(r"ng=(\d+)", line).group(1))
-        if drain == "cmfb":
-            tally[(model, "d")] = tally.get((model, "d"), 0) + fingers
-            if gate == "cmfb":
-                tally[(model, "g")] = tally.get((model, "g"), 0) + fingers
-    return tally
+        model = tokens[5]
+        widths[model] = widths.get(model, 0) + float(re.search(r"\bw=([\d.]+)u", line).group(1))
+    return widths
 
 
 def test_schematic_count_against_its_lines():
-    found = cmloop.schematic_tally()
+    found = cmloop.schematic_widths()
     expected = schematic_count_by_hand()
-    print(f"cmloop cut: schematic {cmloop.describe_tally(found)}; by hand {cmloop.describe_tally(expected)}")
-    assert found == expected
-    assert sum(found.values()) > 0
+    print(f"cmloop cut: schematic {cmloop.describe_widths(found)}; by hand {cmloop.describe_widths(expected)}")
+    assert found == pytest.approx(expected)
+    assert set(found) == {"sg13_hv_nmos", "sg13_hv_pmos"}
 
 
 def test_line_in_pieces_moves_every_driver():
     result = cmloop.cut(cases.pieces())
     print(f"cmloop cut: pieces {', '.join(result.pieces)}; moved {', '.join(result.moved)}; loads"
-          f" {', '.join(result.loads)}; {cmloop.describe_tally(result.tally)}")
+          f" {', '.join(result.loads)}; {cmloop.describe_widths(result.widths)}")
     assert set(result.pieces) == set(cases.PIECE_CAPACITORS)
     assert len(result.moved) == 5
-    cmloop.check_count(result.tally, cmloop.schematic_tally())
+    cmloop.check_count(result.widths, cmloop.schematic_widths())
 
     # Check that no channel terminal is left on the line and that both steering gates stay on it
     for item in result.elements:
@@ -292,7 +294,7 @@ def test_schematic_line_is_one_piece():
     print(f"cmloop cut: schematic pieces {result.pieces}, moved {result.moved}, off the line {result.strays}")
     assert result.pieces == ["cmfb"]
     assert sorted(result.moved) == ["xcm.xloadcmfb d", "xcm.xloadcmfb g", "xcm.xsensevcmn d", "xcm.xsensevcmp d"]
-    assert result.strays == {}
+    assert result.strays == {} and result.dummies == [] and result.bridges == []
 
 
 def test_line_in_pieces_has_no_net_off_the_line():
@@ -303,38 +305,39 @@ def test_line_in_pieces_has_no_net_off_the_line():
 
 def test_driver_off_the_line_fails_the_count():
     result = cmloop.cut(cases.pieces("open"))
-    print(f"cmloop cut: open via, moved {cmloop.describe_tally(result.tally)}")
+    print(f"cmloop cut: open via, drivers' width {cmloop.describe_widths(result.widths)}")
     with pytest.raises(BenchError, match="the schematic gives") as error:
-        cmloop.check_count(result.tally, cmloop.schematic_tally(), result.strays)
+        cmloop.check_count(result.widths, cmloop.schematic_widths(), result.strays)
     print(f"cmloop cut: open via: {error.value}")
-    assert "cmfb_open (sg13_hv_nmos d 2)" in str(error.value)
+    assert "sg13_hv_nmos is -25.00 % off" in str(error.value)
+    assert "cmfb_open (sg13_hv_nmos 7 um)" in str(error.value)
 
 
 @pytest.mark.parametrize("variant, net", [("one underscore", "cmfb_6"), ("renamed", "net6")])
 def test_count_names_the_net_of_the_missing_fingers(variant, net):
     result = cmloop.cut(cases.pieces(variant))
     with pytest.raises(BenchError, match="the schematic gives") as error:
-        cmloop.check_count(result.tally, cmloop.schematic_tally(), result.strays)
+        cmloop.check_count(result.widths, cmloop.schematic_widths(), result.strays)
     print(f"cmloop cut: {variant}: {error.value}")
-    assert f"off the line on {net} (sg13_hv_nmos d 2), which no resistor joins to cmfb" in str(error.value)
+    assert f"off the line on {net} (sg13_hv_nmos 7 um), which no resistor joins to cmfb" in str(error.value)
 
 
 def test_count_names_a_finger_with_drain_and_source_swapped():
     text = cases.pieces().replace("X5 cmfb__1 vcm tailn", "X5 tailn vcm net6")
     result = cmloop.cut(text)
     with pytest.raises(BenchError, match="the schematic gives") as error:
-        cmloop.check_count(result.tally, cmloop.schematic_tally(), result.strays)
+        cmloop.check_count(result.widths, cmloop.schematic_widths(), result.strays)
     print(f"cmloop cut: drain and source swapped: {error.value}")
-    assert "net6 (sg13_hv_nmos s 2)" in str(error.value)
+    assert "net6 (sg13_hv_nmos 7 um)" in str(error.value)
 
 
 def test_count_says_when_no_net_holds_the_missing_fingers():
     text = cases.pieces().replace("X5 cmfb__1 vcm tailn", "X5 net6 zp tailn")
     result = cmloop.cut(text)
     with pytest.raises(BenchError, match="the schematic gives") as error:
-        cmloop.check_count(result.tally, cmloop.schematic_tally(), result.strays)
+        cmloop.check_count(result.widths, cmloop.schematic_widths(), result.strays)
     print(f"cmloop cut: a finger with another gate: {error.value}")
-    assert "no net off the line holds fingers of the missing kind" in str(error.value)
+    assert "no net off the line holds width of the short models" in str(error.value)
 
 
 @pytest.mark.parametrize("node, netlist, expected", [
@@ -359,7 +362,7 @@ def test_loose_piece_fails():
 def test_nothing_moved_names_the_net_off_the_line():
     result = cmloop.cut(cases.no_driver())
     with pytest.raises(BenchError, match="no terminal was moved") as error:
-        cmloop.check_count(result.tally, cmloop.schematic_tally(), result.strays)
+        cmloop.check_count(result.widths, cmloop.schematic_widths(), result.strays)
     print(f"cmloop cut: amplifier off the line: {error.value}")
     assert "off the line on cmfb_amplifier_out" in str(error.value)
 
@@ -374,7 +377,7 @@ def test_nothing_moved_fails():
     result = cmloop.cut(cases.no_driver())
     print(f"cmloop cut: amplifier off the line, loads {result.loads}, moved {result.moved}")
     with pytest.raises(BenchError, match="no terminal was moved"):
-        cmloop.check_count(result.tally, cmloop.schematic_tally())
+        cmloop.check_count(result.widths, cmloop.schematic_widths())
 
 
 @pytest.mark.parametrize("case", sorted(cases.garbled()))
@@ -386,7 +389,165 @@ def test_garbled_netlist_fails(case):
 
 def test_missing_schematic_fails(tmp_path):
     with pytest.raises(BenchError, match="no schematic"):
-        cmloop.schematic_tally(tmp_path / "ddga.spice")
+        cmloop.schematic_widths(tmp_path / "ddga.spice")
+
+
+# Drivers by topology: dummies, exchanged diffusions, fingers, devices between pieces and the width
+
+DUMMY_NAMES = {"nmos": "xcm.xdummysense", "pmos": "xcm.xdummyload"}
+
+
+@pytest.mark.parametrize("kinds", [("nmos",), ("pmos",), ("nmos", "pmos")], ids=["nmos", "pmos", "both"])
+def test_dummy_on_the_line_is_taken_apart(kinds):
+    result = cmloop.cut(cases.dummies(kinds))
+    print(f"cmloop cut: dummies {', '.join(result.dummies)}; moved {', '.join(result.moved)};"
+          f" {cmloop.describe_widths(result.widths)}")
+    cmloop.check_count(result.widths, cmloop.schematic_widths(), result.strays, result.bridges)
+    names = sorted(DUMMY_NAMES[kind] for kind in kinds)
+    assert sorted(text.split()[0] for text in result.dummies) == names
+    assert all(f"{name} d" in result.loads for name in names)
+    assert not any(entry.startswith(tuple(names)) for entry in result.moved)
+    assert len(result.moved) == 4
+
+
+@pytest.mark.parametrize("nodes, dummy", [
+    (["cmfb", "vss", "vss", "vss"], True),
+    (["cmfb", "vss", "tailp", "vss"], True),
+    (["tailp", "tailp", "cmfb", "vss"], True),
+    (["cmfb", "cmfb", "vdd", "vdd"], False),
+    (["vdd", "cmfb", "cmfb", "vdd"], False),
+    (["cmfb", "vcm", "tailp", "vss"], False),
+], ids=["gate on source and bulk", "gate on bulk", "gate on drain off the line", "diode", "diode exchanged",
+        "driver"])
+def test_dummy_by_its_gate(nodes, dummy):
+    item = cmloop.Element(name="x1", nodes=nodes, model="sg13_hv_nmos", params=["w=1u"], number=1)
+    print(f"cmloop cut: {' '.join(nodes)}: {'a dummy' if dummy else 'not a dummy'}")
+    assert cmloop.is_dummy(item, ["cmfb"]) is dummy
+
+
+def test_source_and_drain_exchanged_count_the_same():
+    result = cmloop.cut(cases.swapped())
+    print(f"cmloop cut: exchanged, moved {', '.join(result.moved)}; {cmloop.describe_widths(result.widths)}")
+    cmloop.check_count(result.widths, cmloop.schematic_widths(), result.strays, result.bridges)
+    assert sorted(result.moved) == ["xcm.xloadcmfb g", "xcm.xloadcmfb s", "xcm.xsensevcmn d", "xcm.xsensevcmp s"]
+    assert result.widths == pytest.approx(cmloop.schematic_widths())
+
+
+def test_drivers_one_finger_a_device_count_the_same():
+    result = cmloop.cut(cases.fingered())
+    print(f"cmloop cut: fingers, {len(result.drivers)} drivers, moved {len(result.moved)} terminals,"
+          f" dummies {', '.join(result.dummies)}; {cmloop.describe_widths(result.widths)}")
+    cmloop.check_count(result.widths, cmloop.schematic_widths(), result.strays, result.bridges)
+    assert len(result.drivers) == 11 and len(result.moved) == 14 and len(result.dummies) == 2
+    assert result.widths == pytest.approx(cmloop.schematic_widths())
+
+
+@pytest.mark.parametrize("left, expected", [
+    (("XSENSEVCMN", 1, "net7"), "sg13_hv_nmos is -12.50 % off, past 1 %; width of the short models sits off the"
+                                " line on xcm.net7 (sg13_hv_nmos 3.5 um)"),
+    (("XSENSEVCMP", 0, "cmfb_7"), "sg13_hv_nmos is -12.50 % off, past 1 %; width of the short models sits off"
+                                  " the line on xcm.cmfb_7 (sg13_hv_nmos 3.5 um)"),
+    (("XLOADCMFB", 0, "net8"), "sg13_hv_pmos is -33.33 % off, past 1 %; width of the short models sits off the"
+                               " line on xcm.net8 (sg13_hv_pmos 4 um)"),
+], ids=["sense finger exchanged", "sense finger", "diode finger"])
+def test_driver_finger_left_on_the_line_fails(left, expected):
+    result = cmloop.cut(cases.fingered(left))
+    with pytest.raises(BenchError, match="the schematic gives") as error:
+        cmloop.check_count(result.widths, cmloop.schematic_widths(), result.strays, result.bridges)
+    print(f"cmloop cut: {left[0]} finger {left[1]} on {left[2]}: {error.value}")
+    assert expected in str(error.value)
+
+
+@pytest.mark.parametrize("net, named", [("cmfb_9", True), ("net9", False)])
+def test_diode_finger_left_with_its_gate(net, named):
+    # Only the name rule finds a diode finger whose gate left with its drain
+    result = cmloop.cut(cases.fingered(("XLOADCMFB", 0, net), gate_too=True))
+    with pytest.raises(BenchError, match="sg13_hv_pmos is -33.33 % off") as error:
+        cmloop.check_count(result.widths, cmloop.schematic_widths(), result.strays, result.bridges)
+    print(f"cmloop cut: diode finger with its gate on {net}: {error.value}")
+    assert (f"off the line on xcm.{net} (sg13_hv_pmos 4 um)" in str(error.value)) is named
+
+
+@pytest.mark.parametrize("variant, name", [("schematic", "xcm.xbridge"), ("pieces", "x11")])
+def test_device_between_pieces_stays_whole_on_the_load_side(variant, name):
+    result = cmloop.cut(cases.bridged(variant))
+    print(f"cmloop cut: {variant}, bridges {', '.join(result.bridges)}; moved {', '.join(result.moved)}")
+    cmloop.check_count(result.widths, cmloop.schematic_widths(), result.strays, result.bridges)
+    assert [text.split()[0] for text in result.bridges] == [name]
+    assert not any(entry.startswith(f"{name} ") for entry in result.moved)
+    item = next(item for item in result.elements if item.name == name)
+    assert item.nodes[0] in result.pieces and item.nodes[2] in result.pieces
+
+
+def test_driver_shorted_onto_the_line_fails_the_count():
+    result = cmloop.cut(cases.bridged("shorted driver"))
+    with pytest.raises(BenchError, match="the schematic gives") as error:
+        cmloop.check_count(result.widths, cmloop.schematic_widths(), result.strays, result.bridges)
+    print(f"cmloop cut: shorted driver: {error.value}")
+    assert "sg13_hv_nmos is -50.00 % off" in str(error.value)
+    assert "not counted, with both channel terminals on the line: xcm.xsensevcmp" in str(error.value)
+
+
+# XSENSEVCMN's w for a total NMOS width of 28 um +0.99 %, +1.01 %, -0.99 % and -1.01 %
+WIDTH_CASES = [("14.2772u", True), ("14.2828u", False), ("13.7228u", True), ("13.7172u", False)]
+
+
+@pytest.mark.parametrize("width, passes", WIDTH_CASES)
+def test_netlist_width_just_inside_and_past_1_percent(width, passes):
+    result = cmloop.cut(cases.resized(width))
+    schematic = cmloop.schematic_widths()
+    share = result.widths["sg13_hv_nmos"] / schematic["sg13_hv_nmos"] - 1
+    print(f"cmloop count: XSENSEVCMN w={width}, NMOS width {share * 100:+.3f} %, {'passes' if passes else 'fails'}")
+    if passes:
+        cmloop.check_count(result.widths, schematic, result.strays, result.bridges)
+    else:
+        with pytest.raises(BenchError, match="past 1 %"):
+            cmloop.check_count(result.widths, schematic, result.strays, result.bridges)
+
+
+@pytest.mark.parametrize("model", ["sg13_hv_nmos", "sg13_hv_pmos"])
+@pytest.mark.parametrize("share, passes", [(0.0099, True), (0.0101, False), (-0.0099, True), (-0.0101, False)])
+def test_width_just_inside_and_past_1_percent(model, share, passes):
+    schematic = {"sg13_hv_nmos": 28.0, "sg13_hv_pmos": 12.0}
+    found = {**schematic, model: schematic[model] * (1 + share)}
+    print(f"cmloop count: {model} {share * 100:+.2f} %, {'passes' if passes else 'fails'}")
+    if passes:
+        cmloop.check_count(found, schematic)
+    else:
+        with pytest.raises(BenchError, match=re.escape(f"{model} is {share * 100:+.2f} % off, past 1 %")):
+            cmloop.check_count(found, schematic)
+
+
+@pytest.mark.parametrize("nmos, pmos", [(1.02, 0.98), (0.98, 1.02)])
+def test_both_models_off_are_named(nmos, pmos):
+    schematic = {"sg13_hv_nmos": 28.0, "sg13_hv_pmos": 12.0}
+    found = {"sg13_hv_nmos": 28.0 * nmos, "sg13_hv_pmos": 12.0 * pmos}
+    with pytest.raises(BenchError) as error:
+        cmloop.check_count(found, schematic)
+    print(f"cmloop count: NMOS x {nmos}, PMOS x {pmos}: {error.value}")
+    assert f"sg13_hv_nmos is {(nmos - 1) * 100:+.2f} % off" in str(error.value)
+    assert f"sg13_hv_pmos is {(pmos - 1) * 100:+.2f} % off" in str(error.value)
+
+
+@pytest.mark.parametrize("found, expected", [
+    ({"sg13_hv_nmos": 28.0}, "no sg13_hv_pmos drives the line"),
+    ({"sg13_hv_nmos": 28.0, "sg13_hv_pmos": 12.0, "sg13_lv_pmos": 1.0},
+     "sg13_lv_pmos drives the line, but not in the schematic"),
+], ids=["missing here", "missing in the schematic"])
+def test_model_on_one_side_fails(found, expected):
+    with pytest.raises(BenchError) as error:
+        cmloop.check_count(found, {"sg13_hv_nmos": 28.0, "sg13_hv_pmos": 12.0})
+    print(f"cmloop count: {error.value}")
+    assert expected in str(error.value)
+
+
+def test_driver_of_another_model_fails():
+    result = cmloop.cut(cases.other_model())
+    with pytest.raises(BenchError) as error:
+        cmloop.check_count(result.widths, cmloop.schematic_widths(), result.strays, result.bridges)
+    print(f"cmloop count: diode load of sg13_lv_pmos: {error.value}")
+    assert "no sg13_hv_pmos drives the line" in str(error.value)
+    assert "sg13_lv_pmos drives the line, but not in the schematic" in str(error.value)
 
 
 # Tian's formula on a two-port whose loop gain is known
@@ -628,6 +789,26 @@ def test_command_on_the_line_in_pieces(runs):
     assert figures["phase_margin_deg"] < schematic["phase_margin_deg"]
 
 
+@pytest.mark.parametrize("case", ["swapped", "dummies", "fingered"])
+def test_command_on_drivers_written_otherwise(runs, case):
+    code, figures, output = show(f"{case} tt 80u", runs[f"{case} tt 80u"])
+    _, schematic, _ = runs["schematic tt 80u"]
+    assert code == 0, output[-1500:]
+    print(f"cmloop {case}: {figures['phase_margin_deg']:.2f} degrees at {figures['crossover_mhz']:.2f} MHz, the"
+          f" schematic {schematic['phase_margin_deg']:.2f} degrees at {schematic['crossover_mhz']:.2f} MHz")
+    assert "drivers' width sg13_hv_nmos 28 um, sg13_hv_pmos 12 um" in output
+    if case != "swapped":
+        assert "took 2 dummies apart" in output
+
+
+def test_command_fails_on_a_driver_finger_left_on_the_line(runs):
+    code, figures, output = runs["finger left"]
+    print(f"cmloop finger left: exit {code}, {output.strip().splitlines()[-1]}")
+    assert code == 1
+    assert "phase_margin_deg" not in figures
+    assert "off the line on xcm.net7 (sg13_hv_nmos 3.5 um)" in output
+
+
 @pytest.mark.parametrize("case", ["no line", "garbled"])
 def test_command_fails_on_a_bad_netlist(runs, case):
     code, figures, output = runs[case]
@@ -647,6 +828,57 @@ def test_coupling_of_6_percent_fails(runs):
     assert code != 0
     assert 5.0 < figures["cmref_coupling_pct"] < 6.5
     assert "past 5 %" in output
+
+
+# The finger-by-finger copy at every locked corner
+
+FINGER_CORNERS = ("tt", "ss_hot", "ff_cold", "sf", "fs")
+
+
+def finger_copy():
+    """Return the finger-by-finger copy's ddga.spice from grismo.ddga.fingers, or fail naming the missing module."""
+    try:
+        fingers = importlib.import_module("grismo.ddga.fingers")
+    except ModuleNotFoundError as error:
+        if error.name != "grismo.ddga.fingers":
+            raise
+        pytest.fail("grismo.ddga.fingers is missing, so the finger-by-finger copy can't be written and cmloop"
+                    " has not run on it", pytrace=False)
+    return fingers.texts()["ddga.spice"]
+
+
+def test_finger_copy_at_every_corner(tmp_path):
+    copy = tmp_path / "fingers" / "ddga.spice"
+    copy.parent.mkdir()
+    copy.write_text(finger_copy())
+    print(f"cmloop finger copy: {copy} ({len(copy.read_text().splitlines())} lines), {len(FINGER_CORNERS)} corners"
+          f" at 80 uA beside the schematic, {JOBS} at a time")
+
+    # Run the copy and the schematic at each corner
+    jobs = {}
+    for corner in FINGER_CORNERS:
+        jobs[("copy", corner)] = (lambda corner=corner: run_command(
+            copy.read_text(), corner, 80e-6, tmp_path / f"copy_{corner}"))
+        jobs[("schematic", corner)] = (lambda corner=corner: run_command(
+            cases.schematic(), corner, 80e-6, tmp_path / f"schematic_{corner}"))
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = {key: pool.submit(job) for key, job in jobs.items()}
+        results = {key: future.result() for key, future in futures.items()}
+
+    # Print each corner's margin against the schematic's
+    failed = []
+    for corner in FINGER_CORNERS:
+        code, figures, output = results[("copy", corner)]
+        _, schematic, _ = results[("schematic", corner)]
+        if code != 0 or "phase_margin_deg" not in figures:
+            last = output.strip().splitlines()[-1] if output.strip() else "no output"
+            failed.append(f"{corner}: exit {code}, {last}")
+            continue
+        reference = (f"{schematic['phase_margin_deg']:.2f} degrees at {schematic['crossover_mhz']:.2f} MHz"
+                     if "phase_margin_deg" in schematic else "no figure")
+        print(f"cmloop finger copy {corner} 80u: {figures['phase_margin_deg']:.2f} degrees at"
+              f" {figures['crossover_mhz']:.2f} MHz; the schematic {reference}")
+    assert not failed, "cmloop failed on the finger-by-finger copy at " + "; ".join(failed)
 
 
 # The probed loop against the hand loop and against a second simulation

@@ -103,6 +103,109 @@ def no_driver():
     return text.replace(old, "XCM zp zn vcm cmfb_amplifier_out cmref ibcm vdd vss cmfb_amplifier")
 
 
+# Row-end dummies beside the drivers, each sharing its drain with the line
+DUMMIES = {"nmos": "XDUMMYSENSE cmfb vss vss vss sg13_hv_nmos w=3.5u l=1u ng=1",
+           "pmos": "XDUMMYLOAD cmfb vdd vdd vdd sg13_hv_pmos w=4u l=0.8u ng=1"}
+
+# The drivers of the schematic's CMFB amplifier
+DRIVERS = ("XSENSEVCMP", "XSENSEVCMN", "XLOADCMFB")
+
+
+def in_amplifier(text, lines):
+    """Return a netlist text with lines added at the end of the CMFB amplifier."""
+    if ".ends cmfb_amplifier" not in text:
+        raise ValueError("the schematic has no CMFB amplifier")
+    return text.replace(".ends cmfb_amplifier", "\n".join([*lines, ".ends cmfb_amplifier"]))
+
+
+def driver_line(text, name):
+    """Return the line of one driver of the schematic's CMFB amplifier."""
+    found = [line for line in block(text, "cmfb_amplifier") if line.startswith(f"{name} ")]
+    if len(found) != 1:
+        raise ValueError(f"the schematic's CMFB amplifier has {len(found)} lines of {name}")
+    return found[0]
+
+
+def dummies(kinds=("nmos", "pmos")):
+    """Return the schematic with row-end dummies on cmfb in the CMFB amplifier: an NMOS with its gate and
+    source on vss, a PMOS with its gate and source on vdd."""
+    return in_amplifier(schematic(), [DUMMIES[kind] for kind in kinds])
+
+
+def swapped():
+    """Return the schematic with drain and source exchanged on XSENSEVCMP and on the diode load XLOADCMFB,
+    whose gate then sits on its source."""
+    text = schematic()
+    for name in ("XSENSEVCMP", "XLOADCMFB"):
+        tokens = driver_line(text, name).split()
+        tokens[1], tokens[3] = tokens[3], tokens[1]
+        text = text.replace(driver_line(text, name), " ".join(tokens))
+    return text
+
+
+def fingered(left=None, gate_too=False):
+    """Return the schematic with the drivers written one finger a device, as an extraction writes them.
+
+    Each driver becomes ng devices of w / ng, with drain and source exchanged on every other finger, and
+    the dummies of DUMMIES sit beside them. With left set to (driver, finger, net), the on-line channel
+    terminal of that finger sits on net instead of cmfb: the finger is left on the line, joined to
+    nothing of the break. With gate_too set, a diode finger's gate goes with it.
+    """
+    text = schematic()
+    lines = []
+    for name in DRIVERS:
+        line = driver_line(text, name)
+        tokens = line.split()
+        fingers = int(re.search(r"\bng=(\d+)", line).group(1))
+        total = float(re.search(r"\bw=([\d.]+)u", line).group(1))
+        rest = [token for token in tokens[6:] if not token.startswith(("w=", "ng="))]
+        text = text.replace(line + "\n", "")
+        for finger in range(fingers):
+            drain, gate, source, bulk = tokens[1:5]
+            if finger % 2:
+                drain, source = source, drain
+            if left is not None and left[:2] == (name, finger):
+                drain, source = [left[2] if node == "cmfb" else node for node in (drain, source)]
+                if gate_too and gate == "cmfb":
+                    gate = left[2]
+            lines.append(f"{name}F{finger} {drain} {gate} {source} {bulk} {tokens[5]} w={total / fingers:g}u"
+                         f" {' '.join(rest)} ng=1")
+    return in_amplifier(text, [*lines, *DUMMIES.values()])
+
+
+def resized(width):
+    """Return the schematic with XSENSEVCMN at another w, such as 14.2772u."""
+    text = schematic()
+    line = driver_line(text, "XSENSEVCMN")
+    return text.replace(line, re.sub(r"\bw=\S+", f"w={width}", line))
+
+
+def bridged(variant):
+    """Return a netlist with a MOS device whose drain and source are both on the line.
+
+    Variants: "schematic" adds XBRIDGE between cmfb and cmfb with its gate on vcm, "pieces" adds X11
+    between cmfb and cmfb__1 on the line in pieces, and "shorted driver" puts the source of XSENSEVCMP on
+    cmfb, as a short in an extraction would.
+    """
+    if variant == "schematic":
+        return in_amplifier(schematic(), ["XBRIDGE cmfb vcm cmfb vss sg13_hv_nmos w=3.5u l=1u ng=1"])
+    if variant == "pieces":
+        return pieces().replace(".ends ddga", "X11 cmfb vcm cmfb__1 vss sg13_hv_nmos w=3.5u l=1u ng=1\n.ends ddga")
+    if variant == "shorted driver":
+        text = schematic()
+        line = driver_line(text, "XSENSEVCMP")
+        return text.replace(line, line.replace(" tailp ", " cmfb "))
+    raise ValueError(variant)
+
+
+def other_model():
+    """Return the schematic with the diode load XLOADCMFB of sg13_lv_pmos, a model the schematic's drivers
+    don't use."""
+    text = schematic()
+    line = driver_line(text, "XLOADCMFB")
+    return text.replace(line, line.replace("sg13_hv_pmos", "sg13_lv_pmos"))
+
+
 def garbled():
     """Return {case: netlist text} of netlists that the bench must refuse."""
     text = schematic()
@@ -115,6 +218,12 @@ def garbled():
         "an unknown subcircuit": text.replace("XA p1 n1 zp zn iba cmfb cmref vcm vdd vss fcs",
                                               "XA p1 n1 zp zn iba cmfb cmref vcm vdd vss fsc"),
         "a line of words": text.replace("XLOADSUM sum sum", "the load of sum goes here XLOADSUM sum sum"),
+        "a driver without w": text.replace(driver_line(text, "XSENSEVCMP"),
+                                           re.sub(r" w=\S+", "", driver_line(text, "XSENSEVCMP"))),
+        "a driver with w=abc": text.replace(driver_line(text, "XSENSEVCMP"),
+                                            re.sub(r"\bw=\S+", "w=abc", driver_line(text, "XSENSEVCMP"))),
+        "a driver with w=0": text.replace(driver_line(text, "XSENSEVCMP"),
+                                          re.sub(r"\bw=\S+", "w=0", driver_line(text, "XSENSEVCMP"))),
         "empty": "",
         "bytes": "\x00\x13\x7f\x10 cmfb \x02\x03\n",
     }
