@@ -459,7 +459,7 @@ The z common mode without mismatch reads -0.8 to +2.2 mV from the sizing's syste
 | `offset` | a_offset | `fcs_a` alone at IB = 20 uA, both outputs held at `vcm` by 0 V meters, both steering gates on a 12/0.8 um PMOS diode at 50 uA as in the CMFB amplifier. The offset is the input at which both output currents are equal |
 | `supply` | supply_current | i(vdd) alone, with the five bias sources fed from `vdd`, every IB at 20 uA and a 4 kOhm resistor between zp and zn |
 | `cm` | cm_error, cm_error_mismatch, cm_error_signed | DC at vd = -100, 0 and +100 mV on `p1` and `n1`, with a floating resistor between zp and zn of gm R = 1 at each IB (10.57, 4.0 and 1.74 kOhm). The figure is abs((v(zp) + v(zn)) / 2 - v(vcm)) at its worst, and the signed error of largest magnitude. The run is void when abs(v(zp) - v(zn)) passes 0.3 V |
-| `cmloop` | cmfb_phase_margin | `benches/cmloop.py`, a command bench. It breaks `cmfb` at the terminals of the CMFB amplifier that drive it, the diode load's gate with its drain, inserts a Tian probe there, runs both AC analyses in one ngspice process, and prints the phase margin, the crossover, and the share of the line's voltage on `cmref` at the crossover and at its peak up to 1 GHz. It fails when the moved gate fingers differ from the schematic's, when nothing moved, or when `cmref` carries more than 5 % at the crossover. A failed count names the nets off the line that hold fingers of the missing kind. A resistor from the line to a port or to ground fails with its name, since the bench would take the port as a piece of the line |
+| `cmloop` | cmfb_phase_margin | `benches/cmloop.py`, a command bench. It finds the drivers of `cmfb` by topology, as every MOS device with its drain or its source on a piece of the line, whichever of the two the netlist names the drain. It breaks the line at their terminals, the diode load's gate with its drain, inserts a Tian probe there, runs both AC analyses in one ngspice process, and prints the phase margin, the crossover, and the share of the line's voltage on `cmref` at the crossover and at its peak up to 1 GHz. A dummy, whose gate sits off the line on its own drain, source or bulk, is taken apart from the drivers and left on the line as a load, and so is a device with both its drain and its source on the line. The bench prints both kinds. It sums the drivers' width (w m, w being the width of all ng fingers) for each model and fails when a model's sum is more than 1 % off the schematic's, when a model drives the line on one side only, when nothing moved, or when `cmref` carries more than 5 % at the crossover. A failed count names the nets off the line that hold width of the short models. A resistor from the line to a port or to ground fails with its name, since the bench would take the port as a piece of the line |
 | `cmstep` | cm_step_overshoot (stretch) | A common-mode current step of 1 % of IB into each z pin, and the overshoot of the z common mode |
 
 The project's rows are beta_ab_bias (1.35 to 1.65), w_offset (at most 50 mV as the mean plus 3 sigma of 40 samples), cm_error_signed (within plus and minus 50 mV at 3 sigma about its mean), gm_floor (at least 50 uS, so that an open bias line of cell A fails the gm bench) and the stretch row cm_step_overshoot.
@@ -493,7 +493,7 @@ The phase margin reads 86.3 to 86.8 degrees at 5 uA, 83.7 to 84.3 at 20 uA and 7
 
 The planted fault `m1c_half_width` (`tests/faults/m1c_half_width.patch`) halves M1 of cell C, and `make netlists` writes the schematic again from the patch. Under it beta falls to 1.409 to 1.425 over the five corners, inside the window, as *Design review of the architecture*, finding 9, expects. It is therefore a listed miss under `ddga:faults:*`. signoff can't judge it either while spec:beta is open for the missing layout. The figures under the patch come from the beta bench run on the patched schematic at commit 384a2bb.
 
-The tests in `tests/test_ddga_benches.py` run the decks in ngspice with the committed cells. They compare the gm bench's figure with (gN + gP) / 2 of cell A's pair devices in the same run, and the current into `o` with +gmC vz. They check that vw / vz is flat from 1 kHz to 100 kHz and far from flat with `o` left open, that its phase is near 0, that the `vcm` pin carries under 1 uA, and that beta_ab_bias reads a vz that moves with IBA while the beta row's vz is forced. They also hold the supply figure against the sum of the branch currents, and show that the gm bench's `cmfb` level follows IBA, while with zp and zn held it does not move. `tests/test_ddga_cm.py` holds the cm bench's error without mismatch against a hand figure from operating points, the systematic current with the z pins held and the steering gates equal over the sense gain times the steering gm. They agree within 2.4 to 4.1 % at tt, ff_cold and ss_hot at each IB, ff_cold at 5 uA among them. With 0.2 pF added on `cmfb`, cmloop gives 65.85 degrees at tt and 80 uA, and the step's overshoot is 4.28 % against the 4.09 % of a two-pole loop with that margin. `tests/test_cmloop.py` tries cmloop on hand-made netlists: the line in six RC pieces, a driver finger off the line, a resistor from the line to a supply, no `cmfb` net, garbled netlists, and `cmref` at 4 % and 6 % of the line's voltage at the crossover. It also runs the command on files that are not UTF-8, with an IB that is not a number and with a run folder that is a file, and expects one line that names the file or the variable. `tests/test_make_jobs.py` runs `make -n` with bad values of JOBS, which the Makefile must refuse for every target.
+The tests in `tests/test_ddga_benches.py` run the decks in ngspice with the committed cells. They compare the gm bench's figure with (gN + gP) / 2 of cell A's pair devices in the same run, and the current into `o` with +gmC vz. They check that vw / vz is flat from 1 kHz to 100 kHz and far from flat with `o` left open, that its phase is near 0, that the `vcm` pin carries under 1 uA, and that beta_ab_bias reads a vz that moves with IBA while the beta row's vz is forced. They also hold the supply figure against the sum of the branch currents, and show that the gm bench's `cmfb` level follows IBA, while with zp and zn held it does not move. `tests/test_ddga_cm.py` holds the cm bench's error without mismatch against a hand figure from operating points, the systematic current with the z pins held and the steering gates equal over the sense gain times the steering gm. They agree within 2.4 to 4.1 % at tt, ff_cold and ss_hot at each IB, ff_cold at 5 uA among them. With 0.2 pF added on `cmfb`, cmloop gives 65.85 degrees at tt and 80 uA, and the step's overshoot is 4.28 % against the 4.09 % of a two-pole loop with that margin. `tests/test_cmloop.py` tries cmloop on hand-made netlists: the line in six RC pieces, a driver finger off the line, the drivers written one finger a device with source and drain exchanged on every other finger, dummies on `cmfb`, a device between two pieces of the line, drivers' widths 0.99 % and 1.01 % off in both directions, a driver of another model, a resistor from the line to a supply, no `cmfb` net, garbled netlists, and `cmref` at 4 % and 6 % of the line's voltage at the crossover. It runs the command on the finger-by-finger copy at the five locked corners at IB = 80 uA, and fails when `grismo.ddga.fingers` is missing. It also runs the command on files that are not UTF-8, with an IB that is not a number and with a run folder that is a file, and expects one line that names the file or the variable. `tests/test_make_jobs.py` runs `make -n` with bad values of JOBS, which the Makefile must refuse for every target.
 
 ## Repository
 
