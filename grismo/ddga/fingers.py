@@ -272,13 +272,14 @@ def group_of(found, prefix):
     return [member for name, member in found.items() if name[len(prefix):].isdigit() and name.startswith(prefix)]
 
 
-def fcs_rows(cell, path="", nets=None):
+def fcs_rows(cell, path="", nets=None, lines=None):
     """Return the rows of one FCS cell from the top of the cell down, its nets flat under path.
 
-    nets maps the cell's ports to the nets they are wired to, each to itself by default.
+    nets maps the cell's ports to the nets they are wired to, each to itself by default. lines are the
+    cell's device lines, the writer's fcs_lines of cell by default.
     """
     nets = {name: name for name in netlist.FCS_PORTS} if nets is None else nets
-    found = members(netlist.fcs_lines(cell), path, nets)
+    found = members(netlist.fcs_lines(cell) if lines is None else lines, path, nets)
     prefix = f"{path}{SEPARATOR}" if path else ""
 
     # Rows from the top of the cell down, as the plan's floorplan places them
@@ -294,10 +295,10 @@ def fcs_rows(cell, path="", nets=None):
     return rows
 
 
-def amplifier_rows(amplifier, path="", nets=None):
-    """Return the rows of the CMFB amplifier, its nets flat under path."""
+def amplifier_rows(amplifier, path="", nets=None, lines=None):
+    """Return the rows of the CMFB amplifier, its nets flat under path, from lines as fcs_rows does."""
     nets = {name: name for name in netlist.AMPLIFIER_PORTS} if nets is None else nets
-    found = members(netlist.amplifier_lines(amplifier), path, nets)
+    found = members(netlist.amplifier_lines(amplifier) if lines is None else lines, path, nets)
     prefix = f"{path}{SEPARATOR}" if path else ""
 
     # Loads, then the three sense pairs with the copy in the middle, then the tail array
@@ -311,14 +312,46 @@ def amplifier_rows(amplifier, path="", nets=None):
     return rows
 
 
+def bodies(text):
+    """Return {subcircuit: (ports, lines)} of a netlist that the writer generated."""
+    found, current = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == [".subckt"]:
+            current = fields[1]
+            found[current] = (tuple(fields[2:]), [])
+        elif fields[:1] == [".ends"]:
+            current = None
+        elif current is not None:
+            found[current][1].append(line)
+    return found
+
+
 def ddga_rows(ddga):
-    """Return every row of the DDGA, cell by cell: cells A to D, then the CMFB amplifier."""
+    """Return every row of the DDGA, cell by cell: cells A to D, then the CMFB amplifier.
+
+    The rows follow the writer's ddga.spice rather than the parameter objects alone, so that a change
+    to one instance there, such as a planted fault in cell C, reaches the copy too.
+    """
+    cells = bodies(netlist.ddga_text(ddga))
     rows = []
-    for letter, wiring in netlist.CELLS.items():
-        nets = dict(zip(netlist.FCS_PORTS, wiring + ("vcm", "vdd", "vss")))
-        rows += fcs_rows(ddga.fcs, f"x{letter.lower()}", nets)
-    nets = dict(zip(netlist.AMPLIFIER_PORTS, ("zp", "zn", "vcm", "cmfb", "cmref", "ibcm", "vdd", "vss")))
-    return rows + amplifier_rows(ddga.amplifier, "xcm", nets)
+    for line in cells[ddga.name][1]:
+        fields = line.split()
+        if not fields or not fields[0].startswith("X"):
+            continue
+        if fields[-1] not in cells:
+            raise FingersError(f"{fields[0]} calls {fields[-1]}, which ddga.spice does not define")
+        ports, lines = cells[fields[-1]]
+        nets = dict(zip(ports, fields[1:-1]))
+        path = fields[0].lower()
+        if ports == netlist.FCS_PORTS:
+            rows += fcs_rows(ddga.fcs, path, nets, lines)
+        elif ports == netlist.AMPLIFIER_PORTS:
+            rows += amplifier_rows(ddga.amplifier, path, nets, lines)
+        else:
+            raise FingersError(f"{fields[0]} calls {fields[-1]}, whose ports are neither the FCS cell's nor"
+                               " the amplifier's")
+    return rows
 
 
 # Text
