@@ -16,16 +16,19 @@ followed: a review of the revised DDGA design with single-device runs, and two
 passes and a width study of a schematic prototype simulated with the kit's
 models. Their findings are numbered 16 to 30, as in *Design review of the
 architecture*. Two more rounds read this project's sizing and the changed
-plan, and their findings are numbered 31 to 38.
+plan, and their findings are numbered 31 to 38. A review of step 4 and the
+layout order gave findings 39 to 43.
 
-Release 0.1, the primitives, is built. Release 0.2 has its first two steps,
-the sizing code of the FCS cell and the common-mode loop (*Sizing of the FCS
-cell and the common-mode loop*) and the generated netlists of the DDGA. The
+Release 0.1, the primitives, is built. Release 0.2 has the sizing code of
+the FCS cell and the common-mode loop (*Sizing of the FCS cell and the
+common-mode loop*), the generated netlists of the DDGA, its benches on the
+schematic, and a copy of the schematic with each finger its own device. The
 sizing's tests in ``tests/test_sizing.py`` cover the parts of findings 16 to
 30 that can be judged on single-device tables. The netlist's tests in
 ``tests/test_ddga_netlist.py`` and ``tests/test_ddga_operating.py`` read its
-structure and run its DC operating points in ngspice. The DDGA's benches and
-layout do not exist yet, so every finding whose test or run needs them stays
+structure and run its DC operating points in ngspice, and the benches run in
+``signoff run signoff/ddga.toml`` on the schematic. The DDGA's layout does not
+exist yet, so every finding whose test or run needs it stays
 open in ``signoff/pending`` under the rows named in its last column.
 
 Findings of the first review
@@ -576,10 +579,13 @@ named below are in ``tests/test_ddga_netlist.py`` and
        ``test_quarter_density_cascode_fails_trim``, keep their reasons.
    * - 34
      - A matched group written as one instance with m= overstates its
-       mismatch
+       mismatch (cause struck by finding 40)
      - The kit draws its 3 nm length and width offsets once an instance.
        The prototype read a signed 3-sigma common-mode error of 35.5 mV with
        each group as one instance and 24.1 mV with each unit its own.
+       Finding 40 shows that these were two draws of one spread. m= shares
+       only the length draw, about 0.15 % of a 2 um unit's current against
+       1 to 2 % from the threshold.
      - High
      - Every netlist writes each unit of a matched group as its own
        instance.
@@ -619,8 +625,10 @@ named below are in ``tests/test_ddga_netlist.py`` and
      - Medium
      - A project row ``gm_floor``, and bias sources with compliance to
        ``vdd`` in the benches.
-     - The bench and the fault are not built. Open as
-       ``ddga:spec:gm_floor`` and ``grismo:fault:bias_line_open``.
+     - The project row ``gm_floor`` reads the gm bench at 5 uA in every
+       sign-off run. The benches still feed the bias pins from ideal
+       sources, and the fault is not built. Open as ``ddga:spec:gm_floor``
+       and ``grismo:fault:bias_line_open``.
    * - 38
      - The mean plus 3 sigma of an absolute error understates its 3-sigma
        bound
@@ -629,7 +637,95 @@ named below are in ``tests/test_ddga_netlist.py`` and
      - Medium
      - The cm bench also prints the signed error of largest magnitude, held
        within plus and minus 50 mV at 3 sigma about its mean.
-     - The cm bench is not built. Open as ``ddga:spec:cm_error_signed``.
+     - The cm bench prints ``cm_error_signed_mv``, and the project row
+       ``cm_error_signed`` judges it with 40 samples at tt.
+       ``test_signed_error_is_the_error_of_largest_magnitude`` in
+       ``tests/test_ddga_cm.py`` holds the figure's sign. The row is open as
+       ``ddga:spec:cm_error_signed`` until the layout is drawn.
+
+Findings of the review of step 4 and the layout order
+-----------------------------------------------------
+
+Findings 39 to 43 come from a review of the netlists and benches at commit
+950a6db. It ran them on the schematic and on a copy with each finger its own
+instance, drew a new seed, and read the changed parts of the plan. None of its
+runs was repeated here except where the last column says so. The severities
+are those of *Design review of the architecture*. The tests named below run in
+``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 13 26 7 24 27
+
+   * - No.
+     - Title
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run, and open rows
+   * - 39
+     - cmloop can't count its break on an extracted netlist
+     - Magic writes each finger as a device and names source and drain by
+       geometry, and a row-end dummy can share a drain on ``cmfb``. A count
+       of terminals by name fails on both.
+     - High
+     - Drivers found by topology, dummies taken apart, and the drivers'
+       summed width held against the schematic's within 1 %. The finger
+       copy is flat and renumbered, with source and drain exchanged on every
+       other finger and with the row-end dummies.
+     - ``make fingers`` writes the copy (``grismo/ddga/fingers.py``), and
+       ``tests/test_ddga_fingers.py`` holds its ports, widths, fingers and
+       dummies against the schematic. ``tests/test_cmloop.py`` runs cmloop
+       with dummies on ``cmfb``, with source and drain exchanged and with
+       one driver finger left off the break (which must fail), and
+       ``test_finger_copy_at_every_corner`` runs it on the copy at the five
+       corners at 80 uA. The extracted netlist stays open as
+       ``grismo:step:extraction``.
+   * - 40
+     - The common-mode row already sits at its goal, and a flip branch at a
+       fraction of IB would push it past
+     - At 200 seeds the signed error is 3 x 10.6 + 3.2 = 35.0 mV at 5 uA,
+       and the flip branch carries 52 % of its variance.
+     - Medium
+     - Finding 34's cause struck. The flip current is cut through its
+       current density with its gate area kept, and the margin study widens
+       the NMOS mirror units at a fixed length before layout.
+     - Not built. ``make mc500`` and the margin study of step 4 are open as
+       ``grismo:step:monte_carlo``.
+   * - 41
+     - The CI budget was stated two ways, and the extracted target was
+       mostly spent
+     - On the plan's KLU figures, cm, beta, beta_bias, gm and the three
+       faults take about 40 of the 60 CPU minutes before the other benches
+       are timed, on a copy with no dummies.
+     - Medium
+     - One budget of at most 60 minutes on 8 cores. The target of 60 CPU
+       minutes covers every bench and fault on a copy with dummies, and
+       10 um fingers are the next lever.
+     - ``make signoff-fingers`` runs the DDGA sign-off on the finger copy
+       with its dummies, and *Sizing of the FCS cell and the common-mode
+       loop*, section Sign-off on the finger copy, gives its CPU time bench
+       by bench. The sampled decks hold one DDGA instance each
+       (``tests/test_bench_instances.py``), and the configuration sets KLU.
+   * - 42
+     - The 500-sample reference could not be made as written
+     - ``make mc500`` ran only the offset bench, so the common-mode rows got
+       no reference, and only at tt.
+     - Medium
+     - ``make mc500`` runs every mismatch row at tt and at each row's worst
+       corner from ``make mc-corners``.
+     - Not built. Open as ``grismo:step:monte_carlo``.
+   * - 43
+     - The extraction misses the capacitance of the wells on signal nodes
+     - The kit's Magic rules carry no n-well to substrate capacitance, so
+       the PMOS tail node and the steering pair's common source lose about
+       39 fF, about 1.5 degrees of phase margin at 80 uA.
+     - Medium
+     - Each signal well's junction capacitance from its drawn area and
+       perimeter is added to a copy of the extracted netlist, and cmloop
+       runs on it at every corner.
+     - Needs the FCS layout. Open as ``grismo:step:ddga_layout`` and
+       ``grismo:step:extraction``.
 
 Found while building the primitives
 -----------------------------------
