@@ -21,7 +21,7 @@ ifneq ($(JOBS_FORM),1 word, digits only, not zero)
 $(error JOBS=$(JOBS) is not a positive whole number of cores, such as JOBS=2)
 endif
 
-.PHONY: all setup views netlists fingers check-geometry check-rules tables sizing sizing-search operating-point test signoff summary crossings clean FORCE
+.PHONY: all setup views netlists fingers signoff-fingers check-geometry check-rules tables sizing sizing-search operating-point test signoff summary crossings clean FORCE
 
 all: views check-geometry check-rules sizing operating-point summary
 
@@ -90,6 +90,10 @@ summary: views
 			|| { cat build/summary_$$bench.txt; exit 1; }; \
 		grep -E "^row [a-z_]+," build/summary_$$bench.txt || { cat build/summary_$$bench.txt; exit 1; }; \
 	done
+
+# DDGA sign-off on the schematic and on the finger copy, with each bench's run time, outside CI
+signoff-fingers: views fingers
+	$(ENV_PYTHON) -m grismo.ddga.runtime -j $(JOBS) --signoff $(SIGNOFF)
 
 # Benches of the locked rows once at each crossing, on the extracted netlists, outside CI
 crossings: views
