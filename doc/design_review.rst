@@ -236,9 +236,9 @@ shortest block that shows it (see *Slope and ratio gm of the small pair*).
      - ``test_trim_source_mirrors_its_own_cells_bias`` traces each trim
        source's gate to its own cell's bias pin in the generated netlist, and
        the schematic tests run IBA = IBB = 80 uA with IBC = IBD = 5 uA and the
-       reverse at every corner. The beta bench, which measures beta and the DC
-       level of w at those settings, is open as ``ddga:spec:beta``,
-       ``ddga:spec:w_offset`` and ``grismo:step:benches``.
+       reverse at every corner. The beta bench measures beta, and the w level
+       bench the DC level of w at those settings. They are open as
+       ``ddga:spec:beta``, ``ddga:spec:w_offset`` and ``grismo:step:benches``.
    * - 13
      - The cm error is signed off without mismatch
      - At IB = 20 uA each tail carries 40 uA and its trim 5 uA. If mismatch

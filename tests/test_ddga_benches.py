@@ -14,6 +14,7 @@ O_CURRENT_TOLERANCE = 0.10
 FLAT_BAND_TOLERANCE = 0.01
 VCM_PIN_LIMIT_NA = 1000.0
 SUPPLY_TOLERANCE = 0.02
+W_LEVEL_TOLERANCE = 1e-4
 
 
 def device_lines(name, path, model, quantity, figure):
@@ -122,7 +123,7 @@ def test_vcm_pin_carries_no_current_in_the_beta_bench(beta_benches):
 
 
 def test_beta_ab_bias_reads_a_measured_vz(beta_benches):
-    bench = beta_benches["bench"]
+    bench = run_deck("beta_bias")
     low, high = bench["vz_ab_5_mv"][0], bench["vz_ab_80_mv"][0]
     forced_low = beta_benches["beta row at 5 uA"]["vz_forced"][0]
     forced_high = beta_benches["beta row at 80 uA"]["vz_forced"][0]
@@ -130,6 +131,36 @@ def test_beta_ab_bias_reads_a_measured_vz(beta_benches):
           f" the beta row's forced vz {forced_low:.6f} and {forced_high:.6f} V")
     assert abs(high / low - 1) > 0.10
     assert abs(forced_high / forced_low - 1) < 0.001
+
+
+# w level bench
+
+# Start at the reverse setting and alter to IBA = IBB = 80 uA, IBC = IBD = 5 uA
+W_REVERSED = [("Iiba vdd iba 80u", "Iiba vdd iba 5u"), ("Iibb vdd ibb 80u", "Iibb vdd ibb 5u"),
+              ("Iibc vdd ibc 5u", "Iibc vdd ibc 80u"), ("Iibd vdd ibd 5u", "Iibd vdd ibd 80u"),
+              ("alter iiba dc = 5u", "alter iiba dc = 80u"), ("alter iibb dc = 5u", "alter iibb dc = 80u"),
+              ("alter iibc dc = 80u", "alter iibc dc = 5u"), ("alter iibd dc = 80u", "alter iibd dc = 5u")]
+
+
+@pytest.fixture(scope="module")
+def w_levels():
+    """Run the w level bench as it is and with its two settings in the other order."""
+    with ThreadPoolExecutor(max_workers=min(JOBS, 2)) as pool:
+        ahead, reversed_order = pool.map(lambda edits: run_deck("w_level", edits=edits), [(), W_REVERSED])
+    return ahead, reversed_order
+
+
+def test_w_offset_is_the_larger_setting_in_either_order(w_levels):
+    for bench, first_larger in zip(w_levels, (True, False)):
+        first, second = bench["w_offset_ab_mv"][0], bench["w_offset_cd_mv"][0]
+        print(f"ddga bench: w level {first:.4f} mV, then {second:.4f} mV, judged {bench['w_offset_mv'][0]:.4f} mV")
+        assert (first > second) == first_larger
+        assert bench["w_offset_mv"] == [max(first, second)]
+
+
+def test_w_offset_does_not_depend_on_the_order(w_levels):
+    ahead, reversed_order = w_levels
+    assert ahead["w_offset_mv"][0] == pytest.approx(reversed_order["w_offset_mv"][0], rel=W_LEVEL_TOLERANCE)
 
 
 # supply bench
