@@ -3,6 +3,7 @@
 import re
 import subprocess
 import tempfile
+import tomllib
 from pathlib import Path
 
 from grismo.sizing.tables import CORNERS, KIT_MODELS
@@ -17,6 +18,12 @@ FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 TIMEOUT_S = 300
 
 
+def spice_options():
+    """Return the [spice] options of the DDGA configuration, which signoff applies to every run."""
+    with open(ROOT / "signoff" / "ddga.toml", "rb") as handle:
+        return tomllib.load(handle).get("spice", {}).get("options", "")
+
+
 class BenchError(RuntimeError):
     """A bench deck that ngspice could not run or whose figures could not be read."""
 
@@ -24,10 +31,10 @@ class BenchError(RuntimeError):
 def run_deck(name, corner="tt", params=None, seed=0, extra=(), edits=(), cells=CELLS, folder=None):
     """Run benches/NAME.sp at one corner with the committed cells; return {figure: [values]}.
 
-    The kit's models, the temperature, the parameters (vdd from the corner unless given) and the cells
-    come first, as signoff supplies them. extra holds control lines that go in before the deck's .endc,
-    and edits (old line, new text) pairs that change the deck's lines; each must match one line.
-    folder holds the cells, the committed cells/ by default.
+    The kit's models, the temperature, the parameters (vdd from the corner unless given), the
+    configuration's [spice] options and the cells come first, as signoff supplies them. extra holds
+    control lines that go in before the deck's .endc, and edits (old line, new text) pairs that change
+    the deck's lines; each must match one line. folder holds the cells, the committed cells/ by default.
     """
     folder = ROOT / "cells" if folder is None else Path(folder)
     process, temp, vdd = CORNERS[corner]
@@ -35,8 +42,10 @@ def run_deck(name, corner="tt", params=None, seed=0, extra=(), edits=(), cells=C
     library = f"mos_{process}_mismatch" if seed else f"mos_{process}"
     header = [f".lib {KIT_MODELS}/models/cornerMOShv.lib {library}", f".temp {temp}"]
     header += [f".param {key}={value}" for key, value in values.items()]
-    if seed:
-        header.append(f".option seed={seed}")
+    configured = spice_options()
+    options = ([f"seed={seed}"] if seed else []) + ([configured] if configured else [])
+    if options:
+        header.append(".option " + " ".join(options))
     header += [f".include {folder / cell}" for cell in cells]
     text = (ROOT / "benches" / f"{name}.sp").read_text()
     for old, new in edits:
