@@ -34,9 +34,12 @@ Co o cm 1p
 Xdut vdd 0 vcm_pin vret p1 n1 p2 n2 zp zn o w iba ibb ibc ibd ibcm ddga
 
 .control
-* Tighten the tolerances
-* The slope is a numerical derivative of current steps of a few nA.
-option reltol=1e-7 abstol=1e-15 vntol=1e-10
+* Loosen the tolerances
+* reltol and vntol are the loosest decades that keep gm within 0.1 % and flatness within 0.1 percentage
+* points of a run at reltol=1e-7, abstol=1e-15 and vntol=1e-10, at the five corners with no failed gmin
+* step. At tt, reltol=2e-2 or vntol=1e-2 fails gmin stepping. abstol binds nothing here, and stays at a
+* twentieth of the smallest current difference that the bench reads (195 nA).
+option reltol=1e-2 abstol=1e-8 vntol=1e-3
 
 * gm = i(meter) / (vp1 - vn1) at IBA = IBB = 5 uA, from +/- 1 mV about balance
 echo gm: IBA = IBB = 5 uA
@@ -64,14 +67,18 @@ echo cmfb_80_v = $&cmfb_high
 echo tuning_ratio = $&ratio
 
 * Slope over -50 to +50 mV at 20 uA, against its value at balance
-echo gm: IBA = IBB = 20 uA, sweeping vd from -50 to +50 mV
+* The first point of a sweep converges further than the rest, which tilts a slope taken across it,
+* so the sweep starts two steps early and ends two steps late, and only -50 to +50 mV is judged. The
+* bounds of the search lie 1 mV outside, so that rounding of the swept value can't drop an end point.
+* A 2.5 mV step keeps flatness within 0.001 percentage points of a 0.1 mV step.
+echo gm: IBA = IBB = 20 uA, sweeping vd from -55 to +55 mV
 alter iiba dc = 20u
 alter iibb dc = 20u
-dc vdiff -50m 50m 0.5m
+dc vdiff -55m 55m 2.5m
 let slope = deriv(i(vmz))
 meas dc g0 find slope at=0
 let deviation = abs(slope / g0 - 1) * 100
-let flatness = vecmax(deviation)
+meas dc flatness max deviation from=-51m to=51m
 
 let g0_us = g0 * 1e6
 echo gm_20_us = $&g0_us

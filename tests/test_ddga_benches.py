@@ -16,6 +16,14 @@ VCM_PIN_LIMIT_NA = 1000.0
 SUPPLY_TOLERANCE = 0.02
 W_LEVEL_TOLERANCE = 1e-4
 
+# The gm bench at tt on the schematic, run once at its old tolerances (reltol=1e-7, abstol=1e-15,
+# vntol=1e-10, a 0.5 mV step from -50 to +50 mV) with the Sparse solver. Its figures hold within 0.1 %,
+# and flatness within 0.1 percentage points.
+OLD_TOLERANCE_FIGURES = {"gm_5_us": 97.452, "gm_80_us": 573.443, "tuning_ratio": 5.88436, "gm_20_us": 251.622,
+                         "flatness_pct": 5.45303}
+RELATIVE_BOUND = 0.001
+FLATNESS_BOUND_PP = 0.1
+
 
 def device_lines(name, path, model, quantity, figure):
     """Return control lines that print one device figure of the current operating point."""
@@ -48,6 +56,50 @@ def test_gm_against_the_pair_devices(gm_bench, ib):
 def test_gm_ratio_is_the_two_gm_figures(gm_bench):
     ratio = gm_bench["gm_80_us"][0] / gm_bench["gm_5_us"][0]
     assert gm_bench["tuning_ratio"][0] == pytest.approx(ratio, rel=1e-4)
+
+
+def departures(figures, reference):
+    """Return (name, value, reference) of each figure past its bound from the reference, or missing."""
+    found = []
+    for name, expected in reference.items():
+        values = figures.get(name, [])
+        if len(values) != 1:
+            found.append((name, values, expected))
+            continue
+        value = values[0]
+        if name == "flatness_pct":
+            within = abs(value - expected) <= FLATNESS_BOUND_PP
+        else:
+            within = abs(value - expected) <= RELATIVE_BOUND * abs(expected)
+        if not within:
+            found.append((name, value, expected))
+    return found
+
+
+def test_gm_figures_hold_against_the_old_tolerances(gm_bench):
+    for name, expected in OLD_TOLERANCE_FIGURES.items():
+        print(f"ddga bench: {name} {gm_bench[name][0]} against {expected} at the old tolerances")
+    assert departures(gm_bench, OLD_TOLERANCE_FIGURES) == []
+
+
+@pytest.mark.parametrize("name", sorted(OLD_TOLERANCE_FIGURES))
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+def test_departure_just_past_the_bound_is_found(name, sign):
+    expected = OLD_TOLERANCE_FIGURES[name]
+    if name == "flatness_pct":
+        inside, outside = expected + sign * 0.09, expected + sign * 0.11
+    else:
+        inside, outside = expected * (1 + sign * 0.0009), expected * (1 + sign * 0.0011)
+    assert departures({**{key: [value] for key, value in OLD_TOLERANCE_FIGURES.items()}, name: [inside]},
+                      OLD_TOLERANCE_FIGURES) == []
+    assert departures({**{key: [value] for key, value in OLD_TOLERANCE_FIGURES.items()}, name: [outside]},
+                      OLD_TOLERANCE_FIGURES) == [(name, outside, expected)]
+
+
+@pytest.mark.parametrize("values", [[], [97.452, 97.452], [float("nan")]], ids=["missing", "twice", "nan"])
+def test_missing_or_garbled_gm_figure_departs(values):
+    figures = {**{key: [value] for key, value in OLD_TOLERANCE_FIGURES.items()}, "gm_5_us": values}
+    assert [name for name, *_ in departures(figures, OLD_TOLERANCE_FIGURES)] == ["gm_5_us"]
 
 
 def test_cmfb_follows_iba_in_the_gm_bench(gm_bench):

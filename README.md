@@ -454,7 +454,7 @@ The z common mode without mismatch reads -0.8 to +2.2 mV from the sizing's syste
 
 | Bench | Rows | Method |
 |---|---|---|
-| `gm` | gm_tuning_ratio, gm_floor, gm_flatness | zp and zn joined by a 0 V meter, so that the CMFB still sets their common mode. gm = i(meter) / (vp1 - vn1) of cell A from plus and minus 1 mV at IBA = IBB = 5 and 80 uA, and the slope over -50 to +50 mV at 20 uA against its value at balance |
+| `gm` | gm_tuning_ratio, gm_floor, gm_flatness | zp and zn joined by a 0 V meter, so that the CMFB still sets their common mode. gm = i(meter) / (vp1 - vn1) of cell A from plus and minus 1 mV at IBA = IBB = 5 and 80 uA, and the slope over -50 to +50 mV at 20 uA against its value at balance. The slope comes from a sweep in 2.5 mV steps that starts and ends two steps past the range |
 | `beta` | beta, beta_mismatch, vw_bandwidth | One DDGA instance. beta is vw / vz at 100 kHz from one AC run with zp driven and `o` returned to `vcm` through a 0 V meter, at IBC / IBD = 2.035, the sizing's setting for 1.5. The -3 dB frequency comes from the same run |
 | `beta_bias` | beta_ab_bias | Two DDGA instances, at the same setting with IBA = IBB of 5 and 80 uA, in one AC run. Each drives `p1` with a 4 kOhm resistor between zp and zn, and reads vw over the measured vz. The deck has no samples, so the two instances cost one run |
 | `w_level` | w_offset | One DDGA instance with zp held at `vcm`, at IBA = IBB = 80 uA and IBC = IBD = 5 uA and then the reverse, as two operating points. The figure is the larger of abs(v(w) - v(vcm)) of the two, one value a sample |
@@ -466,7 +466,23 @@ The z common mode without mismatch reads -0.8 to +2.2 mV from the sizing's syste
 
 The project's rows are beta_ab_bias (1.35 to 1.65), w_offset (at most 50 mV as the mean plus 3 sigma of 40 samples), cm_error_signed (within plus and minus 50 mV at 3 sigma about its mean), gm_floor (at least 50 uS, so that an open bias line of cell A fails the gm bench) and the stretch row cm_step_overshoot.
 
-A deck that runs with samples holds one instance of the DDGA, since each sample runs the whole deck and the extracted DDGA will hold about 1,200 devices. The configuration sets `[spice] options = "klu"`, which gives every simulation the KLU solver. On the schematic at tt KLU moved no row's figure. The w_offset row moved with the split, from 13.01 to 9.78 mV as the mean plus 3 sigma of 40 samples, because each sample is now one draw of one instance in both settings, where the beta bench drew a separate instance for each setting. With 40 samples the beta bench took 710 s of CPU before the split. After it, with KLU, the beta bench took 51 s and the w level bench 49 s.
+A deck that runs with samples holds one instance of the DDGA, since each sample runs the whole deck and the extracted DDGA will hold about 1,200 devices. The configuration sets `[spice] options = "klu"`, which gives every simulation the KLU solver. On the schematic at tt KLU moved no row's figure. The w_offset row moved with the split, from 13.01 to 9.78 mV as the mean plus 3 sigma of 40 samples, because each sample is now one draw of one instance in both settings, where the beta bench drew a separate instance for each setting. The gm bench runs at looser tolerances and a coarser sweep than before. At the five corners gm at 5 and 80 uA and the tuning ratio lie within 0.004 % of a run at the old tolerances, gm at balance at 20 uA within 0.013 %, and flatness within 0.001 percentage points.
+
+The CPU time of each bench on the schematic at tt, one core, `signoff sim` included, was measured twice before the split and twice after it, on a machine that was running other work.
+
+| Bench | Before | After |
+|---|---|---|
+| `gm` | 5.1 to 6.6 s | 3.7 s |
+| `beta` | 20.4 to 24.4 s | 2.4 to 2.6 s |
+| `beta_bias` | | 4.0 s |
+| `w_level` | | 2.6 to 2.8 s |
+| `offset` | 1.9 to 2.0 s | 1.9 s |
+| `supply` | 2.5 to 2.7 s | 2.3 to 2.4 s |
+| `cm`, three IB | 6.3 to 6.5 s | 5.1 to 5.4 s |
+| `cmloop`, three IB | 11.7 to 13.2 s | 10.2 to 11.0 s |
+| `cmstep`, three IB | 18.3 to 19.1 s | 15.8 to 19.2 s |
+
+With 40 samples the beta bench took 710 s of CPU before the split. After it, the beta bench took 51 s and the w level bench 49 s.
 
 `signoff run signoff/ddga.toml` at commit 384a2bb ended in SIGNOFF OPEN. Every item on the schematic passed.
 
@@ -497,7 +513,7 @@ The phase margin reads 86.3 to 86.8 degrees at 5 uA, 83.7 to 84.3 at 20 uA and 7
 
 The planted fault `m1c_half_width` (`tests/faults/m1c_half_width.patch`) halves M1 of cell C, and `make netlists` writes the schematic again from the patch. Under it beta falls to 1.409 to 1.425 over the five corners, inside the window, as *Design review of the architecture*, finding 9, expects. It is therefore a listed miss under `ddga:faults:*`. signoff can't judge it either while spec:beta is open for the missing layout. The figures under the patch come from the beta bench run on the patched schematic at commit 384a2bb.
 
-The tests in `tests/test_ddga_benches.py` run the decks in ngspice with the committed cells and the configuration's `[spice]` options. They compare the gm bench's figure with (gN + gP) / 2 of cell A's pair devices in the same run, and the current into `o` with +gmC vz. They check that vw / vz is flat from 1 kHz to 100 kHz and far from flat with `o` left open, that its phase is near 0, that the `vcm` pin carries under 1 uA, and that beta_ab_bias reads a vz that moves with IBA while the beta row's vz is forced. They run the w level bench with its two settings in either order and expect the larger level each time. They also hold the supply figure against the sum of the branch currents, and show that the gm bench's `cmfb` level follows IBA, while with zp and zn held it does not move. `tests/test_ddga_cm.py` holds the cm bench's error without mismatch against a hand figure from operating points, the systematic current with the z pins held and the steering gates equal over the sense gain times the steering gm. They agree within 2.4 to 4.1 % at tt, ff_cold and ss_hot at each IB, ff_cold at 5 uA among them. With 0.2 pF added on `cmfb`, cmloop gives 65.85 degrees at tt and 80 uA, and the step's overshoot is 4.28 % against the 4.09 % of a two-pole loop with that margin. `tests/test_cmloop.py` tries cmloop on hand-made netlists: the line in six RC pieces, a driver finger off the line, a resistor from the line to a supply, no `cmfb` net, garbled netlists, and `cmref` at 4 % and 6 % of the line's voltage at the crossover. It also runs the command on files that are not UTF-8, with an IB that is not a number and with a run folder that is a file, and expects one line that names the file or the variable. `tests/test_make_jobs.py` runs `make -n` with bad values of JOBS, which the Makefile must refuse for every target. `tests/test_bench_instances.py` reads every deck of `signoff/ddga.toml` and fails where a deck that feeds a row with samples holds more than one instance of the library's cells. It also runs on hand-made decks in `tests/cases/decks/`, among them a sampled deck with two instances, which must be found, and on a missing deck, which must fail.
+The tests in `tests/test_ddga_benches.py` run the decks in ngspice with the committed cells and the configuration's `[spice]` options. They compare the gm bench's figure with (gN + gP) / 2 of cell A's pair devices in the same run, and the current into `o` with +gmC vz. They check that vw / vz is flat from 1 kHz to 100 kHz and far from flat with `o` left open, that its phase is near 0, that the `vcm` pin carries under 1 uA, and that beta_ab_bias reads a vz that moves with IBA while the beta row's vz is forced. They run the w level bench with its two settings in either order and expect the larger level each time. They hold the gm bench's figures at tt against one run at its old tolerances, and also hold the supply figure against the sum of the branch currents, and show that the gm bench's `cmfb` level follows IBA, while with zp and zn held it does not move. `tests/test_ddga_cm.py` holds the cm bench's error without mismatch against a hand figure from operating points, the systematic current with the z pins held and the steering gates equal over the sense gain times the steering gm. They agree within 2.4 to 4.1 % at tt, ff_cold and ss_hot at each IB, ff_cold at 5 uA among them. With 0.2 pF added on `cmfb`, cmloop gives 65.85 degrees at tt and 80 uA, and the step's overshoot is 4.28 % against the 4.09 % of a two-pole loop with that margin. `tests/test_cmloop.py` tries cmloop on hand-made netlists: the line in six RC pieces, a driver finger off the line, a resistor from the line to a supply, no `cmfb` net, garbled netlists, and `cmref` at 4 % and 6 % of the line's voltage at the crossover. It also runs the command on files that are not UTF-8, with an IB that is not a number and with a run folder that is a file, and expects one line that names the file or the variable. `tests/test_make_jobs.py` runs `make -n` with bad values of JOBS, which the Makefile must refuse for every target. `tests/test_bench_instances.py` reads every deck of `signoff/ddga.toml` and fails where a deck that feeds a row with samples holds more than one instance of the library's cells. It also runs on hand-made decks in `tests/cases/decks/`, among them a sampled deck with two instances, which must be found, and on a missing deck, which must fail.
 
 ## Repository
 
