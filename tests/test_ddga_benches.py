@@ -14,6 +14,15 @@ O_CURRENT_TOLERANCE = 0.10
 FLAT_BAND_TOLERANCE = 0.01
 VCM_PIN_LIMIT_NA = 1000.0
 SUPPLY_TOLERANCE = 0.02
+W_LEVEL_TOLERANCE = 1e-4
+
+# The gm bench at tt on the schematic, run once at its old tolerances (reltol=1e-7, abstol=1e-15,
+# vntol=1e-10, a 0.5 mV step from -50 to +50 mV) with the Sparse solver. Its figures hold within 0.1 %,
+# and flatness within 0.1 percentage points.
+OLD_TOLERANCE_FIGURES = {"gm_5_us": 97.452, "gm_80_us": 573.443, "tuning_ratio": 5.88436, "gm_20_us": 251.622,
+                         "flatness_pct": 5.45303}
+RELATIVE_BOUND = 0.001
+FLATNESS_BOUND_PP = 0.1
 
 
 def device_lines(name, path, model, quantity, figure):
@@ -47,6 +56,50 @@ def test_gm_against_the_pair_devices(gm_bench, ib):
 def test_gm_ratio_is_the_two_gm_figures(gm_bench):
     ratio = gm_bench["gm_80_us"][0] / gm_bench["gm_5_us"][0]
     assert gm_bench["tuning_ratio"][0] == pytest.approx(ratio, rel=1e-4)
+
+
+def departures(figures, reference):
+    """Return (name, value, reference) of each figure past its bound from the reference, or missing."""
+    found = []
+    for name, expected in reference.items():
+        values = figures.get(name, [])
+        if len(values) != 1:
+            found.append((name, values, expected))
+            continue
+        value = values[0]
+        if name == "flatness_pct":
+            within = abs(value - expected) <= FLATNESS_BOUND_PP
+        else:
+            within = abs(value - expected) <= RELATIVE_BOUND * abs(expected)
+        if not within:
+            found.append((name, value, expected))
+    return found
+
+
+def test_gm_figures_hold_against_the_old_tolerances(gm_bench):
+    for name, expected in OLD_TOLERANCE_FIGURES.items():
+        print(f"ddga bench: {name} {gm_bench[name][0]} against {expected} at the old tolerances")
+    assert departures(gm_bench, OLD_TOLERANCE_FIGURES) == []
+
+
+@pytest.mark.parametrize("name", sorted(OLD_TOLERANCE_FIGURES))
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+def test_departure_just_past_the_bound_is_found(name, sign):
+    expected = OLD_TOLERANCE_FIGURES[name]
+    if name == "flatness_pct":
+        inside, outside = expected + sign * 0.09, expected + sign * 0.11
+    else:
+        inside, outside = expected * (1 + sign * 0.0009), expected * (1 + sign * 0.0011)
+    assert departures({**{key: [value] for key, value in OLD_TOLERANCE_FIGURES.items()}, name: [inside]},
+                      OLD_TOLERANCE_FIGURES) == []
+    assert departures({**{key: [value] for key, value in OLD_TOLERANCE_FIGURES.items()}, name: [outside]},
+                      OLD_TOLERANCE_FIGURES) == [(name, outside, expected)]
+
+
+@pytest.mark.parametrize("values", [[], [97.452, 97.452], [float("nan")]], ids=["missing", "twice", "nan"])
+def test_missing_or_garbled_gm_figure_departs(values):
+    figures = {**{key: [value] for key, value in OLD_TOLERANCE_FIGURES.items()}, "gm_5_us": values}
+    assert [name for name, *_ in departures(figures, OLD_TOLERANCE_FIGURES)] == ["gm_5_us"]
 
 
 def test_cmfb_follows_iba_in_the_gm_bench(gm_bench):
@@ -122,7 +175,7 @@ def test_vcm_pin_carries_no_current_in_the_beta_bench(beta_benches):
 
 
 def test_beta_ab_bias_reads_a_measured_vz(beta_benches):
-    bench = beta_benches["bench"]
+    bench = run_deck("beta_bias")
     low, high = bench["vz_ab_5_mv"][0], bench["vz_ab_80_mv"][0]
     forced_low = beta_benches["beta row at 5 uA"]["vz_forced"][0]
     forced_high = beta_benches["beta row at 80 uA"]["vz_forced"][0]
@@ -130,6 +183,36 @@ def test_beta_ab_bias_reads_a_measured_vz(beta_benches):
           f" the beta row's forced vz {forced_low:.6f} and {forced_high:.6f} V")
     assert abs(high / low - 1) > 0.10
     assert abs(forced_high / forced_low - 1) < 0.001
+
+
+# w level bench
+
+# Start at the reverse setting and alter to IBA = IBB = 80 uA, IBC = IBD = 5 uA
+W_REVERSED = [("Iiba vdd iba 80u", "Iiba vdd iba 5u"), ("Iibb vdd ibb 80u", "Iibb vdd ibb 5u"),
+              ("Iibc vdd ibc 5u", "Iibc vdd ibc 80u"), ("Iibd vdd ibd 5u", "Iibd vdd ibd 80u"),
+              ("alter iiba dc = 5u", "alter iiba dc = 80u"), ("alter iibb dc = 5u", "alter iibb dc = 80u"),
+              ("alter iibc dc = 80u", "alter iibc dc = 5u"), ("alter iibd dc = 80u", "alter iibd dc = 5u")]
+
+
+@pytest.fixture(scope="module")
+def w_levels():
+    """Run the w level bench as it is and with its two settings in the other order."""
+    with ThreadPoolExecutor(max_workers=min(JOBS, 2)) as pool:
+        ahead, reversed_order = pool.map(lambda edits: run_deck("w_level", edits=edits), [(), W_REVERSED])
+    return ahead, reversed_order
+
+
+def test_w_offset_is_the_larger_setting_in_either_order(w_levels):
+    for bench, first_larger in zip(w_levels, (True, False)):
+        first, second = bench["w_offset_ab_mv"][0], bench["w_offset_cd_mv"][0]
+        print(f"ddga bench: w level {first:.4f} mV, then {second:.4f} mV, judged {bench['w_offset_mv'][0]:.4f} mV")
+        assert (first > second) == first_larger
+        assert bench["w_offset_mv"] == [max(first, second)]
+
+
+def test_w_offset_does_not_depend_on_the_order(w_levels):
+    ahead, reversed_order = w_levels
+    assert ahead["w_offset_mv"][0] == pytest.approx(reversed_order["w_offset_mv"][0], rel=W_LEVEL_TOLERANCE)
 
 
 # supply bench
