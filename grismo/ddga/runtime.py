@@ -83,12 +83,17 @@ def rows(report):
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise SignoffRunError(f"{report} can't be read as a sign-off report: {error}") from None
     figures = data.get("figures", {})
+    texts = {item.get("name", "")[:-len("/schematic")]: item.get("text", "") for item in items
+             if item.get("name", "").endswith("/schematic")}
+
+    # Take every row with a figure on the netlist, stretch rows among them
     found = {}
-    for item in items:
-        name = item.get("name", "")
-        if name.endswith("/schematic"):
-            row = name[:-len("/schematic")]
-            found[row] = (figures.get(f"spec.{row}.schematic"), item.get("text", ""))
+    for key, figure in figures.items():
+        if key.startswith("spec.") and key.endswith(".schematic"):
+            row = key[len("spec."):-len(".schematic")]
+            found[row] = (figure, texts.get(row, ""))
+    for row, text in texts.items():
+        found.setdefault(row, (None, text))
     if not found:
         raise SignoffRunError(f"{report} judges no row on the netlist")
     return found
