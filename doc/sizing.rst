@@ -662,6 +662,202 @@ unit and diode rows have 2 to 5 % of sampling error and agree within 3 %. The
 mean of +0.50 % is within its sampling error of 0.29 % of the sizing's
 systematic imbalance of +0.23 % at tt and 5 uA.
 
+Sign-off on the finger copy
+---------------------------
+
+Magic extracts every finger as its own device, so the extracted DDGA will hold
+about 1,300 devices where the schematic holds 215 instances with ng. ``make
+fingers`` writes a flat copy of the schematic with each finger its own device
+and the row-end dummies of the primitives (``build/fingers/``), and ``make
+signoff-fingers`` runs ``signoff run signoff/ddga.toml`` once on the committed
+schematic and once on the copy (``-D netlists=build/fingers``), with the same
+benches, rows and fault. It then sums each bench's run time from the start and
+end files of its single-thread runs, and prints each row's figure on both
+netlists.
+
+The figures below come from ``make signoff-fingers JOBS=6`` at commit
+34e7cfa, on a machine with no other work. Each run is one ngspice thread, so a
+run's time is its CPU time. The sum of the runs agrees with the CPU time of
+the whole sign-off, which the operating system measured, within 2.1 % on the
+schematic and 1.1 % on the copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Schematic (s)
+     - Finger copy (s)
+   * - cm
+     - 135
+     - 183.2
+     - 1117.5
+   * - cmstep
+     - 15
+     - 75.9
+     - 732.3
+   * - cmloop
+     - 15
+     - 44.1
+     - 555.3
+   * - beta
+     - 45
+     - 51.4
+     - 318.0
+   * - w_level
+     - 40
+     - 42.9
+     - 274.1
+   * - beta_bias
+     - 5
+     - 14.3
+     - 178.7
+   * - offset
+     - 40
+     - 22.9
+     - 126.7
+   * - gm
+     - 5
+     - 12.3
+     - 91.8
+   * - supply
+     - 5
+     - 5.6
+     - 89.7
+   * - Fault m1c_half_width, wall time
+     -
+     - 4.9
+     - 12.9
+   * - Sum of the runs
+     -
+     - 457.4
+     - 3497.0
+   * - CPU time of the whole sign-off
+     -
+     - 467.2
+     - 3536.3
+   * - Wall time on 6 cores
+     -
+     - 85.9
+     - 622.0
+
+The finger copy takes 58.9 CPU minutes, under the target of 60 for every
+bench and fault together, with 1.1 minutes to spare. The copy has no wiring
+resistance or capacitance, which the extraction will add. The three largest
+costs are the cm bench (135 runs of about 8 s), the common-mode step (15
+transient runs of about 49 s) and cmloop (15 runs of about 37 s). The fault's
+figure is its wall time only, since its five beta runs go in parallel.
+Widening the fingers to 10 um, the model's limit, is the next lever when the
+extraction passes the target. It was not measured here.
+
+Every row of the configuration has these figures on both netlists, each the
+worst over the corners and IBs that the row names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic
+     - Finger copy
+   * - gm_tuning_ratio
+     - 5.627
+     - 5.627
+   * - beta
+     - 1.4752 to 1.4938
+     - 1.4752 to 1.4938
+   * - cmfb_phase_margin (degrees)
+     - 79.46
+     - 79.54
+   * - cm_error (mV)
+     - 4.018
+     - 4.020
+   * - cm_error_mismatch (mV, 40 samples)
+     - 31.69
+     - 26.84
+   * - beta_mismatch (40 samples)
+     - 1.4505 to 1.5238
+     - 1.4492 to 1.5229
+   * - a_offset (mV, 40 samples)
+     - -9.39 to +8.20
+     - -9.42 to +9.06
+   * - supply_current (uA)
+     - 536.09
+     - 536.09
+   * - gm_flatness (%)
+     - 7.241
+     - 7.241
+   * - vw_bandwidth (MHz)
+     - 28.63
+     - 28.40
+   * - beta_ab_bias
+     - 1.4753 to 1.4944
+     - 1.4753 to 1.4944
+   * - w_offset (mV, 40 samples)
+     - 9.78
+     - 9.83
+   * - cm_error_signed (mV, 40 samples)
+     - -34.48 to +38.12
+     - -29.98 to +32.55
+   * - cm_step_overshoot (%)
+     - 0.0096
+     - 0.0028
+   * - gm_floor (uS)
+     - 75.12
+     - 75.12
+
+The rows without mismatch agree to the last printed digit, apart from the
+phase margin, vw_bandwidth and cm_error, which the copy's junction
+capacitance moves, and the step's overshoot, which is near zero on both.
+The mismatch rows differ by more, because the kit draws each instance's
+offsets in turn from the seed, and the copy's 1,291 devices in row order take
+other draws than the schematic's 215 instances (*Grismo architecture*, section
+Corners and Monte Carlo). The common-mode rows read about 5 mV lower on the
+copy, which is a different draw of the same spread, not a gain in margin.
+Under the planted fault m1c_half_width beta falls to 1.4086 to 1.4253 over the
+five corners on the schematic and to 1.4022 to 1.4344 on the copy, so the
+fault takes effect on both.
+
+Junction capacitance of the copy
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A device with ng fingers shares its inner diffusions between neighbouring
+fingers, while a finger written alone with ng=1 draws both of its diffusions
+at the end length of 0.34 um. The copy gives each finger the area and
+perimeter of the diffusions that it shares (half of an inner diffusion of
+0.38 um), so that it carries about the junction capacitance of a drawn device.
+``.venv/bin/python -m grismo.sizing.junction`` sums the zero-bias drain
+junction of the devices on ``w`` both ways, from the kit's area and perimeter
+formulas and its model constants, with the gate edge counted as the model
+counts it (``swjuncap = 3``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device on ``w``
+     - One device of ng fingers (fF)
+     - ng devices of one finger (fF)
+   * - sg13_hv_pmos 40 / 0.5 um, ng = 8, twice
+     - 7.52 each
+     - 14.18 each
+   * - sg13_hv_nmos 8 / 0.5 um, ng = 2, twice
+     - 1.43 each
+     - 2.68 each
+   * - Sum
+     - 17.91
+     - 33.72
+
+Single fingers would add about 16 fF on ``w``, against its 1 pF load, and the
+same in proportion on every internal node. The copy of the review, written
+with ng=1 fingers, lowered the vw -3 dB frequency at tt from 35.99 to
+34.82 MHz. The copy of ``make fingers``, with shared diffusions, gives
+35.69 MHz at tt in the run above. ``tests/test_junction.py`` holds the hand sum
+against the drain capacitance that ngspice reports for five devices, within
+5 % (the hand sum reads 1.2 to 1.6 % low), so that the odd-finger formula
+applied to an even device, 10 % off, would fail. A real extraction gives each
+finger the diffusion that Magic draws, which may differ again, so the copy's
+figures are read as an estimate of the extracted ones, with junctions close
+to a drawn device's and no wiring.
+
 What the estimate leaves out
 ----------------------------
 
