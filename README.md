@@ -44,6 +44,7 @@ The other targets are listed below.
 | `make check-rules` | Builds the views and runs the rule check on every cell of the catalogue |
 | `make summary` | Builds the views and runs the `pair`, `mirror`, `array` and `cap` benches at tt on the schematics with `signoff sim`, as the last step of `make` |
 | `make signoff` | Builds the views and runs `signoff run signoff/primitives.toml` and `signoff run signoff/ddga.toml` |
+| `make signoff-fingers` | Writes the finger copy and runs `signoff run signoff/ddga.toml` on the schematic and on the copy, outside CI, and prints each bench's run time and each row's figure on both |
 | `make crossings` | Builds the views, runs the benches of the locked rows once at each crossing outside CI, and fails when a figure misses its limit or a run fails |
 | `make tables` | Sweeps the kit's devices and runs the mismatch Monte Carlo in ngspice, and writes the sizing tables in `grismo/sizing/tables/` |
 | `make sizing` | Prints the sizing of the FCS cell and the common-mode loop from the committed tables, and fails when a figure misses its limit |
@@ -466,7 +467,7 @@ Each finger carries the junction area and perimeter of the diffusions that it dr
 
 `.venv/bin/python -m grismo.ddga.fingers --check` reads both copies in `build/fingers/` and fails unless each has the schematic's ports in order, each net's drain and source width per model equals the schematic's, the fingers equal the schematic's with their gates and bulks, each row has one dummy at each end with its gate on its own outer diffusion, and every two neighbours share a diffusion. A device counts as a dummy when its gate is on its bulk and on one of its own diffusions. The tests in `tests/test_ddga_fingers.py` hold a copy with a finger dropped or added, a dummy moved off the row end, a finger turned round or on another gate, and garbled or missing files to that check.
 
-One operating point at tt, with every IB at 20 uA and the bench of `make operating-point`, gave the same z common mode, `w`, `cmfb` and `cmref` to 1 uV on the copy as on the schematic. In one run of each, on a machine that was running other jobs, it took 8.0 s of CPU time on the copy against 0.9 s on the schematic, of which ngspice gave 6.1 s and 0.5 s to the analysis itself. With `.option klu` it took 7.6 s against 1.3 s, 4.2 s and 0.7 s of them in the analysis.
+One operating point at tt, with every IB at 20 uA and the bench of `make operating-point`, gave the same z common mode, `w`, `cmfb` and `cmref` to 1 uV on the copy as on the schematic. In one run of each at commit 4257f89, on a machine that was running other jobs, it took 8.0 s of CPU time on the copy against 0.9 s on the schematic, of which ngspice gave 6.1 s and 0.5 s to the analysis itself. With `.option klu` it took 7.6 s against 1.3 s, 4.2 s and 0.7 s of them in the analysis.
 
 ## Benches of the DDGA
 
@@ -488,21 +489,7 @@ The project's rows are beta_ab_bias (1.35 to 1.65), w_offset (at most 50 mV as t
 
 A deck that runs with samples holds one instance of the DDGA, since each sample runs the whole deck and the extracted DDGA will hold about 1,200 devices. The configuration sets `[spice] options = "klu"`, which gives every simulation the KLU solver. On the schematic at tt KLU moved no row's figure. The w_offset row moved with the split, from 13.01 to 9.78 mV as the mean plus 3 sigma of 40 samples, because each sample is now one draw of one instance in both settings, where the beta bench drew a separate instance for each setting. The gm bench runs at looser tolerances and a coarser sweep than before. At the five corners gm at 5 and 80 uA and the tuning ratio lie within 0.004 % of a run at the old tolerances, gm at balance at 20 uA within 0.013 %, and flatness within 0.001 percentage points.
 
-The CPU time of each bench on the schematic at tt, one core, `signoff sim` included, was measured twice before the split and twice after it, on a machine that was running other work.
-
-| Bench | Before | After |
-|---|---|---|
-| `gm` | 5.1 to 6.6 s | 3.7 s |
-| `beta` | 20.4 to 24.4 s | 2.4 to 2.6 s |
-| `beta_bias` | | 4.0 s |
-| `w_level` | | 2.6 to 2.8 s |
-| `offset` | 1.9 to 2.0 s | 1.9 s |
-| `supply` | 2.5 to 2.7 s | 2.3 to 2.4 s |
-| `cm`, three IB | 6.3 to 6.5 s | 5.1 to 5.4 s |
-| `cmloop`, three IB | 11.7 to 13.2 s | 10.2 to 11.0 s |
-| `cmstep`, three IB | 18.3 to 19.1 s | 15.8 to 19.2 s |
-
-With 40 samples the beta bench took 710 s of CPU before the split. After it, the beta bench took 51 s and the w level bench 49 s.
+`make signoff-fingers` runs `signoff run signoff/ddga.toml` on the committed schematic and then on the finger copy (`-D netlists=build/fingers`), and prints the summed time of each bench's runs and every row's figure on both. At commit 34e7cfa, with `JOBS=6`, the sign-off took 7.8 CPU minutes on the schematic and 58.9 on the copy, under the target of 60 for every bench and fault together. Before the split the beta bench alone took 766 s of the schematic's runs in CI at commit d902ec7, and after it beta, beta_bias and w_level take 109 s together. *Sizing of the FCS cell and the common-mode loop*, section Sign-off on the finger copy, gives the times bench by bench and each row's figure on both netlists.
 
 `signoff run signoff/ddga.toml` at commit 384a2bb ended in SIGNOFF OPEN. Every item on the schematic passed.
 
