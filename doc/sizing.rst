@@ -817,6 +817,52 @@ Under the planted fault m1c_half_width beta falls to 1.4086 to 1.4253 over the
 five corners on the schematic and to 1.4022 to 1.4344 on the copy, so the
 fault takes effect on both.
 
+Every bench also ran once on the copy at both crossings, without samples:
+ss at -40 C and 3.0 V with worst-case passives (``--corner ss_hot --at
+temp=-40``), and ff at 125 C and 3.0 V with best-case passives (``--corner
+ff_cold --at temp=125 --at vdd=3.0``). Each ran with ``signoff sim -j 1
+--samples 0 signoff/ddga.toml BENCH ... --schematic -D netlists=build/fingers``
+at commit 34e7cfa. Every run converged, and every row met its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss, -40 C, 3.0 V
+     - ff, 125 C, 3.0 V
+   * - gm_tuning_ratio
+     - 5.627
+     - 6.224
+   * - gm_floor (uS)
+     - 111.97
+     - 78.06
+   * - gm_flatness (%)
+     - 6.76
+     - 3.95
+   * - beta
+     - 1.4749
+     - 1.4978
+   * - beta_ab_bias
+     - 1.4748
+     - 1.4981
+   * - vw_bandwidth (MHz)
+     - 39.61
+     - 29.81
+   * - cmfb_phase_margin (degrees, 80 uA)
+     - 80.45
+     - 79.91
+   * - cm_error (mV)
+     - 5.73 at 80 uA
+     - 5.71 at 5 uA
+   * - supply_current (uA)
+     - 520.96
+     - 532.75
+
+The offset and w level benches, which judge only with samples, printed
+a_offset of 0.0 and -0.0007 mV and a w level of 0.72 and 0.76 mV without
+mismatch. The longest runs were the common-mode step (171 and 137 s for its
+three IBs) and cmloop (93 and 71 s).
+
 Junction capacitance of the copy
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
