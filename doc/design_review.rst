@@ -70,9 +70,12 @@ The severities are those given by the first review.
      - ``o`` is returned to vcm through a 0 V meter, and beta is read at
        100 kHz in the flat band. The datasheet states that ``o`` needs a DC
        return.
-     - The beta bench of the DDGA, with a measure that v(o) lies within 10 mV
-       of vcm. The bench is not built yet. Open as ``ddga:spec:beta``,
-       ``grismo:step:benches`` and ``grismo:view:datasheet``.
+     - The beta bench returns ``o`` through a 0 V meter and reads beta at
+       100 kHz. ``test_beta_is_flat_from_1_khz_with_o_returned`` in
+       ``tests/test_ddga_benches.py`` finds vw / vz flat from 1 kHz with ``o``
+       returned and far from flat with it open. The row is open as
+       ``ddga:spec:beta`` until the layout is drawn, and the datasheet as
+       ``grismo:view:datasheet``.
    * - 3
      - Ideal sources on zp and zn open the CMFB loop
      - The gm tuning ratio reads about 2.5 against a true 6.7, because the
@@ -124,9 +127,10 @@ The severities are those given by the first review.
        gm / (2 π C) would be off by a factor of 2.
      - Medium
      - gm is taken as i(meter) / vd, with the 0 V meter between zp and zn.
-     - A test that compares gm with (gN + gP) / 2 from the operating points of
-       the devices. It comes with the gm bench, which is not built yet. Open
-       as ``ddga:spec:gm_tuning_ratio`` and ``grismo:step:benches``.
+     - ``test_gm_against_the_pair_devices`` in ``tests/test_ddga_benches.py``
+       compares the gm bench's figure with (gN + gP) / 2 from the operating
+       points of cell A's pair devices in the same run. The row is open as
+       ``ddga:spec:gm_tuning_ratio`` until the layout is drawn.
    * - 7
      - Matrix (1) as printed swaps vp2 and vn1
      - A model that follows the printed matrix gives
@@ -146,9 +150,10 @@ The severities are those given by the first review.
        currents, and the plan added 100 uA on top.
      - Medium
      - The figure is i(vdd) alone, with the bias sources fed from vdd.
-     - A test against the sum of the branch currents. It comes with the
-       supply bench, which is not built yet. Open as
-       ``ddga:spec:supply_current`` and ``grismo:step:benches``.
+     - ``test_supply_against_the_branch_currents`` in
+       ``tests/test_ddga_benches.py`` holds the supply bench's figure against
+       the sum of the branch currents. The row is open as
+       ``ddga:spec:supply_current`` until the layout is drawn.
    * - 9
      - The fault M1C at half width is not caught
      - gmC falls by 7.3 to 9.8 % over IB and corners, and beta moves to 1.353
@@ -158,9 +163,10 @@ The severities are those given by the first review.
        weaker one to catch a fault. The fault is run with finding 2 fixed.
        If it stays inside the window, it is listed as a miss with its
        figures.
-     - The ``[[fault]]`` entry, run on every CI run, and a pending row with
-       the figures while the fault is not caught. The entry comes with the
-       FCS cell, which is not built yet. The sizing estimates beta under the
+     - The ``[[fault]]`` entry runs in every sign-off run. Under it beta stays
+       at 1.409 to 1.425 over the five corners on the schematic and at 1.402
+       to 1.434 on the finger copy, inside the window, so the fault is a
+       listed miss with these figures. The sizing estimates beta under the
        fault at 1.327 to 1.363, outside the window at five corners and inside
        at ss_hot (1.355) and ff_hot (1.363), and
        ``test_m1c_half_width_lowers_beta`` checks the drop. Open as
@@ -283,8 +289,10 @@ shortest block that shows it (see *Slope and ratio gm of the small pair*).
        table gives the largest current into vcm and the permitted source
        impedance. The DC return of ``o`` (finding 2) also ends at vcm, so its
        current is counted in that figure.
-     - Not built yet. The beta and cm benches run with vcm fed through the
-       permitted source impedance. Open as ``grismo:cell:ddga``,
+     - The netlist returns D's second output to ``vret``, and the benches
+       return ``vret`` through 1 kOhm and meter ``vcm`` at the pin. A ``vcm``
+       source with the permitted impedance is not in the benches yet. Open
+       as ``grismo:cell:ddga``,
        ``ddga:spec:beta``, ``ddga:spec:cm_error`` and
        ``grismo:view:datasheet``.
    * - 15
@@ -300,12 +308,15 @@ shortest block that shows it (see *Slope and ratio gm of the small pair*).
        deviation.
      - gm is taken as the slope di/dvd at each point from -50 to +50 mV.
        Flatness is its largest absolute deviation from the value at zero.
-     - Not built yet for the DDGA. On the bare pair at a 20 uA tail the slope
+     - The gm bench takes the slope di/dvd over -50 to +50 mV at 20 uA from a
+       sweep in 2.5 mV steps, and the stretch row gm_flatness reads it in
+       every sign-off run, 7.24 % at ff_cold on the schematic. On the bare
+       pair at a 20 uA tail the slope
        deviated 3.00 times as far as the ratio at every corner, 9.95 % against
        3.31 % at ff_cold on the extracted netlist, so the case holds. The
        stretch row ``pair_gm_slope`` of the primitives prints the slope
-       figure in every sign-off run. The flatness measure of the gm bench is
-       open as ``grismo:stretch:gm_flatness`` and ``grismo:step:benches``.
+       figure in every sign-off run. The row is open as
+       ``grismo:stretch:gm_flatness`` until the layout is drawn.
 
 Findings of the later rounds
 ----------------------------
@@ -453,16 +464,20 @@ printed by ``make sizing``.
      - The current is metered at the block's ``vcm`` pin.
      - ``test_vcm_pin_carries_no_current`` meters the current at the pin
        in the schematic tests, which is under 1 nA at every point. The beta
-       bench with a meter at the pin is not built. Open as
-       ``ddga:spec:beta`` and ``grismo:step:benches``.
+       bench meters ``vcm`` at the pin too, and
+       ``test_vcm_pin_carries_no_current_in_the_beta_bench`` holds it under
+       1 uA. The row is open as ``ddga:spec:beta`` until the layout is drawn.
    * - 26
      - beta_ab_bias could not see the bias of cells A and B
      - With zp forced, beta at 5 and 80 uA equalled the 20 uA value.
      - Medium
      - The row drives ``p1`` with a floating resistor between zp and zn and
        reads the measured vz.
-     - Not built. Open as ``ddga:spec:beta_ab_bias`` and
-       ``grismo:step:benches``.
+     - The beta_bias bench drives ``p1`` with 4 kOhm between zp and zn and
+       reads vw over the measured vz, and
+       ``test_beta_ab_bias_reads_a_measured_vz`` finds that vz moves with
+       IBA. The row is open as ``ddga:spec:beta_ab_bias`` until the layout is
+       drawn.
    * - 27
      - The trim source falls below 50 mV at the cold crossing
      - 53.6 mV without mismatch and 44.1 mV in the worst of 40 samples.
