@@ -213,9 +213,20 @@ def test_unknown_corner_is_refused():
         Setting(corner="nokit")
 
 
-def test_mismatch_away_from_tt_is_refused():
-    with pytest.raises(ValueError, match=r"^seed: "):
-        Setting(corner="ss_hot", seed=1)
+@pytest.mark.parametrize("corner, library", [("tt", "mos_tt_mismatch"), ("ss_hot", "mos_ss_mismatch"),
+                                             ("ff_cold", "mos_ff_mismatch"), ("sf", "mos_sf_mismatch")])
+def test_mismatch_at_each_process_uses_its_library(corner, library):
+    lines, _ = deck(Setting(corner=corner, seed=1))
+    print(f"ddga operating: {corner} with a seed: {lines[1]}")
+    assert lines[1].endswith(f"cornerMOShv.lib {library}") and ".option seed=1" in lines
+
+
+def test_mismatch_at_ss_hot_moves_the_common_mode():
+    nominal, drawn = run(Setting(corner="ss_hot")), run(Setting(corner="ss_hot", seed=3))
+    shift = drawn.z_common_mode - nominal.z_common_mode
+    print(f"ddga operating: z common mode at ss_hot {nominal.z_common_mode * 1e3:.3f} mV, seed 3 moves it by"
+          f" {shift * 1e3:.3f} mV")
+    assert abs(shift) > 1e-5
 
 
 def test_missing_netlist_fails(tmp_path):

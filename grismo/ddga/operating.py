@@ -86,8 +86,6 @@ class Setting:
 
         # Keep every input not named at vcm
         object.__setattr__(self, "inputs", full_inputs(self.inputs, self.supply))
-        if self.seed and CORNERS[self.corner][0] != "tt":
-            raise ValueError("seed: the kit's mismatch library holds the typical corner only")
         if self.equal_gates and self.mode == "loop":
             raise ValueError("equal_gates: with cmfb off the steering gates the loop is open; hold the z pins")
 
