@@ -21,6 +21,22 @@ ifneq ($(JOBS_FORM),1 word, digits only, not zero)
 $(error JOBS=$(JOBS) is not a positive whole number of cores, such as JOBS=2)
 endif
 
+# Refuse a SAMPLES or SEED other than a positive whole number, when one is given, in the same way
+SAMPLES_OTHER = $(subst 9,,$(subst 8,,$(subst 7,,$(subst 6,,$(subst 5,,$(subst 4,,$(subst 3,,$(subst 2,,$(subst 1,,$(subst 0,,$(SAMPLES)))))))))))
+SAMPLES_FORM = $(words $(SAMPLES)) word, $(if $(SAMPLES_OTHER),other characters,digits only), $(if $(subst 0,,$(SAMPLES)),not zero,zero)
+ifneq ($(SAMPLES),)
+ifneq ($(SAMPLES_FORM),1 word, digits only, not zero)
+$(error SAMPLES=$(SAMPLES) is not a positive whole number of samples, such as SAMPLES=200)
+endif
+endif
+SEED_OTHER = $(subst 9,,$(subst 8,,$(subst 7,,$(subst 6,,$(subst 5,,$(subst 4,,$(subst 3,,$(subst 2,,$(subst 1,,$(subst 0,,$(SEED)))))))))))
+SEED_FORM = $(words $(SEED)) word, $(if $(SEED_OTHER),other characters,digits only), $(if $(subst 0,,$(SEED)),not zero,zero)
+ifneq ($(SEED),)
+ifneq ($(SEED_FORM),1 word, digits only, not zero)
+$(error SEED=$(SEED) is not a positive whole number, such as SEED=1)
+endif
+endif
+
 .PHONY: all setup views netlists fingers signoff-fingers check-geometry check-rules tables sizing sizing-search operating-point test signoff summary crossings clean FORCE
 
 all: views check-geometry check-rules sizing operating-point summary
@@ -98,6 +114,11 @@ signoff-fingers: views fingers
 # Benches of the locked rows once at each crossing, on the extracted netlists, outside CI
 crossings: views
 	$(ENV_PYTHON) -m grismo.crossings --signoff $(SIGNOFF) -j $(JOBS)
+
+# Variance of each mismatch row split by device group, at its worst IB, outside CI
+.PHONY: mc-split
+mc-split: setup
+	$(ENV_PYTHON) -m grismo.ddga.variance -j $(JOBS)$(if $(SAMPLES), --samples $(SAMPLES))$(if $(SEED), --seed $(SEED))
 
 clean:
 	rm -rf build

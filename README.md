@@ -46,6 +46,7 @@ The other targets are listed below.
 | `make signoff` | Builds the views and runs `signoff run signoff/primitives.toml` and `signoff run signoff/ddga.toml` |
 | `make signoff-fingers` | Writes the finger copy and runs `signoff run signoff/ddga.toml` on the schematic and on the copy, outside CI, and prints each bench's run time and each row's figure on both |
 | `make crossings` | Builds the views, runs the benches of the locked rows once at each crossing outside CI, and fails when a figure misses its limit or a run fails |
+| `make mc-split` | Splits the variance of each mismatch row of the DDGA by device group at tt and the row's worst IB, outside CI, and prints each group's sigma and share beside the whole. `SAMPLES=N` and `SEED=N` set the samples of each run (200 by default) and the seed (1 by default) |
 | `make tables` | Sweeps the kit's devices and runs the mismatch Monte Carlo in ngspice, and writes the sizing tables in `grismo/sizing/tables/` |
 | `make sizing` | Prints the sizing of the FCS cell and the common-mode loop from the committed tables, and fails when a figure misses its limit |
 | `make sizing-search` | Ranks a grid of mirror units, steering pairs and sense amplifiers, and fails when its pick is not the sizes in the code |
@@ -522,6 +523,33 @@ The planted fault `m1c_half_width` (`tests/faults/m1c_half_width.patch`) halves 
 
 The tests in `tests/test_ddga_benches.py` run the decks in ngspice with the committed cells and the configuration's `[spice]` options. They compare the gm bench's figure with (gN + gP) / 2 of cell A's pair devices in the same run, and the current into `o` with +gmC vz. They check that vw / vz is flat from 1 kHz to 100 kHz and far from flat with `o` left open, that its phase is near 0, that the `vcm` pin carries under 1 uA, and that beta_ab_bias reads a vz that moves with IBA while the beta row's vz is forced. They run the w level bench with its two settings in either order and expect the larger level each time. They hold the gm bench's figures at tt against one run at its old tolerances, and also hold the supply figure against the sum of the branch currents, and show that the gm bench's `cmfb` level follows IBA, while with zp and zn held it does not move. `tests/test_ddga_cm.py` holds the cm bench's error without mismatch against a hand figure from operating points, the systematic current with the z pins held and the steering gates equal over the sense gain times the steering gm. They agree within 2.4 to 4.1 % at tt, ff_cold and ss_hot at each IB, ff_cold at 5 uA among them. With 0.2 pF added on `cmfb`, cmloop gives 65.85 degrees at tt and 80 uA, and the step's overshoot is 4.28 % against the 4.09 % of a two-pole loop with that margin. `tests/test_cmloop.py` tries cmloop on hand-made netlists: the line in six RC pieces, a driver finger off the line, the drivers written one finger a device with source and drain exchanged on every other finger, dummies on `cmfb`, a device between two pieces of the line, drivers' widths 0.99 % and 1.01 % off in both directions, a driver of another model, a resistor from the line to a supply, no `cmfb` net, garbled netlists, and `cmref` at 4 % and 6 % of the line's voltage at the crossover. It runs the command on the finger-by-finger copy at the five locked corners at IB = 80 uA, and fails when `grismo.ddga.fingers` is missing. It also runs the command on files that are not UTF-8, with an IB that is not a number and with a run folder that is a file, and expects one line that names the file or the variable. `tests/test_make_jobs.py` runs `make -n` with bad values of JOBS, which the Makefile must refuse for every target. `tests/test_bench_instances.py` reads every deck of `signoff/ddga.toml` and fails where a deck that feeds a row with samples holds more than one instance of the library's cells. It also runs on hand-made decks in `tests/cases/decks/`, among them a sampled deck with two instances, which must be found, and on a missing deck, which must fail.
 
+### Variance by device group
+
+`make mc-split` tells how much of each mismatch row's variance comes from each group of devices. The kit's MOS subcircuits take an instance parameter `mm_ok`, 1 by default, and an instance with `mm_ok=0` draws no mismatch. `grismo/ddga/variance.py` holds six groups as lists of instance names, each name alone or followed by a unit number, and writes for each group a copy of `cells/ddga.spice` and `cells/fcs_a.spice` with `mm_ok=0` on every device outside the group. Two more copies are written, `whole` with every device's mismatch on and `none` with all of it off. A copy differs from the committed netlist only in those parameters and in its first line, which names the writer.
+
+| Group | Instances | Devices in `ddga` | Devices in `fcs_a` |
+|---|---|---|---|
+| `nmos_mirror`, NMOS diode and tail | XNDIODE, XNTAIL | 6 | 6 |
+| `flip`, flip branch and its cascode | XNFLIP, XNCASCODE | 3 | 3 |
+| `pmos_mirror`, PMOS mirror | XPDIODE, XPTAIL, XPTRIM | 26 | 26 |
+| `steering`, steering pair and its cascode | XSTEERTAIL, XSTEERDUMP, XPCASCODE | 3 | 3 |
+| `pairs`, FCS pairs | XM1 to XM4 | 4 | 4 |
+| `sense`, the sense amplifier's inputs, loads and tails | XSENSEZP, XSENSEVCMP, XSENSEZN, XSENSEVCMN, XCOPY, XLOADSUM, XLOADCMFB, XLOADCMREF, XTBIAS, XTAILP, XTAILN, XTAILC | 47 | 0 |
+
+The device counts of `ddga` are those of the subcircuits `fcs` and `cmfb_amplifier`, and each FCS device is drawn once in each of the four cells. The split stops before any run when a device of either netlist is in no group or in two.
+
+The rows are those of `signoff/ddga.toml` and its locked file that have samples: cm_error_mismatch, cm_error_signed, beta_mismatch, w_offset and a_offset. Each copy runs each row's bench once with `signoff sim signoff/ddga.toml BENCH --schematic --corner tt --samples N --seed S -D netlists=FOLDER`, on one core and in its own folder under `build/mc/split/runs/`, and JOBS of these calls run at a time. For a row judged at several IBs, the whole copy first runs at each of them, and the group copies then run at the IB where the row's figure has the greatest magnitude. With `.venv/bin/python -m grismo.ddga.variance --ib 5u` you give that IB yourself. A group with no device in the bench's cell, the sense amplifier in `fcs_a`, is not run and reads zero. At the defaults the split makes 6,600 sampled ngspice runs, or 8,000 when the two cm rows are worst at different IBs.
+
+Each run's sigma is (high - low) / 6 of the two lines that signoff writes for the row, its mean minus and plus 3 sigma, so the split uses signoff's own sample standard deviation and computes no statistic of its own. The table gives, for each row, each group's sigma in the row's unit, its variance and its share of the whole's variance, then the sum of the groups' variances and the whole's. It is printed and written to `build/mc/split/table.md`.
+
+A device takes other draws in each copy. In a run of 3 samples from seed 1 on the offset bench, the FCS pairs alone gave offsets of -6.92, -0.57 and +2.47 mV and the whole gave -2.93, +1.24 and +2.52 mV, while every other group's copy spread the offset by less than 1e-10 mV. The sum of the groups therefore meets the whole only within the sampling error, which for a variance from N samples is about sqrt(2 / (N - 1)) of it.
+
+The `none` copy is a check. signoff refuses a row whose samples all gave the same figure, and the split reads that refusal as zero spread for this copy alone. The offset bench leaves about 1e-13 mV of solver noise with no mismatch at all. The split fails when the `none` copy spreads by more than 1e-6 of the largest sigma of another copy of the same row, and when a run leaves no figure.
+
+The default of 200 samples puts the standard error of each variance near 10 %, against 23 % at the sign-off's 40 samples, at 40 % of the cost of 500. The seed is fixed so that a second run repeats the table, and a run of the offset bench repeated its figures exactly. signoff numbers the samples of seed S from 10,000 S + 1, so seed 1 draws samples apart from the sign-off's own, which take seed 0. A SAMPLES or SEED that is not a positive whole number is refused before any target runs, as JOBS is. The module also refuses 1 sample, since a sigma needs two, more than 10,000 samples, which would reach the next seed's numbers, and a seed over 99,999, which signoff would take modulo 100,000.
+
+No full-size split has been run in this repository, so no table of it is given here. `tests/test_variance.py` holds the groups to both committed netlists and to hand-made netlists in `tests/cases/variance/` with a device in no group, a device in two groups, a device written twice and devices over continuation lines. It compares every copy with the committed netlist line by line, reads a hand-made `values.csv`, five garbled ones and a missing one, picks the worst IB and computes shares of unequal figures in both orders, runs the search for the worst IB on hand-made figures in place of signoff, runs `make -n mc-split` with bad and good values of SAMPLES and SEED, and runs the offset row with 3 samples for the FCS pairs and for the `none` copy.
+
 ## Repository
 
 | Path | Contents |
@@ -531,7 +559,7 @@ The tests in `tests/test_ddga_benches.py` run the decks in ngspice with the comm
 | `grismo/netlist.py`, `grismo/lef.py` | SPICE and LEF writers |
 | `grismo/check/` | The geometric check and the rule check |
 | `grismo/sizing/` | Device tables, mismatch constants, and the sizing of the FCS cell and the common-mode loop; `tables/` holds the generated tables |
-| `grismo/ddga/` | The DDGA's parameter objects, its netlist writer, its finger-by-finger copy and its operating point in ngspice |
+| `grismo/ddga/` | The DDGA's parameter objects, its netlist writer, its finger-by-finger copy, its operating point in ngspice and the split of its mismatch variance by device group |
 | `grismo/cells.py` | The catalogue of cells and their parameters |
 | `cells/`, `lef/` | Generated schematics and LEF views, committed |
 | `benches/` | ngspice benches of the specification |
