@@ -184,7 +184,8 @@ def write_copies(folder, names, netlists=ROOT / "cells", groups=GROUPS):
                 text = source.read_text()
             except (OSError, UnicodeDecodeError) as error:
                 raise VarianceError(f"{source} can't be read: {error}") from None
-            (target / f"{cell}.spice").write_text(copy_text(text, made[name], groups, str(source), cell, name))
+            shown = source.resolve().relative_to(ROOT) if source.resolve().is_relative_to(ROOT) else source
+            (target / f"{cell}.spice").write_text(copy_text(text, made[name], groups, str(shown), cell, name))
         folders[name] = target
     return folders
 
