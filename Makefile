@@ -21,7 +21,24 @@ ifneq ($(JOBS_FORM),1 word, digits only, not zero)
 $(error JOBS=$(JOBS) is not a positive whole number of cores, such as JOBS=2)
 endif
 
-.PHONY: all setup views netlists fingers signoff-fingers check-geometry check-rules tables sizing sizing-search operating-point test signoff summary crossings clean FORCE
+# Refuse a SAMPLES or SEED other than a positive whole number in the same way, where one is given
+WHOLE_OTHER = $(subst 9,,$(subst 8,,$(subst 7,,$(subst 6,,$(subst 5,,$(subst 4,,$(subst 3,,$(subst 2,,$(subst 1,,$(subst 0,,$(1)))))))))))
+WHOLE_FORM = $(words $(1)) word, $(if $(call WHOLE_OTHER,$(1)),other characters,digits only), $(if $(subst 0,,$(1)),not zero,zero)
+ifneq ($(origin SAMPLES),undefined)
+ifneq ($(call WHOLE_FORM,$(SAMPLES)),1 word, digits only, not zero)
+$(error SAMPLES=$(SAMPLES) is not a positive whole number of samples, such as SAMPLES=500)
+endif
+endif
+ifneq ($(origin SEED),undefined)
+ifneq ($(call WHOLE_FORM,$(SEED)),1 word, digits only, not zero)
+$(error SEED=$(SEED) is not a positive whole number, such as SEED=1)
+endif
+endif
+
+# Sample count and seed of the mismatch runs, where given
+MC_OPTIONS = $(if $(SAMPLES),--samples $(SAMPLES)) $(if $(SEED),--seed $(SEED))
+
+.PHONY: all setup views netlists fingers signoff-fingers check-geometry check-rules tables sizing sizing-search operating-point test signoff summary crossings mc-corners mc500 clean FORCE
 
 all: views check-geometry check-rules sizing operating-point summary
 
@@ -98,6 +115,14 @@ signoff-fingers: views fingers
 # Benches of the locked rows once at each crossing, on the extracted netlists, outside CI
 crossings: views
 	$(ENV_PYTHON) -m grismo.crossings --signoff $(SIGNOFF) -j $(JOBS)
+
+# Mismatch rows with 40 samples at ss_hot, ff_cold and the cold crossing, on the schematic, outside CI
+mc-corners: views
+	$(ENV_PYTHON) -m grismo.ddga.montecarlo corners --signoff $(SIGNOFF) -j $(JOBS) $(MC_OPTIONS)
+
+# Mismatch rows with 500 samples at tt and at the worst corner of each from mc-corners, outside CI
+mc500: views
+	$(ENV_PYTHON) -m grismo.ddga.montecarlo reference --signoff $(SIGNOFF) -j $(JOBS) $(MC_OPTIONS)
 
 clean:
 	rm -rf build

@@ -46,12 +46,15 @@ The other targets are listed below.
 | `make signoff` | Builds the views and runs `signoff run signoff/primitives.toml` and `signoff run signoff/ddga.toml` |
 | `make signoff-fingers` | Writes the finger copy and runs `signoff run signoff/ddga.toml` on the schematic and on the copy, outside CI, and prints each bench's run time and each row's figure on both |
 | `make crossings` | Builds the views, runs the benches of the locked rows once at each crossing outside CI, and fails when a figure misses its limit or a run fails |
+| `make mc-corners` | Builds the views and runs the DDGA's mismatch rows with 40 samples at ss_hot, ff_cold and the cold crossing on the schematic, outside CI, and writes the worst corner of each row |
+| `make mc500` | Builds the views and runs the DDGA's mismatch rows with 500 samples at tt and at the worst corner of each row from `make mc-corners`, outside CI, beside the CI's 40 samples at tt |
 | `make tables` | Sweeps the kit's devices and runs the mismatch Monte Carlo in ngspice, and writes the sizing tables in `grismo/sizing/tables/` |
 | `make sizing` | Prints the sizing of the FCS cell and the common-mode loop from the committed tables, and fails when a figure misses its limit |
 | `make sizing-search` | Ranks a grid of mirror units, steering pairs and sense amplifiers, and fails when its pick is not the sizes in the code |
 | `make setup` | Makes the project's Python environment and installs the packages into it, which every other target does first |
 | `make clean` | Removes `build/` and keeps `.venv` |
 | `make TARGET JOBS=N` | Gives each `signoff` call of the target N cores (`signoff -j N`). The default is half of the cores that `nproc` counts, at least 1, so that `make` leaves cores free. A JOBS that is not a positive whole number is refused before any target runs. `make tables` and `make sizing-search` run JOBS ngspice sweeps or candidates at a time |
+| `make mc500 SAMPLES=N SEED=S` | Sets the sample count and the seed of `make mc500` and `make mc-corners`. A SAMPLES or SEED that is not a positive whole number is refused before any target runs |
 
 ## Sign-off
 
@@ -522,6 +525,26 @@ The planted fault `m1c_half_width` (`tests/faults/m1c_half_width.patch`) halves 
 
 The tests in `tests/test_ddga_benches.py` run the decks in ngspice with the committed cells and the configuration's `[spice]` options. They compare the gm bench's figure with (gN + gP) / 2 of cell A's pair devices in the same run, and the current into `o` with +gmC vz. They check that vw / vz is flat from 1 kHz to 100 kHz and far from flat with `o` left open, that its phase is near 0, that the `vcm` pin carries under 1 uA, and that beta_ab_bias reads a vz that moves with IBA while the beta row's vz is forced. They run the w level bench with its two settings in either order and expect the larger level each time. They hold the gm bench's figures at tt against one run at its old tolerances, and also hold the supply figure against the sum of the branch currents, and show that the gm bench's `cmfb` level follows IBA, while with zp and zn held it does not move. `tests/test_ddga_cm.py` holds the cm bench's error without mismatch against a hand figure from operating points, the systematic current with the z pins held and the steering gates equal over the sense gain times the steering gm. They agree within 2.4 to 4.1 % at tt, ff_cold and ss_hot at each IB, ff_cold at 5 uA among them. With 0.2 pF added on `cmfb`, cmloop gives 65.85 degrees at tt and 80 uA, and the step's overshoot is 4.28 % against the 4.09 % of a two-pole loop with that margin. `tests/test_cmloop.py` tries cmloop on hand-made netlists: the line in six RC pieces, a driver finger off the line, the drivers written one finger a device with source and drain exchanged on every other finger, dummies on `cmfb`, a device between two pieces of the line, drivers' widths 0.99 % and 1.01 % off in both directions, a driver of another model, a resistor from the line to a supply, no `cmfb` net, garbled netlists, and `cmref` at 4 % and 6 % of the line's voltage at the crossover. It runs the command on the finger-by-finger copy at the five locked corners at IB = 80 uA, and fails when `grismo.ddga.fingers` is missing. It also runs the command on files that are not UTF-8, with an IB that is not a number and with a run folder that is a file, and expects one line that names the file or the variable. `tests/test_make_jobs.py` runs `make -n` with bad values of JOBS, which the Makefile must refuse for every target. `tests/test_bench_instances.py` reads every deck of `signoff/ddga.toml` and fails where a deck that feeds a row with samples holds more than one instance of the library's cells. It also runs on hand-made decks in `tests/cases/decks/`, among them a sampled deck with two instances, which must be found, and on a missing deck, which must fail.
 
+### Mismatch runs of the DDGA
+
+`signoff run` draws the samples of a mismatch row at tt only. Two targets outside CI run the same rows with more samples and at the extreme corners, on the schematic, through `signoff sim`. The rows are cm_error_mismatch, cm_error_signed, beta_mismatch, w_offset and a_offset, from the cm, beta, w level and offset benches.
+
+You run `make mc-corners` first. It runs each bench with 40 samples at ss_hot, at ff_cold and at the cold crossing (ss, 3.0 V, -40 C, which is ss_hot with `--at temp=-40`). It writes a table of the figures to `build/mc/corners.txt` and the figures themselves to `build/mc/corners.csv`, and fails when a figure is past its limit or a run fails. After a failed run no `corners.csv` is left.
+
+`make mc500` then reads `build/mc/corners.csv` and runs each bench three ways: with the CI's 40 samples and seeds at tt, with 500 samples at tt, and with 500 samples at the worst corner of each of its rows. It fails at once, naming `make mc-corners`, when that file is missing or can't be read. It prints one line a row and IB with the three figures, the margin goal and the limit, and saves the table to `build/mc/reference.txt`. The verdict of a line judges the two figures with 500 samples. The target fails when one of them is past its limit or a run fails. A figure past its goal is marked in the table and counted in the last line, and does not fail the target. The table also names the sample count and seed of the `make mc-corners` run that chose the worst corners.
+
+| Setting | Default | Note |
+|---|---|---|
+| SAMPLES | 40 for `make mc-corners`, 500 for `make mc500` | signoff takes 2 or more. The CI's run at tt keeps the 40 of the rows |
+| SEED | 1 | signoff draws sample k of seed S as 10000 S + k, so the CI's samples 1 to 40 are not among them. A seed over 99999 is refused, because signoff would repeat a smaller one |
+| JOBS | half the cores | Cores in all. The runs go in parallel, each in its own folder under `build/mc/` with its output in a log beside it |
+
+Every figure comes from signoff. A mismatch row's figure is its mean minus and plus 3 sigma as signoff writes them in `values.csv`, and the targets check that the end which signoff prints as the row's figure is the one they read. The tables give the mean plus 3 sigma for a row with a maximum alone, and the span from mean minus to mean plus 3 sigma for a row with a minimum and a maximum. The margin goals of release 0.2 lie 30 % inside each limit, as the table prints them.
+
+The worst corner of a row is the corner with the least margin to the row's limit, over all its IBs. The margin of a row with a maximum alone is the maximum less the mean plus 3 sigma. For a row with a minimum and a maximum it is taken at the end of the span nearer its limit. This is signoff's own rule for a row's figure. Of two corners with equal margins, the first of ss_hot, ff_cold and the cold crossing is taken.
+
+`tests/test_montecarlo.py` runs `make -n` with SAMPLES and SEED of 0, -1, abc, 1.5, an empty value, 00 and two words, which both targets must refuse, and gives the module's `--samples`, `--seed` and `-j` 0, -1, abc and 1.5, which it must refuse in one line. It picks the worst corner from unequal figures in both orders, holds each limit and goal just inside and just past, and reads a hand-made `values.csv` and garbled copies of it, which must fail. A missing or garbled `corners.csv` must fail with the name of `make mc-corners`. Both commands run against a stand-in for signoff, and the offset bench runs once in signoff with 2 samples at the cold crossing. Neither target has been run with its full sample counts yet. While the targets were written, the module's `corners` ran with 2 samples and its `reference` with 3, so no figure of the corners or of 500 samples is given here. In that run of `reference` the CI column read the figures that `signoff run` gives in the tables above, with cm_error_mismatch at 31.69 mV at 5 uA, beta_mismatch at 1.450 to 1.524, a_offset at -9.39 to +8.20 mV and w_offset at 9.78 mV.
+
 ## Repository
 
 | Path | Contents |
@@ -531,7 +554,7 @@ The tests in `tests/test_ddga_benches.py` run the decks in ngspice with the comm
 | `grismo/netlist.py`, `grismo/lef.py` | SPICE and LEF writers |
 | `grismo/check/` | The geometric check and the rule check |
 | `grismo/sizing/` | Device tables, mismatch constants, and the sizing of the FCS cell and the common-mode loop; `tables/` holds the generated tables |
-| `grismo/ddga/` | The DDGA's parameter objects, its netlist writer, its finger-by-finger copy and its operating point in ngspice |
+| `grismo/ddga/` | The DDGA's parameter objects, its netlist writer, its finger-by-finger copy, its operating point in ngspice and its mismatch runs outside CI |
 | `grismo/cells.py` | The catalogue of cells and their parameters |
 | `cells/`, `lef/` | Generated schematics and LEF views, committed |
 | `benches/` | ngspice benches of the specification |
