@@ -13,7 +13,7 @@ from grismo.sizing.tables import cores
 
 ROOT = Path(__file__).resolve().parents[1]
 MAKEFILE = ROOT / "Makefile"
-TARGETS = ["summary", "signoff", "crossings", "all", "setup", "clean"]
+TARGETS = ["summary", "signoff", "crossings", "mc-corners", "mc500", "all", "setup", "clean"]
 
 
 def dry_run(*arguments, jobs=None):
