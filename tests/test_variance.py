@@ -188,7 +188,7 @@ def test_make_leaves_the_defaults_to_the_module():
     code, output = dry_run("JOBS=1")
     print(f"variance test: make mc-split JOBS=1: exit {code}")
     assert code == 0, output
-    assert re.search(r"-m grismo\.ddga\.variance -j 1$", output, re.M)
+    assert re.search(r"-m grismo\.ddga\.variance -j 1 *$", output, re.M)
 
 
 # Reading signoff's figures
