@@ -95,7 +95,7 @@ summary: views
 signoff-fingers: views fingers
 	$(ENV_PYTHON) -m grismo.ddga.runtime -j $(JOBS) --signoff $(SIGNOFF)
 
-# Benches of the locked rows once at each crossing, on the extracted netlists, outside CI
+# Benches of the locked rows once at each crossing, outside CI: the primitives extracted, the DDGA on its schematic
 crossings: views
 	$(ENV_PYTHON) -m grismo.crossings --signoff $(SIGNOFF) -j $(JOBS)
 

@@ -2,22 +2,26 @@
 
 import argparse
 import csv
+import itertools
 import math
 import os
+import resource
 import signal
 import subprocess
 import sys
 import time
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = Path("signoff") / "primitives.limits.toml"
+DDGA_LIMITS = Path("signoff") / "ddga.limits.toml"
 OUT = Path("build") / "crossings"
 
 # Locked rows that the crossings judge, each on the absolute value of its figure
 ROWS = ("pair_offset", "mirror_error", "array_spread", "cap_ratio")
+DDGA_ROWS = ("cm_error",)
 
 # Cells of each bench, in the order that its deck prints them
 CELLS = {
@@ -26,6 +30,10 @@ CELLS = {
     "array": ("mosarray_p_s", "mosarray_p_m", "mosarray_p_l"),
     "cap": ("capmim_s", "capmim_m", "capmim_l"),
 }
+DDGA_CELLS = {"cm": ("ddga",)}
+
+# Words for the netlist that a block's figures must come from
+NETLISTS = {"layout": "extracted", "schematic": "schematic"}
 
 # Cores of one signoff sim run, whatever the machine has
 CORES = 4
@@ -43,50 +51,109 @@ class Crossing:
     """One crossing: a locked or added corner, moved in temperature and supply where --at says."""
 
     name: str
-    about: str
     config: str
     corner: str
     at: tuple
     benches: tuple
 
 
+@dataclass(frozen=True)
+class Block:
+    """A block's crossings: its locked rows, the cells of its benches, and the netlist that it is judged on."""
+
+    name: str
+    limits: Path
+    rows: tuple
+    cells: dict = field(hash=False)
+    netlist: str
+    folder: Path
+    crossings: tuple
+    note: str = ""
+
+
+@dataclass(frozen=True)
+class Conditions:
+    """Process, temperature, supply and passives of a crossing, as its configuration and --at give them."""
+
+    process: str
+    temp: float
+    vdd: float
+    res: str
+    cap: str
+
+    def __str__(self):
+        names = {"wcs": "worst-case passives", "bcs": "best-case passives", "typ": "typical passives"}
+        passives = names.get(self.res) if self.res == self.cap else None
+        return (f"{self.process}, {self.temp:g} C, {self.vdd:.1f} V, "
+                + (passives or f"res {self.res}, cap {self.cap}"))
+
+
 # The passives of a locked corner go with its process, and --at can't set them, so the two crossings with
 # the passives opposite to the transistors use the corners that signoff/crossings.toml adds
-CROSSINGS = (
-    Crossing("ss_cold", "ss, -40 C, 3.0 V, worst-case passives", "signoff/primitives.toml", "ss_hot",
-             ("temp=-40",), ("pair", "mirror", "array", "cap")),
-    Crossing("ff_hot", "ff, 125 C, 3.0 V, best-case passives", "signoff/primitives.toml", "ff_cold",
-             ("temp=125", "vdd=3.0"), ("pair", "mirror", "array", "cap")),
-    Crossing("ss_hot_bcs", "ss, 125 C, 3.0 V, best-case passives", "signoff/crossings.toml", "ss_hot_bcs",
-             (), ("cap",)),
-    Crossing("ff_cold_wcs", "ff, -40 C, 3.6 V, worst-case passives", "signoff/crossings.toml", "ff_cold_wcs",
-             (), ("cap",)),
-)
+PRIMITIVES = Block(
+    "primitives", LIMITS, ROWS, CELLS, "layout", OUT, (
+        Crossing("ss_cold", "signoff/primitives.toml", "ss_hot", ("temp=-40",), ("pair", "mirror", "array", "cap")),
+        Crossing("ff_hot", "signoff/primitives.toml", "ff_cold", ("temp=125", "vdd=3.0"),
+                 ("pair", "mirror", "array", "cap")),
+        Crossing("ss_hot_bcs", "signoff/crossings.toml", "ss_hot_bcs", (), ("cap",)),
+        Crossing("ff_cold_wcs", "signoff/crossings.toml", "ff_cold_wcs", (), ("cap",)),
+    ))
+
+# The DDGA's shortest bench, cm, at the same four crossings. Its layout is not drawn yet, so its figures
+# come from the schematic, and signoff/ddga_crossings.toml adds the two corners with opposite passives.
+DDGA = Block(
+    "ddga", DDGA_LIMITS, DDGA_ROWS, DDGA_CELLS, "schematic", OUT / "ddga", (
+        Crossing("ss_cold", "signoff/ddga.toml", "ss_hot", ("temp=-40",), ("cm",)),
+        Crossing("ff_hot", "signoff/ddga.toml", "ff_cold", ("temp=125", "vdd=3.0"), ("cm",)),
+        Crossing("ss_hot_bcs", "signoff/ddga_crossings.toml", "ss_hot_bcs", (), ("cm",)),
+        Crossing("ff_cold_wcs", "signoff/ddga_crossings.toml", "ff_cold_wcs", (), ("cm",)),
+    ),
+    note="the DDGA has no layout yet, so its crossings run on its schematic")
+
+BLOCKS = (PRIMITIVES, DDGA)
+
+# Kept for the primitives' callers
+CROSSINGS = PRIMITIVES.crossings
 
 
 @dataclass(frozen=True)
 class Row:
-    """A locked row: its bench, the quantity that the bench prints, its limit and unit."""
+    """A locked row: its bench, the quantity that the bench prints, its limit and unit, and its points."""
 
     name: str
     bench: str
     quantity: str
     limit: float
     unit: str
+    points: tuple = ("",)
 
 
 @dataclass(frozen=True)
 class Figure:
-    """One cell's figure of one row at one crossing."""
+    """One cell's figure of one row at one crossing, and the netlist that it came from."""
 
     crossing: str
     row: Row
     cell: str
     value: float
+    netlist: str = "layout"
 
     @property
     def passed(self):
         return math.isfinite(self.value) and abs(self.value) <= self.row.limit
+
+
+def points(at, path, name):
+    """Return the points of a row's at table, each as NAME=VALUE words, or one empty point."""
+    if not isinstance(at, dict):
+        raise CrossingError(f"{path} gives row {name} an at that is no table")
+    choices = []
+    for key in sorted(at):
+        values = at[key] if isinstance(at[key], list) else [at[key]]
+        if not values:
+            raise CrossingError(f"{path} gives row {name} no value of {key}")
+        choices.append([f"{key}={value}" for value in values])
+    return tuple(" ".join(words) for words in itertools.product(*choices))
 
 
 def read_rows(path=ROOT / LIMITS, names=ROWS):
@@ -102,20 +169,62 @@ def read_rows(path=ROOT / LIMITS, names=ROWS):
         if entry is None or "max" not in entry or "." not in entry.get("figure", ""):
             raise CrossingError(f"{path} has no row {name} with a figure and a max")
         bench, quantity = entry["figure"].split(".", 1)
-        rows.append(Row(name, bench, quantity, float(entry["max"]), entry.get("unit", "")))
+        rows.append(Row(name, bench, quantity, float(entry["max"]), entry.get("unit", ""),
+                        points(entry.get("at", {}), path, name)))
     return rows
 
 
-def command(crossing, signoff="signoff", cores=CORES):
+def read_corners(path, root=ROOT, seen=()):
+    """Return {name: corner} of a configuration and of every file that it includes."""
+    path = Path(root) / path
+    if path in seen:
+        raise CrossingError(f"{path} includes itself")
+    try:
+        entries = tomllib.loads(path.read_text())
+    except (OSError, ValueError) as problem:
+        raise CrossingError(f"{path} can't be read: {problem}") from None
+
+    # Take the corners of the included files first, and refuse a corner named twice
+    included = entries.get("include", [])
+    corners = {}
+    for name in [included] if isinstance(included, str) else included:
+        for corner in read_corners(name, root, (*seen, path)).values():
+            if corner.get("name") in corners:
+                raise CrossingError(f"{path} and its includes name the corner {corner.get('name')} twice")
+            corners[corner.get("name")] = corner
+    for corner in entries.get("corner", []):
+        if corner.get("name") in corners:
+            raise CrossingError(f"{path} and its includes name the corner {corner.get('name')} twice")
+        corners[corner.get("name")] = corner
+    return corners
+
+
+def conditions(crossing, root=ROOT):
+    """Return the process, temperature, supply and passives of a crossing, from its configuration and --at."""
+    corner = read_corners(crossing.config, root).get(crossing.corner)
+    if corner is None:
+        raise CrossingError(f"{crossing.name}: {crossing.config} has no corner {crossing.corner}")
+    moved = settings(crossing.at)
+    try:
+        return Conditions(corner["process"], float(moved.get("temp", corner["temp"])),
+                          float(moved.get("vdd", corner["vdd"])), corner["res"], corner["cap"])
+    except (KeyError, TypeError, ValueError) as problem:
+        raise CrossingError(f"{crossing.name}: the corner {crossing.corner} of {crossing.config} "
+                            f"lacks {problem}") from None
+
+
+def command(crossing, signoff="signoff", cores=CORES, block=PRIMITIVES):
     """Return the signoff sim command of a crossing, without its mismatch samples."""
     words = [signoff, "sim", crossing.config, *crossing.benches, "-j", str(cores), "--samples", "0",
              "--corner", crossing.corner]
     for setting in crossing.at:
         words += ["--at", setting]
-    return words + ["--out", str(OUT / crossing.name)]
+    if block.netlist == "schematic":
+        words.append("--schematic")
+    return words + ["--out", str(block.folder / crossing.name)]
 
 
-def read_figures(path, crossing, rows):
+def read_figures(path, crossing, rows, block=PRIMITIVES):
     """Return the figures of the rows whose bench ran at this crossing, from signoff's values.csv."""
     path = Path(path)
     if not path.is_file():
@@ -131,38 +240,44 @@ def read_figures(path, crossing, rows):
         if row.bench not in crossing.benches:
             continue
         found = [line for line in lines if line.get("row") == row.name]
-        cells = CELLS[row.bench]
-        if len(found) != len(cells):
+        places = [(cell, point) for cell in block.cells[row.bench] for point in row.points]
+        if len(found) != len(places):
             raise CrossingError(f"{crossing.name}: {path} holds {len(found)} values of {row.name}, "
-                                f"not one for each of {len(cells)} cells")
-        for cell, line in zip(cells, found):
-            figures.append(Figure(crossing.name, row, cell, parse_value(line, row, crossing, path)))
+                                f"not one for each of {len(places)} cells and points")
+        for (cell, point), line in zip(places, found):
+            value = parse_value(line, row, crossing, path, point, block.netlist)
+            figures.append(Figure(crossing.name, row, f"{cell} {point}".strip(), value, block.netlist))
     return figures
 
 
 def settings(words):
-    """Return {name: value} of settings written as NAME=NUMBER."""
+    """Return {name: value} of settings written as NAME=VALUE, each value a number where it reads as one."""
     found = {}
     for word in words:
-        name, _, value = word.partition("=")
+        name, equals, value = word.partition("=")
+        if not name or not equals or not value or name in found:
+            return None
         try:
             found[name] = float(value)
         except ValueError:
-            return None
+            found[name] = value
     return found
 
 
-def parse_value(line, row, crossing, path):
-    """Return the value of one line of values.csv, which must be at this crossing, on the extracted netlist."""
-    where, value, netlist = line.get("where") or "", line.get("value"), line.get("netlist")
+def parse_value(line, row, crossing, path, point="", netlist="layout"):
+    """Return the value of one line of values.csv, which must be at this crossing and point, on this netlist."""
+    where, value, given = line.get("where") or "", line.get("value"), line.get("netlist")
 
-    # Check the corner and every --at setting that signoff names in the line's place
+    # Check the corner, the row's point and every --at setting that signoff names in the line's place
     corner, *words = where.split() or [""]
-    if corner != crossing.corner or settings(words) != settings(crossing.at):
+    wanted = (*crossing.at, *point.split())
+    found = settings(words)
+    if corner != crossing.corner or found is None or found != settings(wanted):
         raise CrossingError(f"{crossing.name}: {path} gives {row.name} at {where!r}, not at "
-                            f"{' '.join((crossing.corner, *crossing.at))}")
-    if netlist != "layout":
-        raise CrossingError(f"{crossing.name}: {path} gives {row.name} on the {netlist} netlist, not the extracted one")
+                            f"{' '.join((crossing.corner, *wanted))}")
+    if given != netlist:
+        raise CrossingError(f"{crossing.name}: {path} gives {row.name} on the {given} netlist, "
+                            f"not the {NETLISTS[netlist]} one")
     try:
         number = float(value)
     except (TypeError, ValueError):
@@ -177,17 +292,23 @@ def worst(figures):
     return max(figures, key=lambda figure: abs(figure.value))
 
 
-def run_crossing(crossing, rows, signoff="signoff", root=ROOT, timeout=TIMEOUT, cores=CORES):
+def cpu_seconds():
+    """Return the CPU time of every child process that has ended, in s."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_crossing(crossing, rows, signoff="signoff", root=ROOT, timeout=TIMEOUT, cores=CORES, block=PRIMITIVES):
     """Run one crossing, keep signoff's output in its log, and return its figures."""
-    words = command(crossing, signoff, cores)
-    log = Path(root) / OUT / f"{crossing.name}.log"
-    values = Path(root) / OUT / crossing.name / "spec" / "values.csv"
+    words = command(crossing, signoff, cores, block)
+    log = Path(root) / block.folder / f"{crossing.name}.log"
+    values = Path(root) / block.folder / crossing.name / "spec" / "values.csv"
     log.parent.mkdir(parents=True, exist_ok=True)
 
     # Remove the last run's figures, which a run that stops before signoff empties its folder would leave
     values.unlink(missing_ok=True)
-    print(f"crossings: {crossing.name} ({crossing.about}): {' '.join(words)}", flush=True)
-    start = time.monotonic()
+    print(f"crossings: {block.name} {crossing.name} ({conditions(crossing, root)}): {' '.join(words)}", flush=True)
+    start, cpu = time.monotonic(), cpu_seconds()
     try:
         process = subprocess.Popen(words, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                    start_new_session=True)
@@ -204,9 +325,10 @@ def run_crossing(crossing, rows, signoff="signoff", root=ROOT, timeout=TIMEOUT, 
     log.write_text(output)
     for line in output.splitlines():
         print(f"crossings:   {line}")
-    print(f"crossings: {crossing.name} ran in {time.monotonic() - start:.0f} s, exit {process.returncode}", flush=True)
+    print(f"crossings: {block.name} {crossing.name} ran in {time.monotonic() - start:.0f} s, "
+          f"{cpu_seconds() - cpu:.0f} CPU s, exit {process.returncode}", flush=True)
 
-    figures = read_figures(values, crossing, rows)
+    figures = read_figures(values, crossing, rows, block)
 
     # Fail on a non-zero exit too, which signoff gives for any broken run of the benches
     if process.returncode != 0 and all(figure.passed for figure in figures):
@@ -216,10 +338,11 @@ def run_crossing(crossing, rows, signoff="signoff", root=ROOT, timeout=TIMEOUT, 
 
 def table(figures):
     """Return the closing table, one line a figure."""
-    lines = [f"{'Crossing':<12} {'Cell':<13} {'Row':<13} {'Figure':>16} {'Limit':>8}  Verdict"]
+    lines = [f"{'Crossing':<12} {'Cell':<13} {'Row':<13} {'Netlist':<10} {'Figure':>16} {'Limit':>8}  Verdict"]
     for figure in figures:
         unit = figure.row.unit
         lines.append(f"{figure.crossing:<12} {figure.cell:<13} {figure.row.name:<13} "
+                     f"{NETLISTS.get(figure.netlist, figure.netlist):<10} "
                      f"{f'{abs(figure.value):.6g} {unit}':>16} {f'{figure.row.limit:g} {unit}':>8}  "
                      + ("met" if figure.passed else "MISSED"))
     return "\n".join(lines)
@@ -229,30 +352,40 @@ def main(argv=None, root=ROOT):
     parser = argparse.ArgumentParser(description="Run the shortest benches once at each crossing, outside CI")
     parser.add_argument("--signoff", default="signoff", help="the sign-off command (default: signoff)")
     parser.add_argument("-j", "--jobs", type=int, default=CORES, help=f"cores of each run (default: {CORES})")
+    parser.add_argument("--block", action="append", choices=[block.name for block in BLOCKS],
+                        help="run this block's crossings alone; give it again for another (default: every block)")
     args = parser.parse_args(argv)
+    blocks = [block for block in BLOCKS if not args.block or block.name in args.block]
 
-    try:
-        rows = read_rows(Path(root) / LIMITS)
-    except CrossingError as problem:
-        print(f"crossings: FAIL {problem}")
-        return 1
-
-    # Run every crossing, and go on past a failed one
-    figures, failed = [], []
-    for crossing in CROSSINGS:
+    # Read every block's locked rows before any run
+    rows = {}
+    for block in blocks:
         try:
-            found = run_crossing(crossing, rows, args.signoff, root, cores=args.jobs)
+            rows[block.name] = read_rows(Path(root) / block.limits, block.rows)
         except CrossingError as problem:
             print(f"crossings: FAIL {problem}")
-            failed.append(crossing.name)
-            continue
-        figures += found
-        for row in rows:
-            mine = [figure for figure in found if figure.row == row]
-            if mine:
-                top = worst(mine)
-                print(f"crossings: {crossing.name} {row.name} worst {abs(top.value):.6g} {row.unit} "
-                      f"in {top.cell}, limit {row.limit:g} {row.unit}")
+            return 1
+
+    # Run every crossing, and go on past a failed one
+    figures, failed, count, cpu = [], [], 0, cpu_seconds()
+    for block in blocks:
+        if block.note:
+            print(f"crossings: {block.note}")
+        for crossing in block.crossings:
+            count += 1
+            try:
+                found = run_crossing(crossing, rows[block.name], args.signoff, root, cores=args.jobs, block=block)
+            except CrossingError as problem:
+                print(f"crossings: FAIL {block.name} {problem}")
+                failed.append(f"{block.name} {crossing.name}")
+                continue
+            figures += found
+            for row in rows[block.name]:
+                mine = [figure for figure in found if figure.row == row]
+                if mine:
+                    top = worst(mine)
+                    print(f"crossings: {block.name} {crossing.name} {row.name} worst {abs(top.value):.6g} {row.unit} "
+                          f"in {top.cell}, limit {row.limit:g} {row.unit}")
 
     # Judge the figures
     print(table(figures))
@@ -261,7 +394,7 @@ def main(argv=None, root=ROOT):
         print(f"crossings: FAIL {figure.crossing} {figure.cell} {figure.row.name} is {abs(figure.value):.6g} "
               f"{figure.row.unit}, over {figure.row.limit:g} {figure.row.unit}")
     print(f"crossings: {len(figures) - len(missed)} figures met, {len(missed)} missed, "
-          f"{len(failed)} of {len(CROSSINGS)} crossings failed to run")
+          f"{len(failed)} of {count} crossings failed to run, {cpu_seconds() - cpu:.0f} CPU s in all")
     return 1 if missed or failed else 0
 
 
