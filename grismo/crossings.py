@@ -326,7 +326,7 @@ def run_crossing(crossing, rows, signoff="signoff", root=ROOT, timeout=TIMEOUT, 
     for line in output.splitlines():
         print(f"crossings:   {line}")
     print(f"crossings: {block.name} {crossing.name} ran in {time.monotonic() - start:.0f} s, "
-          f"{cpu_seconds() - cpu:.0f} CPU s, exit {process.returncode}", flush=True)
+          f"{cpu_seconds() - cpu:.1f} CPU s, exit {process.returncode}", flush=True)
 
     figures = read_figures(values, crossing, rows, block)
 
@@ -394,7 +394,7 @@ def main(argv=None, root=ROOT):
         print(f"crossings: FAIL {figure.crossing} {figure.cell} {figure.row.name} is {abs(figure.value):.6g} "
               f"{figure.row.unit}, over {figure.row.limit:g} {figure.row.unit}")
     print(f"crossings: {len(figures) - len(missed)} figures met, {len(missed)} missed, "
-          f"{len(failed)} of {count} crossings failed to run, {cpu_seconds() - cpu:.0f} CPU s in all")
+          f"{len(failed)} of {count} crossings failed to run, {cpu_seconds() - cpu:.1f} CPU s in all")
     return 1 if missed or failed else 0
 
 
