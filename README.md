@@ -45,7 +45,7 @@ The other targets are listed below.
 | `make summary` | Builds the views and runs the `pair`, `mirror`, `array` and `cap` benches at tt on the schematics with `signoff sim`, as the last step of `make` |
 | `make signoff` | Builds the views and runs `signoff run signoff/primitives.toml` and `signoff run signoff/ddga.toml` |
 | `make signoff-fingers` | Writes the finger copy and runs `signoff run signoff/ddga.toml` on the schematic and on the copy, outside CI, and prints each bench's run time and each row's figure on both |
-| `make crossings` | Builds the views, runs the benches of the locked rows once at each crossing outside CI, and fails when a figure misses its limit or a run fails |
+| `make crossings` | Builds the views and runs, outside CI, the primitives' benches of the locked rows on the extracted netlists and the DDGA's cm bench on its schematic once at each crossing, and fails when a figure misses its limit or a run fails |
 | `make tables` | Sweeps the kit's devices and runs the mismatch Monte Carlo in ngspice, and writes the sizing tables in `grismo/sizing/tables/` |
 | `make sizing` | Prints the sizing of the FCS cell and the common-mode loop from the committed tables, and fails when a figure misses its limit |
 | `make sizing-search` | Ranks a grid of mirror units, steering pairs and sense amplifiers, and fails when its pick is not the sizes in the code |
@@ -343,7 +343,7 @@ The cap bench holds the top plates at vdd / 2 because the biquad's common mode p
 
 ## Results
 
-These figures come from `signoff run signoff/primitives.toml -j 8` at commit ee1a54b, on the netlists that Magic extracted with wiring resistance. The locked rows hold at every corner, and the worst corner is given. `make crossings` runs the same rows once at the crossings of process, temperature, supply and passives, and *Crossings of the primitives* (`doc/crossings.rst`) gives its figures and the commit that they come from. The random rows are a characterisation with no limit, from 120 mismatch samples with fixed seeds at tt, given as mean and 3 sigma about it. With 120 samples a 3-sigma figure has a standard error of about 6.5 %.
+These figures come from `signoff run signoff/primitives.toml -j 8` at commit ee1a54b, on the netlists that Magic extracted with wiring resistance. The locked rows hold at every corner, and the worst corner is given. `make crossings` runs the same rows once at the crossings of process, temperature, supply and passives, and *Crossings*, section Primitives, gives its figures and the commit that they come from. The random rows are a characterisation with no limit, from 120 mismatch samples with fixed seeds at tt, given as mean and 3 sigma about it. With 120 samples a 3-sigma figure has a standard error of about 6.5 %.
 
 ### Locked rows
 
@@ -517,6 +517,8 @@ A deck that runs with samples holds one instance of the DDGA, since each sample 
 | cm_step_overshoot (stretch) | none | 0.035 % | ss_hot, 5 uA |
 
 The phase margin reads 86.3 to 86.8 degrees at 5 uA, 83.7 to 84.3 at 20 uA and 79.5 to 80.5 at 80 uA over the five corners. The schematic has no wiring on `cmfb`, against the 0.05 pF of the layout's budget, so these figures match the sizing's 79.7 to 80.5 degrees with no wiring at 80 uA. The signed error at 5 uA, 38.1 mV at 3 sigma, is past the project's goal of 35 mV and within the limit.
+
+`make crossings` also runs the cm bench once at each of the four crossings of process, temperature, supply and passives, on the schematic, since the DDGA has no layout yet. Every figure of cm_error met its limit, the worst 5.73 mV at ss_cold and 80 uA, above the 4.02 mV of the worst locked corner. *Crossings*, section DDGA, gives the figures, their CPU time and the commit that they come from.
 
 The planted fault `m1c_half_width` (`tests/faults/m1c_half_width.patch`) halves M1 of cell C, and `make netlists` writes the schematic again from the patch. Under it beta falls to 1.409 to 1.425 over the five corners, inside the window, as *Design review of the architecture*, finding 9, expects. It is therefore a listed miss under `ddga:faults:*`. signoff can't judge it either while spec:beta is open for the missing layout. The figures under the patch come from the beta bench run on the patched schematic at commit 384a2bb.
 
