@@ -491,7 +491,7 @@ One operating point at tt, with every IB at 20 uA and the bench of `make operati
 
 The project's rows are beta_ab_bias (1.35 to 1.65), w_offset (at most 50 mV as the mean plus 3 sigma of 40 samples), cm_error_signed (within plus and minus 50 mV at 3 sigma about its mean), gm_floor (at least 50 uS, so that an open bias line of cell A fails the gm bench) and the stretch row cm_step_overshoot.
 
-A deck that runs with samples holds one instance of the DDGA, since each sample runs the whole deck and the extracted DDGA will hold about 1,200 devices. The configuration sets `[spice] options = "klu"`, which gives every simulation the KLU solver. On the schematic at tt KLU moved no row's figure. With KLU, ngspice warns of a singular matrix at a device's internal noise node on the first Newton attempt in many runs (145 of the schematic's 290 runs and 198 of the finger copy's, in `make signoff-fingers` at commit 34e7cfa). Gmin stepping then converges, and at tt the figures are those of the sparse solver. The w_offset row moved with the split, from 13.01 to 9.78 mV as the mean plus 3 sigma of 40 samples, because each sample is now one draw of one instance in both settings, where the beta bench drew a separate instance for each setting. The gm bench runs at looser tolerances and a coarser sweep than before. At the five corners gm at 5 and 80 uA and the tuning ratio lie within 0.004 % of a run at the old tolerances, gm at balance at 20 uA within 0.013 %, and flatness within 0.001 percentage points.
+A deck that runs with samples holds one instance of the DDGA, since each sample runs the whole deck and the extracted DDGA will hold about 1,200 devices. The configuration sets `[spice] options = "klu"`, which gives every simulation the KLU solver. On the schematic at tt KLU moved no row's figure. With KLU, ngspice warns of a singular matrix on the first Newton attempt in many runs, mostly at a device's internal noise or source node and in one crossing run at `zn` (145 of the schematic's 290 runs and 198 of the finger copy's, in `make signoff-fingers` at commit 34e7cfa). Gmin stepping then converges, and at tt the figures are those of the sparse solver. The w_offset row moved with the split, from 13.01 to 9.78 mV as the mean plus 3 sigma of 40 samples, because each sample is now one draw of one instance in both settings, where the beta bench drew a separate instance for each setting. The gm bench runs at looser tolerances and a coarser sweep than before. At the five corners gm at 5 and 80 uA and the tuning ratio lie within 0.004 % of a run at the old tolerances, gm at balance at 20 uA within 0.013 %, and flatness within 0.001 percentage points.
 
 `make signoff-fingers` runs `signoff run signoff/ddga.toml` on the committed schematic and then on the finger copy (`-D netlists=build/fingers`), and prints the summed time of each bench's runs and every row's figure on both. At commit 34e7cfa, with `JOBS=6`, the sign-off took 7.8 CPU minutes on the schematic and 58.9 on the copy, under the target of 60 for every bench and fault together. Before the split the beta bench alone took 766 s of the schematic's runs in CI at commit d902ec7, and after it beta, beta_bias and w_level take 109 s together. *Sizing of the FCS cell and the common-mode loop*, section Sign-off on the finger copy, gives the times bench by bench and each row's figure on both netlists.
 
