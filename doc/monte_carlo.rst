@@ -1,0 +1,146 @@
+Monte Carlo of the DDGA
+=======================
+
+CI draws 40 mismatch samples of each mismatch row of the DDGA at tt with
+fixed seeds. A 40-sample sigma has about 11 % of spread, and the kit draws
+each instance's offsets in turn from the seed, so the extracted netlist, whose
+devices come in Magic's order, will draw anew. The reference figure of each
+row is therefore taken from 500 samples, at tt and at the row's worst corner,
+and a row counts as safe when that figure keeps the project's margin goal,
+30 % inside the limit.
+
+Three targets outside CI make these figures, all on the committed schematic
+through ``signoff sim``, which applies each row's statistic. They compute no
+statistic of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Runs
+   * - ``make mc-corners``
+     - Each mismatch row with 40 samples at ss_hot, ff_cold and the cold
+       crossing (ss, -40 C, 3.0 V), and the worst corner of each row
+   * - ``make mc500``
+     - Each mismatch row with the CI's 40 samples at tt, with 500 samples at
+       tt, and with 500 samples at its worst corner from ``make mc-corners``
+   * - ``make mc-split``
+     - The variance of each mismatch row at its worst IB, split by device
+       group, with 200 samples of each group at tt
+
+You run ``make mc-corners`` before ``make mc500``, which reads its result.
+``SAMPLES`` and ``SEED`` change the sample count and the seed, and a value
+that is not a positive whole number is refused before any target runs.
+
+.. list-table:: Rows, limits and margin goals
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - Statistic
+     - Limit
+     - Margin goal
+   * - a_offset
+     - offset
+     - mean -/+ 3 sigma
+     - -15 to 15 mV
+     - -10.5 to 10.5 mV
+   * - cm_error_mismatch
+     - cm, at 5, 20 and 80 uA
+     - mean + 3 sigma
+     - at most 50 mV
+     - 35 mV
+   * - cm_error_signed
+     - cm, at 5, 20 and 80 uA
+     - mean -/+ 3 sigma
+     - -50 to 50 mV
+     - -35 to 35 mV
+   * - beta_mismatch
+     - beta
+     - mean -/+ 3 sigma
+     - 1.35 to 1.65
+     - 1.395 to 1.605
+   * - w_offset
+     - w_level
+     - mean + 3 sigma
+     - at most 50 mV
+     - 35 mV
+
+Corners
+-------
+
+``signoff run`` draws the samples at tt only. ``make mc-corners JOBS=3`` at
+commit fe5aa09 ran each row with 40 samples from seed 1 at the two extreme
+corners and at the cold crossing. Every figure is within its limit. The table
+gives the mean plus 3 sigma of a row with a maximum alone and the span from
+mean minus to mean plus 3 sigma of a two-sided row. A figure past its margin
+goal is marked with an asterisk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - At
+     - ss_hot (ss, 125 C, 3.0 V)
+     - ff_cold (ff, -40 C, 3.6 V)
+     - Cold crossing (ss, -40 C, 3.0 V)
+     - Worst corner
+   * - cm_error_mismatch (mV)
+     - 5 uA
+     - 31.58
+     - 29.96
+     - 28.71
+     -
+   * - cm_error_mismatch (mV)
+     - 20 uA
+     - 29.35
+     - 29.10
+     - 27.98
+     -
+   * - cm_error_mismatch (mV)
+     - 80 uA
+     - 28.92
+     - 29.28
+     - 33.51
+     - cold crossing
+   * - cm_error_signed (mV)
+     - 5 uA
+     - -30.12 to +35.38 *
+     - -30.24 to +33.89
+     - -33.34 to +31.03
+     -
+   * - cm_error_signed (mV)
+     - 20 uA
+     - -29.83 to +32.69
+     - -29.63 to +32.94
+     - -34.10 to +29.19
+     -
+   * - cm_error_signed (mV)
+     - 80 uA
+     - -35.02 to +29.54 *
+     - -33.05 to +32.24
+     - -41.53 to +26.20 *
+     - cold crossing
+   * - beta_mismatch
+     -
+     - 1.466 to 1.523
+     - 1.439 to 1.514
+     - 1.440 to 1.512
+     - ff_cold
+   * - w_offset (mV)
+     -
+     - 10.00
+     - 11.27
+     - 9.80
+     - ff_cold
+   * - a_offset (mV)
+     -
+     - -7.90 to +7.66
+     - -8.82 to +8.47
+     - -8.16 to +7.89
+     - ff_cold
+
+The worst corner of a row is the one with the least margin to the row's limit
+over all its IBs. The common-mode rows are worst at the cold crossing and
+80 uA, where the signed error reaches -41.53 mV, past the goal of 35 mV and
+within the limit. The target took 6 min 8 s on 3 cores and 15.0 CPU minutes.
