@@ -144,3 +144,95 @@ The worst corner of a row is the one with the least margin to the row's limit
 over all its IBs. The common-mode rows are worst at the cold crossing and
 80 uA, where the signed error reaches -41.53 mV, past the goal of 35 mV and
 within the limit. The target took 6 min 8 s on 3 cores and 15.0 CPU minutes.
+
+500 samples
+-----------
+
+``make mc500 JOBS=4`` at commit c0d1a8e ran each row three ways: with the
+CI's 40 samples and seeds at tt, with 500 samples from seed 1 at tt, and with
+500 samples from seed 1 at the row's worst corner from the table above. The
+CI column is measured in the same target, not copied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - At
+     - CI, 40 at tt
+     - 500 at tt
+     - Worst corner
+     - 500 at the worst corner
+     - Goal
+   * - cm_error_mismatch (mV)
+     - 5 uA
+     - 31.69
+     - 27.09
+     - cold crossing
+     - 26.76
+     - met
+   * - cm_error_mismatch (mV)
+     - 20 uA
+     - 29.34
+     - 25.87
+     - cold crossing
+     - 26.47
+     - met
+   * - cm_error_mismatch (mV)
+     - 80 uA
+     - 27.72
+     - 26.48
+     - cold crossing
+     - 32.27
+     - met
+   * - cm_error_signed (mV)
+     - 5 uA
+     - -31.79 to +38.12
+     - -28.42 to +32.60
+     - cold crossing
+     - -31.17 to +29.94
+     - met
+   * - cm_error_signed (mV)
+     - 20 uA
+     - -30.97 to +35.70
+     - -27.59 to +31.01
+     - cold crossing
+     - -31.52 to +28.16
+     - met
+   * - cm_error_signed (mV)
+     - 80 uA
+     - -34.48 to +32.61
+     - -31.15 to +28.91
+     - cold crossing
+     - -38.07 to +25.22
+     - missed
+   * - beta_mismatch
+     -
+     - 1.450 to 1.524
+     - 1.449 to 1.525
+     - ff_cold
+     - 1.434 to 1.518
+     - met
+   * - w_offset (mV)
+     -
+     - 9.78
+     - 11.61
+     - ff_cold
+     - 12.17
+     - met
+   * - a_offset (mV)
+     -
+     - -9.39 to +8.20
+     - -8.50 to +8.81
+     - ff_cold
+     - -9.02 to +9.36
+     - met
+
+Every figure is within its limit. One misses its margin goal: the signed
+common-mode error at the cold crossing and 80 uA reads -38.07 mV with 500
+samples, against the goal of 35 mV. Its mean there is -6.4 mV, the
+systematic error of the cold crossing at 80 uA (-5.73 mV without mismatch),
+and its sigma is 10.5 mV. The CI's 40 samples at tt read the signed error
+5.5 mV higher at 5 uA than 500 samples do, and w_offset 1.8 mV lower, which
+is the spread of a 40-sample draw. The target took 50 min 24 s on 4 cores and
+145 CPU minutes, two runs of the cm bench with 500 samples taking 39 and
+41 minutes of them.
