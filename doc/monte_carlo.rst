@@ -236,3 +236,123 @@ and its sigma is 10.5 mV. The CI's 40 samples at tt read the signed error
 is the spread of a 40-sample draw. The target took 50 min 24 s on 4 cores and
 145 CPU minutes, two runs of the cm bench with 500 samples taking 39 and
 41 minutes of them.
+
+Variance by device group
+------------------------
+
+The kit reads ``mm_ok`` on each instance, and an instance with ``mm_ok=0``
+draws no mismatch. ``make mc-split`` writes a copy of the schematic for each
+of six device groups with the mismatch of every device outside the group
+switched off, and runs each mismatch row on each copy with 200 samples from
+seed 1 at tt. A row judged at three IBs runs at its worst IB, which a first
+run of the whole schematic at each IB gave as 5 uA for both common-mode rows
+(28.71, 27.48 and 27.93 mV for cm_error_mismatch, and 33.4, 31.79 and
+32.25 mV for cm_error_signed, at 5, 20 and 80 uA). Each sigma is a sixth of
+the span that signoff gives, its mean minus to plus 3 sigma. The figures
+below come from ``.venv/bin/python -m grismo.ddga.variance -j 4 --ib 5u`` at
+commit a3a94b2, after ``make mc-split JOBS=4`` at commit 4ec8c35 had found the
+worst IB and then stopped on a w_offset figure that signoff took for one
+without its prefix, which the bench's ``as_printed`` now settles.
+
+.. list-table:: Share of each row's variance, in percent
+   :header-rows: 1
+
+   * - Group
+     - cm_error_signed, 5 uA
+     - cm_error_mismatch, 5 uA
+     - beta_mismatch
+     - w_offset
+     - a_offset
+   * - NMOS diode and tail
+     - 22.1
+     - 21.3
+     - 71.7
+     - 2.9
+     - 0.0
+   * - Flip branch and its cascode
+     - 44.4
+     - 44.9
+     - 13.1
+     - 7.4
+     - 0.0
+   * - PMOS mirror
+     - 5.4
+     - 8.8
+     - 2.6
+     - 0.9
+     - 0.0
+   * - Steering pair and its cascode
+     - 3.2
+     - 6.3
+     - 1.0
+     - 0.5
+     - 0.0
+   * - FCS pairs
+     - 0.0
+     - 0.0
+     - 6.1
+     - 88.9
+     - 104.1
+   * - Sense amplifier
+     - 11.4
+     - 12.5
+     - 0.0
+     - 0.0
+     - not in ``fcs_a``
+   * - Sum of the groups
+     - 86.6
+     - 93.7
+     - 94.6
+     - 100.5
+     - 104.1
+   * - Whole, sigma
+     - 10.46 mV
+     - 6.86 mV
+     - 0.0133
+     - 2.52 mV
+     - 2.89 mV
+
+A device takes other draws in each copy, so the sum of the groups meets the
+whole only within the sampling error of about 10 % on each variance at
+200 samples. The flip branch with its cascode and the NMOS diode and tail
+carry two thirds of the common-mode rows' variance, and the NMOS mirror
+carries most of beta_mismatch. The pairs alone set a_offset and most of
+w_offset. The copy with every device's mismatch off spread by 3e-13 mV of
+solver noise at most. The
+run took 36 min 37 s on 4 cores and 139 CPU minutes.
+
+Crossings
+---------
+
+``make crossings`` runs the DDGA's cm bench once at each of the four
+crossings, without samples. *Crossings*, section DDGA, gives the figures.
+Every cm_error figure is within its limit, the largest 5.73 mV at ss, -40 C,
+3.0 V and 80 uA. The mismatch rows were not run at the crossings, apart from
+the cold crossing of ``make mc-corners`` above.
+
+CPU time
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Cores
+     - Wall time
+     - CPU time
+   * - ``make mc-corners``
+     - 3
+     - 6 min 8 s
+     - 15.0 min
+   * - ``make mc500``
+     - 4
+     - 50 min 24 s
+     - 145 min
+   * - Variance split
+     - 4
+     - 36 min 37 s
+     - 139 min
+   * - ``make crossings``, the DDGA's part
+     - 2
+     - 13 s
+     - 21 s

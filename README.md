@@ -546,7 +546,7 @@ Every figure comes from signoff. A mismatch row's figure is its mean minus and p
 
 The worst corner of a row is the corner with the least margin to the row's limit, over all its IBs. The margin of a row with a maximum alone is the maximum less the mean plus 3 sigma. For a row with a minimum and a maximum it is taken at the end of the span nearer its limit. This is signoff's own rule for a row's figure. Of two corners with equal margins, the first of ss_hot, ff_cold and the cold crossing is taken.
 
-`tests/test_montecarlo.py` runs `make -n` with SAMPLES and SEED of 0, -1, abc, 1.5, an empty value, 00 and two words, which both targets must refuse, and gives the module's `--samples`, `--seed` and `-j` 0, -1, abc and 1.5, which it must refuse in one line. It picks the worst corner from unequal figures in both orders, holds each limit and goal just inside and just past, and reads a hand-made `values.csv` and garbled copies of it, which must fail. A missing or garbled `corners.csv` must fail with the name of `make mc-corners`. Both commands run against a stand-in for signoff, and the offset bench runs once in signoff with 2 samples at the cold crossing. Neither target has been run with its full sample counts yet. While the targets were written, the module's `corners` ran with 2 samples and its `reference` with 3, so no figure of the corners or of 500 samples is given here. In that run of `reference` the CI column read the figures that `signoff run` gives in the tables above, with cm_error_mismatch at 31.69 mV at 5 uA, beta_mismatch at 1.450 to 1.524, a_offset at -9.39 to +8.20 mV and w_offset at 9.78 mV.
+`tests/test_montecarlo.py` runs `make -n` with SAMPLES and SEED of 0, -1, abc, 1.5, an empty value, 00 and two words, which both targets must refuse, and gives the module's `--samples`, `--seed` and `-j` 0, -1, abc and 1.5, which it must refuse in one line. It picks the worst corner from unequal figures in both orders, holds each limit and goal just inside and just past, and reads a hand-made `values.csv` and garbled copies of it, which must fail. A missing or garbled `corners.csv` must fail with the name of `make mc-corners`. Both commands run against a stand-in for signoff, and the offset bench runs once in signoff with 2 samples at the cold crossing. *Monte Carlo of the DDGA* gives the figures of both targets, with the commands and commits that made them.
 
 ### Variance by device group
 
@@ -573,7 +573,7 @@ The `none` copy is a check. signoff refuses a row whose samples all gave the sam
 
 The default of 200 samples puts the standard error of each variance near 10 %, against 23 % at the sign-off's 40 samples, at 40 % of the cost of 500. The seed is fixed so that a second run repeats the table, and a run of the offset bench repeated its figures exactly. signoff numbers the samples of seed S from 10,000 S + 1, so seed 1 draws samples apart from the sign-off's own, which take seed 0. A SAMPLES or SEED that is not a positive whole number is refused before any target runs, as JOBS is. The module also refuses 1 sample, since a sigma needs two, more than 10,000 samples, which would reach the next seed's numbers, and a seed over 99,999, which signoff would take modulo 100,000.
 
-No full-size split has been run in this repository, so no table of it is given here. `tests/test_variance.py` holds the groups to both committed netlists and to hand-made netlists in `tests/cases/variance/` with a device in no group, a device in two groups, a device written twice and devices over continuation lines. It compares every copy with the committed netlist line by line, reads a hand-made `values.csv`, five garbled ones and a missing one, picks the worst IB and computes shares of unequal figures in both orders, runs the search for the worst IB on hand-made figures in place of signoff, runs `make -n mc-split` with bad and good values of SAMPLES and SEED, and runs the offset row with 3 samples for the FCS pairs and for the `none` copy.
+*Monte Carlo of the DDGA*, section Variance by device group, gives the split of every mismatch row with 200 samples. `tests/test_variance.py` holds the groups to both committed netlists and to hand-made netlists in `tests/cases/variance/` with a device in no group, a device in two groups, a device written twice and devices over continuation lines. It compares every copy with the committed netlist line by line, reads a hand-made `values.csv`, five garbled ones and a missing one, picks the worst IB and computes shares of unequal figures in both orders, runs the search for the worst IB on hand-made figures in place of signoff, runs `make -n mc-split` with bad and good values of SAMPLES and SEED, and runs the offset row with 3 samples for the FCS pairs and for the `none` copy.
 
 ## Repository
 
@@ -590,4 +590,4 @@ No full-size split has been run in this repository, so no table of it is given h
 | `benches/` | ngspice benches of the specification |
 | `signoff/` | Sign-off configuration, the locked limits, and `pending` |
 | `tests/` | pytest tests, their shared fixture (`tests/conftest.py`) and helpers (`tests/nets.py`); the layouts that the tests draw (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `doc/` | The design review, the sizing and studies |
+| `doc/` | The design review, the sizing, the crossings, the Monte Carlo of the DDGA and studies |
