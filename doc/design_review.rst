@@ -705,8 +705,11 @@ are those of *Design review of the architecture*. The tests named below run in
      - Finding 34's cause struck. The flip current is cut through its
        current density with its gate area kept, and the margin study widens
        the NMOS mirror units at a fixed length before layout.
-     - Not built. ``make mc500`` and the margin study of step 4 are open as
-       ``grismo:step:monte_carlo``.
+     - ``make mc-split`` gives the flip branch with its cascode 44 % and the
+       NMOS diode and tail 22 % of the signed error's variance at tt and
+       5 uA, with 200 samples, and ``make mc500`` puts the row at -38.07 mV at
+       the cold crossing and 80 uA (*Monte Carlo of the DDGA*). The re-sizing
+       of the margin study is open as ``grismo:step:monte_carlo``.
    * - 41
      - The CI budget was stated two ways, and the extracted target was
        mostly spent
@@ -729,7 +732,11 @@ are those of *Design review of the architecture*. The tests named below run in
      - Medium
      - ``make mc500`` runs every mismatch row at tt and at each row's worst
        corner from ``make mc-corners``.
-     - Not built. Open as ``grismo:step:monte_carlo``.
+     - ``make mc500`` runs every mismatch row with 500 samples at tt and at
+       its worst corner from ``make mc-corners`` (*Monte Carlo of the DDGA*).
+       ``tests/test_montecarlo.py`` holds the choice of the worst corner and
+       the refusals of a bad sample count or seed. The row missing its goal
+       keeps ``grismo:step:monte_carlo`` open.
    * - 43
      - The extraction misses the capacitance of the wells on signal nodes
      - The kit's Magic rules carry no n-well to substrate capacitance, so
