@@ -177,6 +177,12 @@ def test_runs_take_at_most_jobs_cores(count, jobs):
     assert 1 <= at_once <= count and at_once * cores <= jobs
 
 
+def test_each_run_takes_every_core():
+    assert allotment(12, 8) == (1, 8)
+    with pytest.raises(MonteCarloError, match="no run"):
+        allotment(0, 8)
+
+
 # Rows and goals
 
 def test_rows_are_the_mismatch_rows_of_the_configuration():

@@ -343,9 +343,14 @@ def execute(run, rows, signoff, root, cores, prefix):
 
 
 def allotment(count, jobs):
-    """Return (runs at a time, cores of each run) for count runs on jobs cores in all."""
-    at_once = max(1, min(jobs, count))
-    return at_once, max(1, jobs // at_once)
+    """Return (runs at a time, cores of each run) for count runs on jobs cores in all.
+
+    Run one at a time on every core. Each run holds its samples, which signoff spreads over its
+    cores, and a cm run of 500 samples on one core took 40 minutes while the others had ended.
+    """
+    if count < 1:
+        raise MonteCarloError("no run to make")
+    return 1, max(1, jobs)
 
 
 def execute_all(runs, rows, signoff, root, jobs, prefix):

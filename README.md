@@ -540,7 +540,7 @@ You run `make mc-corners` first. It runs each bench with 40 samples at ss_hot, a
 |---|---|---|
 | SAMPLES | 40 for `make mc-corners`, 500 for `make mc500` | signoff takes 2 or more. The CI's run at tt keeps the 40 of the rows |
 | SEED | 1 | signoff draws sample k of seed S as 10000 S + k, so the CI's samples 1 to 40 are not among them. A seed over 99999 is refused, because signoff would repeat a smaller one |
-| JOBS | half the cores | Cores in all. The runs go in parallel, each in its own folder under `build/mc/` with its output in a log beside it |
+| JOBS | half the cores | Cores in all. The runs go one at a time, each on JOBS cores and in its own folder under `build/mc/` with its output in a log beside it |
 
 Every figure comes from signoff. A mismatch row's figure is its mean minus and plus 3 sigma as signoff writes them in `values.csv`, and the targets check that the end which signoff prints as the row's figure is the one they read. The tables give the mean plus 3 sigma for a row with a maximum alone, and the span from mean minus to mean plus 3 sigma for a row with a minimum and a maximum. The margin goals of release 0.2 lie 30 % inside each limit, as the table prints them.
 
