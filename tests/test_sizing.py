@@ -227,9 +227,9 @@ def test_small_steering_pair_drops_trim_source(tables, sizes, sense, corner):
 
 
 def test_level_sigma_against_hand_calculation(tables, sizes, sense):
-    # Hand figures: 4.5 mV um over sqrt(12 x 0.8) for the load and over sqrt(11 x 0.5) for the steering device
-    load, steering = 4.5 / (12 * 0.8) ** 0.5, 4.5 / (11 * 0.5) ** 0.5
-    assert (sense.load, sizes.steering) == (Size(12.0, 0.8), Size(11.0, 0.5))
+    # Hand figures: 4.5 mV um over sqrt(12 x 0.8) for the load and over sqrt(14 x 0.5) for the steering device
+    load, steering = 4.5 / (12 * 0.8) ** 0.5, 4.5 / (14 * 0.5) ** 0.5
+    assert (sense.load, sizes.steering) == (Size(12.0, 0.8), Size(14.0, 0.5))
 
     # Compare the threshold terms alone, with the kit's other terms set to zero
     kit = read_kit_constants()

@@ -181,8 +181,8 @@ def test_report_prints_kit_beside_measured(capsys):
 def test_current_factor_term_by_hand(tables, kit):
     sigma = fcs.random_imbalance(tables, FcsSizes(), "tt", IB, (0.0, 0.0), only(kit, "current_factor"))
 
-    # Hand figures: 0.005 um over sqrt(20 x 2), 0.004 um over sqrt(40 x 2), t = 1/4
-    nmos = 0.005 / math.sqrt(40) * math.sqrt(1 / 4 + 1 / 2)
+    # Hand figures: 0.005 um over sqrt(40 x 2) for both units, t = 1/4
+    nmos = 0.005 / math.sqrt(80) * math.sqrt(1 / 4 + 1 / 2)
     pmos = 0.004 / math.sqrt(80) * math.sqrt(1 / 8 + 0.875 ** 2 / 14 + 0.125 ** 2 / 4)
     print(f"sizing mismatch: current factor alone, tail imbalance {100 * sigma:.4f} % a sigma, "
           f"hand {100 * math.hypot(nmos, pmos):.4f} %")
@@ -192,8 +192,8 @@ def test_current_factor_term_by_hand(tables, kit):
 def test_width_term_by_hand(tables, kit):
     sigma = fcs.random_imbalance(tables, FcsSizes(), "tt", IB, (0.0, 0.0), only(kit, "width"))
 
-    # Hand figures: 3 nm over 20 um and over 40 um
-    nmos = 3e-9 / 20e-6 * math.sqrt(1 / 4 + 1 / 2)
+    # Hand figures: 3 nm over 40 um for both units
+    nmos = 3e-9 / 40e-6 * math.sqrt(1 / 4 + 1 / 2)
     pmos = 3e-9 / 40e-6 * math.sqrt(1 / 8 + 0.875 ** 2 / 14 + 0.125 ** 2 / 4)
     print(f"sizing mismatch: width alone, tail imbalance {100 * sigma:.5f} % a sigma, "
           f"hand {100 * math.hypot(nmos, pmos):.5f} %")

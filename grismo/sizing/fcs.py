@@ -56,7 +56,7 @@ class FcsSizes:
 
     nmos_pair: Size = Size(8.0, 0.5)
     pmos_pair: Size = Size(40.0, 0.5)
-    nmos_unit: Size = Size(20.0, 2.0)
+    nmos_unit: Size = Size(40.0, 2.0)
     pmos_unit: Size = Size(40.0, 2.0)
     bias_diode_units: int = 2
     nmos_tail_units: int = 4
@@ -65,7 +65,7 @@ class FcsSizes:
     pmos_tail_units: int = 14
     trim_units: int = 4
     cascode: Size | None = Size(8.0, 0.5)
-    steering: Size = Size(11.0, 0.5)
+    steering: Size = Size(14.0, 0.5)
     dump_cascode: Size | None = Size(10.0, 0.5)
 
     def __post_init__(self):

@@ -13,9 +13,9 @@ from grismo.sizing.tables import cores
 from grismo.sizing.fcs import IB_POINTS, Size
 
 # Candidates: mirror units, steering pair, sense inputs and loads, and the sense tails against ibcm
-NMOS_UNITS = (Size(10.0, 2.0), Size(20.0, 2.0))
+NMOS_UNITS = (Size(10.0, 2.0), Size(20.0, 2.0), Size(40.0, 2.0))
 PMOS_UNITS = (Size(20.0, 2.0), Size(40.0, 2.0))
-STEERING = (Size(10.0, 0.5), Size(11.0, 0.5), Size(12.0, 0.5))
+STEERING = (Size(10.0, 0.5), Size(11.0, 0.5), Size(12.0, 0.5), Size(14.0, 0.5))
 SENSE_INPUTS = (Size(14.0, 1.0), Size(20.0, 1.0), Size(28.0, 1.0))
 SENSE_LOADS = (Size(8.0, 0.8), Size(10.0, 0.8), Size(12.0, 0.8), Size(12.0, 1.0), Size(16.0, 1.0))
 SENSE_TAILS = ((4, 4), (10, 8))
