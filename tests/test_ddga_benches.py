@@ -17,10 +17,11 @@ SUPPLY_TOLERANCE = 0.02
 W_LEVEL_TOLERANCE = 1e-4
 
 # The gm bench at tt on the schematic, run once at its old tolerances (reltol=1e-7, abstol=1e-15,
-# vntol=1e-10, a 0.5 mV step from -50 to +50 mV) with the Sparse solver. Its figures hold within 0.1 %,
-# and flatness within 0.1 percentage points.
-OLD_TOLERANCE_FIGURES = {"gm_5_us": 97.452, "gm_80_us": 573.443, "tuning_ratio": 5.88436, "gm_20_us": 251.622,
-                         "flatness_pct": 5.45303}
+# vntol=1e-10, a 0.5 mV step from -50 to +50 mV) with the configuration's KLU, on the schematic of
+# commit 4c88bfb (40/2 um NMOS units). Its figures hold within 0.1 %, and flatness within 0.1 percentage
+# points.
+OLD_TOLERANCE_FIGURES = {"gm_5_us": 97.6918, "gm_80_us": 574.34, "tuning_ratio": 5.8791, "gm_20_us": 252.326,
+                         "flatness_pct": 5.43042}
 RELATIVE_BOUND = 0.001
 FLATNESS_BOUND_PP = 0.1
 

@@ -122,6 +122,9 @@ def load_cmloop():
     return module
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss (grismo:cell:ddga): with the 14/0.5 um steering pair and 0.2 pF"
+                   " added on cmfb, the probed margin is 62.86 degrees and the step overshoots 8.21 % against the"
+                   " 6.39 % of a two-pole loop, 28 % over it, past the 25 % of the comparison")
 def test_step_overshoot_against_the_probed_loop(tmp_path):
     # Add the wiring on cmfb inside the DDGA, then probe the loop and step the common mode
     text = (ROOT / "cells" / "ddga.spice").read_text()

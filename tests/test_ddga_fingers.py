@@ -74,7 +74,7 @@ def test_every_net_has_the_schematics_width(ddga, texts, file_name):
     assert all(isinstance(width, Fraction) for width in found.values())
 
 
-@pytest.mark.parametrize("file_name, count", [("ddga.spice", 1197), ("fcs_a.spice", 272)])
+@pytest.mark.parametrize("file_name, count", [("ddga.spice", 1325), ("fcs_a.spice", 304)])
 def test_fingers_are_the_schematics_with_their_gates(ddga, texts, file_name, count):
     _, devices, _ = read(texts, file_name)
     _, reference = fingers.schematic(ddga, NAMES[file_name])
@@ -146,7 +146,7 @@ def test_row_bulks_are_the_schematics_wells(rows):
     bulks = {row.name.split("/", 1)[1]: row.bulk for row in rows if row.name.startswith("xa/")}
     print(f"fingers test: bulks of cell A {bulks}")
     assert bulks["pmos_pair"] == "xa/ptail" and bulks["steering"] == "xa/steer"
-    assert bulks["dump_cascode"] == "xa/dump" and bulks["nmos_mirror"] == "vss"
+    assert bulks["dump_cascode"] == "xa/dump" and bulks["nmos_mirror_1"] == bulks["nmos_mirror_2"] == "vss"
     assert all(bulks[f"pmos_mirror_{number}"] == "vdd" for number in range(1, 5))
 
 
@@ -216,7 +216,7 @@ def test_shared_diffusions_carry_the_kits_multi_finger_area(texts, ddga):
 # Faults that the check must find
 
 @pytest.mark.parametrize("file_name, row, place, net", [
-    ("ddga.spice", "xa/nmos_mirror", 1, "xa/ntail"),
+    ("ddga.spice", "xa/nmos_mirror_1", 1, "xa/ntail"),
     ("ddga.spice", "xcm/loads", 1, "cmfb"),
     ("ddga.spice", "xcm/tails_2", 20, "xcm/tailn"),
     ("fcs_a.spice", "pmos_pair", 8, "outn"),
@@ -246,7 +246,7 @@ def test_plan_with_one_finger_dropped_fails(ddga, monkeypatch):
     row = fingers.row
 
     def short(name, members):
-        return row(name, members[:-1] if name == "xc/nmos_mirror" else members)
+        return row(name, members[:-1] if name.startswith("xc/nmos_mirror") else members)
 
     monkeypatch.setattr(fingers, "row", short)
     text = fingers.texts(ddga)["ddga.spice"]
@@ -262,7 +262,7 @@ def test_finger_on_another_gate_fails(ddga, texts):
     print(f"fingers test: {error.value}")
 
 
-@pytest.mark.parametrize("row, first, second", [("xa/nmos_mirror", 0, 1), ("xcm/loads", 7, 6),
+@pytest.mark.parametrize("row, first, second", [("xa/nmos_mirror_1", 0, 1), ("xcm/loads", 7, 6),
                                                 ("xd/flip_cascode", 0, 2)],
                          ids=["left_end", "right_end", "past_the_finger"])
 def test_dummy_moved_off_the_row_end_fails(ddga, texts, row, first, second):

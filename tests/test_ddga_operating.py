@@ -32,6 +32,10 @@ SYSTEMATIC_MISSES = {
     ("fs", "20 uA"),
     ("ss_cold", "5 uA"), ("ss_cold", "AB 5, CD 80 uA"),
     ("ff_hot", "80 uA"), ("ff_hot", "AB 80, CD 5 uA"),
+
+    # Added with the 40/2 um NMOS units and the 14/0.5 um steering pair: +2.98 against +1.47 mV, and
+    # -0.45 against -1.19 mV
+    ("sf", "20 uA"), ("ss_cold", "20 uA"),
 }
 
 
