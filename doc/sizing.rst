@@ -24,6 +24,12 @@ in the code. At commit 1f7d3fa, with the kit's terms counted, it picks a
 to the goals against 3.7 %, and exits non-zero. The sizes in the code have not
 been changed to its pick.
 
+At commit 4c88bfb the margin study re-sized two groups, the NMOS mirror units
+from 20 / 2 um to 40 / 2 um and the steering pair from 11 / 0.5 um to
+14 / 0.5 um, as section Margin study describes. The chosen sizes below are
+the new ones. The other tables and figures of this document come from the
+runs that they name, most from commit 1f7d3fa with the previous sizes.
+
 Running the sizing
 ------------------
 
@@ -74,7 +80,7 @@ n units is n devices of the unit size.
      - 1 each
      - IB each
    * - NMOS unit: bias diode, tail, flip branch
-     - 20 / 2
+     - 40 / 2
      - 2, 4, 2
      - IB, 2 IB, IB
    * - PMOS unit: diode, main tail, trim source
@@ -86,7 +92,7 @@ n units is n devices of the unit size.
      - 1
      - IB
    * - Steering pair, in its own well on its common source
-     - 11 / 0.5
+     - 14 / 0.5
      - 1 each
      - 0.5 IB shared
    * - Dump cascode, PMOS with its gate on ``vcm``, in its own well
@@ -661,6 +667,135 @@ so the test can catch an error of a factor of 2, but not one of 10 %. The
 unit and diode rows have 2 to 5 % of sampling error and agree within 3 %. The
 mean of +0.50 % is within its sampling error of 0.29 % of the sizing's
 systematic imbalance of +0.23 % at tt and 5 uA.
+
+Margin study
+------------
+
+The 500-sample reference of ``make mc500`` at commit c0d1a8e put the signed
+common-mode error at -38.07 mV at the cold crossing (ss, -40 C, 3.0 V) and
+80 uA, past the margin goal of 35 mV, with a mean of -6.4 mV and a sigma of
+10.5 mV (*Monte Carlo of the DDGA*). Every other mismatch row kept its goal.
+At that point the variance split by device group, with 200 samples from
+seed 1 and each copy run with ``signoff sim signoff/ddga.toml cm --schematic
+--corner ss_hot --at temp=-40 --at ib=80u``, gave these shares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sigma (mV)
+     - Share of the whole's variance
+   * - Flip branch and its cascode
+     - 6.77
+     - 39 %
+   * - NMOS diode and tail
+     - 4.91
+     - 20 %
+   * - Sense amplifier
+     - 3.48
+     - 10 %
+   * - PMOS mirror
+     - 3.15
+     - 8 %
+   * - Steering pair and its cascode
+     - 2.06
+     - 4 %
+   * - FCS pairs
+     - 0.24
+     - 0 %
+   * - Whole
+     - 10.89
+     - 100 %
+
+The NMOS mirror carries most of it, so the plan's lever, its units widened
+at their length, was tried first. At 80 uA a 20 / 2 um unit carries 20 uA and
+runs in strong inversion, where a wider unit lowers the threshold's spread and
+its gm / ID rises nearly as much, so the current error falls little. The
+second lever is the loop's transconductance, the sense gain times the
+steering pair's gm, which divides every error of the cells. Each candidate
+was written with ``grismo.ddga.netlist.write`` from the sizing with the sizes
+changed, and its cm bench run at the miss point with 200 samples from seed 1.
+
+.. list-table:: Signed error at the cold crossing and 80 uA, 200 samples
+   :header-rows: 1
+
+   * - NMOS unit
+     - Steering pair
+     - Signed error (mV)
+     - Sizing's phase margin
+     - Sizing's least saturation margin
+   * - 20 / 2 um
+     - 11 / 0.5 um
+     - -39.20 to +26.12
+     - 75.6 degrees
+     - 57.1 mV
+   * - 30 / 2 um
+     - 11 / 0.5 um
+     - -38.02 to +25.13
+     -
+     -
+   * - 40 / 2 um
+     - 11 / 0.5 um
+     - -37.17 to +24.45
+     - 75.6 degrees
+     - 58.4 mV
+   * - 20 / 2 um
+     - 16 / 0.5 um
+     - -34.14 to +23.43
+     - 71.5 degrees, at the goal
+     - 56.4 mV
+   * - 40 / 2 um
+     - 14 / 0.5 um
+     - -33.99 to +22.84
+     - 73.0 degrees
+     - 67.0 mV
+   * - 40 / 2 um
+     - 15 / 0.5 um
+     - -32.64 to +22.58
+     - 72.2 degrees
+     - 62.4 mV
+   * - 40 / 2 um
+     - 16 / 0.5 um
+     - -32.42 to +21.99
+     - 71.5 degrees, at the goal
+     - 58.1 mV
+   * - 20 / 2 um and 40 / 2 um
+     - 22 / 0.5 um
+     - -29.97 and -28.47 to +21.39 and +20.14
+     - 67.2 degrees, short of the goal
+     - under 50 mV, past the limit
+
+Doubling the NMOS unit bought 2 mV, and the steering pair the rest. The
+40 / 2 um unit with the 14 / 0.5 um steering pair was taken. It keeps the
+sizing's phase margin goal of 71.5 degrees with 1.5 degrees to spare, and its
+least saturation margin rises from 57.1 to 67.0 mV. The wider steering pair
+needs less gate-source voltage, which leaves the trim source more VDS (65.2 mV
+with the 20 / 2 um units), and the least margin moves to the steering device
+at ss_hot. The steering pair keeps four fingers a
+side, which the common-centroid pair needs. The 15 / 0.5 um pair would leave
+3 fingers a side.
+
+.. list-table:: Cost of the change
+   :header-rows: 1
+
+   * - Change
+     - Gate area a cell
+     - Supply current and gm
+   * - NMOS units 20 / 2 to 40 / 2 um, 8 units
+     - +320 um2 (320 to 640 um2)
+     - none, the currents are set by the unit counts
+   * - Steering pair 11 / 0.5 to 14 / 0.5 um, 2 devices
+     - +3 um2
+     - none
+   * - Both, in four cells
+     - +1,292 um2
+     - gm per supply current unchanged
+
+``make sizing`` at commit 4c88bfb prints every check within its limit and its
+goal. Its estimate of cm_error_mismatch at the cold crossing and 80 uA falls
+from 33.7 to 29.3 mV, its phase margin from 75.6 to 73.0 degrees at fs and
+80 uA, and its headroom rises from 137 to 197 mV at ss_hot. gm, flatness,
+a_offset, beta and the supply current are unchanged.
 
 Sign-off on the finger copy
 ---------------------------
