@@ -707,9 +707,10 @@ are those of *Design review of the architecture*. The tests named below run in
        the NMOS mirror units at a fixed length before layout.
      - ``make mc-split`` gives the flip branch with its cascode 44 % and the
        NMOS diode and tail 22 % of the signed error's variance at tt and
-       5 uA, with 200 samples, and ``make mc500`` puts the row at -38.07 mV at
-       the cold crossing and 80 uA (*Monte Carlo of the DDGA*). The re-sizing
-       of the margin study is open as ``grismo:step:monte_carlo``.
+       5 uA, with 200 samples, and ``make mc500`` put the row at -38.07 mV at
+       the cold crossing and 80 uA (*Monte Carlo of the DDGA*). The margin
+       study widened the NMOS units to 40 / 2 um and the steering pair to
+       14 / 0.5 um, and the row now reads -32.98 mV there with 500 samples.
    * - 41
      - The CI budget was stated two ways, and the extracted target was
        mostly spent
@@ -735,8 +736,8 @@ are those of *Design review of the architecture*. The tests named below run in
      - ``make mc500`` runs every mismatch row with 500 samples at tt and at
        its worst corner from ``make mc-corners`` (*Monte Carlo of the DDGA*).
        ``tests/test_montecarlo.py`` holds the choice of the worst corner and
-       the refusals of a bad sample count or seed. The row missing its goal
-       keeps ``grismo:step:monte_carlo`` open.
+       the refusals of a bad sample count or seed. After the margin study
+       every row keeps its goal with 500 samples.
    * - 43
      - The extraction misses the capacitance of the wells on signal nodes
      - The kit's Magic rules carry no n-well to substrate capacitance, so

@@ -356,3 +356,103 @@ CPU time
      - 2
      - 13 s
      - 21 s
+
+After the margin study
+----------------------
+
+The margin study of *Sizing of the FCS cell and the common-mode loop*
+widened the NMOS mirror units to 40 / 2 um and the steering pair to
+14 / 0.5 um at commit 4c88bfb. ``make mc-corners JOBS=6`` and ``make mc500
+JOBS=8`` ran again at commits 4c88bfb and e60e004, with the same seeds. The
+runs of ``make mc500`` now go one at a time on every core.
+
+.. list-table:: 40 samples at the corners, after
+   :header-rows: 1
+
+   * - Row
+     - At
+     - ss_hot
+     - ff_cold
+     - Cold crossing
+   * - cm_error_mismatch (mV)
+     - 5 / 20 / 80 uA
+     - 26.74 / 25.52 / 25.10
+     - 25.76 / 25.49 / 25.38
+     - 24.28 / 24.00 / 28.56
+   * - cm_error_signed (mV)
+     - 80 uA
+     - -30.84 to +25.61
+     - -27.90 to +28.31
+     - -35.62 to +22.69 *
+   * - beta_mismatch
+     -
+     - 1.468 to 1.519
+     - 1.440 to 1.508
+     - 1.441 to 1.506
+   * - w_offset (mV)
+     -
+     - 9.81
+     - 11.23
+     - 9.72
+   * - a_offset (mV)
+     -
+     - -7.90 to +7.66
+     - -8.82 to +8.47
+     - -8.16 to +7.89
+
+.. list-table:: 500 samples, before and after
+   :header-rows: 1
+
+   * - Row
+     - At
+     - 500 at tt, before
+     - 500 at tt, after
+     - 500 at the worst corner, before
+     - 500 at the worst corner, after
+   * - cm_error_mismatch (mV)
+     - 80 uA
+     - 26.48
+     - 22.99
+     - 32.27
+     - 27.89
+   * - cm_error_signed (mV)
+     - 5 uA
+     - -28.42 to +32.60
+     - -23.64 to +27.86
+     - -31.17 to +29.94
+     - -26.63 to +25.69
+   * - cm_error_signed (mV)
+     - 80 uA
+     - -31.15 to +28.91
+     - -26.85 to +25.62
+     - -38.07 to +25.22
+     - -32.98 to +22.00
+   * - beta_mismatch
+     -
+     - 1.449 to 1.525
+     - 1.451 to 1.520
+     - 1.434 to 1.518
+     - 1.435 to 1.512
+   * - w_offset (mV)
+     -
+     - 11.61
+     - 11.51
+     - 12.17
+     - 12.09
+   * - a_offset (mV)
+     -
+     - -8.50 to +8.81
+     - -8.50 to +8.81
+     - -9.02 to +9.36
+     - -9.02 to +9.36
+
+Every row now keeps its margin goal with 500 samples, at tt and at its worst
+corner. The signed error at the cold crossing and 80 uA reads -32.98 mV, 6 %
+inside the goal of 35 mV. The 40-sample draw at that corner still reads
+-35.62 mV, past the goal, which is the spread of a 40-sample sigma. a_offset
+did not move, since the pairs are unchanged. The sizing's estimate at the
+cold crossing and 80 uA, 29.3 mV, lies within 5 % of cm_error_mismatch and
+11 % of the signed error with 500 samples, and ``tests/test_sizing.py`` holds
+both within 15 %. ``make mc-corners`` took 3 min 2 s on 6 cores and 15.9 CPU
+minutes, and ``make mc500`` 21 min 56 s on 8 cores and 134 CPU minutes, while
+``make sizing-search`` ran on two more cores.

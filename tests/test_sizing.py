@@ -432,3 +432,26 @@ def test_dump_cascode_cancels_steering_step(tables, sizes, sense):
           f"dump cascode and {without.systematic * 1e3:.1f} mV without")
     assert abs(with_dump.systematic) < 5e-3
     assert abs(without.systematic) > 10e-3
+
+
+# Margin study
+
+# The 500-sample figures of make mc500 at commit 4c88bfb, at the cold crossing and 80 uA
+MC500_CM_ERROR_MISMATCH_MV = 27.89
+MC500_CM_ERROR_SIGNED_MV = 32.98
+ESTIMATE_TOLERANCE = 0.15
+
+
+def test_sizes_of_the_margin_study(sizes):
+    assert (sizes.nmos_unit, sizes.steering) == (Size(40.0, 2.0), Size(14.0, 0.5))
+
+
+@pytest.mark.parametrize("name, measured", [("cm_error_mismatch", MC500_CM_ERROR_MISMATCH_MV),
+                                            ("cm_error_signed", MC500_CM_ERROR_SIGNED_MV)])
+def test_common_mode_estimate_against_500_samples(tables, sizes, sense, name, measured):
+    constants = report.design_constants()
+    budget = cmfb.budget(tables, sizes, sense, "ss_cold", 3.0, 80e-6, constants)
+    sigma = sum(term ** 2 for term in budget.terms.values()) ** 0.5
+    estimate = (abs(budget.systematic) + 3 * sigma) * 1e3
+    print(f"sizing: {name} at the cold crossing and 80 uA, estimate {estimate:.2f} mV, 500 samples {measured} mV")
+    assert estimate == pytest.approx(measured, rel=ESTIMATE_TOLERANCE)
