@@ -267,12 +267,14 @@ shortest block that shows it (see *Slope and ratio gm of the small pair*).
        80 uA at every corner (32.6 mV at worst), and
        ``test_budget_within_goal_at_each_ib`` holds it within 35 mV at tt.
        The cm bench runs 40 fixed-seed samples at IB = 5, 20 and 80 uA at tt
-       in every sign-off run. On the schematic the mean plus 3 sigma of the
-       error is 31.7, 29.3 and 27.7 mV, and the signed error lies within -34.5
-       and +38.1 mV at 3 sigma about its mean. The rows are open for the
+       in every sign-off run. On the schematic, with the sizes of the margin
+       study, ``signoff run signoff/ddga.toml`` at commit 8ecb897 gave a mean
+       plus 3 sigma of 26.7, 25.4 and 23.9 mV, and the signed error within
+       -29.7 and +32.3 mV at 3 sigma about its mean. ``make mc500`` keeps
+       both rows inside 35 mV with 500 samples at tt and at the cold
+       crossing (*Monte Carlo of the DDGA*). The rows are open for the
        missing layout as ``ddga:spec:cm_error_mismatch`` and
-       ``ddga:spec:cm_error_signed``, and the 500-sample run as
-       ``grismo:step:monte_carlo``.
+       ``ddga:spec:cm_error_signed``.
    * - 14
      - Cell D's second output has no stated destination
      - Only the output of D into w is described. The other output needs a
