@@ -252,7 +252,7 @@ def show(name, result):
 
 # The cut: the schematic's count, the line in pieces, and netlists that must fail
 
-def schematic_count_by_hand():
+def schematic_count_from_its_lines():
     """Sum the widths of the schematic amplifier's devices with a drain on cmfb, from its lines, by model."""
     widths = {}
     for line in cases.block(cases.schematic(), "cmfb_amplifier"):
@@ -266,8 +266,8 @@ def schematic_count_by_hand():
 
 def test_schematic_count_against_its_lines():
     found = cmloop.schematic_widths()
-    expected = schematic_count_by_hand()
-    print(f"cmloop cut: schematic {cmloop.describe_widths(found)}; by hand {cmloop.describe_widths(expected)}")
+    expected = schematic_count_from_its_lines()
+    print(f"cmloop cut: schematic {cmloop.describe_widths(found)}; from its lines {cmloop.describe_widths(expected)}")
     assert found == pytest.approx(expected)
     assert set(found) == {"sg13_hv_nmos", "sg13_hv_pmos"}
 

@@ -1,4 +1,4 @@
-"""Drain junction capacitance by hand"""
+"""Drain junction capacitance from the kit's formulas"""
 
 import argparse
 import re
