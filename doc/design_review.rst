@@ -455,10 +455,13 @@ printed by ``make sizing``.
      - Medium
      - 5 % of the line's voltage at the crossover; cmloop prints both.
      - cmloop judges 5 % of the line's voltage at the crossover and prints
-       the peak up to 1 GHz. The schematic with 24 fF from ``cmfb`` to
-       ``cmref`` reads 4.03 % and passes, and with 39 fF 6.00 % and fails
-       (``tests/test_cmloop.py``). The schematic itself reads 1.0 to 1.2 %
-       at the crossover, and 15 % at its peak near 400 MHz at 80 uA.
+       the peak up to 1 GHz. With the 14 / 0.5 um steering pair of the
+       margin study, the schematic with 16 fF from ``cmfb`` to ``cmref``
+       reads 4.06 % and passes, and with 30 fF 6.06 % and fails
+       (``tests/test_cmloop.py``). The schematic itself reads 1.6 to 1.8 %
+       at the crossover at 80 uA in ``signoff run`` at commit 8ecb897, where
+       the 11 / 0.5 um pair read 1.0 to 1.2 %, so a coupling capacitor on
+       ``cmfb`` now costs about a third more of the 5 % rule.
    * - 25
      - The i(vcm) test of the beta bench measures the bench
      - The bench's source returns up to 4.9 uA of other currents.

@@ -7,9 +7,10 @@ ROOT = Path(__file__).resolve().parents[2]
 SCHEMATIC = ROOT / "cells" / "ddga.spice"
 
 # Capacitors between cmfb and cmref that put 4 and 6 % of the line's voltage on cmref at the crossover,
-# at tt and IB = 80 uA. A sweep of this capacitor on the schematic with benches/cmloop.py gave 4.03 % at
-# 24 fF and 6.00 % at 39 fF (1.06 % with none).
-COUPLING_CASES = {"4 %": "24f", "6 %": "39f"}
+# at tt and IB = 80 uA. With the 14/0.5 um steering pair of the margin study, benches/cmloop.py on the
+# schematic gave 5.21 % at 24 fF and 7.32 % at 39 fF, then 4.35 % at 18 fF, 6.20 % at 31 fF, 4.06 % at
+# 16 fF and 6.06 % at 30 fF. With the 11/0.5 um pair it had given 4.03 % at 24 fF and 6.00 % at 39 fF.
+COUPLING_CASES = {"4 %": "16f", "6 %": "30f"}
 
 # The RC line's capacitors, which add to the budget of the cmfb wiring
 PIECE_CAPACITORS = {"cmfb": "6f", "cmfb__1": "4f", "cmfb__2": "4f", "cmfb__3": "12f", "cmfb__4": "12f",
