@@ -883,7 +883,10 @@ costs are the cm bench (135 runs of about 8 s), the common-mode step (15
 transient runs of about 49 s) and cmloop (15 runs of about 37 s). The fault's
 figure is its wall time only, since its five beta runs go in parallel.
 Widening the fingers to 10 um, the model's limit, is the next lever when the
-extraction passes the target. It was not measured here.
+extraction passes the target. It was not measured here. The margin study
+later doubled the NMOS mirror units, which gives the copy 1,427 devices
+against these 1,291. The copy has not been timed again at those sizes, and
+with about 10 % more devices it may pass the target.
 
 Every row of the configuration has these figures on both netlists, each the
 worst over the corners and IBs that the row names.
