@@ -791,6 +791,15 @@ side, which the common-centroid pair needs. The 15 / 0.5 um pair would leave
      - +1,292 um2
      - gm per supply current unchanged
 
+``make sizing-search``, its grid widened with the 40 / 2 um unit and the
+14 / 0.5 um pair, ran at commit e60e004 on 2 cores in 40 min 28 s. It still
+fails, since its pick is the 40 / 2 um unit with the 11 / 0.5 um pair, with
+5.4 % of least margin to the goals, where the chosen sizes have 2.1 %, both
+set by the phase margin. The search ranks the sizing's estimates, and the
+sizing puts the pick's common-mode error at 32.1 mV at the cold crossing and
+80 uA where the schematic gave -37.17 mV with 200 samples, past the goal. The
+sizes in the code were kept.
+
 ``make sizing`` at commit 4c88bfb prints every check within its limit and its
 goal. Its estimate of cm_error_mismatch at the cold crossing and 80 uA falls
 from 33.7 to 29.3 mV, its phase margin from 75.6 to 73.0 degrees at fs and

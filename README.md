@@ -417,7 +417,7 @@ The bench `pair_gm` reads the gm of `diffpair_n_s` at a 20 uA tail as the slope 
 
 Release 0.2 begins with the sizing of the DDGA's floating current source (FCS) cell and its common-mode loop, as code. `grismo/sizing/tables.py` sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at five lengths, three source-bulk voltages, the five locked corners and both crossings, and `grismo/sizing/mismatch.py` reads each device's threshold mismatch constant from 120 pairs with fixed seeds. The tables are committed, so `make sizing` and the tests need no ngspice run of their own. `grismo/sizing/fcs.py` and `grismo/sizing/cmfb.py` find each device's operating point from the tables, and `make sizing` prints, at every corner, crossing and IB, the gm ratio, the headroom, every device's saturation margin, the tail imbalance against the trim range, the offset, the supply current, beta, the common-mode error budget and the loop's poles.
 
-*Sizing of the FCS cell and the common-mode loop* gives the chosen sizes, the printed figures and their comparison with the prototype of the design review. In `make sizing` at commit 816120f every figure meets its limit and the project's 30 % goal. The least margins to the goals are in the common-mode error with mismatch (33.7 mV against 35 mV) and the phase margin (75.6 degrees against 71.5). These are estimates from single-device tables. The random terms are the kit's, the threshold, current factor, width and length drawn once a unit instance, with the threshold constant measured. The netlist benches of the next steps have not confirmed them. `make sizing-search` now fails: with the kit's terms counted, its pick is a 12/0.5 um steering pair in place of the 11/0.5 um in the code, with 4.4 % of least margin to the goals against 3.7 %. The sizes in the code, from which the DDGA's netlists are generated, were kept. The margin study of release 0.2's step 4 then widened the NMOS mirror units to 40/2 um and the steering pair to 14/0.5 um at commit 4c88bfb, so that the signed common-mode error keeps the 35 mV goal with 500 samples at the cold crossing (-32.98 against -38.07 mV before). *Sizing of the FCS cell and the common-mode loop*, section Margin study, gives the candidates and the cost, and *Monte Carlo of the DDGA* the figures before and after.
+*Sizing of the FCS cell and the common-mode loop* gives the chosen sizes, the printed figures and their comparison with the prototype of the design review. In `make sizing` at commit 816120f every figure meets its limit and the project's 30 % goal. The least margins to the goals are in the common-mode error with mismatch (33.7 mV against 35 mV) and the phase margin (75.6 degrees against 71.5). These are estimates from single-device tables. The random terms are the kit's, the threshold, current factor, width and length drawn once a unit instance, with the threshold constant measured. The netlist benches of the next steps have not confirmed them. `make sizing-search` now fails: with the kit's terms counted, its pick is a 12/0.5 um steering pair in place of the 11/0.5 um in the code, with 4.4 % of least margin to the goals against 3.7 %. The sizes in the code, from which the DDGA's netlists are generated, were kept. The margin study of release 0.2's step 4 then widened the NMOS mirror units to 40/2 um and the steering pair to 14/0.5 um at commit 4c88bfb, so that the signed common-mode error keeps the 35 mV goal with 500 samples at the cold crossing (-32.98 against -38.07 mV before). *Sizing of the FCS cell and the common-mode loop*, section Margin study, gives the candidates and the cost, and *Monte Carlo of the DDGA* the figures before and after. `make sizing-search` still fails after the change: from the sizing's estimates it picks the 40/2 um unit with the 11/0.5 um pair, which the schematic puts past the goal.
 
 Two test cases of the sizing fail and are kept as expected failures, which do not fail CI. Two equal poles at 3.2 f_u leave 57.8 degrees and not the plan's 55 degrees, and a flip cascode at a quarter of the NMOS pair's current density uses 6.7 % of the 12.5 % trim range instead of all of it. The sizing document explains both.
 
