@@ -13,17 +13,17 @@ SIGNOFF ?= signoff
 # Cores of each signoff call, half the machine's by default
 JOBS ?= $(shell cores=$$(nproc 2>/dev/null || echo 2); echo $$(( cores > 1 ? cores / 2 : 1 )))
 
+# Form of a value: "1 word, digits only, not zero" for a positive whole number
+WHOLE_OTHER = $(subst 9,,$(subst 8,,$(subst 7,,$(subst 6,,$(subst 5,,$(subst 4,,$(subst 3,,$(subst 2,,$(subst 1,,$(subst 0,,$(1)))))))))))
+WHOLE_FORM = $(words $(1)) word, $(if $(call WHOLE_OTHER,$(1)),other characters,digits only), $(if $(subst 0,,$(1)),not zero,zero)
+
 # Refuse a JOBS other than a positive whole number before any target runs, for every target.
 # A summary run that passed -j 0 to signoff had not ended after 10 minutes.
-JOBS_OTHER = $(subst 9,,$(subst 8,,$(subst 7,,$(subst 6,,$(subst 5,,$(subst 4,,$(subst 3,,$(subst 2,,$(subst 1,,$(subst 0,,$(JOBS)))))))))))
-JOBS_FORM = $(words $(JOBS)) word, $(if $(JOBS_OTHER),other characters,digits only), $(if $(subst 0,,$(JOBS)),not zero,zero)
-ifneq ($(JOBS_FORM),1 word, digits only, not zero)
+ifneq ($(call WHOLE_FORM,$(JOBS)),1 word, digits only, not zero)
 $(error JOBS=$(JOBS) is not a positive whole number of cores, such as JOBS=2)
 endif
 
 # Refuse a SAMPLES or SEED other than a positive whole number in the same way, where one is given
-WHOLE_OTHER = $(subst 9,,$(subst 8,,$(subst 7,,$(subst 6,,$(subst 5,,$(subst 4,,$(subst 3,,$(subst 2,,$(subst 1,,$(subst 0,,$(1)))))))))))
-WHOLE_FORM = $(words $(1)) word, $(if $(call WHOLE_OTHER,$(1)),other characters,digits only), $(if $(subst 0,,$(1)),not zero,zero)
 ifneq ($(origin SAMPLES),undefined)
 ifneq ($(call WHOLE_FORM,$(SAMPLES)),1 word, digits only, not zero)
 $(error SAMPLES=$(SAMPLES) is not a positive whole number of samples, such as SAMPLES=500)
