@@ -318,7 +318,7 @@ shortest block that shows it (see *Slope and ratio gm of the small pair*).
        3.31 % at ff_cold on the extracted netlist, so the case holds. The
        stretch row ``pair_gm_slope`` of the primitives prints the slope
        figure in every sign-off run. The row is open as
-       ``grismo:stretch:gm_flatness`` until the layout is drawn.
+       ``grismo:stretch:gm_flatness``.
 
 Findings of the later rounds
 ----------------------------
