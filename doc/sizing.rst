@@ -292,7 +292,7 @@ IBs, at the corner and IB named.
      - ≥ 3.0
      - ≥ 3.9
      - ss_cold
-   * - gm_flatness (stretch), slope over ±50 mV, at 20 uA alone
+   * - gm_flatness (stretch), slope over ±50 mV at 20 uA
      - 7.23 %
      - ≤ 10 %
      - ≤ 8.3 %

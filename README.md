@@ -441,7 +441,7 @@ The rows of the specification are met with the pins held as the benches hold the
 | `w` | Gates and capacitance alone, 1 pF in the benches | `w` is driven through about 1 / gmD, so a resistive load divides beta and lowers it |
 | `p1`, `n1`, `p2`, `n2` | Each input pair's common mode at `vcm` | The cm_error row fails with a pair's common mode 0.2 V above `vcm` at ss_hot and IB = 80 uA |
 
-Every bench sets each input pair's common mode at `vcm`. No input common-mode range has been measured, although the complementary input pairs of the cells may suggest a wide one.
+No input common-mode range has been measured, although the complementary input pairs of the cells may suggest a wide one.
 
 The writer puts all four files in place or none, so that a folder that can't take one of them leaves the committed schematics as they were. A `Device` is refused when it has more than the 64 fingers of a row, a total width over the 560 um of the sizing's widest group, or a finger outside the model's range, and the message gives the total width, the fingers and the finger width. A `Ddga` is refused when two of its three subcircuits share a name.
 
@@ -515,13 +515,13 @@ A deck that runs with samples holds one instance of the DDGA, since each sample 
 | beta_mismatch, mean plus and minus 3 sigma of 40 samples | 1.35 to 1.65 | 1.450 to 1.524 | tt |
 | a_offset, mean plus and minus 3 sigma of 40 samples | -15 to 15 mV | -9.39 to +8.20 mV | tt |
 | supply_current | at most 800 uA | 536.1 uA | ff_cold |
-| gm_flatness (stretch), at IB = 20 uA alone | at most 10 % | 7.24 % | ff_cold, 20 uA |
+| gm_flatness (stretch) at IB = 20 uA | at most 10 % | 7.24 % | ff_cold |
 | vw_bandwidth (stretch) | at least 20 MHz | 28.6 MHz | ss_hot |
 | beta_ab_bias (project) | 1.35 to 1.65 | 1.475 | ff_cold |
 | w_offset (project), mean plus 3 sigma of 40 samples | at most 50 mV | 13.0 mV | tt |
 | gm_floor (project) | at least 50 uS | 75.1 uS | ss_hot |
 
-The gm bench reads gm_flatness at IB = 20 uA alone, and the row is met there. It fails at IB = 5 uA, the bottom of the tuning range, where the input pairs work near weak inversion and their linear range is narrower than plus and minus 50 mV. The row stays open as a stretch row in `signoff/pending`.
+The gm_flatness row fails at IB = 5 uA, the bottom of the tuning range, which the gm bench does not read. There the input pairs work near weak inversion, and their linear range is narrower than plus and minus 50 mV. The row stays open as a stretch row in `signoff/pending`.
 
 `signoff run signoff/ddga.toml` at commit 5525bd6 added the common-mode rows, again all met on the schematic.
 
